@@ -22,7 +22,7 @@ signoff: deps ## MAIN JOB: long-form sign-off of every block; regenerates blocks
 	@set -e; for b in $(BLOCKS); do $(TCLSH) flow/signoff.tcl $$b -form $(FORM) -out $(BUILD)/$$b; done
 
 test: deps ## THE TESTS (CI): short-form sign-off, planted faults, bad input, MC repeatability
-	@$(TCLSH) tests/run.tcl -out $(BUILD)/tests
+	@$(TCLSH) tests/run.tcl -out $(BUILD)/Tests.CI
 
 sim: ## pre-layout benches over corners x temperatures x supplies (BLOCK, FORM)
 	$(TCLSH) flow/bench.tcl $(BLOCK) pvt $(BUILD)/$(BLOCK)/sim -form $(FORM)
