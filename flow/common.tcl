@@ -11,6 +11,20 @@ proc mr::die {code msg} {
     exit $code
 }
 
+# mr::check_path PATH WHAT -- stop (exit 2) before any run when PATH holds a character that
+# a tool of the flow cannot take in a path (ngspice splits a .control line at blanks, Tcl
+# and Magic read braces, quotes and $ as syntax). Upper case and dots are fine.
+proc mr::check_path {path what} {
+    if {![regexp {^[A-Za-z0-9._/+,=~@%:-]+$} $path]} {
+        set bad [regsub -all {[A-Za-z0-9._/+,=~@%:-]} $path ""]
+        set shown [string map {" " "<space>" "\t" "<tab>" "\n" "<newline>"} [string index $bad 0]]
+        mr::die 2 "error: $what '$path' holds '$shown', which the tools cannot take in a path\n       (use letters, digits and . _ - / + , = ~ @ % :); nothing was run"
+    }
+    return $path
+}
+# the checkout itself must be usable
+mr::check_path $mr::root "the checkout path"
+
 # mr::jobs -- how many processes run at once: $MR_JOBS, else the number of cores.
 proc mr::jobs {} {
     if {[info exists ::env(MR_JOBS)] && [string is integer -strict $::env(MR_JOBS)] && $::env(MR_JOBS) > 0} {
