@@ -34,16 +34,26 @@ proc mr::jobs {} {
     return 2
 }
 
-# mr::load_block BLOCK ?CONFIG? -- read blocks/BLOCK/block.tcl (or CONFIG) into the
-# arrays ::block ::bench ::runs and the proc ::measure. An error inside the file is
-# reported with the file and line; nothing is written.
-proc mr::load_block {blk {config ""}} {
+# mr::blockdir BLOCK -- the folder of a block: BLOCK is a name (blocks/BLOCK) or a path to a
+# block folder (a copy with planted faults, a test case); its last component is the name.
+proc mr::blockdir {blk} {
     variable root
-    if {$config eq ""} { set config [file join $root blocks $blk block.tcl] }
+    if {[string first / $blk] >= 0} { return [file normalize $blk] }
+    return [file join $root blocks $blk]
+}
+
+# mr::load_block BLOCK ?CONFIG? -- read BLOCKDIR/block.tcl (or CONFIG) into the arrays
+# ::block ::bench ::runs ::faults ::match and the proc ::measure. An error inside the file
+# is reported with the file and line; nothing is written.
+proc mr::load_block {blk {config ""}} {
+    set dir [mr::blockdir $blk]
+    mr::check_path $dir "the block folder"
+    if {$config eq ""} { set config [file join $dir block.tcl] }
     if {![file exists $config]} {
-        mr::die 2 "error: $config: no such block configuration (block '$blk')"
+        mr::die 2 "error: $config: no such block configuration (block '[file tail $dir]')"
     }
-    set ::block(dir) [file join $root blocks $blk]
+    set ::block(dir) $dir
+    set ::block(name) [file tail $dir]
     set ::block(config) [file normalize $config]
     if {[catch {uplevel #0 [list source $config]} msg opts]} {
         set line "?"
@@ -56,6 +66,63 @@ proc mr::load_block {blk {config ""}} {
         if {![info exists ::block($key)]} { mr::die 2 "error: $config: block($key) is not set" }
     }
     return $config
+}
+
+# mr::inventory FILE TOP -- the devices of .subckt TOP in a SPICE netlist, hierarchy
+# flattened: a dict {model w l} -> count, counting m and nf (a device of nf fingers is nf
+# devices of w/nf). Device lines are X or M calls of a kit model (sky130_fd_pr__*, sg13_*);
+# calls of subcircuits defined in the file are followed. Throws when TOP is not in FILE.
+proc mr::inventory {file top} {
+    set f [open $file]; set text [read $f]; close $f
+    set text [string map {"\n+" " "} $text]
+    array set body {}
+    set cur ""
+    foreach l [split $text \n] {
+        set l [string trim $l]
+        if {$l eq "" || [string index $l 0] eq "*"} continue
+        if {[string match -nocase ".subckt *" $l]} { set cur [string tolower [lindex $l 1]]; set body($cur) {}; continue }
+        if {[string match -nocase ".ends*" $l]} { set cur ""; continue }
+        if {$cur ne "" && [string match -nocase {[xm]*} $l]} { lappend body($cur) $l }
+    }
+    set top [string tolower $top]
+    if {![info exists body($top)]} { return -code error "no .subckt $top in $file" }
+    return [mr::inv_of $top body 1]
+}
+proc mr::inv_of {cell bodyvar mult} {
+    upvar $bodyvar body
+    set out [dict create]
+    foreach l $body($cell) {
+        set words {}; set par [dict create]
+        foreach w [lrange $l 1 end] {
+            if {[regexp {^([^=]+)=(.*)$} $w -> k v]} { dict set par [string tolower $k] [string trim $v '"] } else { lappend words $w }
+        }
+        set model [string tolower [lindex $words end]]
+        set m 1; set nf 1
+        foreach k {m mult} { if {[dict exists $par $k] && [string is double -strict [dict get $par $k]]} { set m [dict get $par $k] } }
+        if {[dict exists $par nf] && [string is double -strict [dict get $par nf]]} { set nf [dict get $par nf] }
+        if {[info exists body($model)]} {
+            dict for {k n} [mr::inv_of $model body [expr {$mult * $m}]] { dict incr out $k $n }
+            continue
+        }
+        if {![regexp {^(sky130_fd_pr__|sg13_)} $model]} continue
+        set w [expr {[dict exists $par w] ? [dict get $par w] : "-"}]
+        set len [expr {[dict exists $par l] ? [dict get $par l] : "-"}]
+        if {[string is double -strict $w]} { set w [format %g [expr {$w / double($nf)}]] }
+        if {[string is double -strict $len]} { set len [format %g $len] }
+        dict incr out [list $model $w $len] [expr {int(round($mult * $m * $nf))}]
+    }
+    return $out
+}
+
+# mr::inv_diff A B -- the differences of two inventories as text lines ("" when equal)
+proc mr::inv_diff {a b {na layout} {nb schematic}} {
+    set out {}
+    foreach k [lsort -unique [concat [dict keys $a] [dict keys $b]]] {
+        set x [expr {[dict exists $a $k] ? [dict get $a $k] : 0}]
+        set y [expr {[dict exists $b $k] ? [dict get $b $k] : 0}]
+        if {$x != $y} { lappend out "[join $k { }]: $na $x, $nb $y" }
+    }
+    return $out
 }
 
 # mr::line_of FILE PATTERN -- first line number of FILE matching the glob PATTERN (for messages).
@@ -144,4 +211,12 @@ proc mr::xschem_netlist {sch outdir mode} {
         mr::die 1 "error: xschem could not netlist $sch:\n$out"
     }
     return $net
+}
+
+# mr::netgen -- the command of the netgen LVS tool: $MR_NETGEN, else netgen-lvs (Debian's
+# name for it), else netgen
+proc mr::netgen {} {
+    if {[info exists ::env(MR_NETGEN)] && $::env(MR_NETGEN) ne ""} { return $::env(MR_NETGEN) }
+    if {[auto_execok netgen-lvs] ne ""} { return netgen-lvs }
+    return netgen
 }

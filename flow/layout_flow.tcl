@@ -8,22 +8,28 @@
 #   tclsh flow/layout_flow.tcl extract BLOCK RUN lvs|pex|rcx
 #   tclsh flow/layout_flow.tcl lvs     BLOCK RUN
 #   tclsh flow/layout_flow.tcl ring    BLOCK RUN
-#   tclsh flow/layout_flow.tcl fault   BLOCK RUN space|open|ring|devw   (-> RUN-fault-KIND)
+#   tclsh flow/layout_flow.tcl fault   BLOCK RUN ANCHOR        (-> RUN-fault-ANCHOR)
 #
-# RUN is an absolute folder; every generated file goes there.  Each step writes
-# RUN/<step>.result (a Tcl dict: status pass|fail errors N time_s T detail {...}), prints one
-# verdict line and exits 0 (pass), 1 (miss), 2 (bad arguments / missing input), 3 (nokit).
-# Block-specific things live in blocks/BLOCK/layout/BLOCK.tcl (Magic script, run with
-# MR_RUN=RUN) which must write RUN/BLOCK.mag, RUN/BLOCK.gds and RUN/BLOCK.anchors.tcl.
-# Schematic: blocks/BLOCK/xschem/BLOCK.sch.  Kit: block(kit) of blocks/BLOCK/block.tcl, or $MR_KIT.
+# BLOCK is a block name (blocks/BLOCK) or a path to a block folder (a copy with planted
+# faults, a test case); MR_BLOCKPATH_OK marks this version. RUN is an absolute folder; every
+# generated file goes there. Each step first deletes what it writes and what it reads back
+# (reports, .ext files, netlists), so nothing stale is ever judged; it writes
+# RUN/<step>.result (a Tcl dict: status pass|fail|error errors N time_s T detail {...}),
+# prints one verdict line and exits
+#     0 pass, 1 miss (the gate's verdict), 2 bad arguments or missing input, 3 nokit,
+#     4 not judged (a tool crashed, a report is missing or unreadable, the cell is empty).
+# Block-specific things live in BLOCKDIR/layout/BLOCK.tcl (Magic script, run with
+# MR_RUN=RUN; MR_CASE passes through) which must write RUN/BLOCK.mag, RUN/BLOCK.gds and
+# RUN/BLOCK.anchors.tcl. Schematic: BLOCKDIR/xschem/BLOCK.sch. Kit: block(kit), or $MR_KIT.
 
 set flow_dir [file dirname [file normalize [info script]]]
 set root [file dirname $flow_dir]
+source [file join $flow_dir common.tcl]
 source [file join $flow_dir kit.tcl]
 
 proc usage {{msg ""}} {
     if {$msg ne ""} { puts stderr "layout_flow: $msg" }
-    puts stderr "usage: tclsh flow/layout_flow.tcl build|drc|kdrc|lvs|ring BLOCK RUN\n       tclsh flow/layout_flow.tcl extract BLOCK RUN lvs|pex|rcx\n       tclsh flow/layout_flow.tcl fault BLOCK RUN space|open|ring|devw"
+    puts stderr "usage: tclsh flow/layout_flow.tcl build|drc|kdrc|lvs|ring BLOCK RUN\n       tclsh flow/layout_flow.tcl extract BLOCK RUN lvs|pex|rcx\n       tclsh flow/layout_flow.tcl fault BLOCK RUN ANCHOR"
     exit 2
 }
 proc bad {msg} { puts stderr "layout_flow: $msg"; exit 2 }
@@ -34,14 +40,16 @@ proc slurp {path} { set f [open $path r]; set s [read $f]; close $f; return $s }
 proc spit {path text} { set f [open $path w]; puts -nonewline $f $text; close $f }
 
 # finish STEP STATUS ERRORS DETAIL -- write RUN/STEP.result, print verdict, exit
+#   STATUS pass (exit 0), fail (exit 1: the gate says miss), error (exit 4: not judged)
 proc finish {step status errors detail} {
     global run block t0
     set dt [format %.2f [expr {([clock milliseconds]-$t0)/1000.0}]]
     set res [dict create step $step block $block status $status errors $errors time_s $dt detail $detail]
     spit [file join $run $step.result] "$res\n"
-    set short [expr {[string length $detail] > 160 ? "[string range $detail 0 156]..." : $detail}]
-    puts "[string toupper $status] $step $block: errors=$errors (${dt}s) $short"
-    exit [expr {$status eq "pass" ? 0 : 1}]
+    set short [expr {[string length $detail] > 200 ? "[string range $detail 0 196]..." : $detail}]
+    set word [dict get {pass PASS fail FAIL error "NOT JUDGED"} $status]
+    puts "$word $step $block: errors=$errors (${dt}s) $short"
+    exit [dict get {pass 0 fail 1 error 4} $status]
 }
 
 # run a program with output to a log; returns the exit code (never throws)
@@ -57,7 +65,17 @@ proc run_tool {log args} {
     return $rc
 }
 
-# run a Magic Tcl script (text) in RUN; one Magic session per call
+# clean PATTERN... -- delete the files of RUN matching the glob patterns (never folders
+# outside RUN, never anything else): each step's outputs and derived files before it runs
+proc clean {args} {
+    global run
+    foreach p $args {
+        foreach f [glob -nocomplain -directory $run $p] { file delete -force $f }
+    }
+}
+
+# run a Magic Tcl script (text) in RUN; one Magic session per call. Returns the exit code;
+# a missing or empty top cell prints MR_ERROR into the log (see magic_error).
 proc magic_run {name script} {
     global run
     set tcl [file join $run $name.magic.tcl]
@@ -76,18 +94,28 @@ proc magic_run {name script} {
             if {$x1 == $x2 || $y1 == $y2} { puts stderr "MR_ERROR: cell $c is empty"; quit -noprompt }
         }
     }]
+    file delete -force [file join $run $name.magic.log]
     spit $tcl "$pre\n$script\nquit -noprompt\n"
     set rc [run_tool [file join $run $name.magic.log] env MR_RUN=$run \
                 magic -dnull -noconsole -rcfile [kit::path magicrc] $tcl]
     return $rc
 }
+# the MR_ERROR line of a Magic session's log, or ""
+proc magic_error {name} {
+    global run
+    set log [file join $run $name.magic.log]
+    if {![file exists $log]} { return "no log $log" }
+    if {[regexp -line {MR_ERROR: (.*)$} [slurp $log] -> e]} { return $e }
+    return ""
+}
 
 # the schematic LVS netlist (xschem) -> RUN/xschem/BLOCK.spice; returns path
 proc sch_netlist {} {
-    global root block run
-    set sch [file join $root blocks $block xschem $block.sch]
+    global blockdir block run
+    set sch [file join $blockdir xschem $block.sch]
     need $sch "schematic"
     set out [file join $run xschem]
+    file delete -force $out
     file mkdir $out
     set here [pwd]
     cd [file dirname $sch]
@@ -95,10 +123,18 @@ proc sch_netlist {} {
                 -o $out --tcl {set lvs_netlist 1} [file tail $sch]]
     cd $here
     set net [file join $out $block.spice]
-    if {$rc != 0 || ![file exists $net]} {
-        finish [step_name] fail 1 "xschem netlisting failed (rc $rc), see [file join $run xschem.log]"
+    if {$rc != 0 || ![file exists $net] || [file size $net] == 0} {
+        finish [step_name] error 1 "xschem netlisting failed (rc $rc), see [file join $run xschem.log]"
     }
     return $net
+}
+# the schematic's device inventory {model w l} -> count
+proc sch_inventory {} {
+    global block
+    set net [sch_netlist]
+    if {[catch {mr::inventory $net $block} inv]} { finish [step_name] error 1 "schematic netlist: $inv" }
+    if {![dict size $inv]} { finish [step_name] error 1 "the schematic netlist $net has no device" }
+    return $inv
 }
 # pins of .subckt BLOCK in a SPICE file (joins + continuations)
 proc subckt_pins {file cell} {
@@ -113,32 +149,36 @@ proc subckt_pins {file cell} {
 
 # ---------------------------------------------------------------- arguments
 if {[llength $argv] < 3} { usage }
-lassign $argv cmd block run
+lassign $argv cmd blockarg run
 set extra [lrange $argv 3 end]
 if {$cmd ni {build drc kdrc extract lvs ring fault}} { usage "unknown step '$cmd'" }
+set blockdir [mr::blockdir $blockarg]
+set block [file tail $blockdir]
 if {![regexp {^[A-Za-z0-9_]+$} $block]} { usage "bad BLOCK name '$block'" }
 if {[file pathtype $run] ne "absolute"} { usage "RUN must be an absolute path: '$run'" }
+mr::check_path $run "the run folder"
+mr::check_path $blockdir "the block folder"
 set mode ""
 if {$cmd eq "extract"} {
     if {[llength $extra] != 1 || [lindex $extra 0] ni {lvs pex rcx}} { usage "extract needs MODE lvs|pex|rcx" }
     set mode [lindex $extra 0]
 } elseif {$cmd eq "fault"} {
-    if {[llength $extra] != 1 || [lindex $extra 0] ni {space open ring devw}} { usage "fault needs KIND space|open|ring|devw" }
+    if {[llength $extra] != 1 || ![regexp {^[a-z0-9_]+$} [lindex $extra 0]]} { usage "fault needs an ANCHOR name" }
     set mode [lindex $extra 0]
 } elseif {[llength $extra] != 0} { usage "too many arguments" }
-set blockdir [file join $root blocks $block]
 if {![file isdirectory $blockdir]} { bad "missing input: $blockdir (no such block)" }
 
-# the block's kit (set block(kit) in blocks/BLOCK/block.tcl), or $MR_KIT
+# the block's kit (set block(kit) in BLOCKDIR/block.tcl), or $MR_KIT
 set bkit sky130A
 if {[file exists [file join $blockdir block.tcl]]} {
     regexp -line {^\s*set\s+block\(kit\)\s+(\S+)} [slurp [file join $blockdir block.tcl]] -> bkit
 }
 set kitname [kit::select $bkit]
 kit::require $kitname
+mr::check_path $kit::root "the kit folder"
 proc step_name {} {
     global cmd mode
-    return [expr {$mode eq "" ? $cmd : "${cmd}_$mode"}]
+    return [expr {$mode eq "" || $cmd eq "fault" ? $cmd : "${cmd}_$mode"}]
 }
 # one thread per tool
 set env(OMP_NUM_THREADS) 1
@@ -146,11 +186,31 @@ set t0 [clock milliseconds]
 set mag [file join $run $block.mag]
 set gds [file join $run $block.gds]
 
-# extract_netlist MODE STEP -- Magic extraction (own session) into RUN/BLOCK.MODE.spice with
-# the top .subckt renamed BLOCK and its pins in schematic order; pex/rcx are also
-# simulated once in ngspice.  Returns a detail dict; on a miss it finishes STEP.
-proc extract_netlist {mode step} {
-    global run block mag
+# gds_top -- KLayout's view of the top cell of RUN/BLOCK.gds: {found 0|1 shapes N bbox {..}};
+# not judged when it cannot be read, an empty or missing top cell is a miss of STEP
+proc gds_top {step} {
+    global run gds block flow_dir
+    set out [file join $run gds_top.txt]
+    file delete -force $out
+    set rc [run_tool [file join $run gds_top.log] klayout -b -r [file join $flow_dir gds_top.py] \
+                -rd gds=$gds -rd top=$block -rd out=$out]
+    if {![file exists $out] || [catch {dict get [string trim [slurp $out]] shapes} n]} {
+        finish $step error 1 "KLayout could not read $gds (rc $rc); see $run/gds_top.log"
+    }
+    set d [string trim [slurp $out]]
+    if {![dict get $d found]} { finish $step fail 1 "no top cell $block in $gds" }
+    if {$n == 0} { finish $step fail 1 "top cell $block in $gds is empty (no shapes)" }
+    return $d
+}
+
+# extract_netlist MODE STEP -- Magic extraction (own session, .ext files deleted first) into
+# RUN/BLOCK.MODE.spice with the top .subckt renamed BLOCK and its pins in schematic order.
+# Its devices (model, W, L, count) must be the schematic's. pex/rcx are also simulated once
+# in ngspice when the block defines block(smoke). INVENTORY 0: the devices are not compared
+# (LVS leaves that to netgen, whose verdict it reports). Returns a detail dict; on a miss it
+# finishes STEP.
+proc extract_netlist {mode step {inventory 1}} {
+    global run block mag blockdir
     need $mag "layout; run 'build' first"
     switch $mode {
         lvs {
@@ -194,12 +254,18 @@ proc extract_netlist {mode step} {
             }
         }
     }
-    file delete -force $out
-    magic_run extract_$mode [string map [list @B $block @O $out] $body]
-    if {![file exists $out]} { finish $step fail 1 "no netlist $out; see $run/extract_$mode.magic.log" }
+    # stale extraction files would be read back: delete them all first
+    clean *.ext *.res.ext *.sim *.nodes $block.$mode.spice ${block}_rcx.mag
+    set rc [magic_run extract_$mode [string map [list @B $block @O $out] $body]]
+    set merr [magic_error extract_$mode]
+    if {$merr ne ""} { finish $step fail 1 "layout not extractable: $merr" }
+    if {![file exists $out] || [file size $out] == 0} {
+        finish $step error 1 "Magic wrote no netlist $out (rc $rc); see $run/extract_$mode.magic.log"
+    }
     # device count and pin order: the .subckt line must read like the schematic's
     set text [slurp $out]
-    set sch [sch_netlist]
+    set sinv [sch_inventory]
+    set sch [file join $run xschem $block.spice]
     set want [subckt_pins $sch $block]
     set cellname [expr {$mode eq "rcx" ? "${block}_rcx" : $block}]
     if {[catch {subckt_pins $out $cellname} got]} { finish $step fail 1 "$got" }
@@ -209,7 +275,7 @@ proc extract_netlist {mode step} {
     # rewrite the .subckt (and .ends) of the top cell: name BLOCK, schematic pin order
     set out_lines {}
     set skip 0
-    foreach l [split [string map {"\n+" "\n+"} $text] \n] {
+    foreach l [split $text \n] {
         if {$skip && [string match "+*" $l]} { continue }
         set skip 0
         if {[string match -nocase ".subckt *" $l] && [string equal -nocase [lindex $l 1] $cellname]} {
@@ -221,54 +287,62 @@ proc extract_netlist {mode step} {
         lappend out_lines $l
     }
     spit $out [join $out_lines \n]
-    # count elements inside the top .subckt (devices = X/M lines)
-    set ndev 0; set ncap 0; set nres 0; set in 0
-    foreach l [split [slurp $out] \n] {
-        if {[string match -nocase ".subckt $block *" $l]} { set in 1; continue }
-        if {$in && [string match -nocase ".ends*" $l]} { break }
-        if {!$in} continue
-        switch -glob -- [string toupper [string index $l 0]] {
-            X - M { incr ndev }
-            C { incr ncap }
-            R { incr nres }
-        }
-    }
-    set detail [list netlist $out pins $want devices $ndev caps $ncap res $nres]
-    if {$ndev == 0} { finish $step fail 1 "no MOS devices extracted ($out)" }
+    # the extracted devices must be the schematic's, device by device class
+    if {[catch {mr::inventory $out $block} linv]} { finish $step error 1 "extracted netlist: $linv" }
+    set diff [mr::inv_diff $linv $sinv]
+    set ndev [tcl::mathop::+ 0 {*}[dict values $linv]]
+    set detail [list netlist $out pins $want devices $ndev]
+    if {$inventory && [llength $diff]} { finish $step fail [llength $diff] "extracted devices differ from the schematic: [join $diff {; }]" }
     if {$mode ne "lvs"} {
-        # simulatability: operating point of the cell in ngspice (one run)
-        set deck [file join $run sim_$mode.spice]
-        spit $deck [string map [list @L [kit::path spicelib] @N $out @B $block] {* extracted-netlist smoke test
-.lib @L tt
-.include @N
-X1 ix1 ix2 iz vdd 0 @B
-V1 vdd 0 3.3
-I1 0 ix1 10u
-I2 0 ix2 10u
-Vz iz 0 1.65
-.control
-op
-print i(Vz)
-.endc
-.end
-}]
-        set rc [run_tool [file join $run sim_$mode.log] ngspice -b $deck]
-        set slog [slurp [file join $run sim_$mode.log]]
-        if {![regexp {i\(vz\) = (\S+)} $slog -> iz]} {
-            finish $step fail 1 "ngspice could not simulate $out (rc $rc); see $run/sim_$mode.log"
+        set ncap 0; set nres 0; set in 0
+        foreach l [split [slurp $out] \n] {
+            if {[string match -nocase ".subckt $block *" $l]} { set in 1; continue }
+            if {$in && [string match -nocase ".ends*" $l]} { break }
+            if {!$in} continue
+            switch -glob -- [string toupper [string index $l 0]] { C { incr ncap } R { incr nres } }
         }
-        lappend detail ngspice_iz $iz
+        lappend detail caps $ncap res $nres
+        if {$ncap == 0} { finish $step fail 1 "no parasitic capacitance extracted ($out)" }
+        if {$mode eq "rcx" && $nres == 0} { finish $step fail 1 "no parasitic resistance extracted ($out)" }
+        # simulatability: the block's smoke deck (block(smoke)) on the netlist, one ngspice run
+        set smoke [block_value smoke]
+        if {$smoke ne ""} {
+            set deck [file join $run sim_$mode.spice]
+            clean sim_$mode.log
+            lassign $smoke body expr
+            spit $deck [string map [list @L [kit::path spicelib] @N $out @B $block @E $expr] \
+                "* extracted-netlist smoke test\n.lib @L tt\n.include @N\n$body\n.control\nop\nprint @E\n.endc\n.end\n"]
+            set rc [run_tool [file join $run sim_$mode.log] ngspice -b $deck]
+            set slog [slurp [file join $run sim_$mode.log]]
+            if {![regexp {= (\S+)} [lindex [regexp -all -inline -line {^\S+ = \S+$} $slog] end] -> val]
+                || ![string is double -strict $val]} {
+                finish $step error 1 "ngspice could not simulate $out (rc $rc); see $run/sim_$mode.log"
+            }
+            lappend detail smoke $val
+        }
     }
     return $detail
+}
+# block_value KEY -- block(KEY) of BLOCKDIR/block.tcl, or "" (read in a child interpreter)
+proc block_value {key} {
+    global blockdir
+    set i [interp create]
+    set v ""
+    if {![catch {$i eval [list source [file join $blockdir block.tcl]]}]} {
+        if {[$i eval [list info exists block($key)]]} { set v [$i eval [list set block($key)]] }
+    }
+    interp delete $i
+    return $v
 }
 
 switch $cmd {
 build {
-    # --- build
+    # --- build: the layout script, then its devices against the schematic's
     set script [file join $blockdir layout $block.tcl]
     need $script "layout script"
     file mkdir $run
-    foreach f [list $mag $gds] { file delete -force $f }
+    clean *.mag *.ext *.gds *.spice *.result *.txt *.lyrdb *.report *.magic.tcl *.log *.anchors.tcl *.sim *.nodes
+    file delete -force [file join $run xschem]
     set rc [run_tool [file join $run build.log] env MR_RUN=$run \
                 magic -dnull -noconsole -rcfile [kit::path magicrc] $script]
     set miss {}
@@ -276,18 +350,23 @@ build {
         if {![file exists $f]} { lappend miss [file tail $f] }
     }
     set log [slurp [file join $run build.log]]
-    set area ""
-    regexp {size ([0-9.]+) x ([0-9.]+) um = ([0-9.]+) um\^2} $log -> w h area
     if {[llength $miss]} {
-        finish build fail [llength $miss] "magic rc $rc; not written: $miss; see $run/build.log"
+        finish build error [llength $miss] "magic rc $rc; not written: $miss; see $run/build.log"
     }
-    finish build pass 0 [list magic_rc $rc mag $mag gds $gds area_um2 $area]
+    set area ""
+    if {![regexp {size ([0-9.]+) x ([0-9.]+) um = ([0-9.]+) um\^2} $log -> w h area]} {
+        finish build error 1 "the layout script printed no 'size W x H um = A um^2' line; see $run/build.log"
+    }
+    if {$area <= 0} { finish build fail 1 "the layout is empty (area $area um^2)" }
+    set d [extract_netlist lvs build]
+    finish build pass 0 [list magic_rc $rc mag $mag gds $gds area_um2 $area devices [dict get $d devices]]
 }
 drc {
     # --- Magic DRC
     need $mag "layout; run 'build' first"
     set out [file join $run drc.magic.txt]
-    magic_run drc [string map [list @B $block @O $out] {
+    clean drc.magic.txt drc.result
+    set rc [magic_run drc [string map [list @B $block @O $out] {
         mr_load @B
         select top cell
         drc on
@@ -298,15 +377,25 @@ drc {
         set f [open @O w]
         puts $f "count $n"
         foreach {why boxes} [drc listall why] { puts $f [list $why [llength $boxes] [lrange $boxes 0 4]] }
+        puts $f "end"
         close $f
-    }]
-    if {![file exists $out]} { finish drc fail 1 "magic DRC produced no $out; see $run/drc.magic.log" }
+    }]]
+    set merr [magic_error drc]
+    if {$merr ne ""} { finish drc fail 1 "no layout to check: $merr" }
+    if {![file exists $out]} { finish drc error 1 "magic DRC produced no $out (rc $rc); see $run/drc.magic.log" }
     set lines [split [string trim [slurp $out]] \n]
     set n [lindex [lindex $lines 0] 1]
-    if {![string is integer -strict $n]} { set n 0 }
+    if {[lindex [lindex $lines 0] 0] ne "count" || ![string is integer -strict $n] || [lindex $lines end] ne "end"} {
+        finish drc error 1 "unreadable Magic DRC report $out"
+    }
     set why {}
     set tot 0
-    foreach l [lrange $lines 1 end] { lappend why [lindex $l 0] [lindex $l 1]; incr tot [lindex $l 1] }
+    foreach l [lrange $lines 1 end-1] {
+        if {[catch {llength $l} k] || $k != 3 || ![string is integer -strict [lindex $l 1]]} {
+            finish drc error 1 "unreadable line in $out: $l"
+        }
+        lappend why [lindex $l 0] [lindex $l 1]; incr tot [lindex $l 1]
+    }
     set n [expr {max($n,$tot)}]
     finish drc [expr {$n == 0 ? "pass" : "fail"}] $n [list style drc(full) rules $why report $out]
 }
@@ -314,71 +403,93 @@ kdrc {
     # --- KLayout DRC
     need $gds "GDS; run 'build' first"
     set rep [file join $run $block.kdrc.lyrdb]
-    file delete -force $rep
+    clean $block.kdrc.lyrdb kdrc.result kdrc.log
+    gds_top kdrc
     set rc [run_tool [file join $run kdrc.log] klayout -b -r [kit::path klayout_drc] \
                 -rd input=$gds -rd top_cell=$block -rd report=$rep \
                 -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1]
-    if {![file exists $rep]} { finish kdrc fail 1 "klayout rc $rc, no report $rep; see $run/kdrc.log" }
-    # count <item> elements per category in the lyrdb XML
+    if {![file exists $rep]} { finish kdrc error 1 "klayout rc $rc, no report $rep; see $run/kdrc.log" }
     set xml [slurp $rep]
+    if {![regexp {</report-database>\s*$} $xml] || ![regexp "<top-cell>$block</top-cell>" $xml]} {
+        finish kdrc error 1 "unreadable or truncated KLayout report $rep (rc $rc)"
+    }
+    # count <item> elements per category in the lyrdb XML
     set items [regexp -all -inline {<item>.*?</item>} $xml]
     set n [llength $items]
     array set per {}
     foreach it $items {
-        if {[regexp {<category>'?([^<']*)'?</category>} $it -> c]} {
-            if {![info exists per($c)]} { set per($c) 0 }
-            incr per($c)
+        if {![regexp {<category>'?([^<']*)'?</category>} $it -> c]} {
+            finish kdrc error 1 "an item without a category in $rep"
         }
+        if {![info exists per($c)]} { set per($c) 0 }
+        incr per($c)
     }
     finish kdrc [expr {$n == 0 ? "pass" : "fail"}] $n [list deck sky130A_mr.drc rules [array get per] report $rep]
 }
 extract {
     # --- extraction
+    clean extract_$mode.result
     finish [step_name] pass 0 [extract_netlist $mode [step_name]]
 }
 lvs {
-    # --- LVS
-    # extract first when the layout netlist is missing or older than the layout
-    set lay [file join $run $block.lvs.spice]
+    # --- LVS: always a fresh extraction, then netgen; the report is parsed
+    clean lvs.result $block.lvs.report lvs.log
     need $mag "layout; run 'build' first"
-    if {![file exists $lay] || [file mtime $lay] <= [file mtime $mag]} { extract_netlist lvs lvs }
-    set sch [sch_netlist]
+    extract_netlist lvs lvs 0
+    set lay [file join $run $block.lvs.spice]
+    set sch [file join $run xschem $block.spice]
     set rep [file join $run $block.lvs.report]
-    file delete -force $rep
-    set rc [run_tool [file join $run lvs.log] netgen -batch lvs "$lay $block" "$sch $block" \
+    set rc [run_tool [file join $run lvs.log] [mr::netgen] -batch lvs "$lay $block" "$sch $block" \
                 [kit::path netgen] $rep]
-    if {![file exists $rep]} { finish lvs fail 1 "netgen wrote no report (rc $rc); see $run/lvs.log" }
+    if {![file exists $rep] || [file size $rep] == 0} { finish lvs error 1 "netgen wrote no report (rc $rc); see $run/lvs.log" }
     set r [slurp $rep]
-    set match [regexp {Circuits match uniquely\.} $r]
-    set finalbad [regexp {Netlists do not match|Final result: Netlists do not match} $r]
+    set verdict [lindex [regexp -all -inline -line {^Final result:.*$} $r] end]
+    if {$verdict eq ""} { finish lvs error 1 "no 'Final result' line in $rep (rc $rc): not judged" }
+    set match [regexp {^Final result: Circuits match uniquely\.} $verdict]
     set props [regexp {Property errors were found} $r]
     # the top cell's pin comparison is the last "Subcircuit pins:" section of the report
     set lastpins [string range $r [string last "Subcircuit pins:" $r] end]
     set pinsok [expr {[string last "Subcircuit pins:" $r] >= 0 && [regexp "Cell pin lists are equivalent" $lastpins]}]
     set pinbad [regexp -nocase {pin list(s)? .*mismatch|Mismatch in pin|pins? .* (do not|does not) match|altered to match} $r]
     set errs {}
-    if {!$match || $finalbad} { lappend errs "circuits do not match uniquely" }
+    if {!$match} { lappend errs "circuits do not match uniquely" }
     if {$props} { lappend errs "property errors" }
     if {$pinbad || !$pinsok} { lappend errs "pin mismatch" }
-    set verdict [lindex [regexp -all -inline -line {^Final result:.*$} $r] end]
-    if {$verdict eq ""} { set verdict [lindex [regexp -all -inline -line {^Circuits match.*$|^Netlists do not match.*$} $r] end] }
     finish lvs [expr {[llength $errs] == 0 ? "pass" : "fail"}] [llength $errs] \
         [list verdict $verdict problems $errs report $rep]
 }
 ring {
-    # --- guard rings
+    # --- guard rings: every gate inside a closed tap ring, and as many gates as the
+    # schematic has transistors (fingers counted)
     need $gds "GDS; run 'build' first"
     set out [file join $run ring.txt]
-    file delete -force $out
+    clean ring.txt ring.result ring.log
+    gds_top ring
     set rc [run_tool [file join $run ring.log] klayout -b -r [file join $flow_dir ring_check.py] \
                 -rd gds=$gds -rd top=$block -rd out=$out]
-    if {![file exists $out]} { finish ring fail 1 "ring check wrote nothing (rc $rc); see $run/ring.log" }
+    if {![file exists $out]} { finish ring error 1 "ring check wrote nothing (rc $rc); see $run/ring.log" }
     set d [string trim [slurp $out]]
-    set n [dict get $d unguarded]
-    finish ring [expr {$n == 0 ? "pass" : "fail"}] $n $d
+    if {[catch {list [dict get $d unguarded] [dict get $d nmos] [dict get $d pmos]} got]
+        || ![string is integer -strict [lindex $got 0]]} {
+        finish ring error 1 "unreadable ring report $out"
+    }
+    lassign $got n nn np
+    set en 0; set ep 0
+    dict for {k c} [sch_inventory] {
+        lassign $k model
+        if {[regexp {nfet|nmos} $model]} { incr en $c } elseif {[regexp {pfet|pmos} $model]} { incr ep $c }
+    }
+    set errs $n
+    set why {}
+    if {$nn != $en} { incr errs; lappend why "$nn NMOS gates in the layout, $en in the schematic" }
+    if {$np != $ep} { incr errs; lappend why "$np PMOS gates in the layout, $ep in the schematic" }
+    if {$n} { lappend why "$n unguarded" }
+    finish ring [expr {$errs == 0 ? "pass" : "fail"}] $errs [dict merge $d [list expected_nmos $en expected_pmos $ep problems $why]]
 }
 fault {
-    # --- fault planting
+    # --- fault planting: apply anchor(NAME) of RUN/BLOCK.anchors.tcl to a copy of the layout
+    #   {paint LAYER X1 Y1 X2 Y2}   {erase LAYERS X1 Y1 X2 Y2}   (microns)
+    #   {magic SCRIPT}              (Magic commands, run after the cell is loaded)
     need $mag "layout; run 'build' first"
     set anch [file join $run $block.anchors.tcl]
     need $anch "fault anchors (written by the layout script)"
@@ -391,20 +502,26 @@ fault {
     foreach f [glob -directory $src *.mag] { file copy $f $run }
     file copy $anch $run
     set a $anchor($mode)
-    switch $mode {
-        space { set op "units microns\nbox values [lrange $a 1 4]\npaint [lindex $a 0]" }
-        open - ring { set op "units microns\nbox values [lrange $a 1 4]\nerase [lindex $a 0]" }
-        devw { set op [dict get $a magic] }
+    switch -- [lindex $a 0] {
+        paint { set op "units microns\nbox values [lrange $a 2 5]\npaint [lindex $a 1]" }
+        erase { set op "units microns\nbox values [lrange $a 2 5]\nerase [lindex $a 1]" }
+        magic { set op [lindex $a 1] }
+        default { bad "anchor($mode) in $anch: unknown operation '[lindex $a 0]'" }
     }
-    magic_run fault [string map [list @B $block @OP $op] {
+    set rc [magic_run fault [string map [list @B $block @OP $op] {
         mr_load @B
         snap internal
         @OP
         mr_load @B
         writeall force
         gds write @B.gds
-    }]
-    if {![file exists [file join $run $block.gds]]} { finish fault fail 1 "no GDS written; see $run/fault.magic.log" }
-    finish fault pass 0 [list kind $mode anchor $a run $run]
+        puts stderr "MR_PLANTED"
+    }]]
+    set merr [magic_error fault]
+    if {$merr ne "" || ![regexp {MR_PLANTED} [slurp [file join $run fault.magic.log]]]
+        || ![file exists [file join $run $block.gds]]} {
+        finish fault error 1 "the plant did not complete (rc $rc $merr); see $run/fault.magic.log"
+    }
+    finish fault pass 0 [list anchor $mode op [lindex $a 0] run $run]
 }
 }

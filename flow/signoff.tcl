@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # signoff.tcl -- the whole sign-off of one block, every step gating:
 #   pre-layout benches (pvt, mc), layout, Magic DRC, KLayout DRC, LVS, guard-ring check,
-#   extraction (C and R+C), post-layout benches, spec check, datasheet.
+#   matching check, extraction (C and R+C), post-layout benches, spec check, datasheet.
+#   The block's own binding rows must all be measured (pre- and post-layout) and met.
 #
 #   tclsh flow/signoff.tcl BLOCK ?-form short|long? ?-out DIR? ?-datasheet block|none|PATH?
 #
@@ -22,9 +23,11 @@ set config [mr::load_block $blk]
 set kitname [kit::select $block(kit)]
 kit::require $kitname
 
-set out [file normalize $opt(-out)]
+set out [mr::check_path [file normalize $opt(-out)] "the run folder"]
 set sim [file join $out sim]
 set lay [file join $out layout]
+# a sign-off starts from nothing: figures and layout files of an earlier run are never judged
+file delete -force $sim $lay [file join $out signoff.result] [file join $out spec.txt]
 file mkdir $sim $lay
 set tcl [info nameofexecutable]
 set flow [file join $mr::root flow]
@@ -60,12 +63,13 @@ step drc      [list {*}$L drc $blk $lay]
 step kdrc     [list {*}$L kdrc $blk $lay]
 step lvs      [list {*}$L lvs $blk $lay]
 step ring     [list {*}$L ring $blk $lay]
+step match    [list $tcl [file join $flow match_check.tcl] $blk $lay]
 step pex      [list {*}$L extract $blk $lay pex]
 step rcx      [list {*}$L extract $blk $lay rcx]
 step post_pex [list {*}$B post $sim -form $opt(-form) -stage pex -dut [file join $lay $cell.pex.spice]]
 step post_rcx [list {*}$B post $sim -form $opt(-form) -stage rcx -dut [file join $lay $cell.rcx.spice]]
 set meas [glob -nocomplain [file join $sim *.meas]]
-step spec     [list $tcl [file join $flow spec_check.tcl] [file join $mr::root spec spec.tsv] {*}[lsort $meas]]
+step spec     [list $tcl [file join $flow spec_check.tcl] [file join $mr::root spec spec.tsv] -block $blk {*}[lsort $meas]]
 file copy -force [file join $out spec.out] [file join $out spec.txt]
 set total [expr {([clock milliseconds] - $t0) / 1000.0}]
 

@@ -19,7 +19,8 @@ if {[selected badinput]} {
         kdrc     [list {*}$L kdrc $b $bo] \
         lvs      [list {*}$L lvs $b $bo] \
         extract  [list {*}$L extract $b $bo pex] \
-        ring     [list {*}$L ring $b $bo]]
+        ring     [list {*}$L ring $b $bo] \
+        match    [list $tcl [file join $root flow match_check.tcl] $b $bo]]
     foreach {name cmd} $steps {
         want nokit/pdk_root_nowhere/$name [sh {PDK_ROOT /nonexistent/pdk} {*}$cmd] 3 {nokit: .*not found}
         want nokit/pdk_root_unset/$name [sh {PDK_ROOT ""} {*}$cmd] 3 {nokit: PDK_ROOT is not set}
@@ -32,6 +33,10 @@ if {[selected badinput]} {
         spec_limit.tsv 4 {max 'five'}
         spec_dup.tsv 5 {defined twice}
         spec_release.tsv 1 {no '@release N'}
+        spec_block.tsv 4 {unknown block 'sqrt_cel'}
+        spec_figure.tsv 3 {unknown figure 'sqrt.eror' of block 'sqrt_cell'}
+        spec_mcn.tsv 3 {must state its sample count}
+        spec_planned.tsv 3 {declared @planned but exists}
     } {
         set f [file join $here cases $case]
         want spec/$case [sh {} $tcl [file join $root flow spec_check.tcl] $f] 2 \
@@ -46,6 +51,20 @@ if {[selected badinput]} {
         want block/$case [sh {} $tcl [file join $root flow bench.tcl] $b pvt $bo -config $f] 2 \
             "error: [string map {. \\.} $f]:$line: .*($pat)"
     }
+    # a run folder the tools cannot take (a blank in it) stops every step before any run
+    set sp "$bo/with space"
+    set Ls [list $tcl [file join $root flow layout_flow.tcl]]
+    foreach {name cmd} [list \
+        bench    [list $tcl [file join $root flow bench.tcl] $b pvt $sp] \
+        signoff  [list $tcl [file join $root flow signoff.tcl] $b -out $sp -datasheet none] \
+        faults   [list $tcl [file join $root flow faults.tcl] $b $sp] \
+        match    [list $tcl [file join $root flow match_check.tcl] $b $sp] \
+        layout   [list {*}$Ls build $b $sp] \
+        drc      [list {*}$Ls drc $b $sp] \
+        lvs      [list {*}$Ls lvs $b $sp]] {
+        want path/space/$name [sh {} {*}$cmd] 2 {holds '<space>', which the tools cannot take in a path}
+    }
+    result path/space/nothing_made [expr {![file exists $sp]}]
     result badinput/nothing_destroyed [expr {[file exists $marker] && ![llength [glob -nocomplain -directory $bo -type d *]]}]
     set after [sh {} git -C $root status --porcelain]
     result badinput/sources_untouched [expr {$before eq $after}] [lindex $after 1]

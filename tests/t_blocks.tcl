@@ -1,4 +1,5 @@
-# t_blocks.tcl -- per block: short-form sign-off (each step a test), planted faults, MC.
+# t_blocks.tcl -- per block: short-form sign-off (each step a test), planted faults.
+# (The Monte Carlo tests are in t_mc.tcl.)
 # Sourced by tests/run.tcl.
 foreach b $blocks {
     set bo [file join $out $b]
@@ -22,29 +23,37 @@ foreach b $blocks {
         if {[file exists [file join $bo spec.txt]]} {
             set h [open [file join $bo spec.txt]]; puts "== spec check ($b)\n[read $h]"; close $h
         }
+        # the datasheet is rewritten byte for byte the same from the same run
+        set d2 [file join $bo datasheet.again.md]
+        sh {} $tcl [file join $root flow datasheet.tcl] $b $bo $d2
+        set same 0
+        if {[file exists $d2] && [file exists [file join $bo datasheet.md]]} {
+            set h [open $d2]; set x [read $h]; close $h
+            set h [open [file join $bo datasheet.md]]; set y [read $h]; close $h
+            set same [expr {$x eq $y && [string length $x] > 0}]
+        }
+        result signoff/$b/datasheet_reproducible $same
     }
     if {[selected faults]} {
+        # every planted fault must be caught by the verdict of its named check, every null
+        # fault must come back NOT CAUGHT; NOT JUDGED (a crash, no data) fails
         puts "== planted faults $b"
+        set i [interp create]
+        $i eval [list source [file join $root blocks $b block.tcl]]
+        set fl [$i eval {array get faults}]
+        interp delete $i
         lassign [sh {} $tcl [file join $root flow faults.tcl] $b $bo] rc text
         puts $text
-        foreach l [split $text \n] {
-            if {[regexp {^fault (\S+)\s+caught by (\S+)} $l -> fn chk]} { result fault/$b/$fn 1 }
-            if {[regexp {^fault (\S+)\s+NOT CAUGHT} $l -> fn]} { result fault/$b/$fn 0 $l }
+        foreach {fn F} [lsort -stride 2 $fl] {
+            set null [expr {[dict exists $F null] && [dict get $F null]}]
+            set l [lsearch -inline -regexp [split $text \n] "^fault $fn\\s"]
+            if {$l eq ""} { result fault/$b/$fn 0 "no verdict line"; continue }
+            if {$null} {
+                result fault/$b/$fn [regexp {NOT CAUGHT, as a null fault must be} $l] $l
+            } else {
+                result fault/$b/$fn [regexp "^fault $fn\\s+caught by" $l] $l
+            }
         }
-        if {$rc != 0 && ![regexp {NOT CAUGHT} $text]} { result fault/$b 0 "faults.tcl exit $rc" }
-    }
-    if {[selected mc]} {
-        # the same seeds twice must give the same figures
-        puts "== Monte Carlo repeatability $b"
-        set m1 [file join $bo mcrep1]; set m2 [file join $bo mcrep2]
-        sh {} $tcl [file join $root flow bench.tcl] $b mc $m1
-        sh {} $tcl [file join $root flow bench.tcl] $b mc $m2
-        set same 0
-        if {[file exists $m1/mc-pre.meas] && [file exists $m2/mc-pre.meas]} {
-            set a [exec grep ^fig $m1/mc-pre.meas]; set c [exec grep ^fig $m2/mc-pre.meas]
-            set same [expr {$a eq $c}]
-        }
-        result mc/$b/repeatable $same
+        result fault/$b/exit [expr {$rc == 0}] "faults.tcl exit $rc"
     }
 }
-
