@@ -28,6 +28,12 @@ if {$opt(-form) ni {short long}} { mr::die 2 "error: -form must be short or long
 if {$opt(-stage) ni {pre pex rcx}} { mr::die 2 "error: -stage must be pre, pex or rcx, not '$opt(-stage)'" }
 if {$opt(-dut) ne "" && ![file exists $opt(-dut)]} { mr::die 2 "error: $opt(-dut): extracted netlist not found" }
 
+# every path a tool is handed must be one it can take (capitals and dots are fine)
+set rundir [file normalize $rundir]
+mr::check_path $rundir "run folder"
+if {$opt(-dut) ne ""} { mr::check_path [file normalize $opt(-dut)] "-dut netlist" }
+if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} { mr::check_path $env(PDK_ROOT) "PDK_ROOT" }
+
 set config [mr::load_block $blk $opt(-config)]
 set kitname [kit::select $block(kit)]
 kit::require $kitname
@@ -89,8 +95,13 @@ if {[dict exists $R $opt(-form)]} { set values [dict merge $values [dict get $R 
 set chunks {0}
 if {[dict exists $values chunks]} { set chunks [dict get $values chunks] }
 
+# the data files carry no header (CACE reads every token as a number): the block names the columns
+if {![info exists bench($bname,columns)] || [llength $bench($bname,columns)] == 0} {
+    mr::die 2 "error: $config:[mr::line_of $config "*bench($bname,*"]: bench($bname,columns) is not set (the names of the data file's columns)"
+}
+set columns $bench($bname,columns)
+
 # ---- netlist the bench ------------------------------------------------------
-set rundir [file normalize $rundir]
 set simdir [file join $rundir $run-$opt(-stage)]
 file delete -force $simdir
 file mkdir $simdir
@@ -137,6 +148,9 @@ set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
 puts "bench $blk/$run ($opt(-stage), $opt(-form)): [llength $cmds] ngspice processes, [mr::jobs] at a time, ${dt} s"
 
 # ---- read data, measure -----------------------------------------------------
+# Fail closed: every line of a data file must hold exactly the block's columns, each a
+# finite number, and a file must hold exactly the expected number of rows.
+set numre {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 set results {}
 array set byc {}
 set order {}
@@ -144,16 +158,26 @@ foreach j $jobs rc $rcs {
     lassign $j n cname data expect
     set log [file rootname $data].log
     if {![file exists $data]} { mr::die 1 "error: run $n ($cname) wrote no data (exit $rc); see $log" }
-    set f [open $data]; gets $f hdr; set rows {}
+    set f [open $data]; set rows {}; set ln 0
     while {[gets $f l] >= 0} {
-        if {[llength $l] != [llength $hdr]} continue
+        incr ln
+        if {[catch {llength $l} nt] || $nt != [llength $columns]} {
+            close $f
+            mr::die 1 "error: $data:$ln: [expr {[string is integer $nt] ? $nt : "unreadable"}] fields, expected [llength $columns] ($columns): '$l'"
+        }
         set r {}
-        foreach k $hdr x $l { dict set r $k $x }
+        foreach k $columns x $l {
+            if {![regexp $numre $x]} {
+                close $f
+                mr::die 1 "error: $data:$ln: column $k is '$x', not a number"
+            }
+            dict set r $k $x
+        }
         lappend rows $r
     }
     close $f
     if {[llength $rows] != $expect} {
-        mr::die 1 "error: run $n ($cname): [llength $rows] of $expect points; see $log"
+        mr::die 1 "error: $data: [llength $rows] rows, expected $expect (run $n, $cname); see $log"
     }
     if {![info exists byc($cname)]} { lappend order $cname; set byc($cname) {} }
     lappend byc($cname) {*}$rows
@@ -164,8 +188,8 @@ set figs [measure $run $results]
 set kind [dict get $R kind]
 set meas [file join $rundir $run-$opt(-stage).meas]
 set fo [open $meas w]
-puts $fo "# block $blk run $run stage $opt(-stage) form $opt(-form) processes [llength $cmds]"
-puts $fo "block $blk"
+puts $fo "# block $block(name) run $run stage $opt(-stage) form $opt(-form) processes [llength $cmds]"
+puts $fo "block $block(name)"
 puts $fo "stage $opt(-stage)"
 puts $fo "kind $kind"
 puts $fo "typical [condname $block(typical)]"

@@ -7,8 +7,13 @@ E {}
 T {DC transfer bench of sqrt_cell (CACE template: CACE\{...\} are filled per condition).
 Ix2 is held at the design level, Ix1 steps over the ratio grid, the bias (Ix1+Ix2)/4 is
 fed into iz and VIZ holds iz; Iz = -i(VIZ). mc_runs > 1 with a *_mm corner gives a
-fixed-seed mismatch Monte Carlo (reset redraws the mismatch each run).
-Output: one line per point: run ratio ix1 ix2 iz iz_ideal} -420 -400 0 0 0.3 0.3 {}
+mismatch Monte Carlo: setseed once (each process its own fixed seed, no .option seed,
+which would re-seed at every reset and repeat one sample), each reset draws a new sample.
+Output: CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data, written by its literal path (ngspice
+lower-cases the value of set), one line per point, no header (CACE reads every token as
+a number): run ratio ix1 ix2 iz iz_ideal iz_lo, the columns named by bench(dc,columns).
+echo prints 6 digits (%G), too few to tell 200 samples apart: iz is Iz rounded to 6 digits
+and iz_lo the rest, Iz = iz + iz_lo to ~12 digits.} -420 -400 0 0 0.3 0.3 {}
 C {sqrt_cell.sym} 200 0 0 0 {name=x1}
 C {devices/lab_pin.sym} 120 -20 0 0 {name=l1 sig_type=std_logic lab=ix1}
 C {devices/lab_pin.sym} 120 20 0 0 {name=l2 sig_type=std_logic lab=ix2}
@@ -34,12 +39,9 @@ C {devices/code_shown.sym} -420 150 0 0 {name=bench only_toplevel=false
 value="
 .lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
 .temp CACE\{temperature\}
-.option seed=CACE\{seed\}
 .control
 set num_threads=1
 setseed CACE\{seed\}
-set out = CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
-echo \\"run ratio ix1 ix2 iz iz_ideal\\" > $out
 let run = 0
 repeat CACE\{mc_runs\}
   reset
@@ -51,7 +53,10 @@ repeat CACE\{mc_runs\}
     op
     let az = -i(VIZ)
     let azid = 0.5 * sqrt(ax1 * CACE\{ix2\})
-    echo \\"$&run $r $&ax1 CACE\{ix2\} $&az $&azid\\" >> $out
+    let azu = 10^(floor(log10(abs(az))) - 5)
+    let azh = floor(az / azu + 0.5) * azu
+    let azl = az - azh
+    echo \\"$&run $r $&ax1 CACE\{ix2\} $&azh $&azid $&azl\\" >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
     destroy all
   end
   let run = run + 1
