@@ -9,7 +9,7 @@ FORM    ?= long
 BUILD   := build
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: help deps signoff test sim mc layout drc lvs pex ring check faults datasheet clean
+.PHONY: help deps signoff test sim mc layout drc lvs pex ring match check faults datasheet clean
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-10s %s\n", $$1, $$2}'
@@ -42,6 +42,9 @@ lvs: layout ## netgen LVS of BLOCK (unique match, no property or pin errors)
 
 ring: layout ## guard-ring check of BLOCK
 	$(TCLSH) flow/layout_flow.tcl ring $(BLOCK) $(abspath $(BUILD)/$(BLOCK)/layout)
+
+match: layout ## matching check of BLOCK (common centroid, unit counts, orientation, end dummies)
+	$(TCLSH) flow/match_check.tcl $(BLOCK) $(abspath $(BUILD)/$(BLOCK)/layout)
 
 pex: layout ## extraction (C, and R+C) and the post-layout benches of BLOCK
 	$(TCLSH) flow/layout_flow.tcl extract $(BLOCK) $(abspath $(BUILD)/$(BLOCK)/layout) pex

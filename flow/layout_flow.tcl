@@ -85,6 +85,9 @@ proc magic_run {name script} {
         cd {@R}
         proc mr_load {c} {
             if {![file exists $c.mag]} { puts stderr "MR_ERROR: no $c.mag in [pwd]"; quit -noprompt }
+            # an empty cell has no paint (rect) and no subcell (use) in its .mag
+            set fh [open $c.mag]; set txt [read $fh]; close $fh
+            if {![regexp -line {^(rect|use) } $txt]} { puts stderr "MR_ERROR: cell $c is empty (no shapes, no subcells)"; quit -noprompt }
             load $c
             select top cell
             # read every subcell now: a lazy read during 'writeall' rounds magscale-2

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # match_check.tcl -- layout matching check of a block's matched device groups (fail-closed).
 #
-#   tclsh flow/match_check.tcl BLOCKDIR RUN
+#   tclsh flow/match_check.tcl BLOCKDIR RUN ?-dump FILE?
 #
 # BLOCKDIR  a block folder (absolute or relative; its last component is the block name BLOCK)
 #           holding block.tcl, which declares the matched groups:
@@ -10,10 +10,20 @@
 #           the dummies the instances named <dummy>_<k>.
 # RUN       an absolute layout run folder holding RUN/BLOCK.mag and its device subcells
 #           (as written by 'tclsh flow/layout_flow.tcl build BLOCK RUN').
+# -dump FILE  judge FILE, a dump in the format of RUN/match.dump, instead of running Magic: no
+#           layout, no kit and no Magic are needed or used; RUN must exist and gets RUN/match.result
+#           (RUN/match.dump is deleted as usual and not written). FILE is read exactly as Magic's
+#           dump is (fail-closed: missing, truncated or malformed is NOT JUDGED, exit 4). FILE may
+#           not be RUN/match.dump itself (deleted first; copy it out to re-judge it). For the
+#           edge tests of the rules (tests/t_match.tcl, fixtures in tests/cases/match/).
 #
 # One Magic session (batch, the kit's magicrc) dumps the top cell's instances to RUN/match.dump:
 # instance name, cell, orientation, bounding box in um and, when the cell is a kit gencell, its
-# model, W, L, nf and m. The rules are then judged here, group by group:
+# model, W, L, nf and m; one Tcl list a line:
+#     top TOPCELL count N
+#     inst NAME cell CELL orient ORIENT bbox {X1 Y1 X2 Y2} params {model M w W l L nf NF m M}   (N lines)
+#     end N
+# The rules are then judged here, group by group:
 #   counts     every device has the same number of units (>= 1), all units are one cell
 #   centroid   each device's centroid (mean of its units' bbox centres) lies within tol_um of
 #              the group's common centroid (mean of all its units), in x and in y
@@ -67,12 +77,19 @@ proc notjudged {reason {detail {}}} {
 }
 proc badargs {msg} {
     puts stderr "match_check: $msg"
-    puts stderr "usage: tclsh flow/match_check.tcl BLOCKDIR RUN   (RUN absolute, holding RUN/BLOCK.mag)"
+    puts stderr "usage: tclsh flow/match_check.tcl BLOCKDIR RUN ?-dump FILE?   (RUN absolute, holding RUN/BLOCK.mag unless -dump)"
     finish error 1 [list reason "bad arguments: $msg"] 2 "bad arguments: $msg"
 }
 
 # ---------------------------------------------------------------- arguments
-if {[llength $argv] != 2} { badargs "need 2 arguments, got [llength $argv]" }
+set dumpfile ""
+set dumpmode 0
+if {[llength $argv] == 4 && [lindex $argv 2] eq "-dump"} {
+    set dumpmode 1
+    set dumpfile [lindex $argv 3]
+    set argv [lrange $argv 0 1]
+}
+if {[llength $argv] != 2} { badargs "need 2 arguments (and optionally -dump FILE), got [llength $argv]" }
 lassign $argv blockarg run
 if {[file pathtype $run] ne "absolute"} { set r $run; set run ""; badargs "RUN must be an absolute path: '$r'" }
 set run [file normalize $run]
@@ -86,6 +103,12 @@ set dump    [file join $run match.dump]
 set dumptmp [file join $run match.dump.part]
 set mtcl    [file join $run match.magic.tcl]
 set mlog    [file join $run match.magic.log]
+if {$dumpmode} {
+    if {$dumpfile eq ""} { badargs "-dump needs a file" }
+    set dumpfile [file normalize $dumpfile]
+    mr::check_path $dumpfile "the dump"
+    if {$dumpfile in [list $dump $dumptmp]} { badargs "-dump $dumpfile: this check deletes it first; copy it out of $run" }
+}
 if {[file isdirectory $run]} {
     foreach f [list [file join $run match.result] $dump $dumptmp $mtcl $mlog] { file delete -force $f }
 }
@@ -130,6 +153,14 @@ foreach grp $groups {
     set grpdef($grp) $g
 }
 
+if {$dumpmode} {
+# ---------------------------------------------------------------- -dump FILE: no kit, layout or Magic
+    if {![file isdirectory $run]} { notjudged "no run folder $run" }
+    if {![file isfile $dumpfile]} { notjudged "no dump $dumpfile" }
+    set dump $dumpfile
+    set mag $dumpfile
+    set mdet [list dump $dumpfile]
+} else {
 # ---------------------------------------------------------------- the kit
 set kitname [kit::select $block(kit)]
 kit::require $kitname
@@ -184,19 +215,25 @@ if {[regexp -line {^MR_ERROR.*$} [slurp $mlog] err]} { notjudged "$err; see $mlo
 if {[regexp -line {^Cell \S+ (couldn't be read|is unavailable).*$} [slurp $mlog] err]} {
     notjudged "a device subcell is missing: '$err'; see $mlog" $mdet
 }
+}
+# (end of the Magic path; with -dump FILE the same reading and judging follow)
 
 # read the dump: first line top/count, then the instances, last line end N
 set lines {}
-foreach l [split [string trim [slurp $dump]] \n] { if {[string trim $l] ne ""} { lappend lines $l } }
+if {[catch {slurp $dump} dtext]} { notjudged "dump $dump is unreadable: $dtext" $mdet }
+foreach l [split [string trim $dtext] \n] { if {[string trim $l] ne ""} { lappend lines $l } }
 if {[llength $lines] < 2} { notjudged "dump $dump is unreadable (too short)" $mdet }
 set head [lindex $lines 0]
 set tail [lindex $lines end]
+if {[catch {llength $head}] || [catch {llength $tail}]} {
+    notjudged "dump $dump is unreadable (header '[string range $head 0 80]', last line '[string range $tail 0 80]' not Tcl lists)" $mdet
+}
 if {[catch {dict get $head top} topname] || [catch {dict get $head count} count]
     || ![string is integer -strict $count] || [lindex $tail 0] ne "end" || [llength $tail] != 2
     || [lindex $tail 1] ne $count} {
     notjudged "dump $dump is unreadable (header '$head', last line '$tail')" $mdet
 }
-if {$topname ne $blk_name} { notjudged "Magic's top cell is '$topname', not $blk_name" $mdet }
+if {$topname ne $blk_name} { notjudged "[expr {$dumpmode ? "the dump's" : "Magic's"}] top cell is '$topname', not $blk_name" $mdet }
 if {$count == 0} { notjudged "top cell $blk_name has no instances ($mag)" $mdet }
 array set I {}
 set names {}
@@ -206,7 +243,7 @@ foreach l [lrange $lines 1 end-1] {
         set nm [lindex $l 1]
         set r [lrange $l 2 end]
         lassign [dict get $r bbox] x1 y1 x2 y2
-        foreach v [list $x1 $y1 $x2 $y2] { if {![string is double -strict $v]} { error "bad bbox" } }
+        foreach v [list $x1 $y1 $x2 $y2] { if {![string is double -strict $v] || !(abs($v) < 1e6)} { error "bad bbox" } }
         if {$x2 <= $x1 || $y2 <= $y1} { error "empty bbox" }
         set cell [dict get $r cell]
         set ori [dict get $r orient]
@@ -284,7 +321,10 @@ foreach grp $groups {
         }
         lappend P "units are not one cell ([join $per {; }])"
     }
-    set ucell [lindex [lsort -unique [lmap u $all {dict get $I($u) cell}]] 0]
+    # the units' cell (the dummies must be of it): the one most units are of
+    set cc {}
+    foreach u $all { dict incr cc [dict get $I($u) cell] }
+    set ucell [lindex [lsort -stride 2 -index 1 -integer -decreasing [lsort -stride 2 -index 0 $cc]] 0]
     # --- common centroid
     set sx 0.0; set sy 0.0
     foreach u $all { set sx [expr {$sx + [dict get $I($u) cx]}]; set sy [expr {$sy + [dict get $I($u) cy]}] }

@@ -33,6 +33,13 @@ With equal beta: sqrt(Ix1) + sqrt(Ix2) = sqrt(I_X) + sqrt(I_Z).
   The user feeds the bias (Ix1 + Ix2)/4 into iz, as the paper does; the rest is Iz.
 * Dummies: four unit devices (MDN, all terminals on vss) close the two rows of the array; they
   are in the schematic so that LVS holds.
+* Matching (checked by flow/match_check.tcl on the group match(core) of block.tcl): MA, MX, MY,
+  MZ have two units each, one in each row, placed so that every device's centroid is the
+  centre of the array (column 3, between the rows; tolerance 0.5 um, measured 0). The rows are
+  mirror images (row 1 drain up, row 2 drain down, sources on the shared middle channel), so
+  every device has one unit of each orientation: an orientation-dependent error (tilt of the
+  implant, source/drain asymmetry) is the same for all four. Each row ends in a dummy on both
+  sides.
 
 Pins: ix1, ix2 (input currents sourced into the cell), iz (output: sinks (Ix1+Ix2)/4 + Iz),
 vdd, vss.
@@ -65,8 +72,12 @@ square law within 1 % from ~1.7 to ~97 uA.
 * Mismatch: sigma(Vth) ~ 8.2 mV / sqrt(5 * 20) = 0.82 mV a unit, 0.58 mV a device, ~1.2 mV around
   the loop. The loop error moves sqrt(I_X) by dV / (2 Vov_X) relative, i.e. I_X by dV / Vov_X
   (~0.35 % at Vov_X ~ 0.33 V), and Iz = I_X - (Ix1+Ix2)/4 magnifies it by I_X/Iz (1 .. 2.25):
-  ~0.4 .. 0.8 % sigma expected from the core alone. The Monte Carlo (datasheet) gives about 1 %
-  at Ix1/Ix2 = 0.25: MT, MR, the PMOS mirror and the replicas add their own mismatch.
+  ~0.4 .. 0.8 % sigma expected from the core alone. The Monte Carlo (datasheet: 200 distinct
+  samples, a new mismatch draw each) gives 0.9 % sigma at Ix1/Ix2 = 0.25: MT, MR, the PMOS
+  mirror and the replicas add their own mismatch. (An earlier run reported 1.06 % from what
+  were only 8 distinct draws: `.option seed` re-seeded every pass.) The error is almost fully
+  correlated over the grid (rho ~ 0.9998 between Ix1/Ix2 = 0.25 and 4): one mismatch pattern
+  of the loop dominates.
 
 ## Rows
 
