@@ -449,15 +449,19 @@ lvs {
     set verdict [lindex [regexp -all -inline -line {^Final result:.*$} $r] end]
     if {$verdict eq ""} { finish lvs error 1 "no 'Final result' line in $rep (rc $rc): not judged" }
     set match [regexp {^Final result: Circuits match uniquely\.} $verdict]
+    # netgen prints the same final line for a pin-only mismatch and a real one: the last
+    # topology line of the report ("Netlists match uniquely" / "do not match") tells them apart
+    set topo [lindex [regexp -all -inline -line {^(Netlists match uniquely|Netlists do not match|Circuits match uniquely)\.?.*$} $r] end]
+    set topo_ok [regexp {match uniquely} $topo]
     set props [regexp {Property errors were found} $r]
     # the top cell's pin comparison is the last "Subcircuit pins:" section of the report
     set lastpins [string range $r [string last "Subcircuit pins:" $r] end]
     set pinsok [expr {[string last "Subcircuit pins:" $r] >= 0 && [regexp "Cell pin lists are equivalent" $lastpins]}]
     set pinbad [regexp -nocase {pin list(s)? .*mismatch|Mismatch in pin|pins? .* (do not|does not) match|altered to match} $r]
     set errs {}
-    if {!$match} { lappend errs "circuits do not match uniquely" }
+    if {!$match && !($topo_ok && [regexp {failed pin matching} $verdict])} { lappend errs "circuits do not match uniquely" }
     if {$props} { lappend errs "property errors" }
-    if {$pinbad || !$pinsok} { lappend errs "pin mismatch" }
+    if {$pinbad || !$pinsok || [regexp {failed pin matching} $verdict]} { lappend errs "pin mismatch" }
     finish lvs [expr {[llength $errs] == 0 ? "pass" : "fail"}] [llength $errs] \
         [list verdict $verdict problems $errs report $rep]
 }
@@ -467,16 +471,21 @@ ring {
     need $gds "GDS; run 'build' first"
     set out [file join $run ring.txt]
     clean ring.txt ring.result ring.log
-    gds_top ring
     set rc [run_tool [file join $run ring.log] klayout -b -r [file join $flow_dir ring_check.py] \
                 -rd gds=$gds -rd top=$block -rd out=$out]
-    if {![file exists $out]} { finish ring error 1 "ring check wrote nothing (rc $rc); see $run/ring.log" }
+    if {![file exists $out]} {
+        if {[file exists [file join $run ring.log]] && [regexp {ring_check: no cell} [slurp [file join $run ring.log]]]} {
+            finish ring fail 1 "no top cell $block in $gds"
+        }
+        finish ring error 1 "ring check wrote nothing (rc $rc); see $run/ring.log"
+    }
     set d [string trim [slurp $out]]
     if {[catch {list [dict get $d unguarded] [dict get $d nmos] [dict get $d pmos]} got]
         || ![string is integer -strict [lindex $got 0]]} {
         finish ring error 1 "unreadable ring report $out"
     }
     lassign $got n nn np
+    if {![dict exists $d shapes] || [dict get $d shapes] == 0} { finish ring fail 1 "top cell $block in $gds is empty (no shapes)" }
     set en 0; set ep 0
     dict for {k c} [sch_inventory] {
         lassign $k model

@@ -7,7 +7,8 @@
 # merged n-tap polygon (tap inside nwell).  A hole = the area enclosed by the polygon's
 # hull minus the polygon itself, so an open ring (no hole) guards nothing.
 # Writes a Tcl dict to `out`: unguarded N nmos N pmos N ptap_rings N ntap_rings N
-# bad {{type x y} ...}.
+# shapes N (all layers, hierarchy included: 0 = an empty cell) bad {{type x y} ...}.
+# A missing top cell writes nothing and says "ring_check: no cell".
 import pya
 
 L_DIFF, L_TAP, L_POLY, L_NWELL = (65, 20), (65, 44), (66, 20), (64, 20)
@@ -46,6 +47,13 @@ def holes(taps):
     return h.merged(), rings
 
 
+shapes = 0
+for li in ly.layer_indexes():
+    it = cell.begin_shapes_rec(li)
+    while not it.at_end():
+        shapes += 1
+        it.next()
+
 ph, nrp = holes(ptap)
 nh, nrn = holes(ntap)
 bad = []
@@ -57,5 +65,5 @@ for kind, g, hole in (("nmos", ngates, ph), ("pmos", pgates, nh)):
             bad.append("{%s %.3f %.3f}" % (kind, c.x * ly.dbu, c.y * ly.dbu))
 
 with open(out, "w") as f:  # noqa: F821
-    f.write("unguarded %d nmos %d pmos %d ptap_rings %d ntap_rings %d bad {%s}\n"
-            % (len(bad), ngates.count(), pgates.count(), nrp, nrn, " ".join(bad)))
+    f.write("unguarded %d nmos %d pmos %d ptap_rings %d ntap_rings %d shapes %d bad {%s}\n"
+            % (len(bad), ngates.count(), pgates.count(), nrp, nrn, shapes, " ".join(bad)))

@@ -1,0 +1,9 @@
+# edgecell -- a test block, not a product block: an NMOS mirror with a diode-connected PMOS
+# load whose layout script (layout/edgecell.tcl) builds variants that sit just inside and just
+# past the limit of each layout gate (DRC, KLayout DRC, LVS, guard rings, device inventory).
+# Used by tests/t_edge_layout.tcl; the variant is chosen with the environment variable MR_CASE.
+# No benches, spec rows or faults: only the layout steps run on it.
+
+set block(kit)   sky130A
+set block(cell)  edgecell
+set block(title) "Layout-gate edge cases (test block): NMOS mirror, diode PMOS load"

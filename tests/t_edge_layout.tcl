@@ -1,0 +1,132 @@
+# t_edge_layout.tcl -- every layout gate just inside and just past its limit.
+# Sourced by tests/run.tcl (group 'edge': tclsh tests/run.tcl -only edge).
+#
+# The test block tests/cases/edge/edgecell (an NMOS mirror with a diode PMOS load, W=5 L=2) is
+# built by flow/layout_flow.tcl in one variant per case (MR_CASE, read by its layout script),
+# each in its own run folder $out/edge/Case.VARIANT, and the gates under test run on it:
+#
+#   variant      what the layout holds                          expected
+#   ok           clean                                          build drc kdrc lvs ring extract: pass
+#   drc_edge     met2 squares 0.140 apart, a met2 strip 0.140 wide  drc kdrc: pass
+#   drc_one      the strip 0.135 wide                            drc kdrc: miss, errors=1 (met2.1)
+#   drc_space    the squares 0.135 apart                         drc kdrc: miss (met2.2)
+#   lvs_prop     M2 W=5.5 (schematic 5)                          build: miss; lvs: property errors
+#   lvs_w_in     M2 W=5.05 (0.995 %; netgen's tolerance is 1 %)  lvs: pass (build: miss, exact W)
+#   lvs_w_out    M2 W=5.06 (1.19 %)                              lvs: property errors
+#   lvs_pin      pin labels in/out swapped                       lvs: pin mismatch
+#   ring_one     M2 outside the p-tap ring                       ring: errors=1, 1 unguarded; drc: pass
+#   dev_missing  M2 not placed                                   build, extract, ring: miss
+#   empty        a top cell with no shapes                       build drc kdrc ring: never a pass
+#
+# Counts measured directly with magic, klayout and netgen: tests/cases/edge/README.md.
+# Each variant's steps run in order in one chain (tests/cases/edge/chain.tcl); the chains run
+# side by side, [mr::jobs] at a time; the verdicts are then checked in the order below.
+
+if {[selected edge]} {
+    puts "== layout gates at their limits (tests/cases/edge/edgecell)"
+    set edge_block [file join $root tests cases edge edgecell]
+    set edge_out [file join $out edge]
+    file mkdir $edge_out
+
+    # checks: VARIANT STEP EXPECT PATTERN -- STEP is {step ?arg?}; EXPECT an exit code, or
+    # 'notpass' (a miss, 1, or not judged, 4, with a FAIL / NOT JUDGED verdict line).
+    # PATTERN is matched against the step's output (the verdict line is 'PASS|FAIL step ...').
+    set edge_checks {
+        ok          build       0 {(?n)^PASS build edgecell: errors=0 .*devices 3}
+        ok          drc         0 {(?n)^PASS drc edgecell: errors=0 }
+        ok          kdrc        0 {(?n)^PASS kdrc edgecell: errors=0 }
+        ok          lvs         0 {(?n)^PASS lvs edgecell: errors=0 .*Circuits match uniquely}
+        ok          ring        0 {(?n)^PASS ring edgecell: errors=0 .*unguarded 0 nmos 2 pmos 1}
+        ok          {extract lvs} 0 {(?n)^PASS extract_lvs edgecell: errors=0 .*devices 3}
+
+        drc_edge    build       0 {(?n)^PASS build edgecell}
+        drc_edge    drc         0 {(?n)^PASS drc edgecell: errors=0 }
+        drc_edge    kdrc        0 {(?n)^PASS kdrc edgecell: errors=0 }
+        drc_one     build       0 {(?n)^PASS build edgecell}
+        drc_one     drc         1 {(?n)^FAIL drc edgecell: errors=1 .*met2\.1}
+        drc_one     kdrc        1 {(?n)^FAIL kdrc edgecell: errors=1 .*m2\.1 1}
+        drc_space   build       0 {(?n)^PASS build edgecell}
+        drc_space   drc         1 {(?n)^FAIL drc edgecell: errors=[12] .*met2\.2}
+        drc_space   kdrc        1 {(?n)^FAIL kdrc edgecell: errors=1 .*m2\.2 1}
+
+        lvs_prop    build       1 {(?n)^FAIL build edgecell: .*devices differ}
+        lvs_prop    lvs         1 {(?n)^FAIL lvs edgecell: errors=1 .*property errors}
+        lvs_w_in    build       1 {(?n)^FAIL build edgecell: .*devices differ}
+        lvs_w_in    lvs         0 {(?n)^PASS lvs edgecell: errors=0 }
+        lvs_w_out   build       1 {(?n)^FAIL build edgecell: .*devices differ}
+        lvs_w_out   lvs         1 {(?n)^FAIL lvs edgecell: errors=1 .*property errors}
+        lvs_pin     build       0 {(?n)^PASS build edgecell}
+        lvs_pin     lvs         1 {(?n)^FAIL lvs edgecell: errors=1 .*problems {{pin mismatch}}}
+
+        ring_one    build       0 {(?n)^PASS build edgecell}
+        ring_one    drc         0 {(?n)^PASS drc edgecell: errors=0 }
+        ring_one    ring        1 {(?n)^FAIL ring edgecell: errors=1 .*unguarded 1 }
+
+        dev_missing build       1 {(?n)^FAIL build edgecell: .*devices differ}
+        dev_missing {extract lvs} 1 {(?n)^FAIL extract_lvs edgecell: .*devices differ}
+        dev_missing ring        1 {(?n)^FAIL ring edgecell: .*1 NMOS gates in the layout, 2 in the schematic}
+
+        empty       build       notpass {}
+        empty       drc         notpass {}
+        empty       kdrc        notpass {}
+        empty       ring        notpass {}
+    }
+
+    # one chain a variant: its steps in the order of the checks
+    set edge_chains [dict create]
+    foreach {v s code pat} $edge_checks { dict lappend edge_chains $v $s }
+
+    proc edge_drain {ch v} {
+        read $ch
+        if {[eof $ch]} {
+            fconfigure $ch -blocking 1
+            if {[catch {close $ch} msg]} { set ::edge_msg($v) $msg }
+            incr ::edge_running -1
+        }
+    }
+    set edge_queue [dict keys $edge_chains]
+    set edge_running 0
+    set edge_jobs [mr::jobs]
+    set t_edge [clock milliseconds]
+    while {[llength $edge_queue] || $edge_running > 0} {
+        while {$edge_running < $edge_jobs && [llength $edge_queue]} {
+            set v [lindex $edge_queue 0]
+            set edge_queue [lrange $edge_queue 1 end]
+            set rf [file join $edge_out Case.$v.steps]
+            file delete -force $rf
+            set ch [open |[list env MR_CASE=$v $tcl [file join $root tests cases edge chain.tcl] \
+                               $rf $edge_block [file join $edge_out Case.$v] [dict get $edge_chains $v] 2>@1] r]
+            fconfigure $ch -blocking 0
+            fileevent $ch readable [list edge_drain $ch $v]
+            incr edge_running
+        }
+        vwait edge_running
+    }
+    puts "   [dict size $edge_chains] variants, $edge_jobs at a time: [format %.1f [expr {([clock milliseconds]-$t_edge)/1000.0}]] s"
+
+    # the recorded {step rc output} of each variant's chain
+    array set edge_rec {}
+    foreach v [dict keys $edge_chains] {
+        set rf [file join $edge_out Case.$v.steps]
+        if {![file exists $rf]} continue
+        set h [open $rf]; set recs [read $h]; close $h
+        if {[catch {llength $recs} n] || $n % 3} continue
+        foreach {s rc text} $recs { set edge_rec($v,$s) [list $rc $text] }
+    }
+    foreach {v s code pat} $edge_checks {
+        set name edge/$v/[join $s _]
+        if {![info exists edge_rec($v,$s)]} {
+            set why "no record of the step in [file join $edge_out Case.$v.steps]"
+            if {[info exists edge_msg($v)]} { append why ": $edge_msg($v)" }
+            result $name 0 $why
+            continue
+        }
+        if {$code eq "notpass"} {
+            lassign $edge_rec($v,$s) rc text
+            set ok [expr {$rc in {1 4} && [regexp -line {^(FAIL|NOT JUDGED) } $text]}]
+            result $name $ok "(exit $rc, wanted 1 or 4 and a FAIL/NOT JUDGED verdict): [string range [string trim $text] 0 300]"
+        } else {
+            want $name $edge_rec($v,$s) $code $pat
+        }
+    }
+}

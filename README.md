@@ -64,7 +64,7 @@ The tests (`tests/run.tcl`, one file a group `tests/t_*.tcl`) hold every gate at
 stage, from synthetic figures; `t_edge_layout.tcl` lays out a small test block
 (`tests/cases/edge/edgecell`) with exactly one DRC violation per deck, the spacing exactly at
 the rule, one LVS property error, one pin error, one unguarded device, one missing device and
-an empty cell; `t_mc.tcl` counts distinct Monte Carlo samples; `t_install.tcl` hides tools
+an empty cell; `t_match.tcl` feeds the matching check dumps with a unit moved just past and just inside the centroid tolerance, a unit or dummy missing, a unit flipped; `t_mc.tcl` counts distinct Monte Carlo samples; `t_install.tcl` hides tools
 from `flow/install-deps.sh --check`; `t_blocks.tcl` signs off each block and plants its faults.
 
 Bad input stops a step with a clear message and destroys nothing: a missing kit or an unknown kit
