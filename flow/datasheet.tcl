@@ -62,10 +62,10 @@ foreach id [dict get $spec order] {
         if {[dict get $res id] ne $id} continue
         set any 1
         lappend md "| $id | [dict get $res stage] | [f2 [dict get $res typ]] | [f2 [dict get $res worst]] |\
-[dict get $res corner] | [spec::limit $r] [dict get $r unit] | [f2 [dict get $res margin]] |\
+[dict get $res corner] | [spec::limit $r] | [f2 [dict get $res margin]] |\
 [expr {[dict get $res pass] ? {pass} : {**FAIL**}}] |"
     }
-    if {!$any} { lappend md "| $id | - | - | - | - | [spec::limit $r] [dict get $r unit] | - | not measured |" }
+    if {!$any} { lappend md "| $id | - | - | - | - | [spec::limit $r] | - | not measured |" }
 }
 lappend md ""
 

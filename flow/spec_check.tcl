@@ -210,6 +210,7 @@ proc spec::margin {r v} {
 proc spec::limit {r} {
     set lo [dict get $r min]; set hi [dict get $r max]
     set s [expr {$lo ne "-" && $hi ne "-" ? "$lo..$hi" : ($lo ne "-" ? ">= $lo" : "<= $hi")}]
+    append s " [dict get $r unit]"
     if {[dict exists $r nmin]} { append s " (n >= [dict get $r nmin])" }
     return $s
 }
@@ -317,10 +318,10 @@ proc spec::report {spec results scope} {
             if {[dict get $res why] ne ""} { set margin [dict get $res why] }
             lappend lines [format $fmt $id [dict get $res stage] [dict get $r class] [spec::fmt [dict get $res typ]] \
                 [spec::fmt [dict get $res worst]] [dict get $res corner] \
-                "[spec::limit $r] [dict get $r unit]" $margin $ok [dict get $r brief]]
+                "[spec::limit $r]" $margin $ok [dict get $r brief]]
         }
         if {![llength $got]} {
-            lappend lines [format $fmt $id - [dict get $r class] - - - "[spec::limit $r] [dict get $r unit]" - "n/m" [dict get $r brief]]
+            lappend lines [format $fmt $id - [dict get $r class] - - - "[spec::limit $r]" - "n/m" [dict get $r brief]]
         }
         set k [lsearch -exact $scoped $id]
         if {$k >= 0} {
