@@ -19,7 +19,7 @@
 #     0 pass, 1 miss (the gate's verdict), 2 bad arguments or missing input, 3 nokit,
 #     4 not judged (a tool crashed, a report is missing or unreadable, the cell is empty).
 # Block-specific things live in BLOCKDIR/layout/BLOCK.tcl (Magic script, run with
-# MR_RUN=RUN; MR_CASE passes through) which must write RUN/BLOCK.mag, RUN/BLOCK.gds and
+# MR_RUN=RUN and MR_FLOW=this folder, for flow/magic_lib.tcl; MR_CASE passes through) which must write RUN/BLOCK.mag, RUN/BLOCK.gds and
 # RUN/BLOCK.anchors.tcl. Schematic: BLOCKDIR/xschem/BLOCK.sch. Kit: block(kit), or $MR_KIT.
 
 set flow_dir [file dirname [file normalize [info script]]]
@@ -346,7 +346,7 @@ build {
     file mkdir $run
     clean *.mag *.ext *.gds *.spice *.result *.txt *.lyrdb *.report *.magic.tcl *.log *.anchors.tcl *.sim *.nodes
     file delete -force [file join $run xschem]
-    set rc [run_tool [file join $run build.log] env MR_RUN=$run \
+    set rc [run_tool [file join $run build.log] env MR_RUN=$run MR_FLOW=$flow_dir \
                 magic -dnull -noconsole -rcfile [kit::path magicrc] $script]
     set miss {}
     foreach f [list $mag $gds [file join $run $block.anchors.tcl]] {

@@ -55,5 +55,16 @@ foreach b $blocks {
             }
         }
         result fault/$b/exit [expr {$rc == 0}] "faults.tcl exit $rc"
+        # a check that cannot run (here: no finished layout to plant into) is NOT JUDGED,
+        # never a catch
+        set nl [lsearch -inline -all -index 1 -regexp [lmap {fn F} $fl {list $fn [dict get $F kind]}] layout]
+        if {[llength $nl]} {
+            set fn [lindex $nl 0 0]
+            set empty [file join $out NoLayout.$b]
+            file delete -force $empty
+            file mkdir $empty
+            lassign [sh {} $tcl [file join $root flow faults.tcl] $b $empty $fn] rc text
+            result fault/$b/not_judged [expr {$rc == 1 && [regexp "fault $fn\\s+NOT JUDGED" $text]}] "(exit $rc) $text"
+        }
     }
 }

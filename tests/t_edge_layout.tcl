@@ -70,6 +70,8 @@ if {[selected edge]} {
         empty       drc         notpass {}
         empty       kdrc        notpass {}
         empty       ring        notpass {}
+        empty       lvs         notpass {}
+        empty       {extract lvs} notpass {}
     }
 
     # one chain a variant: its steps in the order of the checks
@@ -128,5 +130,19 @@ if {[selected edge]} {
         } else {
             want $name $edge_rec($v,$s) $code $pat
         }
+    }
+
+    # a reused run folder: a clean build, then an empty one in the same folder; nothing the
+    # first build left (.ext files, netlists, reports) may make a later step pass
+    set st [file join $edge_out Case.Stale]
+    file delete -force $st
+    set L [list $tcl [file join $root flow layout_flow.tcl]]
+    lassign [sh {MR_CASE ok} {*}$L build $edge_block $st] rc1
+    foreach s {lvs {extract lvs} drc ring} { sh {MR_CASE ok} {*}$L {*}[lindex $s 0] $edge_block $st {*}[lrange $s 1 end] }
+    lassign [sh {MR_CASE empty} {*}$L build $edge_block $st] rc2
+    result edge/stale/builds [expr {$rc1 == 0 && $rc2 == 1}] "ok build exit $rc1, empty build exit $rc2"
+    foreach s {lvs {extract lvs} drc kdrc ring} {
+        lassign [sh {} {*}$L {*}[lindex $s 0] $edge_block $st {*}[lrange $s 1 end]] rc text
+        result edge/stale/[join $s _] [expr {$rc in {1 4} && [regexp -line {^(FAIL|NOT JUDGED) } $text]}] "(exit $rc): [string range [string trim $text] 0 200]"
     }
 }

@@ -1,6 +1,6 @@
 # sqrt_cell.tcl -- Magic layout script for the translinear square-root cell (sky130A).
 #
-#   MR_RUN=/abs/run/folder magic -dnull -noconsole \
+#   MR_RUN=/abs/run/folder MR_FLOW=/abs/checkout/flow magic -dnull -noconsole \
 #       -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc blocks/sqrt_cell/layout/sqrt_cell.tcl
 #
 # Writes into $MR_RUN: sqrt_cell.mag (+ generated device cells), sqrt_cell.gds and
@@ -24,24 +24,12 @@
 # A, X, Y, Z are common-centroid about the centre of the 2x7 array (column 3).
 # Coordinates in this script are Magic internal units (snap internal: 1 unit = 0.005 um).
 
-if {![info exists ::env(MR_RUN)] || $::env(MR_RUN) eq ""} {
-    puts stderr "sqrt_cell.tcl: MR_RUN (absolute run folder) is not set"
-    quit -noprompt
-}
-set run $::env(MR_RUN)
-file mkdir $run
-cd $run
-
+# the shared helpers (R, RING, STRIP, mr_layout_start): flow/magic_lib.tcl, found by MR_FLOW
+if {[catch {source [file join $::env(MR_FLOW) magic_lib.tcl]}]} { puts stderr "MR_FLOW (the flow folder holding magic_lib.tcl) is not set"; quit -noprompt }
+set run [mr_layout_start]
 set top sqrt_cell
-snap internal
-units internal
-drc off
 
 # ---------------------------------------------------------------- helpers
-proc R {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
 # via1 (0.26 um) centred on x y
 proc V1 {x y} { R via1 [expr {$x-26}] [expr {$y-26}] [expr {$x+26}] [expr {$y+26}] }
 # via stack metal2 -> metal1 -> li on a tap ring centred on x y
@@ -49,31 +37,6 @@ proc STACK {x y} {
     R metal1 [expr {$x-50}] [expr {$y-50}] [expr {$x+50}] [expr {$y+50}]
     R viali  [expr {$x-17}] [expr {$y-17}] [expr {$x+17}] [expr {$y+17}]
     V1 $x $y
-}
-# closed tap ring: outer box x1 y1 x2 y2, width w (tap + contact line + li)
-proc RING {tap cont x1 y1 x2 y2 w} {
-    set c1 [expr {($w-34)/2}]
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1+$w}] \
-                          $x1 [expr {$y2-$w}] $x2 $y2 \
-                          $x1 $y1 [expr {$x1+$w}] $y2 \
-                          [expr {$x2-$w}] $y1 $x2 $y2] {
-        R $tap $a $b $c $d
-        R locali $a $b $c $d
-    }
-    # contact line along the ring centre
-    set cx1 [expr {$x1+$c1}]; set cy1 [expr {$y1+$c1}]
-    set cx2 [expr {$x2-$c1}]; set cy2 [expr {$y2-$c1}]
-    R $cont $cx1 $cy1 $cx2 [expr {$cy1+34}]
-    R $cont $cx1 [expr {$cy2-34}] $cx2 $cy2
-    R $cont $cx1 $cy1 [expr {$cx1+34}] $cy2
-    R $cont [expr {$cx2-34}] $cy1 $cx2 $cy2
-}
-# horizontal tap strip (merged into a ring at both ends)
-proc STRIP {tap cont x1 y1 x2 y2} {
-    R $tap $x1 $y1 $x2 $y2
-    R locali $x1 $y1 $x2 $y2
-    set c1 [expr {(($y2-$y1)-34)/2}]
-    R $cont [expr {$x1+$c1}] [expr {$y1+$c1}] [expr {$x2-$c1}] [expr {$y2-$c1}]
 }
 
 # ---------------------------------------------------------------- devices
@@ -262,14 +225,7 @@ foreach {n} {ix1 ix2 iz vdd vss} {
 }
 
 # ---------------------------------------------------------------- write
-select top cell
-set bb [box values]
-puts "sqrt_cell bbox (internal, 0.005 um): $bb"
-lassign $bb bx1 by1 bx2 by2
-set wum [expr {($bx2-$bx1)/200.0}]; set hum [expr {($by2-$by1)/200.0}]
-puts [format "sqrt_cell size %.2f x %.2f um = %.1f um^2" $wum $hum [expr {$wum*$hum}]]
-writeall force
-gds write $top.gds
+lassign [mr_layout_write $top] bx1 by1 bx2 by2
 
 # ---------------------------------------------------------------- fault anchors
 # Each anchor is one plant that flow/layout_flow.tcl 'fault' applies to a copy:

@@ -1,7 +1,7 @@
 # edgecell.tcl -- Magic layout script of the test block edgecell (sky130A), in variants that sit
 # just inside and just past the limit of each layout gate (tests/t_edge_layout.tcl).
 #
-#   MR_RUN=/abs/run/folder MR_CASE=variant magic -dnull -noconsole \
+#   MR_RUN=/abs/run/folder MR_FLOW=/abs/checkout/flow MR_CASE=variant magic -dnull -noconsole \
 #       -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/cases/edge/edgecell/layout/edgecell.tcl
 #
 # Writes into $MR_RUN: edgecell.mag (+ generated device cells), edgecell.gds, edgecell.anchors.tcl.
@@ -31,10 +31,8 @@
 #
 # Coordinates: Magic internal units (snap internal: 1 unit = 0.005 um).
 
-if {![info exists ::env(MR_RUN)] || $::env(MR_RUN) eq ""} {
-    puts stderr "edgecell.tcl: MR_RUN (absolute run folder) is not set"
-    quit -noprompt
-}
+# the shared helpers (R, RING, STRIP, mr_layout_start): flow/magic_lib.tcl, found by MR_FLOW
+if {[catch {source [file join $::env(MR_FLOW) magic_lib.tcl]}]} { puts stderr "MR_FLOW (the flow folder holding magic_lib.tcl) is not set"; quit -noprompt }
 set case ok
 if {[info exists ::env(MR_CASE)] && $::env(MR_CASE) ne ""} { set case $::env(MR_CASE) }
 set cases {ok drc_edge drc_one drc_space lvs_prop lvs_w_in lvs_w_out lvs_pin ring_one dev_missing empty}
@@ -43,20 +41,10 @@ if {$case ni $cases} {
     quit -noprompt
 }
 puts "edgecell variant: $case"
-set run $::env(MR_RUN)
-file mkdir $run
-cd $run
-
+set run [mr_layout_start]
 set top edgecell
-snap internal
-units internal
-drc off
 
 # ---------------------------------------------------------------- helpers
-proc R {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
 # via1 (0.26 um) on a 0.5 um metal1 pad, centred on x y
 proc V1 {x y} {
     R metal1 [expr {$x-50}] [expr {$y-50}] [expr {$x+50}] [expr {$y+50}]
@@ -66,23 +54,6 @@ proc V1 {x y} {
 proc VL {x y} {
     R metal1 [expr {$x-50}] [expr {$y-50}] [expr {$x+50}] [expr {$y+50}]
     R viali  [expr {$x-17}] [expr {$y-17}] [expr {$x+17}] [expr {$y+17}]
-}
-# closed tap ring: outer box x1 y1 x2 y2, width w (tap + li + a contact line in the middle)
-proc RING {tap cont x1 y1 x2 y2 w} {
-    set c1 [expr {($w-34)/2}]
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1+$w}] \
-                          $x1 [expr {$y2-$w}] $x2 $y2 \
-                          $x1 $y1 [expr {$x1+$w}] $y2 \
-                          [expr {$x2-$w}] $y1 $x2 $y2] {
-        R $tap $a $b $c $d
-        R locali $a $b $c $d
-    }
-    set cx1 [expr {$x1+$c1}]; set cy1 [expr {$y1+$c1}]
-    set cx2 [expr {$x2-$c1}]; set cy2 [expr {$y2-$c1}]
-    R $cont $cx1 $cy1 $cx2 [expr {$cy1+34}]
-    R $cont $cx1 [expr {$cy2-34}] $cx2 $cy2
-    R $cont $cx1 $cy1 [expr {$cx1+34}] $cy2
-    R $cont [expr {$cx2-34}] $cy1 $cx2 $cy2
 }
 # a pin: label on LAYER over a 0.2 um box centred on x y, port number IDX
 proc PIN {name layer x y idx use} {
@@ -228,14 +199,7 @@ PIN vdd   metal1 [expr {$px1+50}] $Ybus 3 power
 PIN vss   metal1 [expr {$nx1+50}] $Ybus 4 ground
 
 # ---------------------------------------------------------------- write
-select top cell
-set bb [box values]
-puts "edgecell bbox (internal, 0.005 um): $bb"
-lassign $bb bx1 by1 bx2 by2
-set wum [expr {($bx2-$bx1)/200.0}]; set hum [expr {($by2-$by1)/200.0}]
-puts [format "edgecell size %.2f x %.2f um = %.1f um^2" $wum $hum [expr {$wum*$hum}]]
-writeall force
-gds write $top.gds
+lassign [mr_layout_write $top] bx1 by1 bx2 by2
 
 set f [open $top.anchors.tcl w]
 puts $f "# edgecell (variant $case): no fault anchors; the variants themselves are the faults"
