@@ -32,7 +32,6 @@ if {$opt(-dut) ne "" && ![file exists $opt(-dut)]} { mr::die 2 "error: $opt(-dut
 set rundir [file normalize $rundir]
 mr::check_path $rundir "run folder"
 if {$opt(-dut) ne ""} { mr::check_path [file normalize $opt(-dut)] "-dut netlist" }
-if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} { mr::check_path $env(PDK_ROOT) "PDK_ROOT" }
 
 set config [mr::load_block $blk $opt(-config)]
 set kitname [kit::select $block(kit)]

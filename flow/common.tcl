@@ -138,12 +138,38 @@ proc mr::line_of {file pattern} {
 }
 
 # mr::run LOG CMD... -- run CMD with its output into LOG; returns the exit code (never throws).
+# A command that could not start at all returns 127 and says why at the end of LOG.
 proc mr::run {log args} {
     if {[catch {exec {*}$args >& $log} msg opts]} {
         set ec [dict get $opts -errorcode]
-        return [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} { return [lindex $ec 2] }
+        set f [open $log a]; puts $f "mr::run: $msg"; close $f
+        return 127
     }
     return 0
+}
+
+# mr::slurp FILE / mr::spit FILE TEXT -- a whole file read / written
+proc mr::slurp {path} { set f [open $path r]; set s [read $f]; close $f; return $s }
+proc mr::spit {path text} { set f [open $path w]; puts -nonewline $f $text; close $f }
+
+# mr::peek CONFIG -- the arrays a block file sets (block bench runs faults match ...), read in a
+# child interpreter so that nothing of it runs here: a dict NAME -> {KEY VALUE ...}.
+# Throws the file's own error.
+proc mr::peek {config} {
+    set i [interp create]
+    if {[catch {$i eval [list source $config]} msg]} { interp delete $i; return -code error $msg }
+    set out [dict create]
+    foreach a [$i eval {info vars}] {
+        if {[$i eval [list array exists $a]]} { dict set out $a [$i eval [list array get $a]] }
+    }
+    interp delete $i
+    return $out
+}
+# mr::peek_value CONFIG ARRAY KEY ?DEFAULT? -- one element of such an array, or DEFAULT
+proc mr::peek_value {config arr key {default ""}} {
+    if {[catch {mr::peek $config} d] || ![dict exists $d $arr $key]} { return $default }
+    return [dict get $d $arr $key]
 }
 
 # mr::pool CMDS ?MAX? -- run commands (each a Tcl list: argv; its output is read and

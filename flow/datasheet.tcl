@@ -17,7 +17,7 @@ set run [file normalize $run]
 set sres [file join $run signoff.result]
 if {![file exists $sres]} { mr::die 2 "error: $sres not found: run flow/signoff.tcl first" }
 
-proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+interp alias {} slurp {} mr::slurp
 proc f2 {v {fmt %.2f}} { if {$v eq "" || ![string is double -strict $v]} { return "-" }; return [format $fmt $v] }
 
 set steps {}

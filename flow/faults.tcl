@@ -109,7 +109,7 @@ foreach name $names {
             }
             set barg $copy
             set frun [file join $dir layout]
-            set needlay [expr {[llength [lmap c $checks {expr {$c in {spec} ? [continue] : $c}}]] > 0}]
+            set needlay [expr {[llength [lsearch -all -inline -not -exact $checks spec]] > 0}]
             if {$needlay} {
                 set r [run_check [file join $dir build.out] $tcl [file join $flow layout_flow.tcl] build $copy $frun]
                 if {$r ne "pass"} { set plant "the copy did not lay out ($r); see $dir/build.out" }

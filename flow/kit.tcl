@@ -47,6 +47,9 @@ proc kit::require {kitname} {
     }
     set name $kitname
     set root [file normalize $dir]
+    # every kit file goes to ngspice, Magic, xschem: the path must be one they can take
+    # (mr::check_path, flow/common.tcl, which every step sources first)
+    mr::check_path $root "the kit folder"
     return $root
 }
 

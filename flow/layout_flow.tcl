@@ -36,8 +36,8 @@ proc bad {msg} { puts stderr "layout_flow: $msg"; exit 2 }
 proc need {path what} {
     if {![file exists $path]} { bad "missing input: $path ($what)" }
 }
-proc slurp {path} { set f [open $path r]; set s [read $f]; close $f; return $s }
-proc spit {path text} { set f [open $path w]; puts -nonewline $f $text; close $f }
+interp alias {} slurp {} mr::slurp
+interp alias {} spit {} mr::spit
 
 # finish STEP STATUS ERRORS DETAIL -- write RUN/STEP.result, print verdict, exit
 #   STATUS pass (exit 0), fail (exit 1: the gate says miss), error (exit 4: not judged)
@@ -52,18 +52,6 @@ proc finish {step status errors detail} {
     exit [dict get {pass 0 fail 1 error 4} $status]
 }
 
-# run a program with output to a log; returns the exit code (never throws)
-proc run_tool {log args} {
-    set rc 0
-    if {[catch {exec {*}$args >& $log} msg opts]} {
-        set ec [dict get $opts -errorcode]
-        if {[lindex $ec 0] eq "CHILDSTATUS"} { set rc [lindex $ec 2] } else {
-            set rc 127
-            set f [open $log a]; puts $f "layout_flow: $msg"; close $f
-        }
-    }
-    return $rc
-}
 
 # clean PATTERN... -- delete the files of RUN matching the glob patterns (never folders
 # outside RUN, never anything else): each step's outputs and derived files before it runs
@@ -99,7 +87,7 @@ proc magic_run {name script} {
     }]
     file delete -force [file join $run $name.magic.log]
     spit $tcl "$pre\n$script\nquit -noprompt\n"
-    set rc [run_tool [file join $run $name.magic.log] env MR_RUN=$run \
+    set rc [mr::run [file join $run $name.magic.log] env MR_RUN=$run \
                 magic -dnull -noconsole -rcfile [kit::path magicrc] $tcl]
     return $rc
 }
@@ -122,7 +110,7 @@ proc sch_netlist {} {
     file mkdir $out
     set here [pwd]
     cd [file dirname $sch]
-    set rc [run_tool [file join $run xschem.log] xschem -n -s -q -x --rcfile [kit::path xschemrc] \
+    set rc [mr::run [file join $run xschem.log] xschem -n -s -q -x --rcfile [kit::path xschemrc] \
                 -o $out --tcl {set lvs_netlist 1} [file tail $sch]]
     cd $here
     set net [file join $out $block.spice]
@@ -172,13 +160,9 @@ if {$cmd eq "extract"} {
 if {![file isdirectory $blockdir]} { bad "missing input: $blockdir (no such block)" }
 
 # the block's kit (set block(kit) in BLOCKDIR/block.tcl), or $MR_KIT
-set bkit sky130A
-if {[file exists [file join $blockdir block.tcl]]} {
-    regexp -line {^\s*set\s+block\(kit\)\s+(\S+)} [slurp [file join $blockdir block.tcl]] -> bkit
-}
+set bkit [mr::peek_value [file join $blockdir block.tcl] block kit sky130A]
 set kitname [kit::select $bkit]
 kit::require $kitname
-mr::check_path $kit::root "the kit folder"
 proc step_name {} {
     global cmd mode
     return [expr {$mode eq "" || $cmd eq "fault" ? $cmd : "${cmd}_$mode"}]
@@ -195,7 +179,7 @@ proc gds_top {step} {
     global run gds block flow_dir
     set out [file join $run gds_top.txt]
     file delete -force $out
-    set rc [run_tool [file join $run gds_top.log] klayout -b -r [file join $flow_dir gds_top.py] \
+    set rc [mr::run [file join $run gds_top.log] klayout -b -r [file join $flow_dir gds_top.py] \
                 -rd gds=$gds -rd top=$block -rd out=$out]
     if {![file exists $out] || [catch {dict get [string trim [slurp $out]] shapes} n]} {
         finish $step error 1 "KLayout could not read $gds (rc $rc); see $run/gds_top.log"
@@ -315,7 +299,7 @@ proc extract_netlist {mode step {inventory 1}} {
             lassign $smoke body expr
             spit $deck [string map [list @L [kit::path spicelib] @N $out @B $block @E $expr] \
                 "* extracted-netlist smoke test\n.lib @L tt\n.include @N\n$body\n.control\nop\nprint @E\n.endc\n.end\n"]
-            set rc [run_tool [file join $run sim_$mode.log] ngspice -b $deck]
+            set rc [mr::run [file join $run sim_$mode.log] ngspice -b $deck]
             set slog [slurp [file join $run sim_$mode.log]]
             if {![regexp {= (\S+)} [lindex [regexp -all -inline -line {^\S+ = \S+$} $slog] end] -> val]
                 || ![string is double -strict $val]} {
@@ -326,16 +310,10 @@ proc extract_netlist {mode step {inventory 1}} {
     }
     return $detail
 }
-# block_value KEY -- block(KEY) of BLOCKDIR/block.tcl, or "" (read in a child interpreter)
+# block_value KEY -- block(KEY) of BLOCKDIR/block.tcl, or ""
 proc block_value {key} {
     global blockdir
-    set i [interp create]
-    set v ""
-    if {![catch {$i eval [list source [file join $blockdir block.tcl]]}]} {
-        if {[$i eval [list info exists block($key)]]} { set v [$i eval [list set block($key)]] }
-    }
-    interp delete $i
-    return $v
+    return [mr::peek_value [file join $blockdir block.tcl] block $key]
 }
 
 switch $cmd {
@@ -346,7 +324,7 @@ build {
     file mkdir $run
     clean *.mag *.ext *.gds *.spice *.result *.txt *.lyrdb *.report *.magic.tcl *.log *.anchors.tcl *.sim *.nodes
     file delete -force [file join $run xschem]
-    set rc [run_tool [file join $run build.log] env MR_RUN=$run MR_FLOW=$flow_dir \
+    set rc [mr::run [file join $run build.log] env MR_RUN=$run MR_FLOW=$flow_dir \
                 magic -dnull -noconsole -rcfile [kit::path magicrc] $script]
     set miss {}
     foreach f [list $mag $gds [file join $run $block.anchors.tcl]] {
@@ -408,7 +386,7 @@ kdrc {
     set rep [file join $run $block.kdrc.lyrdb]
     clean $block.kdrc.lyrdb kdrc.result kdrc.log
     gds_top kdrc
-    set rc [run_tool [file join $run kdrc.log] klayout -b -r [kit::path klayout_drc] \
+    set rc [mr::run [file join $run kdrc.log] klayout -b -r [kit::path klayout_drc] \
                 -rd input=$gds -rd top_cell=$block -rd report=$rep \
                 -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1]
     if {![file exists $rep]} { finish kdrc error 1 "klayout rc $rc, no report $rep; see $run/kdrc.log" }
@@ -442,7 +420,7 @@ lvs {
     set lay [file join $run $block.lvs.spice]
     set sch [file join $run xschem $block.spice]
     set rep [file join $run $block.lvs.report]
-    set rc [run_tool [file join $run lvs.log] [mr::netgen] -batch lvs "$lay $block" "$sch $block" \
+    set rc [mr::run [file join $run lvs.log] [mr::netgen] -batch lvs "$lay $block" "$sch $block" \
                 [kit::path netgen] $rep]
     if {![file exists $rep] || [file size $rep] == 0} { finish lvs error 1 "netgen wrote no report (rc $rc); see $run/lvs.log" }
     set r [slurp $rep]
@@ -471,7 +449,7 @@ ring {
     need $gds "GDS; run 'build' first"
     set out [file join $run ring.txt]
     clean ring.txt ring.result ring.log
-    set rc [run_tool [file join $run ring.log] klayout -b -r [file join $flow_dir ring_check.py] \
+    set rc [mr::run [file join $run ring.log] klayout -b -r [file join $flow_dir ring_check.py] \
                 -rd gds=$gds -rd top=$block -rd out=$out]
     if {![file exists $out]} {
         if {[file exists [file join $run ring.log]] && [regexp {ring_check: no cell} [slurp [file join $run ring.log]]]} {

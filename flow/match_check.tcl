@@ -51,8 +51,8 @@ set t0 [clock milliseconds]
 set blk_name "?"
 set run ""
 
-proc slurp {path} { set f [open $path r]; set s [read $f]; close $f; return $s }
-proc spit {path text} { set f [open $path w]; puts -nonewline $f $text; close $f }
+interp alias {} slurp {} mr::slurp
+interp alias {} spit {} mr::spit
 
 # finish STATUS ERRORS DETAIL ?CODE? ?SHORT? -- write RUN/match.result, print the verdict, exit.
 proc finish {status errors detail {code ""} {short ""}} {

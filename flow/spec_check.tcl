@@ -21,6 +21,7 @@
 # From '@release 1' on, an unmet list that is not empty is a miss as well.
 # Sourced (not run) it only defines the spec:: procs, for the datasheet writer.
 
+source [file join [file dirname [info script]] common.tcl]
 namespace eval spec {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable stages {pre pex rcx}
@@ -43,17 +44,9 @@ proc spec::blocks {} {
     variable root
     set out [dict create]
     foreach cfg [lsort [glob -nocomplain [file join $root blocks * block.tcl]]] {
-        set name [file tail [file dirname $cfg]]
-        set i [interp create]
-        set figs {}
-        if {[catch {$i eval [list source $cfg]} msg]} {
-            interp delete $i
-            puts stderr "error: $cfg: $msg"
-            exit 2
-        }
-        if {[$i eval {info exists block(figures)}]} { set figs [$i eval {set block(figures)}] }
-        interp delete $i
-        dict set out $name $figs
+        if {[catch {mr::peek $cfg} d]} { puts stderr "error: $cfg: $d"; exit 2 }
+        set figs [expr {[dict exists $d block figures] ? [dict get $d block figures] : {}}]
+        dict set out [file tail [file dirname $cfg]] $figs
     }
     return $out
 }

@@ -38,10 +38,7 @@ foreach b $blocks {
         # every planted fault must be caught by the verdict of its named check, every null
         # fault must come back NOT CAUGHT; NOT JUDGED (a crash, no data) fails
         puts "== planted faults $b"
-        set i [interp create]
-        $i eval [list source [file join $root blocks $b block.tcl]]
-        set fl [$i eval {array get faults}]
-        interp delete $i
+        set fl [dict get [mr::peek [file join $root blocks $b block.tcl]] faults]
         lassign [sh {} $tcl [file join $root flow faults.tcl] $b $bo] rc text
         puts $text
         foreach {fn F} [lsort -stride 2 $fl] {

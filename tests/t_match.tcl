@@ -37,10 +37,7 @@ if {[selected match]} {
     set mclean [file join $here cases match sqrt_cell.dump]
 
     # the group, read from block.tcl in a child interpreter
-    set i [interp create]
-    $i eval [list source [file join $mblk block.tcl]]
-    set mgrp [$i eval {set match(core)}]
-    interp delete $i
+    set mgrp [mr::peek_value [file join $mblk block.tcl] match core]
     set mdevs [dict get $mgrp devices]
     set mdummy [dict get $mgrp dummy]
     set mtol [dict get $mgrp tol_um]

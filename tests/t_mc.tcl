@@ -15,22 +15,17 @@
 
 # mc_config FILE -- what the tests need from a block file, read in a child interpreter
 proc mc_config {file} {
-    set i [interp create]
-    set res {}
-    if {![catch {$i eval [list source $file]}] && [$i eval {info exists runs(mc)}]} {
-        set R [$i eval {set runs(mc)}]
-        set bn [dict get $R bench]
-        set v [$i eval [list set bench($bn,fixed)]]
-        if {[$i eval [list info exists bench($bn,short)]]} { set v [dict merge $v [$i eval [list set bench($bn,short)]]] }
-        if {[dict exists $R short]} { set v [dict merge $v [dict get $R short]] }
-        set cols {}
-        if {[$i eval [list info exists bench($bn,columns)]]} { set cols [$i eval [list set bench($bn,columns)]] }
-        set res [dict create bench $bn template [$i eval [list set bench($bn,template)]] \
-            chunks [expr {[dict exists $v chunks] ? [dict get $v chunks] : {0}}] \
-            mc_runs [dict get $v mc_runs] columns $cols]
-    }
-    interp delete $i
-    return $res
+    if {[catch {mr::peek $file} d] || ![dict exists $d runs mc]} { return {} }
+    set R [dict get $d runs mc]
+    set bn [dict get $R bench]
+    set B [dict get $d bench]
+    set v [dict get $B $bn,fixed]
+    if {[dict exists $B $bn,short]} { set v [dict merge $v [dict get $B $bn,short]] }
+    if {[dict exists $R short]} { set v [dict merge $v [dict get $R short]] }
+    set cols [expr {[dict exists $B $bn,columns] ? [dict get $B $bn,columns] : {}}]
+    return [dict create bench $bn template [dict get $B $bn,template] \
+        chunks [expr {[dict exists $v chunks] ? [dict get $v chunks] : {0}}] \
+        mc_runs [dict get $v mc_runs] columns $cols]
 }
 
 # mc_samples SIMDIR COLUMNS -- dict {file run} -> list of printed rows without the run column
