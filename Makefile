@@ -9,7 +9,7 @@ FORM    ?= long
 BUILD   := build
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: help deps signoff test sim mc layout drc lvs pex ring match check faults datasheet clean
+.PHONY: help deps analysis signoff test sim mc layout drc lvs pex ring match check faults datasheet clean
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-10s %s\n", $$1, $$2}'
@@ -18,7 +18,10 @@ help: ## list the targets
 deps: ## check the tools the flow needs; install from Debian's packages what is missing
 	@bash flow/install-deps.sh
 
-signoff: deps ## MAIN JOB: long-form sign-off of every block; regenerates blocks/*/datasheet.md
+analysis: deps ## hand analysis: square-law fits, eq. (11), the design plan -> analysis/report.md, plan.tsv
+	$(TCLSH) analysis/report.tcl -out $(BUILD)/analysis
+
+signoff: deps analysis ## MAIN JOB: hand analysis, then the long-form sign-off of every block (datasheets)
 	@set -e; for b in $(BLOCKS); do $(TCLSH) flow/signoff.tcl $$b -form $(FORM) -out $(BUILD)/$$b; done
 
 test: deps ## THE TESTS (CI): short-form sign-off, planted faults, bad input, MC repeatability

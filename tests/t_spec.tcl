@@ -7,7 +7,8 @@
 # a non-typical corner (and a typ row is not judged by a non-typical corner); an mc row by its
 # figure and by its sample count. Then what the gate must refuse or not judge: nothing
 # measured, an unmeasured row, a negative Monte Carlo figure, a NaN, a typical condition that
-# matches nothing, a .meas of an unknown block.
+# matches nothing, a .meas of an unknown block. Last, the table itself (its own section below):
+# the brief's figures, the factor of 2, confirmed:/revised:, the fixed mark and -fix.
 if {[selected spec]} {
     puts "== spec gate at its limits"
     source [file join $root flow spec_check.tcl]
@@ -152,4 +153,246 @@ if {[selected spec]} {
     set empty [file join $sdir Empty.Build]
     file mkdir $empty
     want spec/make_check_empty [sh {} make -s -C $root check BUILD=$empty] 2 {nothing measured}
+}
+
+# The table itself: the brief's figures, the factor of 2, the fixed mark and -fix. Every
+# refusal is exit 2 with 'error: FILE:LINE:'; a table that passes gives 0 with -table-only.
+# Tables are written under $out (the one-row cases: '@release 0', '@planned demo', the row at
+# line 3) or copied from tests/cases/fixed/ (a table fixed at the mark, release 1, whose
+# fingerprints were computed outside the checker) and then changed; nothing in the tree is
+# written.
+if {[selected spec]} {
+    puts "== spec table: brief figures, the factor of 2, the fixed mark"
+    set fdir [file join $out spec.Fixed]
+    file delete -force $fdir
+    file mkdir $fdir
+    set checker [file join $root flow spec_check.tcl]
+    set fixture [file join $root tests cases fixed]
+    # a path as a regexp that matches it literally
+    proc rq {s} { return [regsub -all {\W} $s {\\&}] }
+    proc slurpb {f} { set h [open $f rb]; set t [read $h]; close $h; return $t }
+    proc spitb {f t} { set h [open $f wb]; puts -nonewline $h $t; close $h }
+    proc run_checker {args} { global tcl checker; return [sh {} $tcl $checker {*}$args] }
+    # one_row NAME ROW -> a table holding ROW at line 3
+    proc one_row {name row} {
+        global fdir
+        set f [file join $fdir $name.tsv]
+        spitb $f "@release 0\n@planned demo\n$row\n"
+        return $f
+    }
+    proc demo_row {id class lo hi unit brief note} {
+        return "$id | demo | $class | $id | typ | $lo | $hi | $unit | $brief | $note"
+    }
+    # fixture NAME -> a copy of the fixed table in its own folder: {table fixedfile}
+    proc fixture {name} {
+        global fdir fixture
+        set d [file join $fdir $name]
+        file mkdir $d
+        file copy -force [file join $fixture table.tsv] [file join $fixture fixed.tsv] $d
+        return [list [file join $d table.tsv] [file join $d fixed.tsv]]
+    }
+    # edit FILE MAP -- string map on a file's bytes (the edit must change something)
+    proc edit {f map} {
+        set t [slurpb $f]
+        set n [string map $map $t]
+        if {$n eq $t} { error "edit of $f changed nothing: $map" }
+        spitb $f $n
+    }
+    proc line_of_text {f pat} {
+        set n 0
+        foreach l [split [slurpb $f] \n] { incr n; if {[string match $pat $l]} { return $n } }
+        return 0
+    }
+    set why "the hand analysis of issue 6 shows it"
+    set ok {spec table: ok}
+
+    # --- the factor of 2, per kind and side: just past (refused), just inside, exactly 2
+    set db2 [expr {20.0 * log10(2.0)}]
+    foreach {name lo hi unit brief code pat} [list \
+        min_past_low        4.99  -  ratio {10 -} 2 {min 4.99 ratio against the brief's >= 10 ratio: a factor of 2.004} \
+        min_past_high       20.02 -  ratio {10 -} 2 {min 20.02 ratio against the brief's >= 10 ratio: a factor of 2.002} \
+        max_past_high       - 300.1e-6 A {- 150e-6} 2 {max 300.1e-6 A against the brief's <= 150e-6 A: a factor of 2.0006} \
+        max_past_low        - 74.9e-6  A {- 150e-6} 2 {max 74.9e-6 A against the brief's <= 150e-6 A: a factor of 2.002} \
+        db_past_loose       - -28.97 dB {- -35} 2 {max -28.97 dB is 6.03 dB from the brief's <= -35 dB, a factor of 2.00} \
+        db_past_tight       - -41.03 dB {- -35} 2 {max -41.03 dB is 6.03 dB from the brief's <= -35 dB, a factor of 2.00} \
+        window_past_wide    48.99 91.01 % {59.5 80.5} 2 {the window 48.99..91.01 % has a half-width of 21.01, the brief's 59.5..80.5 % 10.5: a factor of 2.00095} \
+        window_past_narrow  64.76 75.24 % {59.5 80.5} 2 {the window 64.76..75.24 % has a half-width of 5.24, the brief's 59.5..80.5 % 10.5: a factor of 2.0038} \
+        window_centre_moved 60.5 81.5 % {59.5 80.5} 2 {the window 60.5..81.5 % is centred on 71, the brief's 59.5..80.5 % on 70} \
+        sign_change         -10 - ratio {10 -} 2 {min -10 ratio against the brief's >= 10 ratio: a factor of -1, the sign changed} \
+        min_inside_low      5.0026 - ratio {10 -} 0 $ok \
+        min_inside_high     19.99 -  ratio {10 -} 0 $ok \
+        max_inside_high     - 299.85e-6 A {- 150e-6} 0 $ok \
+        max_inside_low      - 75.04e-6  A {- 150e-6} 0 $ok \
+        db_inside_loose     - -28.98 dB {- -35} 0 $ok \
+        db_inside_tight     - -41.02 dB {- -35} 0 $ok \
+        window_inside_wide  49.01 90.99 % {59.5 80.5} 0 $ok \
+        window_inside_narrow 64.74 75.26 % {59.5 80.5} 0 $ok \
+        factor2_min_low     5  - ratio {10 -} 0 $ok \
+        factor2_min_high    20 - ratio {10 -} 0 $ok \
+        factor2_max_high    - 300e-6 A {- 150e-6} 0 $ok \
+        factor2_max_low     - 75e-6  A {- 150e-6} 0 $ok \
+        factor2_db_loose    - [format %.15g [expr {-35 + $db2}]] dB {- -35} 0 $ok \
+        factor2_db_tight    - [format %.15g [expr {-35 - $db2}]] dB {- -35} 0 $ok \
+        factor2_window_wide 49 91 % {59.5 80.5} 0 $ok \
+        factor2_window_narrow 64.75 75.25 % {59.5 80.5} 0 $ok \
+        window_about_zero   -4 4 % {-2 2} 0 $ok \
+    ] {
+        set f [one_row $name [demo_row demo.x binding $lo $hi $unit $brief "revised: $why"]]
+        if {$code == 2} { set pat "error: [rq $f]:3: row 'demo.x': $pat" }
+        want spec/brief/$name [run_checker -table-only $f] $code $pat
+    }
+
+    # --- the marks: confirmed/revised and their reason; the sides; the brief field itself
+    foreach {name lo hi unit brief note pat} [list \
+        revised_no_reason       5 - ratio {10 -} "revised:" {'revised:' needs a written reason of 15 characters at least} \
+        revised_short_reason    5 - ratio {10 -} "revised: too tight" {'revised:' needs a written reason of 15 characters at least.*got 'too tight'} \
+        revised_reason_cut_at_semicolon 5 - ratio {10 -} "revised: too tight; the rest of this note is long" {'revised:' needs a written reason of 15 characters at least.*got 'too tight'} \
+        revised_own_limit       1e1 - ratio {10 -} "revised: $why" {says 'revised:' but its limit >= 1e1 ratio is the brief's own \(>= 10 ratio\)} \
+        confirmed_changed       12 - ratio {10 -} "confirmed: $why" {says 'confirmed:' but its limit >= 12 ratio differs from the brief's >= 10 ratio} \
+        no_mark                 10 - ratio {10 -} "the sweep of Io2" {must hold exactly one 'confirmed: REASON' or 'revised: REASON' \(0 found\)} \
+        two_marks               12 - ratio {10 -} "confirmed: $why; revised: $why" {exactly one 'confirmed: REASON' or 'revised: REASON' \(2 found\)} \
+        side_removed            - 80.5 % {59.5 80.5} "revised: $why" {the limit <= 80.5 % has not the sides of the brief's 59.5..80.5 %} \
+        side_added              10 100 ratio {10 -} "revised: $why" {the limit 10..100 ratio has not the sides of the brief's >= 10 ratio} \
+        nobrief_revised         -2 2 % - "revised: $why" {says 'revised:' but has no brief figure \(brief '-'\): nothing to revise against} \
+        nobrief_no_note         -2 2 % - "" {none of the brief's figures \(brief '-'\): its note must say where the limit comes from} \
+        brief_free_text         10 - ratio {>= 10:1} "confirmed: $why" {brief '>= 10:1' must be '-'} \
+        brief_both_dash         10 - ratio {- -} "confirmed: $why" {brief '- -' gives no figure} \
+        brief_window_empty      1 2 % {2 1} "confirmed: $why" {brief window '2 1' is empty} \
+        brief_zero_one_sided    - 0 % {- 0} "confirmed: $why" {the brief's <= 0 % is 0, which no factor can move} \
+    ] {
+        set f [one_row $name [demo_row demo.x binding $lo $hi $unit $brief $note]]
+        want spec/brief/$name [run_checker -table-only $f] 2 "error: [rq $f]:3: row 'demo.x'.*$pat"
+    }
+    # a stretch row with a brief figure is held to the same rule
+    set f [one_row stretch_past [demo_row demo.x stretch - -28.97 dB {- -35} "revised: $why"]]
+    want spec/brief/stretch_past [run_checker -table-only $f] 2 "error: [rq $f]:3: row 'demo.x': max -28.97 dB is 6.03 dB"
+    # the report prints the brief's figure beside the limit, '(revised)' when it differs
+    set f [one_row report [join [list [demo_row demo.a binding 5 - ratio {10 -} "revised: $why"] \
+        [demo_row demo.b binding - -35 dB {- -35} "confirmed: $why"] [demo_row demo.c binding -2 2 % - "cell limit"]] \n]]
+    want spec/brief/report_revised [run_checker $f] 4 {demo.a .*>= 5 ratio .* brief >= 10 ratio \(revised\)\n}
+    want spec/brief/report_confirmed [run_checker $f] 4 {demo.b .*<= -35 dB .* brief <= -35 dB\n}
+    want spec/brief/report_none [run_checker $f] 4 {demo.c .*-2..2 % .* -\n}
+    # the project's own table passes; each malformed case of tests/cases fails for its own
+    # reason only: with that one fault repaired the table passes
+    want spec/table/real [run_checker -table-only [file join $root spec spec.tsv]] 0 $ok
+    want spec/table/real_report [run_checker [file join $root spec spec.tsv]] 4 {NOT JUDGED \(nothing measured}
+    foreach {case map} {
+        spec_block.tsv   {"sqrt_cel |" "sqrt_cell |"}
+        spec_class.tsv   {gating binding}
+        spec_dup.tsv     {"| pvt | - | 5 |" "| pvt | - | 5 |" "bad.row | sqrt_cell | binding | sqrt.err | pvt" "bad.row2 | sqrt_cell | binding | sqrt.err | pvt"}
+        spec_fields.tsv  {"| % | -" "| % | - | note"}
+        spec_figure.tsv  {sqrt.eror sqrt.err}
+        spec_limit.tsv   {five 5}
+        spec_mcn.tsv     {"| mc |" "| mc>=30 |"}
+        spec_planned.tsv {" sqrt_cell" ""}
+        spec_release.tsv {"ok.row" "@release 0\nok.row"}
+    } {
+        set f [file join $fdir repaired_$case]
+        spitb $f [string map $map [slurpb [file join $root tests cases $case]]]
+        want spec/table/repaired/$case [run_checker -table-only $f] 0 $ok
+    }
+
+    # --- the fixed mark
+    lassign [fixture accepted] t x
+    want spec/fixed/fixture_accepted [run_checker -table-only $t] 0 {ok \(7 rows, 5 binding, 6 with a brief figure; 6 rows fixed in}
+    want spec/fixed/fixture_report [run_checker $t] 4 {NOT JUDGED \(nothing measured}
+    lassign [fixture realigned] t x
+    edit $t {"demo.span  | demo | binding | demo.span | typ | 10    |" "demo.span|demo|binding|demo.span|typ|10|"}
+    want spec/fixed/whitespace_is_no_change [run_checker -table-only $t] 0 $ok
+    lassign [fixture missing_file] t x
+    file delete $x
+    want spec/fixed/missing_file [run_checker -table-only $t] 2 "error: [rq $t]:8: the fixed rows' file [rq $x] does not exist"
+    lassign [fixture malformed_digest] t x
+    edit $x {6390911b4d0ab0b4 6390911b4d0ab0b4-}
+    want spec/fixed/malformed_digest [run_checker -table-only $t] 2 "error: [rq $x]:2: fingerprint of 'demo.span' is not a sha256"
+    lassign [fixture malformed_fields] t x
+    edit $x {"demo.thd d630" "demo.thd extra d630"}
+    want spec/fixed/malformed_fields [run_checker -table-only $t] 2 "error: [rq $x]:4: 3 fields, expected 'ID SHA256'"
+    lassign [fixture duplicate_id] t x
+    spitb $x "[slurpb $x]demo.span 6390911b4d0ab0b43104937ff1c18b6472c15b3e22f28c23123d4fa9349d22e6\n"
+    want spec/fixed/duplicate_id [run_checker -table-only $t] 2 "error: [rq $x]:8: row 'demo.span' fixed twice \\(first at line 2\\)"
+    lassign [fixture limit_changed] t x
+    # 200e-6 -> 202e-6: still a sound revision, refused only for the mark
+    edit $t {"| 200e-6 |" "| 202e-6 |"}
+    want spec/fixed/limit_changed [run_checker -table-only $t] 2 "error: [rq $t]:10: row 'demo.idd' changed after the table was fixed \\([rq $x]:3\\)"
+    lassign [fixture cell_limit_changed] t x
+    edit $t {"| -2    | 2      |" "| -2.02 | 2.02   |"}
+    want spec/fixed/cell_limit_changed [run_checker -table-only $t] 2 "error: [rq $t]:13: row 'demo.err' changed after the table was fixed \\([rq $x]:6\\)"
+    lassign [fixture note_changed] t x
+    edit $t {"12:1 at tt" "12:1 at tt (NOTES.md)"}
+    want spec/fixed/note_changed [run_checker -table-only $t] 2 "error: [rq $t]:9: row 'demo.span' changed after the table was fixed \\([rq $x]:2\\)"
+    lassign [fixture stretch_changed] t x
+    edit $t {"measured -42 dB" "measured -42 dB in 2019"}
+    want spec/fixed/stretch_changed [run_checker -table-only $t] 2 "error: [rq $t]:14: row 'demo.thd42' changed after the table was fixed \\([rq $x]:7\\)"
+    lassign [fixture row_gone] t x
+    spitb $t [regsub -line {^demo\.thd .*\n} [slurpb $t] ""]
+    want spec/fixed/row_gone [run_checker -table-only $t] 2 "error: [rq $t]:8: row 'demo.thd' was fixed \\([rq $x]:4\\) and is gone"
+    lassign [fixture brief_row_unfixed] t x
+    spitb $t "[slurpb $t][demo_row demo.lin binding - 5 % {- 5} "confirmed: $why"]\n"
+    want spec/fixed/brief_row_unfixed [run_checker -table-only $t] 2 "error: [rq $t]:16: row 'demo.lin' holds a brief figure and is not fixed"
+    lassign [fixture brief_row_unlisted] t x
+    spitb $x [regsub -line {^demo\.thd .*\n} [slurpb $x] ""]
+    want spec/fixed/brief_row_unlisted [run_checker -table-only $t] 2 "error: [rq $t]:11: row 'demo.thd' holds a brief figure and is not fixed"
+    lassign [fixture cell_row_unfixed] t x
+    spitb $t "[slurpb $t][demo_row demo.off binding -1 1 % - "cell limit: the offset budget"]\n"
+    want spec/fixed/cell_row_unfixed [run_checker -table-only $t] 0 "note: row demo.off: not fixed yet.*\n$ok"
+    want spec/fixed/cell_row_unfixed_report [run_checker $t] 4 "note: row demo.off: not fixed yet"
+    set f [file join $fdir release1.tsv]
+    spitb $f "@release 1\n@planned demo\n[demo_row demo.x binding 10 - ratio {10 -} "confirmed: $why"]\n"
+    want spec/fixed/release1_unfixed [run_checker -table-only $f] 2 "error: [rq $f]:1: release 1: a release needs a fixed table"
+    lassign [fixture fixed_twice] t x
+    edit $t {"@fixed fixed.tsv" "@fixed fixed.tsv\n@fixed other.tsv"}
+    want spec/fixed/fixed_twice [run_checker -table-only $t] 2 "error: [rq $t]:9: a second '@fixed' line \\(the first at line 8\\)"
+
+    # --- -fix: appends the binding rows not yet fixed, never rewrites a line
+    lassign [fixture fix_append] t x
+    set before [slurpb $x]
+    set lin [demo_row demo.lin binding - 5 % {- 5} "confirmed: $why \$y \[z\]"]
+    set off [demo_row demo.off binding -1 1 % - "cell limit: the offset budget"]
+    set drift [demo_row demo.drift stretch - 5 % {- 5} "confirmed: $why"]
+    spitb $t "[slurpb $t]$lin\n$off\n$drift\n"
+    want spec/fix/appends_missing [run_checker -fix $t] 0 "added 2 fingerprints to [rq $x]:\n  demo.lin \[0-9a-f\]{64}\n  demo.off \[0-9a-f\]{64}$"
+    set after [slurpb $x]
+    # the digest of a row computed here, outside the checker: its canonical text on stdin
+    proc canon_sha {row} {
+        set c "[join [lmap p [split $row |] {string trim $p}] |]\n"
+        return [lindex [exec sha256sum << [encoding convertto utf-8 $c]] 0]
+    }
+    set want_tail "demo.lin [canon_sha $lin]\ndemo.off [canon_sha $off]\n"
+    result spec/fix/existing_lines_byte_identical [expr {[string first $before $after] == 0}] "the old lines changed"
+    result spec/fix/appended_exactly [expr {[string range $after [string length $before] end] eq $want_tail}] \
+        "appended: [string range $after [string length $before] end]"
+    want spec/fix/then_accepted [run_checker -table-only $t] 0 "^$ok"
+    want spec/fix/second_run [run_checker -fix $t] 0 {nothing to add, every binding row is fixed}
+    result spec/fix/second_run_adds_nothing [expr {[slurpb $x] eq $after}]
+    lassign [fixture fix_changed] t x
+    set before [slurpb $x]
+    edit $t {"| 200e-6 |" "| 202e-6 |"}
+    spitb $t "[slurpb $t]$off\n"
+    want spec/fix/refuses_changed [run_checker -fix $t] 2 "error: [rq $t]:10: row 'demo.idd' changed after the table was fixed"
+    result spec/fix/refused_writes_nothing [expr {[slurpb $x] eq $before}]
+    lassign [fixture fix_gone] t x
+    spitb $t [regsub -line {^demo\.thd .*\n} [slurpb $t] ""]
+    want spec/fix/refuses_gone [run_checker -fix $t] 2 "error: [rq $t]:8: row 'demo.thd' was fixed \\([rq $x]:4\\) and is gone"
+    lassign [fixture fix_malformed] t x
+    edit $x {6390911b4d0ab0b4 6390911b4d0ab0b4-}
+    want spec/fix/refuses_malformed [run_checker -fix $t] 2 "error: [rq $x]:2: fingerprint of 'demo.span' is not a sha256"
+    set f [one_row fix_bad_row [demo_row demo.x binding 4.99 - ratio {10 -} "revised: $why"]]
+    spitb $f "@fixed fixed.tsv\n[slurpb $f]"
+    want spec/fix/refuses_bad_row [run_checker -fix $f] 2 "error: [rq $f]:4: row 'demo.x': min 4.99 ratio"
+    result spec/fix/bad_row_writes_nothing [expr {![file exists [file join $fdir fixed.tsv]]}]
+    set f [file join $fdir fix_no_mark.tsv]
+    spitb $f "@release 0\n@planned demo\n[demo_row demo.x binding 10 - ratio {10 -} "confirmed: $why"]\n"
+    want spec/fix/refuses_no_fixed_line [run_checker -fix $f] 2 "error: [rq $f]:1: no '@fixed FILE' line"
+    # a table fixed for the first time: the file is made, with every binding row (no stretch)
+    set d [file join $fdir fix_new]
+    file mkdir $d
+    set f [file join $d spec.tsv]
+    spitb $f "@release 0\n@planned demo\n@fixed Fixed.Rows.tsv\n[demo_row demo.x binding 10 - ratio {10 -} "confirmed: $why"]\n$off\n$drift\n"
+    set nf [file join $d Fixed.Rows.tsv]
+    want spec/fix/creates_file [run_checker -fix $f] 0 "added 2 fingerprints to [rq $nf]"
+    set t [expr {[file exists $nf] ? [slurpb $nf] : ""}]
+    result spec/fix/created_content [expr {[string match "# fingerprints*" $t] && \
+        [regexp -all -line {^demo\.\S+ [0-9a-f]{64}$} $t] == 2 && [string first demo.drift $t] < 0}] $t
+    want spec/fix/created_then_accepted [run_checker -table-only $f] 0 "^$ok"
 }
