@@ -90,7 +90,7 @@ Notation: Ib the class-A bias of the output PMOS, Iout = Ib + A sin(wt), A = m I
 | amplitude A | 70 % of Ib (1.4 uA) | the brief; windows checked at the tolerance's top, 80.5 % |
 | output PMOS | W/L = 1.10 (W = 5.5, L = 5) | the 70 % swing Ib (1 +/- 0.7) = 0.6 .. 3.4 uA centred (geometric mean) in the pfet's 1 % window common to tt/ss/ff x -40..125 C, 0.435 .. 4.049 uA at W/L = 1; L = 5 um (the fitted W = L = 5 pfet has the L = 20 window; a sixteenth of the W = L = 20 gate capacitance) |
 | Io1 | 2 uA at tt 27 C (k1 = 1.0 Ib) | Ix1/Ix2 of the square-root cell = Iout/Io1 stays around 1 (0.15 .. 2.4 over the swing and temperature), the middle of the cell's range; Ix3 = 1/2 sqrt(Io1 Iout) ~ Ib/2 |
-| replica | W/L = 2.20 = 2 x the output's, Vovr = 0.239 V | Io1 = beta_rep/2 Vovr^2: at twice the output's W/L the replica's current density (0.91 uA a square) sits inside the window (0.435 .. 4.05 uA a square), where the output swing is not needed; Io1 then moves with beta: 1.51 .. 2.61 uA over corners and temperature |
+| replica | W/L = 2.20 = 2 x the output's, Vovr = 0.239 V | Io1 = beta_rep/2 Vovr^2: at twice the output's W/L the replica's current density (0.91 uA a square) sits inside the window (0.435 .. 4.05 uA a square); Io1 then moves with beta: 1.51 .. 2.61 uA over corners and temperature |
 | gin | 0.50 | the squarers' input |Ix| = gin A + Io2 must stay well inside 4 Ix3; at gin = 1 the top Io2 falls to 0.05 Ib (searched: gin 0.35..1, the product gin Io2top that sets f is largest at 0.5-0.7 and gin = 0.5 costs less current) |
 | Io2 range | 16.7 nA .. 0.500 uA (30:1) | top: the largest Io2 (step 0.01 Ib; feasible 0.58 uA, rounded down to 0.05 Ib) for which one W/L of the squarer devices keeps all their currents, 108 nA .. 2.07 uA, inside the nfet's 1 % window and under the headroom at 2.7 V with a 1.25x margin at both ends, at every corner and temperature, with Io1 at its extremes and the amplitude at 80.5 %; bottom: the 30:1 aim |
 | squarer devices | W/L = 0.0597 (W = 1.0, L = 20) | the geometric middle of the feasible W/L interval 0.0593 .. 0.0600; long L for matching (the offset sets the span's bottom) |
