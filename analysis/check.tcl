@@ -179,29 +179,6 @@ proc check::fits {file} {
 # beta per square (A/V^2 at W/L = 1) of a fit row
 proc check::bsq {r} { return [expr {double([dict get $r beta]) * [dict get $r l] / [dict get $r w]}] }
 
-# check::dvth R VSB -> threshold shift at source-bulk voltage VSB from the fit's dvth columns:
-# quadratic through (0, 0), (0.25, dvth025), (0.5, dvth05) up to 0.5 V, through the 0.25, 0.5
-# and 1.0 V points above (the shift is concave in Vsb: a straight line between the points
-# would be ~3 mV low in the middle of the first interval)
-proc check::dvth {r vsb} {
-    set y1 [dict get $r dvth025]; set y2 [dict get $r dvth05]; set y3 [dict get $r dvth1]
-    if {$vsb <= 0.5} {
-        set xs {0.0 0.25 0.5}; set ys [list 0.0 $y1 $y2]
-    } else {
-        set xs {0.25 0.5 1.0}; set ys [list $y1 $y2 $y3]
-    }
-    set out 0.0
-    for {set i 0} {$i < 3} {incr i} {
-        set li 1.0
-        for {set j 0} {$j < 3} {incr j} {
-            if {$i == $j} continue
-            set li [expr {$li * ($vsb - [lindex $xs $j]) / ([lindex $xs $i] - [lindex $xs $j])}]
-        }
-        set out [expr {$out + $li * [lindex $ys $i]}]
-    }
-    return $out
-}
-
 # check::bisect F LO HI -> x in [LO, HI] with F(x) = 0 (F a command prefix; F(LO), F(HI) of
 # opposite signs), or "" when they are not
 proc check::bisect {f lo hi} {
@@ -227,7 +204,7 @@ proc check::bisect {f lo hi} {
 # Vds (the average slope along the channel); saturated (Vds >= Vov/n) it is the fit's law.
 proc check::nfac {r vds} {
     set v [expr {max($vds, 0.01)}]
-    return [expr {1.0 + [check::dvth $r $v] / $v}]
+    return [expr {1.0 + [fit::dvth $r $v] / $v}]
 }
 proc check::triode {r beta vov vds} {
     if {$vov <= 0} { return 0.0 }
@@ -283,19 +260,19 @@ proc check::hand {rows corner temp vdd ix1 ix2} {
     set IR [expr {$ix2 + $IX + $IX / 2.0}]
     set vovY [expr {sqrt(2.0 * $ix2 / $b(MY))}]
     set fq [list apply {{vtn vovY bR I N q} {
-        set vg [expr {$q + $vtn + [check::dvth $N $q] + $vovY}]
+        set vg [expr {$q + $vtn + [fit::dvth $N $q] + $vovY}]
         return [expr {[check::triode $N $bR [expr {$vg - $vtn}] $q] - $I}]
     }} $vtn $vovY $b(MR) $IR $N]
     set q [check::bisect $fq 0.0 $vdd]
     if {$q eq ""} { return [dict create error "no triode solution for MR (q) at $corner $temp C"] }
-    set vix2 [expr {$q + $vtn + [check::dvth $N $q] + $vovY}]
+    set vix2 [expr {$q + $vtn + [fit::dvth $N $q] + $vovY}]
     # ix1: MX (gate ix1, source q, bulk vss) carries I_X
-    set vix1 [expr {$q + $vtn + [check::dvth $N $q] + sqrt(2.0 * $IX / $b(MX))}]
+    set vix1 [expr {$q + $vtn + [fit::dvth $N $q] + sqrt(2.0 * $IX / $b(MX))}]
     # p: MA (diode at ix1, source p) carries Ix1: p = V(ix1) - Vth(Vsb = p) - Vov_A, solved
     # for p by bisection (Vth depends on p)
     set vovA [expr {sqrt(2.0 * $ix1 / $b(MA))}]
     set fp [list apply {{vtn vix1 vovA N p} {
-        return [expr {$p + $vtn + [check::dvth $N $p] + $vovA - $vix1}]
+        return [expr {$p + $vtn + [fit::dvth $N $p] + $vovA - $vix1}]
     }} $vtn $vix1 $vovA $N]
     set p [check::bisect $fp -1.0 $vdd]
     if {$p eq ""} { return [dict create error "no solution for p at $corner $temp C"] }

@@ -196,6 +196,29 @@ proc fit::vth_body {vs is beta ilo ihi} {
     return [expr {$acc / $n}]
 }
 
+# fit::dvth R VSB -> threshold shift at source-bulk voltage VSB from the fit's dvth columns:
+# quadratic through (0, 0), (0.25, dvth025), (0.5, dvth05) up to 0.5 V, through the 0.25, 0.5
+# and 1.0 V points above (the shift is concave in Vsb: a straight line between the points
+# would be ~3 mV low in the middle of the first interval)
+proc fit::dvth {r vsb} {
+    set y1 [dict get $r dvth025]; set y2 [dict get $r dvth05]; set y3 [dict get $r dvth1]
+    if {$vsb <= 0.5} {
+        set xs {0.0 0.25 0.5}; set ys [list 0.0 $y1 $y2]
+    } else {
+        set xs {0.25 0.5 1.0}; set ys [list $y1 $y2 $y3]
+    }
+    set out 0.0
+    for {set i 0} {$i < 3} {incr i} {
+        set li 1.0
+        for {set j 0} {$j < 3} {incr j} {
+            if {$i == $j} continue
+            set li [expr {$li * ($vsb - [lindex $xs $j]) / ([lindex $xs $i] - [lindex $xs $j])}]
+        }
+        set out [expr {$out + $li * [lindex $ys $i]}]
+    }
+    return $out
+}
+
 # fit::lambda FILE VGS -> the relative slope (1/Id) dId/dVds between Vds = 1.5 and 3.3 V
 proc fit::lambda {file} {
     lassign [fit::read $file] vs is

@@ -62,7 +62,7 @@ proc plan::headroom {dev corner temp} {
     variable choice; variable vsd_src; variable vlift
     set r [plan::fit $dev $corner $temp]
     # threshold with the source lifted by vlift (body effect from the fit)
-    set vthb [expr {[dict get $r vth] + [dict get $r dvth025] + ([dict get $r dvth05] - [dict get $r dvth025]) * ($vlift - 0.25) / 0.25}]
+    set vthb [expr {[dict get $r vth] + [fit::dvth $r $vlift]}]
     return [expr {$choice(vdd_min) - $vsd_src - $vlift - $vthb}]
 }
 
@@ -332,16 +332,9 @@ proc plan::drift {p} {
 }
 
 # plan::vth_lift DEV CORNER TEMP VSB -> the threshold with the source VSB above the bulk
-# (fit's dvth at 0.25 / 0.5 / 1.0 V, interpolated; 0 below)
 proc plan::vth_lift {dev corner temp vsb} {
     set r [plan::fit $dev $corner $temp]
-    set pts [list 0 0.0 0.25 [dict get $r dvth025] 0.5 [dict get $r dvth05] 1.0 [dict get $r dvth1]]
-    set dv 0.0
-    foreach {x0 y0 x1 y1} [list {*}[lrange $pts 0 3] {*}[lrange $pts 2 5] {*}[lrange $pts 4 7]] {
-        if {$vsb >= $x0 && $vsb <= $x1} { set dv [expr {$y0 + ($y1 - $y0) * ($vsb - $x0) / ($x1 - $x0)}]; break }
-    }
-    if {$vsb > 1.0} { set dv [dict get $r dvth1] }
-    return [expr {[dict get $r vth] + $dv}]
+    return [expr {[dict get $r vth] + [fit::dvth $r $vsb]}]
 }
 # plan::vov DEV CORNER TEMP I WL -> overdrive of a device of W/L carrying I (square law)
 proc plan::vov {dev corner temp i wl} {

@@ -93,7 +93,7 @@ Notation: Ib the class-A bias of the output PMOS, Iout = Ib + A sin(wt), A = m I
 | replica | W/L = 2.20 = 2 x the output's, Vovr = 0.239 V | Io1 = beta_rep/2 Vovr^2: at twice the output's W/L the replica's current density (0.91 uA a square) sits inside the window (0.435 .. 4.05 uA a square); Io1 then moves with beta: 1.51 .. 2.61 uA over corners and temperature |
 | gin | 0.50 | the squarers' input |Ix| = gin A + Io2 must stay well inside 4 Ix3; at gin = 1 the top Io2 falls to 0.05 Ib (searched: gin 0.35..1, the product gin Io2top that sets f is largest at 0.5-0.7 and gin = 0.5 costs less current) |
 | Io2 range | 16.7 nA .. 0.500 uA (30:1) | top: the largest Io2 (step 0.01 Ib; feasible 0.58 uA, rounded down to 0.05 Ib) for which one W/L of the squarer devices keeps all their currents, 108 nA .. 2.07 uA, inside the nfet's 1 % window and under the headroom at 2.7 V with a 1.25x margin at both ends, at every corner and temperature, with Io1 at its extremes and the amplitude at 80.5 %; bottom: the 30:1 aim |
-| squarer devices | W/L = 0.0597 (W = 1.0, L = 20) | the geometric middle of the feasible W/L interval 0.0593 .. 0.0600; long L for matching (the offset sets the span's bottom) |
+| squarer devices | W/L = 0.0597 (W = 1.0, L = 20) | the geometric middle of the feasible W/L interval 0.0594 .. 0.0600; long L for matching (the offset sets the span's bottom) |
 | C per integrator | 1.177 pF total: MiM 1.016 pF + gates 0.161 pF | for f_top = 200 kHz at Io2top: C = gin Io2 sqrt(beta_out/beta_rep) / (pi f Vovr); the 3 PMOS gates on the node (output, two copies; 1.95 fF/um^2 in saturation, ngspice) count as part of C; cap_mim_m3_1 at 2.03 fF/um^2 is 500 um^2 |
 | Aref | 245 nA | the detector squares both outputs (each a copy of the swing, Iy = Ib/2): (A sin)^2/(8 Iy) + (A cos)^2/(8 Iy) = A^2/(8 Iy), held equal to Aref: A = 0.7 Ib needs Aref = 0.49 Ib^2/(4 Ib) = 0.1225 Ib; Aref and Iy are mirrored from Ib, so A/Ib rests on mirror ratios only (a 2 % ratio error moves A by 1 %) |
 
@@ -111,7 +111,7 @@ Over the swing (amplitude up to 80.5 %), the Io2 range, tt/ss/ff and -40..125 C 
 | sqrt cell | ix1 (= Iout) | 0.390 .. 3.610 uA | a copy of the output device |
 | sqrt cell | ix2 (= Io1) | 1.509 .. 2.609 uA | from the replica |
 | sqrt cell | Ix1/Ix2 | 0.149 .. 2.393 | the signed-off cell covers 0.25..4 at Ix2 = 5 uA: to be re-signed at this level (issue 8) |
-| sqrt cell | core I_X = I_Z | 0.858 .. 3.089 uA | core W/L in 0.103 .. 0.218 keeps every core current in the window |
+| sqrt cell | core I_X = I_Z | 0.858 .. 3.089 uA | core W/L in 0.104 .. 0.218 keeps every core current in the window |
 | sqrt cell | iz (= Ix3 of the multiplier) | 0.384 .. 1.534 uA | 1/2 sqrt(Io1 Iout) |
 | multiplier | Ix1 (= gin Iin) | -1.610 .. 1.610 uA x gin = -0.805 .. 0.805 uA | four-quadrant: both signs |
 | multiplier | Ix2 (= Io2) | 16.7 nA .. 0.500 uA | the tuning range |
