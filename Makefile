@@ -9,13 +9,13 @@ FORM    ?= long
 BUILD   := build
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: help deps analysis signoff test sim mc layout drc lvs pex ring match check faults datasheet clean
+.PHONY: help deps analysis signoff test sim mc cace cace-sheet xcheck layout drc lvs pex ring match check faults datasheet clean
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-10s %s\n", $$1, $$2}'
 	@echo "  blocks: $(BLOCKS)   (BLOCK=$(BLOCK) FORM=$(FORM) for the per-step targets)"
 
-deps: ## check the tools the flow needs; install from Debian's packages what is missing
+deps: ## check the tools the flow needs; install what is missing (Debian's packages; CACE, pinned, into .tools/)
 	@bash flow/install-deps.sh
 
 analysis: deps ## hand analysis: square-law fits, eq. (11), the design plan -> analysis/report.md, plan.tsv
@@ -32,6 +32,17 @@ sim: ## pre-layout benches over corners x temperatures x supplies (BLOCK, FORM)
 
 mc: ## fixed-seed mismatch Monte Carlo (BLOCK, FORM)
 	$(TCLSH) flow/bench.tcl $(BLOCK) mc $(BUILD)/$(BLOCK)/sim -form $(FORM)
+
+cace: deps ## CACE on every block's datasheet (blocks/*/cace/KIT.yaml, FORM), then CACE and the fallback raced on the pvt run
+	@set -e; for b in $(BLOCKS); do \
+	    $(TCLSH) flow/cace.tcl $$b -form $(FORM) -out $(BUILD)/$$b/cace; \
+	    $(TCLSH) flow/cace_compare.tcl $$b -race pvt -form $(FORM) -out $(BUILD)/$$b/compare; done
+
+cace-sheet: ## rewrite every block's CACE datasheet from spec/spec.tsv and block.tcl, and check it
+	@set -e; for b in $(BLOCKS); do $(TCLSH) flow/cace_sheet.tcl $$b; done
+
+xcheck: ## the independent cross-check of BLOCK's figures (after make sim mc, FORM)
+	$(TCLSH) flow/crosscheck.tcl $(BLOCK) -out $(BUILD)/$(BLOCK) -form $(FORM) $(wildcard $(BUILD)/$(BLOCK)/sim/*-pre.meas)
 
 layout: ## Magic layout of BLOCK -> build/BLOCK/layout (GDS never committed)
 	$(TCLSH) flow/layout_flow.tcl build $(BLOCK) $(abspath $(BUILD)/$(BLOCK)/layout)

@@ -4,10 +4,13 @@
 #   tclsh flow/bench.tcl BLOCK RUN RUNDIR ?-form short|long? ?-stage pre|pex|rcx?
 #                        ?-dut NETLIST? ?-xschem DIR? ?-config FILE?
 #
-# RUN is a key of runs() in blocks/BLOCK/block.tcl. The bench schematic is netlisted
-# by xschem, every CACE{name} is filled from the block's values and the condition,
-# one ngspice process runs per condition (one thread each, $MR_JOBS at a time), and
-# the block's measure proc turns the data files into figures: RUNDIR/RUN-STAGE.meas.
+# The fallback runner: the same xschem templates as CACE (blocks/BLOCK/cace/KIT.yaml), run
+# without it. RUN is a key of runs() in blocks/BLOCK/block.tcl. The bench schematic is
+# netlisted by xschem, every CACE{name} is filled from the block's values and the condition,
+# one ngspice process runs per corner (the temperatures and supplies loop inside it, so the
+# models load once a corner; one thread each, $MR_JOBS processes at a time, each in its own
+# folder with the kit's ngspice init file), and the block's measure proc turns the data files
+# into figures: RUNDIR/RUN-STAGE.meas.
 # -dut replaces the schematic subckt of the cell by an extracted netlist (post-layout);
 # -xschem takes the schematics from another folder (planted faults work on copies).
 
@@ -88,9 +91,10 @@ foreach c $conds {
     }
 }
 
-# values: fixed, then the form's grid, then the run's form-specific values
+# values: fixed, then the form's grid, then the run's form-specific values, then the run's own
 set values [dict merge $bench($bname,fixed) $bench($bname,$opt(-form))]
 if {[dict exists $R $opt(-form)]} { set values [dict merge $values [dict get $R $opt(-form)]] }
+if {[dict exists $R values]} { set values [dict merge $values [dict get $R values]] }
 set chunks {0}
 if {[dict exists $values chunks]} { set chunks [dict get $values chunks] }
 
@@ -99,65 +103,115 @@ if {![info exists bench($bname,columns)] || [llength $bench($bname,columns)] == 
     mr::die 2 "error: $config:[mr::line_of $config "*bench($bname,*"]: bench($bname,columns) is not set (the names of the data file's columns)"
 }
 set columns $bench($bname,columns)
+if {![info exists bench($bname,inner)]} {
+    mr::die 2 "error: $config:[mr::line_of $config "*bench($bname,*"]: bench($bname,inner) is not set (the values looped inside a process)"
+}
+set inner $bench($bname,inner)
 
 # ---- netlist the bench ------------------------------------------------------
+# As CACE does: the template and a copy of the cell's symbol marked primitive go to one folder,
+# xschem netlists the bench there (the cell is then one instance line, no subckt), and the
+# cell comes in by .include CACE{DUT_path}: the schematic's netlist (.subckt, as CACE netlists
+# its DUT) or, after layout, the extracted one (-dut).
 set simdir [file join $rundir $run-$opt(-stage)]
 file delete -force $simdir
-file mkdir $simdir
-set net [mr::xschem_netlist $template [file join $simdir netlist] sim]
-set f [open $net]; set deck [read $f]; close $f
+set bdir [file join $simdir bench]
+file mkdir $bdir
+set cell $block(cell)
+set sym [file join $xdir $cell.sym]
+if {![file exists $sym]} { mr::die 2 "error: $config: the cell's symbol $sym not found" }
+file copy $template [file join $bdir [file tail $template]]
+mr::spit [file join $bdir $cell.sym] [string map {type=subcircuit type=primitive} [mr::slurp $sym]]
+set net [mr::xschem_netlist [file join $bdir [file tail $template]] $bdir sim]
+set deck [mr::slurp $net]
+if {[regexp "\n\\.subckt $cell\[ \n\]" $deck]} {
+    mr::die 1 "error: $net: the bench netlist holds the cell's subckt (the primitive symbol was not used)"
+}
 if {$opt(-dut) ne ""} {
-    set cell $block(cell)
-    set re "\n\\.subckt $cell .*?\n\\.ends\[^\n\]*\n"
-    if {![regsub $re $deck "\n.include [file normalize $opt(-dut)]\n" deck]} {
-        mr::die 1 "error: $net: no .subckt $cell to replace by $opt(-dut)"
+    set dut [file normalize $opt(-dut)]
+} else {
+    set sch [file join $xdir $cell.sch]
+    if {![file exists $sch]} { mr::die 2 "error: $config: the cell's schematic $sch not found" }
+    set dut [mr::xschem_netlist $sch [file join $simdir dut] dut]
+}
+if {![regexp -nocase "(^|\n)\\.subckt\\s+$cell\\s" [mr::slurp $dut]]} {
+    mr::die 1 "error: $dut: no .subckt $cell (the cell's netlist)"
+}
+set spiceinit [kit::path spiceinit]
+
+# ---- one ngspice process per corner (x chunk) ----------------------------------
+# The temperatures and supplies of a corner loop inside its process (the template's foreach
+# loops): the models load once a corner. A corner whose conditions are not a full
+# temperature x supply product is split by temperature (each then a product of one).
+proc condname {c} { return "[dict get $c corner]/[dict get $c temperature]/[dict get $c vdd]" }
+proc uniq {l} { set o {}; foreach x $l { if {$x ni $o} { lappend o $x } }; return $o }
+set groups {}
+foreach corner [uniq [lmap c $conds {dict get $c corner}]] {
+    set cc [lmap c $conds {expr {[dict get $c corner] eq $corner ? $c : [continue]}}]
+    set temps [uniq [lmap c $cc {dict get $c temperature}]]
+    set vdds [uniq [lmap c $cc {dict get $c vdd}]]
+    if {[llength [uniq $cc]] == [llength $temps] * [llength $vdds]} {
+        lappend groups [list $corner $temps $vdds]
+    } else {
+        foreach t $temps {
+            lappend groups [list $corner [list $t] [uniq [lmap c $cc {expr {[dict get $c temperature] eq $t ? [dict get $c vdd] : [continue]}}]]]
+        }
     }
 }
-
-# ---- one deck per condition (x chunk) ----------------------------------------
-proc condname {c} { return "[dict get $c corner]/[dict get $c temperature]/[dict get $c vdd]" }
 set cmds {}
 set jobs {}
 set n 0
-foreach c $conds {
+set fname [file rootname [file tail $template]]
+foreach g $groups {
+    lassign $g corner temps vdds
     foreach seed $chunks {
         incr n
-        set v [dict merge $values $c]
+        set pdir [file join $simdir p$n]
+        file mkdir $pdir
+        file copy $spiceinit [file join $pdir .spiceinit]
+        set v [dict merge $values [dict create corner $corner temperature $temps vdd $vdds]]
         if {$seed != 0} { dict set v seed $seed }
         dict set v PDK_ROOT $env(PDK_ROOT)
         dict set v PDK $kitname
-        dict set v simpath $simdir
-        dict set v filename $bname
+        dict set v DUT_path $dut
+        dict set v simpath $pdir
+        dict set v filename $fname
         dict set v N $n
         set d $deck
         dict for {k val} $v { set d [string map [list "CACE\{$k\}" $val] $d] }
         if {[regexp {CACE\{([^\}]*)\}} $d -> missing]} {
             mr::die 2 "error: $template: placeholder CACE{$missing} has no value in $config"
         }
-        set file [file join $simdir ${bname}_$n.spice]
-        set fo [open $file w]; puts -nonewline $fo $d; close $fo
-        set expect [expr {[dict get $v mc_runs] * [llength [dict get $v ratios]]}]
-        lappend jobs [list $n [condname $c] [file join $simdir ${bname}_$n.data] $expect]
-        lappend cmds [list ngspice -b -o [file join $simdir ${bname}_$n.log] $file]
+        set file [file join $pdir ${fname}_$n.spice]
+        mr::spit $file $d
+        set per [dict get $v mc_runs]
+        foreach k $inner { set per [expr {$per * [llength [dict get $v $k]]}] }
+        lappend jobs [list $n $corner $temps $vdds [file join $pdir ${fname}_$n.data] $per]
+        # the process runs in its own folder, where ngspice reads the kit's init file (.spiceinit)
+        lappend cmds [list env -C $pdir ngspice -b -o [file join $pdir ${fname}_$n.log] $file]
     }
 }
 set t0 [clock milliseconds]
 set rcs [mr::pool $cmds]
 set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
-puts "bench $blk/$run ($opt(-stage), $opt(-form)): [llength $cmds] ngspice processes, [mr::jobs] at a time, ${dt} s"
+puts "bench $blk/$run ($opt(-stage), $opt(-form)): [llength $conds] conditions in [llength $cmds] ngspice processes, [mr::jobs] at a time, ${dt} s"
 
 # ---- read data, measure -----------------------------------------------------
 # Fail closed: every line of a data file must hold exactly the block's columns, each a
-# finite number, and a file must hold exactly the expected number of rows.
+# finite number; its temperature and supply (columns tc, vd) must be of its process; every
+# condition must get exactly the expected number of rows from each process.
+foreach k {tc vd} {
+    if {$k ni $columns} { mr::die 2 "error: $config: bench($bname,columns) has no column '$k' (the temperature and supply of a row)" }
+}
 set numre {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 set results {}
 array set byc {}
-set order {}
+array set cnt {}
 foreach j $jobs rc $rcs {
-    lassign $j n cname data expect
+    lassign $j n corner temps vdds data per
     set log [file rootname $data].log
-    if {![file exists $data]} { mr::die 1 "error: run $n ($cname) wrote no data (exit $rc); see $log" }
-    set f [open $data]; set rows {}; set ln 0
+    if {![file exists $data]} { mr::die 1 "error: run $n ($corner) wrote no data (exit $rc); see $log" }
+    set f [open $data]; set ln 0
     while {[gets $f l] >= 0} {
         incr ln
         if {[catch {llength $l} nt] || $nt != [llength $columns]} {
@@ -172,22 +226,34 @@ foreach j $jobs rc $rcs {
             }
             dict set r $k $x
         }
-        lappend rows $r
+        if {[dict get $r tc] ni $temps || [dict get $r vd] ni $vdds} {
+            close $f
+            mr::die 1 "error: $data:$ln: temperature [dict get $r tc] / supply [dict get $r vd] is not of this run ($temps / $vdds)"
+        }
+        set cname $corner/[dict get $r tc]/[dict get $r vd]
+        lappend byc($cname) $r
+        incr cnt($n,$cname)
     }
     close $f
-    if {[llength $rows] != $expect} {
-        mr::die 1 "error: $data: [llength $rows] rows, expected $expect (run $n, $cname); see $log"
-    }
-    if {![info exists byc($cname)]} { lappend order $cname; set byc($cname) {} }
-    lappend byc($cname) {*}$rows
+    foreach t $temps { foreach vd $vdds {
+        set got [expr {[info exists cnt($n,$corner/$t/$vd)] ? $cnt($n,$corner/$t/$vd) : 0}]
+        if {$got != $per} {
+            mr::die 1 "error: $data: $got rows, expected $per for $corner/$t/$vd (run $n); see $log"
+        }
+    } }
 }
-foreach c $order { lappend results $c $byc($c) }
+foreach c $conds {
+    set cname [condname $c]
+    if {![info exists byc($cname)]} { mr::die 1 "error: no rows for condition $cname" }
+    lappend results $cname $byc($cname)
+}
 set figs [measure $run $results]
 
 set kind [dict get $R kind]
 set meas [file join $rundir $run-$opt(-stage).meas]
 set fo [open $meas w]
 puts $fo "# block $block(name) run $run stage $opt(-stage) form $opt(-form) processes [llength $cmds]"
+puts $fo "engine fallback"
 puts $fo "block $block(name)"
 puts $fo "stage $opt(-stage)"
 puts $fo "kind $kind"
@@ -195,3 +261,10 @@ puts $fo "typical [condname $block(typical)]"
 foreach fig $figs { puts $fo "fig $fig" }
 close $fo
 puts "wrote $meas"
+# every row, a line each (the condition, then the columns): the datasheet's plots and the
+# CACE-versus-fallback comparison read these
+set fo [open [file join $rundir $run-$opt(-stage).rows] w]
+puts $fo "# engine fallback block $block(name) run $run stage $opt(-stage) form $opt(-form)"
+puts $fo "columns condition $columns"
+foreach {cname rows} $results { foreach r $rows { puts $fo "$cname [dict values $r]" } }
+close $fo

@@ -218,12 +218,14 @@ proc mr::pool_read {ch i} {
 }
 
 # mr::xschem_netlist SCH OUTDIR MODE -- netlist an xschem schematic headless.
-# MODE lvs: .subckt with pins (set lvs_netlist 1); sim: a top-level bench netlist.
+# MODE lvs: .subckt with pins (set lvs_netlist 1); dut: .subckt with pins for simulation (what
+# CACE netlists a DUT with); sim: a top-level bench netlist.
 proc mr::xschem_netlist {sch outdir mode} {
     file mkdir $outdir
     set rc [kit::path xschemrc]
     switch -- $mode {
         lvs { set tcl {set lvs_netlist 1; set top_is_subckt 1} }
+        dut { set tcl {set lvs_netlist 0; set top_is_subckt 1} }
         sim { set tcl {set lvs_netlist 0} }
         default { mr::die 2 "error: unknown netlist mode '$mode'" }
     }
@@ -234,7 +236,7 @@ proc mr::xschem_netlist {sch outdir mode} {
     cd $cwd
     set net [file join $outdir [file rootname [file tail $sch]].spice]
     if {$status || ![file exists $net] || [file size $net] == 0} {
-        mr::die 1 "error: xschem could not netlist $sch:\n$out"
+        mr::die 4 "error: xschem could not netlist $sch (not judged):\n$out"
     }
     return $net
 }
@@ -245,4 +247,36 @@ proc mr::netgen {} {
     if {[info exists ::env(MR_NETGEN)] && $::env(MR_NETGEN) ne ""} { return $::env(MR_NETGEN) }
     if {[auto_execok netgen-lvs] ne ""} { return netgen-lvs }
     return netgen
+}
+
+# ---- CACE (pinned in flow/cace-requirements.txt; flow/install-deps.sh installs it into the
+# project's own folder .tools/cace-VERSION, a venv; $MR_CACE_HOME names another such folder)
+proc mr::cace_version {} {
+    variable root
+    set req [file join $root flow cace-requirements.txt]
+    if {![catch {mr::slurp $req} t] && [regexp -line {^cace==(\S+)\s*$} $t -> v]} { return $v }
+    mr::die 2 "error: $req: no 'cace==VERSION' line (the pinned CACE)"
+}
+proc mr::cace_home {} {
+    variable root
+    if {[info exists ::env(MR_CACE_HOME)] && $::env(MR_CACE_HOME) ne ""} { return [file normalize $::env(MR_CACE_HOME)] }
+    return [file join $root .tools cace-[mr::cace_version]]
+}
+# mr::cace_bin NAME -- a program of the CACE venv (cace, python); not installed: not judged (4)
+proc mr::cace_bin {name} {
+    set p [file join [mr::cace_home] bin $name]
+    if {![file executable $p]} {
+        mr::die 4 "error: CACE [mr::cace_version] is not installed ($p missing): run 'make deps' (flow/install-deps.sh installs it into [mr::cace_home])"
+    }
+    return $p
+}
+proc mr::cace_python {} { return [mr::cace_bin python] }
+# mr::scratch -- a scratch folder of this process (removed at exit)
+proc mr::scratch {} {
+    variable scratch
+    if {[info exists scratch]} { return $scratch }
+    set base [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
+    set scratch [file join $base mr-[pid]-[clock clicks]]
+    file mkdir $scratch
+    return $scratch
 }

@@ -35,10 +35,10 @@ case ${MR_NO_INSTALL:-} in ''|0) ;; *) mode=check ;; esac
 T=${MR_PROBE_TIMEOUT:-30}
 case $T in ''|*[!0-9]*) T=30 ;; esac
 
-tools=(make tclsh git python3 ngspice xschem magic netgen klayout)
+tools=(make tclsh git python3 ngspice xschem magic netgen klayout cace)
 declare -A pkg=(
     [make]=make [tclsh]=tcl [git]=git [python3]=python3 [ngspice]=ngspice
-    [xschem]=xschem [magic]=magic [netgen]=netgen-lvs [klayout]=klayout
+    [xschem]=xschem [magic]=magic [netgen]=netgen-lvs [klayout]=klayout [cace]=""
 )
 declare -A source=(
     [make]="Debian package make"
@@ -50,6 +50,7 @@ declare -A source=(
     [magic]="no Debian package; build Magic 8.3 from its source (Open Circuit Design) or use a machine with the EDA tools preinstalled"
     [netgen]="Debian package netgen-lvs (installs the LVS netgen as /usr/bin/netgen-lvs; Debian's package 'netgen' is an unrelated mesh generator), or Netgen 1.5 built from its source (Open Circuit Design)"
     [klayout]="Debian package klayout (built with Python and Ruby), or KLayout built with Python and Ruby; the flow runs klayout -b -r on a Python script (flow/ring_check.py) and a Ruby DRC deck"
+    [cace]="PyPI: the package cace with all it pulls in, pinned in flow/cace-requirements.txt; this script installs it (not as root, no apt) into the project's own folder .tools/cace-VERSION, a Python venv: it needs python3 with venv and pip (Debian package python3-venv) and PyPI"
 )
 declare -A path=() info=() why=()
 warnings=()
@@ -228,6 +229,63 @@ EOF
     fi
 }
 
+# CACE: pinned (flow/cace-requirements.txt), in the project's own folder (a venv), found when
+# its cace --version says the pinned version. $MR_CACE_HOME names another folder (as the flow's
+# mr::cace_home does).
+rootdir=$(cd "$flowdir/.." && pwd)
+cace_req=$flowdir/cace-requirements.txt
+cace_version=""
+while IFS= read -r line; do
+    [[ $line =~ ^cace==([^[:space:]]+) ]] && cace_version=${BASH_REMATCH[1]}
+done <"$cace_req"
+cace_home=${MR_CACE_HOME:-$rootdir/.tools/cace-$cace_version}
+check_cace() {
+    if [ -z "$cace_version" ]; then why[cace]="$cace_req has no 'cace==VERSION' line"; return; fi
+    if [ ! -x "$cace_home/bin/cace" ]; then why[cace]="not installed in $cace_home"; return; fi
+    probe "$tmp/cace.out" "$cace_home/bin/cace" --version
+    local rc=$?
+    if grepf "$tmp/cace.out" "^cace $cace_version\$"; then
+        found cace "$cace_home/bin/cace" "CACE $cace_version, pinned, the project's own venv"
+    else
+        why[cace]="$cace_home/bin/cace does not answer as CACE $cace_version (exit $rc)"
+    fi
+}
+# install_cace -- a venv in $cace_home (anything there before is removed) with the pinned set;
+# HOME and pip's cache point into the scratch folder, so an empty or unset HOME is fine
+install_cace() {
+    [ -n "$cace_version" ] || return
+    # a folder there that is not ours to replace (another user's install) is left alone
+    if [ -e "$cace_home" ] && ! { [ -w "$cace_home" ] && [ -w "$(dirname "$cace_home")" ]; }; then
+        why[cace]="${why[cace]}; $cace_home is there but not writable here: left as it is"
+        return
+    fi
+    if [ ! -e "$cace_home" ] && [ -e "$(dirname "$cace_home")" ] && [ ! -w "$(dirname "$cace_home")" ]; then
+        why[cace]="${why[cace]}; $(dirname "$cace_home") is not writable here: nothing put there"
+        return
+    fi
+    echo "install-deps: installing CACE $cace_version (pinned: flow/cace-requirements.txt) into $cace_home"
+    rm -rf "$cace_home"
+    mkdir -p "$(dirname "$cace_home")"
+    local to=()
+    [ $have_timeout = 1 ] && to=(timeout -k 10 1200)
+    if ! ( cd "$tmp" && export HOME="$tmp/home" PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 &&
+           "${to[@]}" python3 -m venv "$cace_home" &&
+           "${to[@]}" "$cace_home/bin/pip" install -q -r "$cace_req" ) >"$tmp/cace-install.log" 2>&1 </dev/null; then
+        echo "install-deps:   CACE install failed:"
+        tail -n 8 "$tmp/cace-install.log" | sed 's/^/      /'
+        if grep -q 'ensurepip\|venv' "$tmp/cace-install.log" && [ "${EUID:-$(id -u 2>/dev/null)}" = 0 ] && command -v apt-get >/dev/null 2>&1; then
+            echo "install-deps:   apt-get install python3-venv, then again"
+            DEBIAN_FRONTEND=noninteractive apt-get install -y -q python3-venv >"$tmp/apt-python3-venv.log" 2>&1
+            rm -rf "$cace_home"
+            ( cd "$tmp" && export HOME="$tmp/home" PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 &&
+              "${to[@]}" python3 -m venv "$cace_home" && "${to[@]}" "$cace_home/bin/pip" install -q -r "$cace_req" ) >"$tmp/cace-install.log" 2>&1 </dev/null ||
+                tail -n 8 "$tmp/cace-install.log" | sed 's/^/      /'
+        fi
+    fi
+    check_cace
+    [ -n "${path[cace]:-}" ] || rm -rf "$cace_home"
+}
+
 check_all() { local t; for t in "$@"; do "check_$t"; done; }
 
 missing() { local t m=(); for t in "${tools[@]}"; do [ -n "${path[$t]:-}" ] || m+=("$t"); done; echo "${m[*]:-}"; }
@@ -235,21 +293,29 @@ missing() { local t m=(); for t in "${tools[@]}"; do [ -n "${path[$t]:-}" ] || m
 check_all "${tools[@]}"
 miss=($(missing))
 
+# ---- CACE: the project's own venv (no root, no apt) -------------------------------------------
+if [ -z "${path[cace]:-}" ] && [ $mode = install ]; then
+    install_cace
+    miss=($(missing))
+fi
+
 # ---- install what is missing, package by package ------------------------------------------
 installed_note=""
-if [ ${#miss[@]} -gt 0 ] && [ $mode = install ]; then
+apt_miss=()
+for t in ${miss[@]+"${miss[@]}"}; do [ -n "${pkg[$t]}" ] && apt_miss+=("$t"); done
+if [ ${#apt_miss[@]} -gt 0 ] && [ $mode = install ]; then
     pkgs=()
-    for t in "${miss[@]}"; do pkgs+=("${pkg[$t]}"); done
+    for t in "${apt_miss[@]}"; do pkgs+=("${pkg[$t]}"); done
     if [ "${EUID:-$(id -u 2>/dev/null)}" != 0 ]; then
         installed_note="not root: nothing installed (as root this script installs the Debian packages ${pkgs[*]} one by one)"
     elif ! command -v apt-get >/dev/null 2>&1 || ! command -v apt-cache >/dev/null 2>&1; then
         installed_note="no apt-get here: nothing installed"
     else
-        echo "install-deps: missing ${miss[*]}; installing from Debian's packages, one by one"
+        echo "install-deps: missing ${apt_miss[*]}; installing from Debian's packages, one by one"
         export DEBIAN_FRONTEND=noninteractive
         apt-get update -qq >"$tmp/apt-update.log" 2>&1 ||
             echo "install-deps: apt-get update failed (the package lists on hand are used): $(tail -n 1 "$tmp/apt-update.log" 2>/dev/null)"
-        for t in "${miss[@]}"; do
+        for t in "${apt_miss[@]}"; do
             p=${pkg[$t]}
             cand=""
             while IFS= read -r line; do

@@ -18,6 +18,7 @@ namespace eval kit {
         sky130A,netgen        libs.tech/netgen/sky130A_setup.tcl
         sky130A,xschemrc      libs.tech/xschem/xschemrc
         sky130A,klayout_drc   libs.tech/klayout/drc/sky130A_mr.drc
+        sky130A,spiceinit     libs.tech/ngspice/spinit
         ihp-sg13g2,spicelib   libs.tech/ngspice/models/cornerMOShv.lib
         ihp-sg13g2,spiceinit  libs.tech/ngspice/.spiceinit
         ihp-sg13g2,xschemrc   libs.tech/xschem/xschemrc

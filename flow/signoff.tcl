@@ -1,7 +1,13 @@
 #!/usr/bin/env tclsh
 # signoff.tcl -- the whole sign-off of one block, every step gating:
-#   pre-layout benches (pvt, mc), layout, Magic DRC, KLayout DRC, LVS, guard-ring check,
-#   matching check, extraction (C and R+C), post-layout benches, spec check, datasheet.
+#   pre-layout benches through CACE (the block's datasheet cace/KIT.yaml; flow/cace.tcl) and
+#   through the fallback runner (flow/bench.tcl), their agreement (flow/cace_compare.tcl), the
+#   independent cross-check of every figure (flow/crosscheck.tcl), layout, Magic DRC, KLayout
+#   DRC, LVS, guard-ring check, matching check, extraction (C and R+C), post-layout benches
+#   (fallback runner), spec check, datasheet.
+# The engine of the pre-layout figures the spec check judges: CACE where it is installed
+# (make deps), else the fallback runner alone; MR_ENGINE=cace or fallback chooses (cace without
+# CACE installed: not judged). The datasheet says which engine gave each figure.
 #   The block's own binding rows must all be measured (pre- and post-layout) and met.
 #
 #   tclsh flow/signoff.tcl BLOCK ?-form short|long? ?-out DIR? ?-datasheet block|none|PATH?
@@ -26,9 +32,18 @@ kit::require $kitname
 set out [mr::check_path [file normalize $opt(-out)] "the run folder"]
 set sim [file join $out sim]
 set lay [file join $out layout]
+set cdir [file join $out cace]
+set fdir [file join $out fallback]
 # a sign-off starts from nothing: figures and layout files of an earlier run are never judged
-file delete -force $sim $lay [file join $out signoff.result] [file join $out spec.txt]
+file delete -force $sim $lay $cdir $fdir [file join $out signoff.result] [file join $out spec.txt] \
+    [file join $out agree.txt] [file join $out xcheck.txt]
 file mkdir $sim $lay
+set engine [expr {[info exists env(MR_ENGINE)] && $env(MR_ENGINE) ne "" ? $env(MR_ENGINE) : "auto"}]
+if {$engine ni {auto cace fallback}} { mr::die 2 "error: MR_ENGINE must be cace or fallback, not '$engine'" }
+if {$engine eq "auto"} {
+    set engine [expr {[file executable [file join [mr::cace_home] bin cace]] ? "cace" : "fallback"}]
+    if {$engine eq "fallback"} { puts "signoff: CACE [mr::cace_version] is not installed ([mr::cace_home]): the fallback runner gives the figures (make deps installs CACE)" }
+}
 set tcl [info nameofexecutable]
 set flow [file join $mr::root flow]
 set cell $block(cell)
@@ -56,8 +71,18 @@ proc step {name cmd} {
 set t0 [clock milliseconds]
 set L [list $tcl [file join $flow layout_flow.tcl]]
 set B [list $tcl [file join $flow bench.tcl] $blk]
-step sim_pvt  [list {*}$B pvt $sim -form $opt(-form)]
-step sim_mc   [list {*}$B mc $sim -form $opt(-form)]
+# the pre-layout runs: every run with a sweep
+set preruns [lsort [lmap r [array names runs] {expr {[dict exists $runs($r) sweep] ? $r : [continue]}}]]
+if {$engine eq "cace"} {
+    step cace [list $tcl [file join $flow cace.tcl] $blk -form $opt(-form) -out $cdir]
+    foreach f [glob -nocomplain [file join $cdir *-pre.meas] [file join $cdir *-pre.rows]] { file copy -force $f $sim }
+    foreach r $preruns { step fb_$r [list {*}$B $r $fdir -form $opt(-form)] }
+    step agree [list $tcl [file join $flow cace_compare.tcl] $blk -cace $cdir -fallback $fdir -out $out]
+} else {
+    foreach r $preruns { step sim_$r [list {*}$B $r $sim -form $opt(-form)] }
+}
+# every figure again, by a bench of another construction (pre-layout, a few conditions)
+step xcheck [list $tcl [file join $flow crosscheck.tcl] $blk -out $out -form $opt(-form) {*}[lsort [glob -nocomplain [file join $sim *-pre.meas]]]]
 step layout   [list {*}$L build $blk $lay]
 step drc      [list {*}$L drc $blk $lay]
 step kdrc     [list {*}$L kdrc $blk $lay]
@@ -75,7 +100,7 @@ set total [expr {([clock milliseconds] - $t0) / 1000.0}]
 
 set f [open [file join $out signoff.result] w]
 puts $f "# signoff of $blk, form $opt(-form), [clock format [clock seconds] -gmt 1]"
-puts $f [list form $opt(-form) total $total]
+puts $f [list form $opt(-form) total $total engine $engine]
 foreach s $steps { puts $f [list step $s] }
 close $f
 if {$opt(-datasheet) ne "none"} {

@@ -397,6 +397,10 @@ proc spec::read_meas {file} {
         if {[catch {lindex $l 0} key]} { spec::bad $file $n "unreadable line" }
         switch -- $key {
             block - typical { dict set m $key [lindex $l 1] }
+            engine {
+                if {[lindex $l 1] ni {fallback cace}} { spec::bad $file $n "engine must be fallback or cace (with its version)" }
+                dict set m engine [lrange $l 1 end]
+            }
             kind {
                 if {[lindex $l 1] ni {corners mc}} { spec::bad $file $n "kind must be corners or mc" }
                 dict set m kind [lindex $l 1]

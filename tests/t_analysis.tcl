@@ -132,7 +132,9 @@ if {[selected analysis]} {
         return [file join $d spec.tsv]
     }
     set chk [file join $root flow spec_check.tcl]
-    want analysis/table_fixed_accepted [sh {} $tcl $chk -table-only [table_case same $orig]] 0 {21 rows fixed}
+    # as many rows fixed as spec/fixed.tsv lists
+    set nfixed [llength [lmap l [split [mr::slurp [file join $root spec fixed.tsv]] \n] {expr {[regexp {^[a-z]\S* [0-9a-f]{64}$} $l] ? 1 : [continue]}}]]
+    want analysis/table_fixed_accepted [sh {} $tcl $chk -table-only [table_case same $orig]] 0 "$nfixed rows fixed"
     # a limit moved within the factor of 2, with a reason: still refused, the row was fixed
     set t [join [lmap l [split $orig \n] {
         expr {[string match "osc.thd *" $l] ? [string map {{| -35    |} {| -33    |} confirmed: revised:} $l] : $l}

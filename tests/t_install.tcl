@@ -110,6 +110,20 @@ exit 0"
     want install/no_install_env $r 1 {MISSING magic:.*nothing installed}
     inst_nothing install/no_install_env/nothing_installed noinstall $r
 
+    # CACE (the project's own venv, pinned): not installed -> missing, named with where it comes
+    # from, nothing installed in check mode; install mode with a python3 whose venv fails: the
+    # failure said, CACE still missing, nothing left in its folder; the real one found
+    set nc [file join $idir NoCace.Here cace]
+    set bin [inst_bin cace_missing {} {}]
+    set r [inst_run $bin [list MR_CACE_HOME $nc] --check]
+    want install/cace_missing $r 1 "MISSING cace:\n  cace: not installed in [string map {. \\.} $nc]\n      from: PyPI: the package cace"
+    result install/cace_missing/nothing_made [expr {![file exists $nc]}] "$nc was made in check mode"
+    set bin [inst_bin cace_venv_fails {} [list python3 "if \[ \"\$1\" = -m \]; then echo 'Error: ensurepip is not available' >&2; exit 1; fi\nexec '[dict get $inst_real python3]' \"\$@\""]]
+    set r [inst_run $bin [list MR_CACE_HOME $nc]]
+    want install/cace_install_fails $r 1 {installing CACE [0-9.]+ .*CACE install failed:.*ensurepip.*MISSING [^\n]*cace}
+    result install/cace_install_fails/nothing_left [expr {![file exists $nc]}] "$nc left after a failed install"
+    want install/cace_found [sh {} $ibash $deps --check] 0 {\n  cace +\S+/bin/cace +\(CACE [0-9.]+, pinned}
+
     # 3. klayout that cannot run Python: counted missing
     foreach {case body} {klayout_fails {exit 1} klayout_silent {exit 0}} {
         set bin [inst_bin $case {} [list klayout $body]]

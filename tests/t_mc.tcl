@@ -32,7 +32,8 @@ proc mc_config {file} {
 proc mc_samples {simdir cols} {
     set ri [lsearch -exact $cols run]
     set out [dict create]
-    foreach d [lsort -dictionary [glob -nocomplain -directory $simdir *.data]] {
+    # (each process writes into its own folder SIMDIR/pN)
+    foreach d [lsort -dictionary [glob -nocomplain -directory $simdir *.data */*.data]] {
         set f [open $d]
         foreach l [split [string trim [read $f]] \n] {
             if {[llength $l] != [llength $cols]} continue
@@ -88,8 +89,8 @@ if {[selected mc]} {
             "$shared samples repeated across chunks, [expr {$ns - [dict size $seen]}] repeated in all"
         # the same seeds: byte-identical data, the same figures
         set same 1; set why ""
-        set f1 [lsort [glob -nocomplain -tails -directory [lindex $dirs 0]/mc-pre *.data]]
-        set f2 [lsort [glob -nocomplain -tails -directory [lindex $dirs 1]/mc-pre *.data]]
+        set f1 [lsort [glob -nocomplain -tails -directory [lindex $dirs 0]/mc-pre *.data */*.data]]
+        set f2 [lsort [glob -nocomplain -tails -directory [lindex $dirs 1]/mc-pre *.data */*.data]]
         if {$f1 ne $f2 || ![llength $f1]} { set same 0; set why "data files differ: {$f1} vs {$f2}" }
         foreach f $f1 {
             if {!$same} break

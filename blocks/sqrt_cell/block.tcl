@@ -5,7 +5,7 @@ set block(kit)   sky130A
 set block(cell)  sqrt_cell
 set block(title) "Up-down voltage-translinear square-root cell"
 # the figures its benches write (flow/spec_check.tcl refuses a table row naming another)
-set block(figures) {sqrt.err sqrt.err_mc3s sqrt.err_mc3s.n sqrt.mc_mean sqrt.mc_sigma sqrt.mc_ratio sqrt.mc_samples}
+set block(figures) {sqrt.err sqrt.err_cmp sqrt.err_mc3s sqrt.err_mc3s.n sqrt.mc_mean sqrt.mc_sigma sqrt.mc_ratio sqrt.mc_samples}
 # extracted-netlist smoke test (flow/layout_flow.tcl extract pex|rcx): deck body, printed value
 set block(smoke) {{X1 ix1 ix2 iz vdd 0 @B
 V1 vdd 0 3.3
@@ -16,12 +16,32 @@ Vz iz 0 1.65} i(Vz)}
 set block(typical)  {corner tt temperature 27 vdd 3.3}
 set block(extremes) {{corner ss temperature -40 vdd 2.7} {corner ff temperature 125 vdd 3.6}}
 
+# Pins, as the datasheets (ours and CACE's) state them: direction, what it is, and the range the
+# benches cover (each a list {min max unit}; a range of one point is a point, said so).
+#   current: the current the user feeds or takes; compliance: the pin's voltage range
+set block(pins) {
+    ix1 {dir input  type signal what "input current Ix1, sourced into the pin (diode-connected NMOS)" current {1.25e-6 20e-6 A}}
+    ix2 {dir input  type signal what "input current Ix2, the scale, sourced into the pin (diode-connected NMOS)" current {5e-6 5e-6 A}}
+    iz  {dir output type signal what "output: sinks the bias (Ix1+Ix2)/4 fed by the user plus Iz = 1/2 sqrt(Ix1 Ix2) (Iz 1.25 .. 5 uA)" current {2.81e-6 11.25e-6 A} compliance {1.4 2.4 V}}
+    vdd {dir inout  type power  what "supply" compliance {2.7 3.6 V}}
+    vss {dir inout  type ground what "ground, substrate"}
+}
+# the bias the user must feed (the datasheet's words), and the figures' independent checks
+set block(bias) "Ix2 = 5 uA into ix2; Ix1 = 1.25 .. 20 uA (Ix1/Ix2 = 0.25 .. 4) into ix1; (Ix1 + Ix2)/4 into iz from a source that lets V(iz) stay within 1.4 .. 2.4 V (and at least 0.3 V below vdd); the cell then sinks Iz more. No other bias: the cell has no internal reference."
+
 # Bench dc: the xschem template and the values of its CACE{...} placeholders.
+#   viz: the voltage V(iz) is held at (the compliance loop: a list steps it); 1.5 V nominal
 set bench(dc,template) xschem/tb_dc.sch
 set bench(dc,fixed)    {ix2 5e-6 viz 1.5 seed 1 mc_runs 1}
 # the columns of its data file, one row a point (the file has no header: CACE reads numbers only);
-# Iz = iz + iz_lo (echo prints 6 digits: iz is Iz rounded to 6, iz_lo the rest)
-set bench(dc,columns)  {run ratio ix1 ix2 iz iz_ideal iz_lo}
+# tc, vd: the row's temperature and supply (the fallback loops them inside one process);
+# Iz = iz + iz_lo (echo prints 6 digits: iz is Iz rounded to 6, iz_lo the rest); err: the
+# error as a fraction, 6 digits (what CACE holds against the table's limits: its unit '%'
+# scales a limit by 1/100)
+set bench(dc,columns)  {run tc vd vz ratio ix1 ix2 iz iz_ideal iz_lo err}
+# the values looped inside each ngspice process (lists): a condition gets mc_runs x their
+# lengths rows from each process
+set bench(dc,inner)    {viz ratios}
 # Ix1/Ix2 grid, 0.25 .. 4: 9 points (short form, CI) or 17 points (long form)
 set bench(dc,short)    {ratios {0.25 0.3536 0.5 0.7071 1 1.414 2 2.828 4}}
 set bench(dc,long)     {ratios {0.25 0.2973 0.3536 0.4204 0.5 0.5946 0.7071 0.8409 1 1.189 1.414 1.682 2 2.378 2.828 3.364 4}}
@@ -34,21 +54,53 @@ set runs(pvt) {
     bench dc kind corners
     sweep {corner {tt ss ff sf fs} temperature {-40 27 125} vdd {2.7 3.3 3.6}}
 }
+# the output compliance: V(iz) at both ends of its range (1.5 V is the pvt run's), over the same
+# conditions
+set runs(cmp) {
+    bench dc kind corners
+    sweep {corner {tt ss ff sf fs} temperature {-40 27 125} vdd {2.7 3.3 3.6}}
+    values {viz {1.4 2.4}}
+}
 set runs(mc) {
     bench dc kind mc
     sweep {corner tt_mm temperature 27 vdd 3.3}
     short {chunks {1 2} mc_runs 15}
     long  {chunks {1 2 3 4 5 6 7 8} mc_runs 25}
 }
-# post-layout: the same bench on the extracted netlist, typical and extreme corners
+# post-layout: the same bench on the extracted netlist, typical and extreme corners, over the
+# compliance range (sqrt.err from the nominal 1.5 V, sqrt.err_cmp from the ends)
 set runs(post) {
     bench dc kind corners
     conditions {typical extremes}
+    values {viz {1.4 1.5 2.4}}
+}
+
+# CACE (blocks/sqrt_cell/cace/sky130A.yaml, written by flow/cace_sheet.tcl from the table and
+# this file): how each figure of the table is measured. run: the run whose bench and conditions
+# a parameter takes (a 'typ' row takes block(typical) of it); result: the data column CACE holds
+# against the row's limits, in the row's unit (CACE scales a '%' limit by 1/100: err is a
+# fraction); a Monte Carlo figure: CACE collates the seeds and its script (flow/cace/NAME)
+# computes result and count (the distinct samples, held against the row's mc>=N).
+#   short: the CACE set CI runs (a few conditions a block): a 'pvt' row at typical + extremes
+set cace(sqrt.err)      {run pvt result err}
+set cace(sqrt.err_cmp)  {run cmp result err}
+set cace(sqrt.err_mc3s) {run mc result err_mc3s count err_mc3s_n script mc3s.py}
+
+# cace_value RESULT ROW -- a data column CACE holds against the limits, recomputed from the
+# row's other columns (flow/cace.tcl compares CACE's own minimum and maximum with these):
+# err, the error in % (CACE prints it scaled by its unit '%'), from Iz = iz + iz_lo
+proc cace_value {result row} {
+    switch -- $result {
+        err { return [expr {100.0 * (([dict get $row iz] + [dict get $row iz_lo]) / [dict get $row iz_ideal] - 1.0)}] }
+        default { error "cace_value: no recomputation of '$result'" }
+    }
 }
 
 # measure RUN RESULTS -- RESULTS is a list of {condition rows}; rows are dicts with the
 # columns of the bench's data file. Returns a list of {figure condition value}.
-#   sqrt.err      worst signed error of Iz against 1/2 sqrt(Ix1*Ix2) over the grid, %
+#   sqrt.err      worst signed error of Iz against 1/2 sqrt(Ix1*Ix2) over the grid, %, at the
+#                 nominal V(iz) = 1.5 V
+#   sqrt.err_cmp  the same over the grid at the ends of the compliance range (V(iz) 1.4, 2.4 V)
 #   sqrt.err_mc3s worst |mean| + 3 sigma of that error over the grid (Monte Carlo), %
 #   sqrt.err_mc3s.n  the number of DISTINCT samples that figure rests on: the smallest number
 #                 of distinct error values (distinct printed iz, iz_lo) over the grid points; a Monte
@@ -59,12 +111,15 @@ proc measure {run results} {
     set out {}
     if {$run ne "mc"} {
         foreach {cond rows} $results {
-            set worst 0.0
+            array unset worst
             foreach r $rows {
                 set e [expr {100.0 * (([dict get $r iz] + [dict get $r iz_lo]) / [dict get $r iz_ideal] - 1.0)}]
-                if {abs($e) > abs($worst)} { set worst $e }
+                set fig [expr {[dict get $r vz] == 1.5 ? "sqrt.err" : "sqrt.err_cmp"}]
+                if {![info exists worst($fig)] || abs($e) > abs($worst($fig))} { set worst($fig) $e }
             }
-            lappend out [list sqrt.err $cond $worst]
+            foreach fig {sqrt.err sqrt.err_cmp} {
+                if {[info exists worst($fig)]} { lappend out [list $fig $cond $worst($fig)] }
+            }
         }
         return $out
     }
@@ -137,3 +192,55 @@ set match(core) {devices {MA MX MY MZ} dummy MD tol_um 0.5}
 #               schematic dummy MDN mult 4 -> 3; the nearest cell right of row 1 is then MT_0
 set faults(centroid)   {kind edit edits {layout/sqrt_cell.tcl {{set row1 {D A X Z2 Y Z D}} {set row1 {D A X Z2 Y A D}} {set row2 {D Z Y X2 X A D}} {set row2 {D Z Y X2 X Z D}}}} check match}
 set faults(dummy_gone) {kind edit edits {layout/sqrt_cell.tcl {{set row1 {D A X Z2 Y Z D}} {set row1 {D A X Z2 Y Z}} {for {set c 0} {$c < 7} {incr c}} {for {set c 0} {$c < [llength $names]} {incr c}}} xschem/sqrt_cell.sch {mult=4 mult=3}} check match}
+
+# ---- independent cross-check (flow/crosscheck.tcl)
+# Each figure recomputed by a bench of another construction (xschem/tb_xcheck.sch): one .dc
+# sweep of Ix1 over a dense linear grid (both ends on it), no bias source (VIZ takes the whole
+# pin current (Ix1+Ix2)/4 + Iz, the bias is subtracted in Tcl), wrdata, the error in Tcl.
+set xcheck(template) xschem/tb_xcheck.sch
+set xcheck(fixed)    {ix2 5e-6 viz 1.5}
+# the grids below are in units of Ix2 (the reported grid point is Ix1/Ix2)
+set xcheck(scale)    [dict get $xcheck(fixed) ix2]
+# the error of one point, %: Ix1 swept, Iout = -i(VIZ) = (Ix1+Ix2)/4 + Iz measured
+proc xcheck_error {ix1 iout} {
+    set ix2 [dict get $::xcheck(fixed) ix2]
+    return [expr {100.0 * (($iout - ($ix1 + $ix2) / 4.0) / (0.5 * sqrt($ix1 * $ix2)) - 1.0)}]
+}
+# which figure each recomputed quantity is: the worst signed error over the grid (per condition);
+# Monte Carlo: at the grid point of the largest |mean| + 3 sigma, that value, mean, sigma, the
+# point, the samples and the distinct samples there
+set xcheck(figures) {worst sqrt.err worst_cmp sqrt.err_cmp mc3s sqrt.err_mc3s mean sqrt.mc_mean sigma sqrt.mc_sigma
+                     ratio sqrt.mc_ratio samples sqrt.mc_samples distinct sqrt.err_mc3s.n}
+# the iz voltage of each sweep role: sqrt.err at the nominal 1.5 V, sqrt.err_cmp the worst of
+# the compliance ends (one sweep a voltage)
+set xcheck(sweepviz) {worst {1.5} worst_cmp {1.4 2.4}}
+# Ix1/Ix2 grid of the sweep {start stop step}: 76 points, 0.25 and 4 on the grid
+set xcheck(grid)     {0.25 4 0.05}
+# stat Monte Carlo grid: the two ends and the middle (cheap; the worst point is an end)
+set xcheck(mcgrid)   {0.25 4 1.875}
+# conditions {corner temperature vdd}: typical and the two extreme corners (+ more, long form)
+set xcheck(conditions,short) {{tt 27 3.3} {ss -40 2.7} {ff 125 3.6}}
+set xcheck(conditions,long)  {{tt 27 3.3} {ss -40 2.7} {ff 125 3.6} {sf 125 2.7} {fs 125 2.7} {ff -40 2.7}}
+# Monte Carlo condition; paired: the main run whose seeds and sample count are reused (the same
+# mismatch draws through the other bench); stat: seeds of its own (not 1..8) and samples a seed
+set xcheck(mc)         {corner tt_mm temperature 27 vdd 3.3}
+set xcheck(paired)     mc
+set xcheck(stat,short) {seeds {101 102} samples 100}
+set xcheck(stat,long)  {seeds {101 102 103 104} samples 200}
+# {FIGURE PATH PARAMS REASON}; sweep/paired: |main - check| <= abs + rel*|check| (in %);
+# stat: k standard errors of the difference of two independent estimates. Measured (Dec 2026):
+# main and check agree to <= 1e-6 % where the worst point is on both grids; the 76-point grid finds
+# up to 0.58 % (relative) more than the main's 17-point grid where the peak falls between its points
+# (fs/125/2.7: peak at Ix1/Ix2 = 3.9). A factor 2 moves a figure by 50-100 %, a swapped sign by 200 %.
+set xcheck(tol) {
+    {sqrt.err      sweep  {abs 0.002 rel 0.015} "numerics agree to 1e-6 %; rel 1.5 % = 2.6x the 0.58 % a peak between the main's grid points costs, abs for a figure near 0; a factor 2, a sign, the grid minimum (<= 0.07 % vs >= 0.36 %) are 20x past it"}
+    {sqrt.err_cmp  sweep  {abs 0.002 rel 0.015} "the same bench at V(iz) = 1.4 and 2.4 V: the same numerics and grid allowance as sqrt.err (its worst point, Ix1/Ix2 = 4, is on both grids); a factor 2, a sign, the other end of the range are far past it"}
+    {sqrt.err_mc3s paired {abs 0.002 rel 0.015} "the same draws through the other bench agree to 1e-7 %; the same grid allowance as sqrt.err (the worst point could fall between the main's points); the grid minimum (1.75 vs 2.98 %) is 30x past it"}
+    {sqrt.mc_mean  paired {abs 0.002 rel 0.015} "the same draws agree to 1e-7 %; abs 0.002 % keeps a factor 2 caught down to a mean of 0.004 % (0.22 % short, 0.064 % long)"}
+    {sqrt.mc_sigma paired {abs 0.002 rel 0.015} "the same draws agree to 1e-7 %; sigma at the grid minimum (0.53 vs 0.92 %) and a factor 2 are 25x past it"}
+    {sqrt.mc_ratio paired {abs 0 rel 0.2} "the worst grid point (Ix1/Ix2): the dense grid's worst lies within half a main grid step (factor 1.19, short form) of the main's; a factor 2, a sign, the minimum's point (2 vs 0.25) are far past it"}
+    {sqrt.err_mc3s.n paired {abs 0 rel 0} "distinct samples: the same draws give the same count, exactly (sqrt.mc_samples must equal the draws' count before anything is judged: exit 4)"}
+    {sqrt.err_mc3s stat   {k 3} "own seeds, independent samples: SE^2 = s^2 (1/N + 9/(2(N-1))) for each estimate, s the check's sigma; 3 SE of the difference: a correct main fails 0.3 % of seed choices"}
+    {sqrt.mc_mean  stat   {k 3} "own seeds: SE^2 = s^2/N each; with the main's 30 samples (short) a factor 2 on a mean of 0.2 % is inside 3 SE: the paired row catches it"}
+    {sqrt.mc_sigma stat   {k 3} "own seeds: SE^2 = s^2/(2(N-1)) each; 3 SE of the difference catches a factor 2 and 0.5 at N = 30 against 200"}
+}

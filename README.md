@@ -8,17 +8,22 @@ square-root-domain (dynamic voltage-translinear) integrators, on SKY130 and late
 ## Set-up on a fresh machine
 
 The kits come from `$PDK_ROOT` (default `/opt/pdk`; nothing of a kit is copied here). Both
-commands check the tools first and install from Debian's packages, package by package, what is
-missing (`flow/install-deps.sh`; `--check` only reports). Magic has no Debian package and
-Debian's xschem is older than the schematics' file format: the script names what is still
-missing and where it comes from.
+commands check the tools first and install what is missing (`flow/install-deps.sh`; `--check`
+only reports): from Debian's packages, package by package, and CACE, pinned with everything it
+pulls in (`flow/cace-requirements.txt`), from PyPI into the project's own folder
+`.tools/cace-VERSION` (a Python venv; git-ignored; an empty HOME is fine). Magic has no Debian
+package and Debian's xschem is older than the schematics' file format: the script names what is
+still missing and where it comes from.
 
     make signoff     # the main job: hand analysis (analysis/report.md), then the long-form
-                     # sign-off of every block, rewrites blocks/*/datasheet.md
-    make test        # the tests (what .ci/run calls): short-form sign-off, planted faults, bad input
+                     # sign-off of every block (CACE drives the pre-layout benches), rewrites
+                     # blocks/*/datasheet.md
+    make test        # the tests (what .ci/run calls): short-form sign-off with a short CACE set,
+                     # planted faults, bad input
 
-`make help` lists the per-step targets (sim, mc, layout, drc, lvs, pex, ring, match, check, faults,
-datasheet). Everything generated goes to `build/` (git-ignored: GDS, waveforms, extraction, logs).
+`make help` lists the per-step targets (sim, mc, cace, cace-sheet, xcheck, layout, drc, lvs, pex,
+ring, match, check, faults, datasheet). Everything generated goes to `build/` (git-ignored: GDS,
+waveforms, extraction, logs).
 
 ## Hand analysis and the design plan
 
@@ -53,7 +58,10 @@ stops every step before any run; capitals and dots are fine (CI runs in `build/T
 | step | tool | gate |
 |---|---|---|
 | netlists | xschem, headless | a netlist that fails to write stops the step |
-| benches | `flow/bench.tcl`: the bench schematic is netlisted, its `CACE{...}` placeholders are filled per condition (the same templates a CACE datasheet can use), one single-threaded ngspice a condition, spread over the cores; data files are written by their literal path, no header, the columns named in `block.tcl` | every row of every data file there, each token a number |
+| CACE | `flow/cace.tcl` runs a block's CACE datasheet (`blocks/*/cace/KIT.yaml`, cace_format 5.2, written by `flow/cace_sheet.tcl` from `spec/spec.tsv` and `block.tcl`) with the pinned CACE, on a copy in the run folder; the datasheet drives the block's xschem bench templates unchanged | the verdict read from CACE's `summary.md` (Pass/Fail for every parameter; CACE's exit code is not trusted: it exits 0 on an invalid datasheet); CACE's own min/max of each result recomputed from its data files; a stale datasheet refused |
+| benches (fallback) | `flow/bench.tcl` runs the same templates without CACE: one single-threaded ngspice a corner (temperatures, supplies and the template's inner lists loop inside it: the models load once a corner), each in its own folder with the kit's ngspice init file (as CACE does), spread over the cores; data files are written by their literal path, no header, the columns named in `block.tcl` | every row of every data file there, each token a number, each condition its count of rows |
+| agreement | `flow/cace_compare.tcl`: CACE's and the fallback's figures side by side at the same conditions (`-race RUN`: one run of each on the same conditions, timed) | a figure apart by more than 0.001 percentage points, a count by any |
+| cross-check | `flow/crosscheck.tcl`: every reported figure recomputed by an independent bench of another construction (`xschem/tb_xcheck.sch`) at typical and the extreme corners | a disagreement beyond each figure's stated tolerance (tight enough to catch a factor of 2, a swapped sign, a minimum reported as a maximum) |
 | Monte Carlo | the same bench on the kit's `*_mm` corner: `setseed` once a process (a fixed seed a chunk), every `reset` a new mismatch draw | the mc row gates the number of distinct samples (`mc>=N`, figure `FIG.n`) |
 | spec | `flow/spec_check.tcl` against `spec/spec.tsv`, the one table | a binding row of the block missed (1) or not measured before and after extraction (4); an unknown block or figure, a NaN, a negative mc figure, a typical condition that matches nothing (2); in the table itself (2): a limit more than a factor of 2 from the brief's figure (linear quantity: 6.02 dB, a window's half-width), a row of the brief without 'confirmed: REASON' or 'revised: REASON', a fixed row changed or gone (fingerprints in `spec/fixed.tsv`, appended by `-fix`, never rewritten) |
 | layout | Magic Tcl (`blocks/*/layout/*.tcl`) through `flow/layout_flow.tcl` | an empty layout; devices (model, W, L, count) not the schematic's |
@@ -86,8 +94,12 @@ file, byte for byte (the times stay in the run folder's `signoff.result`).
 
 ## Notes on tools
 
-- CACE is not used yet: the benches are CACE templates run by our own Tcl runner
-  (`flow/bench.tcl`), which fills the same placeholders (`CACE{corner}`, `CACE{simpath}`, ...).
+- CACE (2.13.0, `flow/cace-requirements.txt`) drives the pre-layout benches of the sign-off; the
+  fallback runner `flow/bench.tcl` gives the same figures (tested) several times faster, and runs
+  the post-layout benches and the planted faults. CACE's format binds a datasheet to one cell
+  (`name`, `xschem/NAME.sch`): a kit's datasheets are `blocks/*/cace/KIT.yaml`, one a block
+  signed off on it. Without CACE installed (`MR_ENGINE=fallback`, or no `.tools/`), the sign-off
+  runs on the fallback and its datasheet says so.
 - Measured tool and kit facts the flow relies on are in `../shared/notes/`.
 - Magic 8.3.629: `load` followed by `writeall force` rounds generated device subcells to the
   coarse grid unless they were read first; `flow/layout_flow.tcl` runs `expand` right after

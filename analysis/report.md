@@ -208,6 +208,7 @@ From spec/spec.tsv (the one table; the checker refuses a limit more than a facto
 | sqrt.err_typ | binding | -2..2 % | (plan or cell row) | - | cell limit (issue 2): Iz error against the ideal, tt 27 C 3.3 V |
 | sqrt.err_pvt | binding | -5..5 % | (plan or cell row) | - | cell limit (issue 2): all corners tt ss ff sf fs x -40/27/125 C x 2.7/3.3/3.6 V |
 | sqrt.err_mc | binding | <= 5 % (n >= 30) | (plan or cell row) | - | cell limit (issue 2): abs(mean) + 3 sigma, tt_mm, >= 30 fixed-seed samples |
+| sqrt.err_cmp | binding | -5..5 % | (plan or cell row) | - | cell limit (issue 7): Iz error at the ends of the output compliance, V(iz) = 1.4 and 2.4 V (1.5 V is sqrt.err_pvt's), every corner x -40/27/125 C x 2.7/3.3/3.6 V; the same limit as sqrt.err_pvt: the datasheet's range is where that limit holds |
 
 ## 5. Hand numbers against simulation {#check}
 

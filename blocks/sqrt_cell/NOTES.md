@@ -84,3 +84,36 @@ square law within 1 % from ~1.7 to ~97 uA.
 The cell's rows in spec/spec.tsv (2 % at tt/27 C/3.3 V, 5 % over all corners, 5 % at
 abs(mean) + 3 sigma) were kept as written: the hand analysis above and the first simulation
 (< 1 % systematic, < 1 % sigma) show each can hold, so no row was revised.
+
+## Output compliance (issue 7)
+
+The datasheet states the range of V(iz) over which the cell holds its pvt limit, and the benches
+cover it (row sqrt.err_cmp: V(iz) = 1.4 and 2.4 V at every corner, temperature and supply; the
+pvt rows hold 1.5 V). Measured with the short grid (worst error over the grid, worst corner,
+always at 125 C, 2.7 V, Ix1/Ix2 = 4):
+
+| V(iz) | 1.2 V | 1.3 V | 1.35 V | 1.4 V | 1.5 V | 2.0 V | 2.4 V | 3.0 V |
+|---|---|---|---|---|---|---|---|---|
+| worst error | -7.4 % | -3.0 % | -1.7 % | -0.73 % | 0.83 % | 1.93 % | 2.19 % | 2.40 % |
+
+* Bottom: MX2 and MZ2 leave saturation. Their gate ix1 sits at up to ~2.1 V (Ix1 = 20 uA,
+  125 C needs less Vgs but the source q/p rises), so V(iz) > V(ix1) - Vth; below ~1.35 V the
+  error grows fast (-7 % at 1.2 V).
+* Top: channel-length modulation of MX2/MZ2 against MX/MZ (whose drains sit at dx ~ 1.7-2 V and
+  dz ~ 1-1.6 V): +1.4 % from 1.5 to 2.4 V. 2.4 V is also VDD(min) - 0.3 V, the room the user's
+  bias source (a PMOS mirror) needs.
+* So the range is **1.4 .. 2.4 V**, where the error stays within the pvt limit (5 %) with 2.6
+  points of margin; the plan's capacitor node (1.10 .. 2.61 V, analysis/report.md) is wider:
+  issue 8 re-signs the cell to the plan's ranges.
+
+## CACE and the fallback (issue 7)
+
+`cace/sky130A.yaml` is written by `flow/cace_sheet.tcl` from spec/spec.tsv and block.tcl
+(`cace()` maps each table figure to its run and result column). One template,
+`xschem/tb_dc.sch`, serves CACE (one condition a run) and the fallback runner (one corner a run,
+the temperatures, supplies and V(iz) values looped in the deck): the loops are `foreach` over the
+placeholder, which CACE fills with one value and the fallback with the list. The two give the
+same figures to the printed digits (measured: 0 difference on 45 conditions); the fallback is
+about 9x faster (the models load 5 times instead of 45). The Monte Carlo figure is computed twice
+more: by CACE's script `flow/cace/mc3s.py` (Python, collated over the seeds) and by the Tcl
+`measure` proc; `flow/cace.tcl` holds CACE's printed value against ours.
