@@ -33,10 +33,10 @@ sim: ## pre-layout benches over corners x temperatures x supplies (BLOCK, FORM)
 mc: ## fixed-seed mismatch Monte Carlo (BLOCK, FORM)
 	$(TCLSH) flow/bench.tcl $(BLOCK) mc $(BUILD)/$(BLOCK)/sim -form $(FORM)
 
-cace: deps ## CACE on every block's datasheet (blocks/*/cace/KIT.yaml, FORM), then CACE and the fallback raced on the pvt run
+cace: deps ## CACE on every block's datasheet (blocks/*/cace/KIT.yaml, FORM), then CACE and the fallback raced on the pvt run's whole sweep
 	@set -e; for b in $(BLOCKS); do \
 	    $(TCLSH) flow/cace.tcl $$b -form $(FORM) -out $(BUILD)/$$b/cace; \
-	    $(TCLSH) flow/cace_compare.tcl $$b -race pvt -form $(FORM) -out $(BUILD)/$$b/compare; done
+	    $(TCLSH) flow/cace_compare.tcl $$b -race pvt -out $(BUILD)/$$b/compare; done
 
 cace-sheet: ## rewrite every block's CACE datasheet from spec/spec.tsv and block.tcl, and check it
 	@set -e; for b in $(BLOCKS); do $(TCLSH) flow/cace_sheet.tcl $$b; done

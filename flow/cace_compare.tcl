@@ -4,7 +4,7 @@
 #   tclsh flow/cace_compare.tcl BLOCK -cace DIR -fallback DIR ?-out DIR?
 #       agreement: every figure both engines measured at the same condition (the .meas files
 #       of DIR: flow/cace.tcl's and flow/bench.tcl's), side by side; DIR/agree.txt.
-#   tclsh flow/cace_compare.tcl BLOCK -race RUN ?-form long|short? ?-out DIR?
+#   tclsh flow/cace_compare.tcl BLOCK -race RUN ?-out DIR?
 #       the same conditions of RUN (its whole sweep) through both engines in one run, one
 #       after the other with the same number of jobs ($MR_JOBS): the figures side by side and
 #       the wall-time ratio fallback/CACE; DIR/race.txt.
@@ -95,6 +95,9 @@ if {$opt(-race) eq ""} {
 # ---- race: the run's conditions through both engines -----------------------------------
 set run $opt(-race)
 if {![info exists runs($run)] || ![dict exists $runs($run) sweep]} { mr::die 2 "error: $config: no run '$run' with a sweep" }
+# the race is on the run's whole sweep through both engines: the long form (the short CACE set
+# takes a pvt row at three conditions only, the fallback the whole sweep: not the same work)
+if {$opt(-form) ne "long"} { mr::die 2 "error: -race runs the whole sweep of '$run' through both engines: -form long only" }
 # CACE: the datasheet's parameters that take this run's whole sweep (pvt rows)
 source [file join $mr::root flow cace_sheet.tcl]
 set pnames {}
@@ -108,7 +111,7 @@ file delete -force $fb $cc
 set t0 [clock milliseconds]
 set rc1 [mr::run [file join $out race-fallback.out] $tcl [file join $mr::root flow bench.tcl] $blk $run $fb -form $opt(-form)]
 set t1 [clock milliseconds]
-set rc2 [mr::run [file join $out race-cace.out] $tcl [file join $mr::root flow cace.tcl] $blk -form $opt(-form) -out $cc -params [lindex $pnames 0]]
+set rc2 [mr::run [file join $out race-cace.out] $tcl [file join $mr::root flow cace.tcl] $blk -form $opt(-form) -out $cc -params $pnames]
 set t2 [clock milliseconds]
 if {$rc1 != 0} { puts stderr "compare: NOT JUDGED: the fallback failed (exit $rc1): [file join $out race-fallback.out]"; exit 4 }
 if {$rc2 != 0} { puts stderr "compare: NOT JUDGED: CACE failed (exit $rc2): [file join $out race-cace.out]"; exit 4 }
@@ -119,7 +122,7 @@ set b [read_figs $fb]
 set nconds [llength [lsort -unique [lmap k [dict keys $a] {lindex $k 1}]]]
 set head [list "# CACE [mr::cace_version] and the fallback runner on the same $nconds conditions of run $run of $block(name) ($opt(-form) form, [mr::jobs] jobs each, one after the other)" "" \
     "| engine | processes | wall time (s) |" "|---|---|---|" \
-    "| CACE [mr::cace_version] ([lindex $pnames 0]) | $nconds | [format %.1f $tc] |" \
+    "| CACE [mr::cace_version] ([join $pnames {, }]) | $nconds | [format %.1f $tc] |" \
     "| fallback (flow/bench.tcl) | [llength [lsort -unique [lmap k [dict keys $b] {lindex [split [lindex $k 1] /] 0}]]] | [format %.1f $tf] |" \
     "" "wall-time ratio fallback/CACE: [format %.3f [expr {$tf / $tc}]] (aim: 0.3 or less)"]
 lassign [report [file join $out race.txt] $head $a $b] nbad n worst worstat

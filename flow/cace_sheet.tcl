@@ -375,16 +375,20 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     mr::load_block $blk
     set kitname [kit::select $block(kit)]
     kit::require $kitname
-    if {$opt(-check) ne ""} {
-        set f [file normalize $opt(-check)]
-        if {![file readable $f] || [file size $f] == 0} { mr::die 4 "error: $f: no datasheet to check (missing or empty)" }
-        set d [sheet::check $f $opt(-form) $kitname]
+    # verdict FILE: check FILE, print the differences (exit 1) or that it agrees
+    proc verdict {f form kitname} {
+        set d [sheet::check $f $form $kitname]
         if {[llength $d]} {
             puts "cace sheet check $f: [llength $d] differences from spec/spec.tsv and block.tcl:"
             foreach x $d { puts "  $x" }
             exit 1
         }
         puts "cace sheet check $f: agrees with spec/spec.tsv and block.tcl (read by CACE [mr::cace_version]'s reader)"
+    }
+    if {$opt(-check) ne ""} {
+        set f [file normalize $opt(-check)]
+        if {![file readable $f] || [file size $f] == 0} { mr::die 4 "error: $f: no datasheet to check (missing or empty)" }
+        verdict $f $opt(-form) $kitname
         exit 0
     }
     set text [sheet::write $opt(-form) $kitname]
@@ -393,11 +397,5 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     mr::spit $o $text
     puts "wrote $o"
     # and read back through CACE's reader, against the table and block.tcl
-    set d [sheet::check $o $opt(-form) $kitname]
-    if {[llength $d]} {
-        puts "cace sheet check $o: [llength $d] differences:"
-        foreach x $d { puts "  $x" }
-        exit 1
-    }
-    puts "cace sheet check $o: agrees with spec/spec.tsv and block.tcl"
+    verdict $o $opt(-form) $kitname
 }

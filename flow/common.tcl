@@ -280,3 +280,18 @@ proc mr::scratch {} {
     file mkdir $scratch
     return $scratch
 }
+
+# mr::area_agree A K -- the layout script's area A (Magic's cell box) and K, KLayout's bounding
+# box of the GDS, agree: within 2 % of A (measured apart by 0.48 % on sqrt_cell, by what Magic's
+# box leaves out); a factor 2, a width or height taken for the area, a box of one layer are far
+# past it. Returns "" when they agree, else why not.
+proc mr::area_agree {a k} {
+    set num {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    if {![regexp $num $a] || ![regexp $num $k] || $a <= 0 || $k <= 0} {
+        return "the areas '$a' and '$k' are not both numbers > 0"
+    }
+    if {abs($k - $a) > 0.02 * $a} {
+        return "the area is [format %.1f $a] um^2 by the layout script (Magic) but [format %.1f $k] um^2 by KLayout's bounding box of the GDS ([format %+.2f [expr {100.0 * ($k - $a) / $a}]] %, more than 2 % apart)"
+    }
+    return ""
+}

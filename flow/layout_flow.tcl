@@ -339,8 +339,15 @@ build {
         finish build error 1 "the layout script printed no 'size W x H um = A um^2' line; see $run/build.log"
     }
     if {$area <= 0} { finish build fail 1 "the layout is empty (area $area um^2)" }
+    # the area again, another way: KLayout's bounding box of every shape of the GDS against
+    # the layout script's (Magic's cell box), within 2 % (mr::area_agree): not judged beyond it
+    set g [gds_top build]
+    lassign [dict get $g bbox] x1 y1 x2 y2
+    set karea [expr {($x2 - $x1) * ($y2 - $y1)}]
+    set why [mr::area_agree $area $karea]
+    if {$why ne ""} { finish build error 1 "$why ($gds)" }
     set d [extract_netlist lvs build]
-    finish build pass 0 [list magic_rc $rc mag $mag gds $gds area_um2 $area devices [dict get $d devices]]
+    finish build pass 0 [list magic_rc $rc mag $mag gds $gds area_um2 $area area_klayout_um2 [format %.1f $karea] devices [dict get $d devices]]
 }
 drc {
     # --- Magic DRC

@@ -146,3 +146,22 @@ if {[selected edge]} {
         result edge/stale/[join $s _] [expr {$rc in {1 4} && [regexp -line {^(FAIL|NOT JUDGED) } $text]}] "(exit $rc): [string range [string trim $text] 0 200]"
     }
 }
+
+# the area cross-check of the build step (mr::area_agree: the layout script's area against
+# KLayout's bounding box of the GDS, 2 %): just inside and just past on each side, a factor 2,
+# a width for the area, not a number; and the real build of the ok variant carries both areas
+if {[selected edge]} {
+    foreach {name k ok} {
+        area_inside_hi 1.0199 1  area_past_hi 1.0201 0  area_inside_lo 0.9801 1  area_past_lo 0.9799 0
+        area_x2 2.0 0  area_half 0.5 0
+    } {
+        set why [mr::area_agree 1000.0 [expr {1000.0 * $k}]]
+        result edge/$name [expr {$ok ? $why eq "" : [regexp {more than 2 % apart} $why]}] "area 1000 vs [expr {1000.0 * $k}]: '$why'"
+    }
+    result edge/area_width [regexp {more than 2 %} [mr::area_agree 5857.2 77.78]] "a width taken for the area"
+    result edge/area_nan [regexp {not both numbers} [mr::area_agree 5857.2 nan]] "not a number"
+    set br [file join $edge_out Case.ok build.result]
+    set d [expr {[file exists $br] ? [dict get [lrange [mr::slurp $br] 0 end] detail] : {}}]
+    result edge/area_both [expr {[dict exists $d area_um2] && [dict exists $d area_klayout_um2]
+        && [mr::area_agree [dict get $d area_um2] [dict get $d area_klayout_um2]] eq ""}] "build.result of the ok variant: $d"
+}

@@ -239,7 +239,7 @@ tolerances (sweep, paired: |main - check| <= abs + rel * |check|; stat: k standa
 
 | item | result |
 |---|---|
-| cell area | 5857 um^2 (0.0059 mm^2) |
+| cell area | 5857 um^2 (0.0059 mm^2); again from the GDS (KLayout's bounding box): 5886 um^2, +0.48 % (the build step stops beyond 2 %) |
 | Magic DRC, drc(full) | pass, 0 errors |
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | pass, 0 errors |
 | LVS, netgen with sky130A_setup.tcl | pass, 0 errors (Final result: Circuits match uniquely.) |
