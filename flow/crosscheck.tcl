@@ -453,7 +453,9 @@ if {$opt(-reuse) ne ""} {
             }
         }
     }
-    # Monte Carlo: per grid point mean, sigma (n-1), |mean| + 3 sigma; the worst point
+    # Monte Carlo: per grid point mean, sigma (n-1), |mean| + 3 sigma; the worst point (written
+    # here on purpose, not taken from the block's measure proc: a check shares no code with
+    # what it checks)
     foreach path {paired stat} {
         if {$path ni $paths} continue
         set best {}

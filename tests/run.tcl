@@ -60,6 +60,8 @@ proc want {name res code pattern} {
     result $name $ok "(exit $rc, wanted $code and /$pattern/): [string range [string trim $text] 0 300]"
 }
 proc selected {name} { global opt; return [string match $opt(-only) $name] }
+# fresh DIR -- DIR emptied (made anew); returns it
+proc fresh {dir} { file delete -force $dir; file mkdir $dir; return $dir }
 
 set t0 [clock seconds]
 foreach part [lsort [glob -directory $here t_*.tcl]] {

@@ -163,9 +163,7 @@ if {[selected spec]} {
 # written.
 if {[selected spec]} {
     puts "== spec table: brief figures, the factor of 2, the fixed mark"
-    set fdir [file join $out spec.Fixed]
-    file delete -force $fdir
-    file mkdir $fdir
+    set fdir [fresh [file join $out spec.Fixed]]
     set checker [file join $root flow spec_check.tcl]
     set fixture [file join $root tests cases fixed]
     # a path as a regexp that matches it literally

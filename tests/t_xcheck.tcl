@@ -28,9 +28,7 @@
 proc xc_tests {} {
     global root tcl out env
     puts "== independent cross-check (sqrt_cell)"
-    set xdir [file join $out xcheck.Work]
-    file delete -force $xdir
-    file mkdir $xdir
+    set xdir [fresh [file join $out xcheck.Work]]
     set xc [file join $root flow crosscheck.tcl]
     set fx [file join $root tests cases xcheck]
 
