@@ -294,9 +294,13 @@ proc plot::LinTicks {lo hi len minsp horiz} {
     }
     return [list $step $ticks]
 }
-# plot::LogLabel M K -- M * 10^K written compactly (1u 10u 100u 1m ... or 1e-18)
+# plot::LogLabel M K -- M * 10^K written compactly (1u 10u 100u 1m ... or 1e-18; 0.01 .. 100 plainly)
 proc plot::LogLabel {m k} {
     variable prefix
+    # 0.01 .. 100 plainly, as a linear axis writes them (a ratio reads 0.1, not 100m)
+    if {$k >= -2 && $k <= 2} {
+        return [expr {$k >= 0 ? $m * int(pow(10, $k)) : [format %.*f [expr {-$k}] [expr {$m * pow(10, $k)}]]}]
+    }
     set e3 [expr {$k >= 0 ? ($k / 3) * 3 : -((2 - $k) / 3) * 3}]
     set mant [expr {$m * int(pow(10, $k - $e3))}]
     if {$e3 == 0} { return $mant }
