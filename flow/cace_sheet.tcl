@@ -47,6 +47,13 @@ proc sheet::pname {id} { return [string map {. _} $id] }
 proc sheet::params {form} {
     global block runs cace bench
     set spec [spec::parse [file join $mr::root spec spec.tsv]]
+    # every corner of every run, whichever form is written
+    foreach r [lsort [array names runs]] {
+        if {[dict exists $runs($r) sweep corner]} { foreach c [dict get $runs($r) sweep corner] { sheet::corner_known $c } }
+    }
+    foreach c [list $block(typical) {*}$block(extremes)] {
+        if {[dict exists $c corner]} { sheet::corner_known [dict get $c corner] }
+    }
     set out {}
     foreach id [dict get $spec order] {
         set r [dict get [dict get $spec rows] $id]
@@ -94,6 +101,10 @@ proc sheet::params {form} {
             dict unset vals chunks
         }
         dict for {k v} $vals { dict set conds $k [list typical $v] }
+        # every corner must be a section of the kit's model library (as flow/bench.tcl holds)
+        if {[dict exists $conds corner]} {
+            foreach c [lindex [dict get $conds corner] 1] { sheet::corner_known $c }
+        }
         if {$form eq "short" && $where eq "pvt"} {
             # typical and extremes: one parameter each, named ID.typical, ID.extreme1 ...
             set i 0
@@ -114,6 +125,20 @@ proc sheet::params {form} {
     }
     if {![llength $out]} { mr::die 2 "error: spec/spec.tsv: no row of block $block(name)" }
     return $out
+}
+
+# sheet::corner_known C -- stop (exit 2, block.tcl and line) on a corner the kit's model
+# library has no section for
+proc sheet::corner_known {c} {
+    global block
+    variable sections
+    if {![info exists sections]} {
+        set sections {}
+        foreach l [split [mr::slurp [kit::path spicelib]] \n] { if {[regexp {^\.lib\s+(\S+)\s*$} $l -> x]} { lappend sections $x } }
+    }
+    if {$c ni $sections} {
+        mr::die 2 "error: $block(config):[mr::line_of $block(config) "*$c*"]: unknown corner '$c' (kit $kit::name has: [join $sections { }])"
+    }
 }
 
 # sheet::defaults FORM -> default_conditions: the bench's fixed values and the form's grid

@@ -347,7 +347,8 @@ build {
     set why [mr::area_agree $area $karea]
     if {$why ne ""} { finish build error 1 "$why ($gds)" }
     set d [extract_netlist lvs build]
-    finish build pass 0 [list magic_rc $rc mag $mag gds $gds area_um2 $area area_klayout_um2 [format %.1f $karea] devices [dict get $d devices]]
+    # (the short figures first: the printed detail is cut at 200 characters, the paths last)
+    finish build pass 0 [list devices [dict get $d devices] area_um2 $area area_klayout_um2 [format %.1f $karea] magic_rc $rc mag $mag gds $gds]
 }
 drc {
     # --- Magic DRC

@@ -122,6 +122,19 @@ if {[selected cace]} {
         set sf [file join $stale cace $kitname.yaml]
         mr::spit $sf [string map {"value: 5\n" "value: 4\n"} [mr::slurp $sf]]
         want cace/$b/stale [sh {} $tcl $runner $stale -form long -out [file join $d Verdict.Stale]] 2 {stale}
+        # a corner the kit does not have: bad input, named with block.tcl and its line, before
+        # anything runs (the run folder of an earlier run is left as it was)
+        set uc [file join $d Unknown $b]
+        file mkdir $uc
+        foreach x [glob -directory [file join $root blocks $b] *] { file copy $x $uc }
+        set bt [mr::slurp [file join $uc block.tcl]]
+        regexp {sweep \{corner \{(\S+)} $bt -> c0
+        mr::spit [file join $uc block.tcl] [regsub {sweep \{corner \{\S+} $bt "sweep \{corner \{xx"]
+        set keep [file join $d Verdict.Unknown]
+        file mkdir $keep
+        mr::spit [file join $keep earlier.txt] "an earlier run"
+        want cace/$b/unknown_corner [sh {} $tcl $runner $uc -form short -out $keep] 2 {block\.tcl:[0-9]+: unknown corner 'xx'}
+        result cace/$b/unknown_corner_nothing_destroyed [file exists [file join $keep earlier.txt]] "the run folder was emptied"
 
         # --- the agreement check (fixtures: real .meas files, then moved) -----------------
         set cmpr [file join $root flow cace_compare.tcl]
