@@ -60,7 +60,10 @@ if {$opt(-sheet) ne ""} {
 } else {
     set text [sheet::write short $kitname]
 }
-file delete -force $out
+# what this step writes, deleted first (and nothing else of the folder)
+file mkdir $out
+file delete -force [file join $out work] [file join $out home] [file join $out runs] [file join $out cace.log] \
+    [file join $out cace-values.txt] {*}[glob -nocomplain -directory $out *-pre.meas *-pre.rows]
 set work [file join $out work]
 set bwork [file join $work blocks $block(name)]
 file mkdir [file join $bwork cace] [file join $work flow] [file join $out home] [file join $out runs]
