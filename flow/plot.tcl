@@ -507,6 +507,10 @@ proc plot::frame {options series} {
 # ---------------------------------------------------------------------------------------
 # drawing
 
+# plot::Canvas -- the drawing state (image, width, clip box) as the caller's variables
+proc plot::Canvas {} {
+    uplevel 1 {namespace upvar ::plot img img W W cx0 cx0 cy0 cy0 cx1 cx1 cy1 cy1}
+}
 proc plot::Clip {x0 y0 x1 y1} {
     variable cx0 $x0
     variable cy0 $y0
@@ -514,22 +518,12 @@ proc plot::Clip {x0 y0 x1 y1} {
     variable cy1 $y1
 }
 proc plot::Px {x y c} {
-    variable img
-    variable W
-    variable cx0
-    variable cy0
-    variable cx1
-    variable cy1
+    Canvas
     if {$x < $cx0 || $x > $cx1 || $y < $cy0 || $y > $cy1} return
     lset img [expr {$y * $W + $x}] $c
 }
 proc plot::Rect {x0 y0 x1 y1 c} {
-    variable img
-    variable W
-    variable cx0
-    variable cy0
-    variable cx1
-    variable cy1
+    Canvas
     set x0 [expr {max($x0, $cx0)}]
     set x1 [expr {min($x1, $cx1)}]
     set y0 [expr {max($y0, $cy0)}]
@@ -557,12 +551,7 @@ proc plot::VLine {x y0 y1 c {dash {}}} {
 # plot::Bres X0 Y0 X1 Y1 C LW -- Bresenham between integer points; LW 2 adds the pixel
 # beside each (below for flat lines, right for steep ones); clipped per pixel
 proc plot::Bres {x0 y0 x1 y1 c lw} {
-    variable img
-    variable W
-    variable cx0
-    variable cy0
-    variable cx1
-    variable cy1
+    Canvas
     set dx [expr {abs($x1 - $x0)}]
     set dy [expr {-abs($y1 - $y0)}]
     set sx [expr {$x0 < $x1 ? 1 : -1}]
