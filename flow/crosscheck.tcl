@@ -2,7 +2,12 @@
 # crosscheck.tcl -- recompute a block's reported figures with an independent bench of a
 # different construction and compare them with the main bench's .meas files.
 #
-#   tclsh flow/crosscheck.tcl BLOCK -out DIR ?-form short|long? ?-reuse DIR2? MEAS...
+#   tclsh flow/crosscheck.tcl BLOCK -out DIR ?-form short|long? ?-reuse DIR2? ?-stage pre|pex|rcx -dut NETLIST? MEAS...
+#
+# -stage pex|rcx with -dut NETLIST: the post-layout figures (the .meas of that stage), the bench
+# on the extracted netlist (its .subckt in place of the schematic's), the sweep path alone at
+# the typical condition and the extreme corners (the post-layout benches run there; there is no
+# post-layout Monte Carlo); written to DIR/xcheck-STAGE.txt and .meas.
 #
 # The block's section "independent cross-check" of blocks/BLOCK/block.tcl (array xcheck and
 # proc xcheck_error) names the bench (xcheck(template), an xschem schematic netlisted as a
@@ -40,13 +45,13 @@ source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] kit.tcl]
 
 proc usage {} {
-    mr::die 2 "usage: tclsh flow/crosscheck.tcl BLOCK -out DIR ?-form short|long? ?-reuse DIR? MEAS..."
+    mr::die 2 "usage: tclsh flow/crosscheck.tcl BLOCK -out DIR ?-form short|long? ?-reuse DIR? ?-stage pre|pex|rcx -dut NETLIST? MEAS..."
 }
 
 # ---- arguments ----------------------------------------------------------------
 if {[llength $argv] < 1} usage
 set blk [lindex $argv 0]
-array set opt {-out "" -form short -reuse ""}
+array set opt {-out "" -form short -reuse "" -stage pre -dut ""}
 set measfiles {}
 for {set i 1} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
@@ -66,6 +71,16 @@ if {[llength $measfiles] == 0} { mr::die 2 "error: no .meas file given (the main
 set outdir [file normalize $opt(-out)]
 mr::check_path $outdir "output folder"
 set form $opt(-form)
+set stage $opt(-stage)
+if {$stage ni {pre pex rcx}} { mr::die 2 "error: -stage must be pre, pex or rcx, not '$stage'" }
+if {($stage eq "pre") != ($opt(-dut) eq "")} { mr::die 2 "error: -dut NETLIST goes with -stage pex or rcx (and only there)" }
+set dut ""
+if {$opt(-dut) ne ""} {
+    set dut [file normalize $opt(-dut)]
+    mr::check_path $dut "-dut netlist"
+}
+# the files of a stage: xcheck.* pre-layout, xcheck-STAGE.* after
+set sfx [expr {$stage eq "pre" ? "" : "-$stage"}]
 
 # ---- the block's cross-check configuration ------------------------------------------
 set config [mr::load_block $blk]
@@ -138,7 +153,12 @@ set vizall [lsort -unique -real [concat {*}[dict values $sweepviz]]]
 # conditions: {corner temperature vdd}
 proc condkey {corner t v} { return "$corner/[format %g $t]/[format %g $v]" }
 set sweepconds {}
-foreach c $xcheck(conditions,$form) {
+# after layout: the conditions the post-layout benches run at
+set cl $xcheck(conditions,$form)
+if {$stage ne "pre"} {
+    set cl [lmap c [concat [list $block(typical)] $block(extremes)] {list [dict get $c corner] [dict get $c temperature] [dict get $c vdd]}]
+}
+foreach c $cl {
     if {[llength $c] != 3 || ![isnum [lindex $c 1]] || ![isnum [lindex $c 2]]} {
         cfgerr "*xcheck(conditions,$form)*" "xcheck(conditions,$form): '$c' is not {corner temperature vdd}"
     }
@@ -163,6 +183,8 @@ set mckey [condkey {*}$mccond]
 set tols {}
 set paths {}
 foreach t $xcheck(tol) {
+    # after layout the sweep alone (no post-layout Monte Carlo)
+    if {$stage ne "pre" && [lindex $t 1] ne "sweep"} continue
     if {[llength $t] != 4} { cfgerr "*[lindex $t 0]*" "xcheck(tol): '$t' is not {FIGURE PATH PARAMS REASON}" }
     lassign $t fig path par why
     if {$fig ni $block(figures)} { cfgerr "*$fig*" "xcheck(tol): '$fig' is not a figure of the block (block(figures))" }
@@ -237,18 +259,18 @@ foreach c [concat $sweepconds [list $mccond]] {
 }
 
 # what the recomputed figures depend on: a -reuse file must have been made with the same
-set setup [list [file tail $template] $xcheck(fixed) $scale $xcheck(grid) $sweepconds $mccond [info body ::xcheck_error] $sweepviz]
+set setup [list [file tail $template] $xcheck(fixed) $scale $xcheck(grid) $sweepconds $mccond [info body ::xcheck_error] $sweepviz $stage $dut]
 if {"paired" in $paths} { lappend setup paired $paired(seeds) $paired(samples) }
 if {"stat" in $paths} { lappend setup stat $stat(seeds) $stat(samples) $xcheck(mcgrid) }
 set setup [string map {\n " "} $setup]
 
 # ---- outputs: delete first what this step writes ---------------------------------------
-set txt [file join $outdir xcheck.txt]
-set mout [file join $outdir xcheck.meas]
+set txt [file join $outdir xcheck$sfx.txt]
+set mout [file join $outdir xcheck$sfx.meas]
 set reuse_text ""
 if {$opt(-reuse) ne ""} {
     # read before deleting: -reuse may name -out itself
-    set rf [file join [file normalize $opt(-reuse)] xcheck.meas]
+    set rf [file join [file normalize $opt(-reuse)] xcheck$sfx.meas]
     if {[catch {mr::slurp $rf} reuse_text]} { set reuse_text "" ; set reuse_err "cannot read $rf" }
 }
 file mkdir $outdir
@@ -280,7 +302,7 @@ foreach mf $measfiles {
         set w0 [lindex $l 0]
         switch -- $w0 {
             block { if {[lindex $l 1] ne $block(name)} { mr::die 2 "error: $mf:$ln: figures of block '[lindex $l 1]', not '$block(name)'" } }
-            stage { if {[lindex $l 1] ne "pre"} { mr::die 2 "error: $mf:$ln: stage '[lindex $l 1]': the cross-check recomputes the schematic's (pre-layout) figures" } }
+            stage { if {[lindex $l 1] ne $stage} { mr::die 2 "error: $mf:$ln: stage '[lindex $l 1]': this cross-check recomputes the figures of stage $stage" } }
             engine { lappend engines [lindex $l 1] }
             fig {
                 if {$nw != 4} { mr::die 2 "error: $mf:$ln: a figure line is 'fig NAME CONDITION VALUE', got '$l'" }
@@ -363,7 +385,7 @@ if {$opt(-reuse) ne ""} {
     }
     set runinfo "recomputed figures reused from $rf"
 } else {
-    set rdir [file join $outdir xcheck-run]
+    set rdir [file join $outdir xcheck-run$sfx]
     file delete -force $rdir
     file mkdir [file join $rdir bench]
     # a netlist that cannot be written is a bench that did not run: not judged (mr::die of
@@ -377,6 +399,15 @@ if {$opt(-reuse) ne ""} {
     set deck [mr::slurp $net]
     if {![regexp -nocase "\n\\.subckt\\s+$block(cell)\\s" $deck]} {
         notjudged "$net: the cell's subckt $block(cell) is not in the bench netlist"
+    }
+    if {$dut ne ""} {
+        # after layout: the extracted netlist in place of the schematic's subckt
+        if {![file exists $dut] || [catch {mr::slurp $dut} dtext] || ![regexp -nocase "(^|\n)\\.subckt\\s+$block(cell)\\s" $dtext]} {
+            notjudged "$dut: no extracted netlist with a .subckt $block(cell)"
+        }
+        if {![regsub -nocase "\n\\.subckt $block(cell) .*?\n\\.ends\[^\n\]*\n" $deck "\n.include $dut\n" deck]} {
+            notjudged "$net: the schematic's subckt $block(cell) could not be replaced by $dut"
+        }
     }
     # one process per sweep condition, per paired seed, per stat seed
     set jobs {}
@@ -519,7 +550,7 @@ if {[llength $lacking]} { notjudged "recomputed figures missing ($runinfo):\n  [
 
 # ---- write ---------------------------------------------------------------------------
 set result [expr {$nmiss ? "miss" : "pass"}]
-set o "cross-check of $block(name) ($form form, kit $kitname): bench [file tail $template], $runinfo\n"
+set o "cross-check of $block(name) ($form form, kit $kitname[expr {$stage eq "pre" ? "" : ", stage $stage: the extracted netlist [file tail $dut]"}]): bench [file tail $template], $runinfo\n"
 append o "main figures: [join $measfiles {, }]\n"
 append o "verdict: [expr {$nmiss ? "$nmiss of [llength $table] DISAGREE" : "all [llength $table] agree"}]\n\n"
 set fmt "%-16s %-14s %-6s %14s %14s %12s %10s  %s\n"

@@ -626,23 +626,26 @@ or MR_ENGINE=fallback), so there is nothing to set side by side." ""
 }
 
 # --- cross-check -----------------------------------------------------------------------------
-lappend md "## Cross-check" ""
-set xf [file join $run xcheck.txt]
-set xt [string trimright [scrub [need $xf "the independent cross-check"]]]
-if {[string trim $xt] eq ""} { bad $xf 1 "empty" }
-set xs [step_of xcheck]
-if {![dict size $xs]} { bad $sres 1 "no xcheck step (the cross-check)" }
-lappend md "Every figure recomputed by a bench of another construction (`flow/crosscheck.tcl`); step xcheck: [step_verdict xcheck]."
-if {[dict get $xs status] ne "pass"} {
-    lappend md "**The cross-check did not pass**: its figures are not confirmed by the independent bench. What it said:"
-}
-lappend md ""
-set xl [split $xt \n]
-set hi [lsearch -regexp $xl {^\s*figure\s+condition}]
-if {$hi < 0} {
-    # no table (e.g. NOT JUDGED): the file as it is
-    lappend md "```" {*}$xl "```" ""
-} else {
+# xsection FILE STEP WHAT -- the report of one cross-check step (flow/crosscheck.tcl)
+proc xsection {xf step what} {
+    global md sres
+    set xt [string trimright [scrub [need $xf "the independent cross-check ($what)"]]]
+    if {[string trim $xt] eq ""} { bad $xf 1 "empty" }
+    set xs [step_of $step]
+    if {![dict size $xs]} { bad $sres 1 "no $step step (the cross-check, $what)" }
+    lappend md "### $what" ""
+    lappend md "Step $step: [step_verdict $step]."
+    if {[dict get $xs status] ne "pass"} {
+        lappend md "**The cross-check did not pass**: its figures are not confirmed by the independent bench. What it said:"
+    }
+    lappend md ""
+    set xl [split $xt \n]
+    set hi [lsearch -regexp $xl {^\s*figure\s+condition}]
+    if {$hi < 0} {
+        # no table (e.g. NOT JUDGED): the file as it is
+        lappend md "```" {*}$xl "```" ""
+        return
+    }
     set vl [lsearch -inline -regexp $xl {^verdict:}]
     if {$vl ne ""} { lappend md "Verdict: [string trim [string range $vl 8 end]]." "" }
     set end [lsearch -start $hi -exact $xl ""]
@@ -652,6 +655,19 @@ if {$hi < 0} {
     while {[llength $rest] && [string trim [lindex $rest 0]] eq ""} { set rest [lrange $rest 1 end] }
     if {[llength $rest]} {
         lappend md "<details><summary>tolerances and their reasons</summary>" "" "```" {*}$rest "```" "" "</details>" ""
+    }
+}
+lappend md "## Cross-check" ""
+lappend md "Every figure recomputed by a bench of another construction (`flow/crosscheck.tcl`): the\
+pre-layout figures, and the post-layout ones on the same extracted netlists." ""
+xsection [file join $run xcheck.txt] xcheck "pre-layout"
+foreach st {pex rcx} {
+    set what "after extraction, [expr {$st eq "pex" ? "C" : "R+C"}] ($st)"
+    # a sign-off that ran the step must have its report; one that did not run it says so
+    if {[dict size [step_of xcheck_$st]] || [file exists [file join $run xcheck-$st.txt]]} {
+        xsection [file join $run xcheck-$st.txt] xcheck_$st $what
+    } else {
+        lappend md "### $what" "" "Not run in this sign-off (no step xcheck_$st)." ""
     }
 }
 

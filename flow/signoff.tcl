@@ -4,7 +4,7 @@
 #   through the fallback runner (flow/bench.tcl), their agreement (flow/cace_compare.tcl), the
 #   independent cross-check of every figure (flow/crosscheck.tcl), layout, Magic DRC, KLayout
 #   DRC, LVS, guard-ring check, matching check, extraction (C and R+C), post-layout benches
-#   (fallback runner), spec check, datasheet.
+#   (fallback runner) and their cross-check on the same extracted netlists, spec check, datasheet.
 # The engine of the pre-layout figures the spec check judges: CACE where it is installed
 # (make deps), else the fallback runner alone; MR_ENGINE=cace or fallback chooses (cace without
 # CACE installed: not judged). The datasheet says which engine gave each figure.
@@ -36,7 +36,7 @@ set cdir [file join $out cace]
 set fdir [file join $out fallback]
 # a sign-off starts from nothing: figures and layout files of an earlier run are never judged
 file delete -force $sim $lay $cdir $fdir [file join $out signoff.result] [file join $out spec.txt] \
-    [file join $out agree.txt] [file join $out xcheck.txt]
+    [file join $out agree.txt] {*}[glob -nocomplain [file join $out xcheck*.txt] [file join $out xcheck*.meas]]
 file mkdir $sim $lay
 set engine [expr {[info exists env(MR_ENGINE)] && $env(MR_ENGINE) ne "" ? $env(MR_ENGINE) : "auto"}]
 if {$engine ni {auto cace fallback}} { mr::die 2 "error: MR_ENGINE must be cace or fallback, not '$engine'" }
@@ -93,6 +93,11 @@ step pex      [list {*}$L extract $blk $lay pex]
 step rcx      [list {*}$L extract $blk $lay rcx]
 step post_pex [list {*}$B post $sim -form $opt(-form) -stage pex -dut [file join $lay $cell.pex.spice]]
 step post_rcx [list {*}$B post $sim -form $opt(-form) -stage rcx -dut [file join $lay $cell.rcx.spice]]
+# the post-layout figures again, by the cross-check's bench on the same extracted netlists
+foreach st {pex rcx} {
+    step xcheck_$st [list $tcl [file join $flow crosscheck.tcl] $blk -out $out -form $opt(-form) -stage $st \
+        -dut [file join $lay $cell.$st.spice] [file join $sim post-$st.meas]]
+}
 set meas [glob -nocomplain [file join $sim *.meas]]
 step spec     [list $tcl [file join $flow spec_check.tcl] [file join $mr::root spec spec.tsv] -block $blk {*}[lsort $meas]]
 file copy -force [file join $out spec.out] [file join $out spec.txt]

@@ -65,7 +65,7 @@ if {[selected datasheet]} {
         per_cond     {\| condition \| sqrt\.err \| sqrt\.err_cmp \|\n\|---\|---\|---\|\n\| tt/27/3\.3 \| 0\.82 \| 1\.45 \|}
         agree        {step agree: pass\): 12 figures side by side; largest difference 0 \(sqrt\.mc_sigma tt_mm/27/3\.3\); all agree\.}
         agree_table  {<details><summary>the 12 figures side by side</summary>\n\n\| figure \| condition \| CACE \| fallback \|}
-        xcheck_fail  {step xcheck: \*\*FAIL\*\* \(exit 4\)\.\n\*\*The cross-check did not pass\*\*}
+        xcheck_fail  {### pre-layout\n\nStep xcheck: \*\*FAIL\*\* \(exit 4\)\.\n\*\*The cross-check did not pass\*\*}
         xcheck_text  {```\ncross-check of sqrt_cell \(short form\): NOT JUDGED\n}
         steps        {\| xcheck \| \*\*FAIL\*\* \|}
     } {
@@ -116,7 +116,7 @@ if {[selected datasheet]} {
     set ox [file join $dsw outx datasheet.md]
     lassign [sh {} {*}$dsbin sqrt_cell $rx $ox] rc text
     set mdx [expr {[file exists $ox] ? [ds_slurp $ox] : ""}]
-    result datasheet_xcheck_table [expr {$rc == 0 && [regexp {step xcheck: pass\.\n\nVerdict: all 4 agree\.\n\n```\nfigure +condition +path +main +check +difference +tolerance +verdict\nsqrt\.err +tt/27/3\.3 } $mdx]
+    result datasheet_xcheck_table [expr {$rc == 0 && [regexp {### pre-layout\n\nStep xcheck: pass\.\n\nVerdict: all 4 agree\.\n\n```\nfigure +condition +path +main +check +difference +tolerance +verdict\nsqrt\.err +tt/27/3\.3 } $mdx]
         && ![regexp {did not pass} $mdx] && [regexp {<summary>tolerances and their reasons</summary>} $mdx]}] "(exit $rc) $text"
     result datasheet_xcheck_no_time [expr {$mdx ne "" && ![regexp {12\.3 s|at a time} $mdx] && [string first $rx $mdx] < 0}] "a wall time or the run path in $ox"
 
@@ -144,6 +144,8 @@ if {[selected datasheet]} {
     ds_bad no_meas     {file delete [file join $d sim post-rcx.meas]} {sim/post-rcx\.meas: missing}
     ds_bad no_xcheck   {file delete [file join $d xcheck.txt]} {xcheck\.txt: missing.*sign-off steps that did not pass: xcheck}
     ds_bad no_agree    {file delete [file join $d agree.txt]} {agree\.txt: missing}
+    # a sign-off that ran the post-layout cross-check must have left its report
+    ds_bad no_xcheck_pex {ds_edit [file join $d signoff.result] [list "step \{step spec " "step \{step xcheck_pex status pass code 0 time 1 last x log x\}\nstep \{step spec "]} {xcheck-pex\.txt: missing}
     ds_bad bad_row     {ds_edit [file join $d sim pvt-pre.rows] {"tt/27/3.3 0 27 3.3 1.5 0.5 " "tt/27/3.3 0 27 3.3 nan 0.5 "}} {pvt-pre\.rows:5: column vz is 'nan'}
     ds_bad short_row   {ds_edit [file join $d sim post-rcx.rows] {" 1.77724E-12 -0.000334578" ""}} {post-rcx\.rows:3: 10 fields, expected 12}
     ds_bad stale_meas  {ds_edit [file join $d sim pvt-pre.meas] {"sqrt.err tt/27/3.3 0.8161135593999891" "sqrt.err tt/27/3.3 0.8261135593999891"}} {pvt-pre\.meas:7: sqrt\.err at tt/27/3\.3 is 0\.826.*files of different runs}

@@ -104,6 +104,37 @@ proc xc_tests {} {
     }
     set have_real [file exists [file join $real xcheck.meas]]
 
+    # ---- after layout (-stage pex -dut NETLIST): the sweep on the netlist given. Here the
+    # schematic's own netlist (what flow/bench.tcl netlisted as the cell) stands for the
+    # extracted one, and the main's figures relabelled as stage pex: they must agree; the same
+    # netlist with MA at double width must disagree (the -dut netlist is what runs); a missing
+    # netlist is not judged; a stage mismatch or -stage without -dut is bad input
+    set dutnet [file join $mdir pvt-pre dut sqrt_cell.spice]
+    if {[file exists $dutnet]} {
+        set pd [fresh [file join $xdir Post]]
+        set pm {}
+        foreach f {pvt-pre.meas cmp-pre.meas} {
+            set t [string map {"\nstage pre\n" "\nstage pex\n"} [mr::slurp [file join $mdir $f]]]
+            mr::spit [file join $pd [string map {pre pex} $f]] $t
+            lappend pm [file join $pd [string map {pre pex} $f]]
+        }
+        set r [sh {} $tcl $xc sqrt_cell -out $pd -form short -stage pex -dut $dutnet {*}$pm]
+        want xcheck_post_same $r 0 {all 6 agree}
+        result xcheck_post_files [expr {[file exists [file join $pd xcheck-pex.txt]] && [file exists [file join $pd xcheck-pex.meas]]
+            && [regexp {stage pex: the extracted netlist sqrt_cell\.spice} [mr::slurp [file join $pd xcheck-pex.txt]]]}] "no xcheck-pex.txt naming the netlist in $pd"
+        set wide [file join $pd wide.spice]
+        set nt [mr::slurp $dutnet]
+        regsub {(\nXMA [^\n]* W=)5 } $nt {\110 } nw
+        mr::spit $wide $nw
+        set r [sh {} $tcl $xc sqrt_cell -out [file join $pd Wide] -form short -stage pex -dut $wide {*}$pm]
+        result xcheck_post_netlist_used [expr {[string first "\nXMA " $nt] >= 0 && $nw ne $nt && [lindex $r 0] == 1 && [regexp {DISAGREE} [lindex $r 1]]}] "(exit [lindex $r 0]) MA at W=10 in the netlist given: [string range [lindex $r 1] 0 400]"
+        want xcheck_post_no_netlist [sh {} $tcl $xc sqrt_cell -out [file join $pd Missing] -form short -stage pex -dut [file join $pd nosuch.spice] {*}$pm] 4 {no extracted netlist}
+        want xcheck_post_stage_mismatch [sh {} $tcl $xc sqrt_cell -out [file join $pd Mismatch] -form short -stage rcx -dut $dutnet {*}$pm] 2 {stage 'pex': this cross-check recomputes the figures of stage rcx}
+        want xcheck_post_no_dut [sh {} $tcl $xc sqrt_cell -out [file join $pd NoDut] -form short -stage pex {*}$pm] 2 {-dut NETLIST goes with}
+    } else {
+        result xcheck_post_same 0 "no netlist of the cell in [file dirname $dutnet]"
+    }
+
     if {$have_real} {
         # ---- the fixture, unchanged: must agree (so a planted change is what a miss is due to) ----
         set base [sh {} $tcl $xc sqrt_cell -out [file join $xdir Fixture] -reuse $real \
