@@ -187,7 +187,11 @@ Every pre-layout figure measured by CACE and by the fallback runner `flow/bench.
 
 ## Cross-check
 
-Every figure recomputed by a bench of another construction (`flow/crosscheck.tcl`); step xcheck: pass.
+Every figure recomputed by a bench of another construction (`flow/crosscheck.tcl`): the pre-layout figures, and the post-layout ones on the same extracted netlists.
+
+### pre-layout
+
+Step xcheck: pass.
 
 Verdict: all 20 agree.
 
@@ -235,6 +239,58 @@ tolerances (sweep, paired: |main - check| <= abs + rel * |check|; stat: k standa
 
 </details>
 
+### after extraction, C (pex)
+
+Step xcheck_pex: pass.
+
+Verdict: all 6 agree.
+
+```
+figure           condition      path             main          check   difference  tolerance  verdict
+sqrt.err         tt/27/3.3      sweep        0.809833       0.809832     8.51e-07     0.0141  agree
+sqrt.err         ss/-40/2.7     sweep        0.691924       0.691924    -1.68e-07     0.0124  agree
+sqrt.err         ff/125/3.6     sweep        0.507998       0.507998     4.62e-08    0.00962  agree
+sqrt.err_cmp     tt/27/3.3      sweep           1.446          1.446     6.24e-07     0.0237  agree
+sqrt.err_cmp     ss/-40/2.7     sweep         1.18116        1.18116     -6.1e-07     0.0197  agree
+sqrt.err_cmp     ff/125/3.6     sweep         1.94488        1.94488    -9.53e-07     0.0312  agree
+```
+
+<details><summary>tolerances and their reasons</summary>
+
+```
+tolerances (sweep, paired: |main - check| <= abs + rel * |check|; stat: k standard errors of the two estimates):
+  sqrt.err sweep abs 0.002 rel 0.015: numerics agree to 1e-6 %; rel 1.5 % = 2.6x the 0.58 % a peak between the main's grid points costs, abs for a figure near 0; a factor 2, a sign, the grid minimum (<= 0.07 % vs >= 0.36 %) are 20x past it
+  sqrt.err_cmp sweep abs 0.002 rel 0.015: the same bench at V(iz) = 1.4 and 2.4 V: the same numerics and grid allowance as sqrt.err (its worst point, Ix1/Ix2 = 4, is on both grids); a factor 2, a sign, the other end of the range are far past it
+```
+
+</details>
+
+### after extraction, R+C (rcx)
+
+Step xcheck_rcx: pass.
+
+Verdict: all 6 agree.
+
+```
+figure           condition      path             main          check   difference  tolerance  verdict
+sqrt.err         tt/27/3.3      sweep        0.796975       0.796974      6.1e-07      0.014  agree
+sqrt.err         ss/-40/2.7     sweep        0.683603       0.683604    -7.98e-07     0.0123  agree
+sqrt.err         ff/125/3.6     sweep        0.463393       0.463392     6.08e-07    0.00895  agree
+sqrt.err_cmp     tt/27/3.3      sweep         1.44171        1.44171     7.81e-07     0.0236  agree
+sqrt.err_cmp     ss/-40/2.7     sweep         1.17703        1.17703     8.87e-07     0.0197  agree
+sqrt.err_cmp     ff/125/3.6     sweep         1.93909        1.93909    -2.46e-07     0.0311  agree
+```
+
+<details><summary>tolerances and their reasons</summary>
+
+```
+tolerances (sweep, paired: |main - check| <= abs + rel * |check|; stat: k standard errors of the two estimates):
+  sqrt.err sweep abs 0.002 rel 0.015: numerics agree to 1e-6 %; rel 1.5 % = 2.6x the 0.58 % a peak between the main's grid points costs, abs for a figure near 0; a factor 2, a sign, the grid minimum (<= 0.07 % vs >= 0.36 %) are 20x past it
+  sqrt.err_cmp sweep abs 0.002 rel 0.015: the same bench at V(iz) = 1.4 and 2.4 V: the same numerics and grid allowance as sqrt.err (its worst point, Ix1/Ix2 = 4, is on both grids); a factor 2, a sign, the other end of the range are far past it
+```
+
+</details>
+
 ## Layout and sign-off
 
 | item | result |
@@ -266,5 +322,7 @@ tolerances (sweep, paired: |main - check| <= abs + rel * |check|; stat: k standa
 | rcx | pass |
 | post_pex | pass |
 | post_rcx | pass |
+| xcheck_pex | pass |
+| xcheck_rcx | pass |
 | spec | pass |
 
