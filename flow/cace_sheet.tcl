@@ -362,6 +362,27 @@ proc sheet::check {file form kitname} {
                     lappend diffs "$name: $k is {$v}, block.tcl says {$wv}[expr {[llength $miss] ? " (missing: $miss)" : ""}][expr {[llength $extra] ? " (extra: $extra)" : ""}]"
                 }
             }
+            # and those conditions are the table's (@conditions): a pvt row over every corner,
+            # temperature and supply the table states (the short form: its typical and extreme
+            # ones), a typ row at the typical condition, an mc row at the Monte Carlo condition
+            if {[dict exists $cc corner] && [dict exists $cc temperature] && [dict exists $cc vdd]} {
+                set prod {}
+                foreach c [lindex [dict get $cc corner] 1] { foreach t [lindex [dict get $cc temperature] 1] { foreach v [lindex [dict get $cc vdd] 1] {
+                    if {[catch {spec::cond_norm $c/$t/$v} cn]} { set cn $c/$t/$v }
+                    lappend prod $cn
+                } } }
+                set prod [lsort -unique $prod]
+                set tw [expr {$form eq "short" && [dict get $r where] eq "pvt" ? "post" : [dict get $r where]}]
+                if {[catch {spec::required $spec $kitname [expr {$tw eq "post" ? "pvt" : $tw}] [expr {$tw eq "post" ? "pex" : "pre"}]} need]} {
+                    lappend diffs "$name: $need"
+                } elseif {$tw eq "post"} {
+                    foreach x $prod { if {$x ni $need} { lappend diffs "$name: condition $x is none of the table's (@conditions $kitname post: $need)" } }
+                } elseif {$prod ne $need} {
+                    set miss [lmap x $need {expr {$x in $prod ? [continue] : $x}}]
+                    set extra [lmap x $prod {expr {$x in $need ? [continue] : $x}}]
+                    lappend diffs "$name: its conditions are not the table's (@conditions $kitname $tw): missing [expr {[llength $miss] ? $miss : "none"}], extra [expr {[llength $extra] ? $extra : "none"}]"
+                }
+            }
             # the run's own values (a compliance range, the Monte Carlo sample count)
             set vals {}
             if {[dict exists $R values]} { set vals [dict get $R values] }

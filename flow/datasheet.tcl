@@ -445,7 +445,11 @@ if {$engine eq "cace"} {
 }
 set pre_by [engines_of pre]
 if {[dict size $pre_by] == 1 && [lindex [dict keys $pre_by] 0 0] ne $engine} {
-    lappend md "**Note:** the sign-off ran with engine $engine, but the pre-layout figures come from [engine_text [lindex [dict keys $pre_by] 0]][why_missing]."
+    if {$form eq "short" && $engine eq "cace"} {
+        lappend md "**Note:** the short form's CACE set covers typical and the extremes only, short of the table's conditions: the pre-layout figures judged come from [engine_text [lindex [dict keys $pre_by] 0]] over the full sweep, CACE's held to them by step agree[why_missing]."
+    } else {
+        lappend md "**Note:** the sign-off ran with engine $engine, but the pre-layout figures come from [engine_text [lindex [dict keys $pre_by] 0]][why_missing]."
+    }
 }
 lappend md ""
 if {[file exists [file join $block(dir) NOTES.md]]} {

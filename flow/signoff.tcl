@@ -75,9 +75,13 @@ set B [list $tcl [file join $flow bench.tcl] $blk]
 set preruns [lsort [lmap r [array names runs] {expr {[dict exists $runs($r) sweep] ? $r : [continue]}}]]
 if {$engine eq "cace"} {
     step cace [list $tcl [file join $flow cace.tcl] $blk -form $opt(-form) -out $cdir]
-    foreach f [glob -nocomplain [file join $cdir *-pre.meas] [file join $cdir *-pre.rows]] { file copy -force $f $sim }
     foreach r $preruns { step fb_$r [list {*}$B $r $fdir -form $opt(-form)] }
     step agree [list $tcl [file join $flow cace_compare.tcl] $blk -cace $cdir -fallback $fdir -out $out]
+    # the figures the spec judges: CACE's (long form); the short form's CACE set is typical and
+    # the extremes only, short of the table's conditions (@conditions): there the fallback's
+    # full sweep is judged, CACE's figures held to it by step agree
+    set from [expr {$opt(-form) eq "long" ? $cdir : $fdir}]
+    foreach f [glob -nocomplain [file join $from *-pre.meas] [file join $from *-pre.rows]] { file copy -force $f $sim }
 } else {
     foreach r $preruns { step sim_$r [list {*}$B $r $sim -form $opt(-form)] }
 }
@@ -105,7 +109,7 @@ set total [expr {([clock milliseconds] - $t0) / 1000.0}]
 
 set f [open [file join $out signoff.result] w]
 puts $f "# signoff of $blk, form $opt(-form), [clock format [clock seconds] -gmt 1]"
-puts $f [list form $opt(-form) total $total engine $engine]
+puts $f [list form $opt(-form) total $total engine $engine block $block(name) kit $kitname]
 foreach s $steps { puts $f [list step $s] }
 close $f
 if {$opt(-datasheet) ne "none"} {

@@ -5,6 +5,10 @@
 #   tclsh flow/spec_check.tcl -table-only SPEC.tsv    the table alone: exit 0 when it is sound
 #   tclsh flow/spec_check.tcl -fix SPEC.tsv           append the fingerprints of the binding rows
 #                                                     not yet fixed to the table's '@fixed FILE'
+#   tclsh flow/spec_check.tcl -revise SPEC.tsv ROW ?-from OLD?  record a fixed row's one revision
+#                                                     (the row as fixed: from git HEAD or OLD)
+#   -run DIR: the run folder whose sign-offs (DIR/*/signoff.result) and planted faults
+#   (DIR/*/faults.result) are the evidence of the manifest's items (spec/manifest.tsv)
 #
 # Prints one line per (row, stage): typical figure, worst figure and its corner, the
 # limit, the margin and the verdict; then the unmet list (binding rows not met or not
@@ -30,6 +34,7 @@
 # Sourced (not run) it only defines the spec:: procs, for the datasheet writer.
 
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] kit.tcl]
 namespace eval spec {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable stages {pre pex rcx}
@@ -50,13 +55,22 @@ proc spec::finite {s} {
 # (block(figures)); read in a child interpreter, nothing of the block runs here
 proc spec::blocks {} {
     variable root
+    variable blockcfg
     set out [dict create]
+    set blockcfg [dict create]
     foreach cfg [lsort [glob -nocomplain [file join $root blocks * block.tcl]]] {
         if {[catch {mr::peek $cfg} d]} { puts stderr "error: $cfg: $d"; exit 2 }
         set figs [expr {[dict exists $d block figures] ? [dict get $d block figures] : {}}]
         dict set out [file tail [file dirname $cfg]] $figs
+        dict set blockcfg [file tail [file dirname $cfg]] [dict create file $cfg arrays $d]
     }
     return $out
+}
+# spec::block_kit BLOCK -- the kit block.tcl names for an existing block ("" if none)
+proc spec::block_kit {b} {
+    variable blockcfg
+    if {![dict exists $blockcfg $b arrays block kit]} { return "" }
+    return [dict get $blockcfg $b arrays block kit]
 }
 
 # spec::parse FILE ?MODE? -> dict: release N planned {names} rows {id {field value ...} ...}
@@ -76,6 +90,9 @@ proc spec::parse {file {mode check}} {
     set relline 1
     set fixed ""
     set fixline 0
+    set manifest ""
+    set mfline 0
+    set conditions [dict create]
     set planned {}
     set rows [dict create]
     set order {}
@@ -100,7 +117,17 @@ proc spec::parse {file {mode check}} {
                 set fixline $n
                 continue
             }
-            spec::bad $file $n "unknown directive '$t' (only '@release N', '@planned BLOCK ...' and '@fixed FILE')"
+            if {[regexp {^@manifest\s+(\S+)$} $t -> mf]} {
+                if {$manifest ne ""} { spec::bad $file $n "a second '@manifest' line (the first at line $mfline)" }
+                set manifest $mf
+                set mfline $n
+                continue
+            }
+            if {[regexp {^@conditions\s+(\S+)\s+(\S+)\s+(\S.*)$} $t -> ckit cwhere cargs]} {
+                set conditions [spec::parse_conditions $file $n $conditions $ckit $cwhere $cargs]
+                continue
+            }
+            spec::bad $file $n "unknown directive '$t' (only '@release N', '@planned BLOCK ...', '@fixed FILE', '@manifest FILE' and '@conditions KIT typ|pvt|post|mc ...')"
         }
         set parts [split $l |]
         if {[llength $parts] != 10} {
@@ -125,8 +152,8 @@ proc spec::parse {file {mode check}} {
             dict set r nmin $nmin
         } elseif {$where eq "mc"} {
             spec::bad $file $n "a Monte Carlo row must state its sample count: 'mc>=N', not 'mc'"
-        } elseif {$where ni {typ pvt}} {
-            spec::bad $file $n "where '$where' must be typ, pvt or mc>=N"
+        } elseif {$where ni {typ pvt layout}} {
+            spec::bad $file $n "where '$where' must be typ, pvt, layout or mc>=N"
         }
         foreach k {block figure unit brief} {
             if {[dict get $r $k] eq ""} { spec::bad $file $n "empty field '$k'" }
@@ -160,8 +187,17 @@ proc spec::parse {file {mode check}} {
         }
     }
     set spec [dict create release $release rows $rows order $order planned $planned \
-        exist [dict keys $exist] notes {} fixed {}]
+        exist [dict keys $exist] notes {} fixed {} conditions $conditions manifest {}]
+    # the conditions every existing block is judged over: stated in the table, and block.tcl's
+    # runs must be those conditions (spec::check_block_conditions)
+    foreach b [dict keys $exist] {
+        spec::check_block_conditions $file $spec $b
+    }
+    if {$manifest ne ""} {
+        dict set spec manifest [spec::read_manifest [file join [file dirname $file] $manifest] $file $mfline $spec]
+    }
     if {$fixed eq ""} {
+        spec::nobrief_revised $file $spec {}
         # a release is judged against the table as it was fixed, never a table still moving
         if {$release >= 1} {
             spec::bad $file $relline "release $release: a release needs a fixed table (add '@fixed FILE' and write it with 'tclsh flow/spec_check.tcl -fix $file')"
@@ -169,7 +205,355 @@ proc spec::parse {file {mode check}} {
         if {$mode eq "fix"} { spec::bad $file 1 "no '@fixed FILE' line: -fix has nowhere to write the fingerprints" }
         return $spec
     }
-    return [spec::check_fixed $file $spec [file join [file dirname $file] $fixed] $fixline $mode]
+    set spec [spec::check_fixed $file $spec [file join [file dirname $file] $fixed] $fixline $mode]
+    spec::nobrief_revised $file $spec [dict get $spec fixed listed]
+    if {[dict size [dict get $spec manifest]] && [dict get $spec manifest note] ne ""} { dict lappend spec notes [dict get $spec manifest note] }
+    return $spec
+}
+# a row without a brief figure may say 'revised:' only as the recorded revision of a fixed row
+proc spec::nobrief_revised {file spec listed} {
+    dict for {id r} [dict get $spec rows] {
+        if {![dict exists $r nobrief_revised] || ([dict exists $listed $id] && [dict exists $listed $id old])} continue
+        spec::bad $file [dict get $r line] "row '$id' says 'revised:' but has no brief figure (brief '-'): nothing to revise against (a fixed row's revision is recorded with -revise)"
+    }
+}
+
+# ---- conditions: what each row must be measured over, stated in the table ------------------
+# '@conditions KIT typ C' / 'pvt corner=A,B temperature=T,.. vdd=V,..' / 'post C C ..' / 'mc C',
+# a condition C written CORNER/TEMPERATURE/SUPPLY. typ: the typical condition; pvt: every
+# corner x temperature x supply a pvt row is judged over before layout; post: the conditions a
+# typ or pvt row is judged over after extraction (pex, rcx); mc: the Monte Carlo condition.
+proc spec::cond_norm {c} {
+    set p [split $c /]
+    if {[llength $p] != 3 || ![spec::finite [lindex $p 1]] || ![spec::finite [lindex $p 2]]} {
+        return -code error "condition '$c' is not CORNER/TEMPERATURE/SUPPLY"
+    }
+    return "[lindex $p 0]/[format %g [lindex $p 1]]/[format %g [lindex $p 2]]"
+}
+proc spec::parse_conditions {file n conds ckit where cargs} {
+    if {$ckit ni $kit::known} { spec::bad $file $n "@conditions: unknown kit '$ckit' (known: [join $kit::known {, }])" }
+    if {$where ni {typ pvt post mc}} { spec::bad $file $n "@conditions $ckit: '$where' must be typ, pvt, post or mc" }
+    if {[dict exists $conds $ckit $where]} {
+        spec::bad $file $n "@conditions $ckit $where stated twice (first at line [dict get $conds $ckit $where line])"
+    }
+    set toks [regexp -all -inline {\S+} $cargs]
+    set list {}
+    if {$where eq "pvt"} {
+        set kv [dict create]
+        foreach t $toks {
+            if {![regexp {^(corner|temperature|vdd)=(\S+)$} $t -> k v] || [dict exists $kv $k]} {
+                spec::bad $file $n "@conditions $ckit pvt: '$t' must be corner=A,B,.. temperature=T,.. or vdd=V,.. (each once)"
+            }
+            dict set kv $k [split $v ,]
+        }
+        foreach k {corner temperature vdd} {
+            if {![dict exists $kv $k]} { spec::bad $file $n "@conditions $ckit pvt: no $k=..." }
+        }
+        foreach c [dict get $kv corner] { foreach t [dict get $kv temperature] { foreach v [dict get $kv vdd] {
+            if {[catch {spec::cond_norm $c/$t/$v} cn]} { spec::bad $file $n "@conditions $ckit pvt: $cn" }
+            lappend list $cn
+        } } }
+    } else {
+        if {$where in {typ mc} && [llength $toks] != 1} { spec::bad $file $n "@conditions $ckit $where takes one condition, not [llength $toks]" }
+        foreach t $toks {
+            if {[catch {spec::cond_norm $t} cn]} { spec::bad $file $n "@conditions $ckit $where: $cn" }
+            lappend list $cn
+        }
+    }
+    dict set conds $ckit $where [dict create line $n list [lsort -unique $list]]
+    return $conds
+}
+# spec::required SPEC KIT WHERE STAGE -> the conditions a row (where typ|pvt|mc|layout) must be
+# measured over at STAGE (pre pex rcx layout); an error when the table states none
+proc spec::required {spec kit where stage} {
+    if {$where eq "layout"} { return layout }
+    set w [expr {$stage eq "pre" || $where in {typ mc} ? $where : "post"}]
+    if {![dict exists $spec conditions $kit $w]} {
+        return -code error "the table states no '@conditions $kit $w'"
+    }
+    return [dict get $spec conditions $kit $w list]
+}
+# spec::run_conds CFG ARRAYS RUN -> the normalized conditions of block.tcl's run RUN
+proc spec::run_conds {arr run} {
+    set R [dict get $arr runs $run]
+    set out {}
+    if {[dict exists $R sweep]} {
+        set sw [dict get $R sweep]
+        foreach c [dict get $sw corner] { foreach t [dict get $sw temperature] { foreach v [dict get $sw vdd] { lappend out "$c/$t/$v" } } }
+    } elseif {[dict exists $R conditions]} {
+        foreach which [dict get $R conditions] {
+            switch -- $which {
+                typical  { lappend out [dict get $arr block typical] }
+                extremes { lappend out {*}[dict get $arr block extremes] }
+            }
+        }
+        set out [lmap c $out {expr {"[dict get $c corner]/[dict get $c temperature]/[dict get $c vdd]"}}]
+    }
+    return [lsort -unique [lmap c $out {spec::cond_norm $c}]]
+}
+# spec::check_block_conditions FILE SPEC BLOCK -- block.tcl's conditions are the table's: its
+# typical condition, its post-layout set (typical + extremes), the run behind each typ, pvt and
+# mc row (cace(FIGURE) names it), and the Monte Carlo sample count of each form (chunks x
+# mc_runs) against the row's mc>=N. A difference is bad input naming block.tcl and its line.
+proc spec::check_block_conditions {file spec b} {
+    variable blockcfg
+    set cfg [dict get $blockcfg $b file]
+    set arr [dict get $blockcfg $b arrays]
+    set kit [spec::block_kit $b]
+    set bad [list apply {{cfg pat msg} { spec::bad $cfg [mr::line_of $cfg $pat] $msg }}]
+    # (only rows of this block ask anything)
+    set rows [lmap id [dict get $spec order] {expr {[dict get $spec rows $id block] eq $b ? $id : [continue]}}]
+    if {![llength $rows]} return
+    if {[catch {
+        set typ [spec::required $spec $kit typ pre]
+        set post [spec::required $spec $kit pvt pex]
+    } err]} { spec::bad $file 1 "block '$b' (kit $kit): $err" }
+    set t [dict get $arr block typical]
+    if {[catch {spec::cond_norm "[dict get $t corner]/[dict get $t temperature]/[dict get $t vdd]"} tc] || $tc ne $typ} {
+        {*}$bad $cfg "*block(typical)*" "block(typical) is '$tc', the table's typical condition (@conditions $kit typ) is '$typ'"
+    }
+    set pb [lsort -unique [concat [list $tc] [lmap c [dict get $arr block extremes] {spec::cond_norm "[dict get $c corner]/[dict get $c temperature]/[dict get $c vdd]"}]]]
+    if {$pb ne $post} {
+        {*}$bad $cfg "*block(extremes)*" "the post-layout conditions (block(typical) + block(extremes)) are [join $pb { }], the table's (@conditions $kit post) [join $post { }]"
+    }
+    foreach id $rows {
+        set r [dict get $spec rows $id]
+        set where [dict get $r where]
+        if {$where eq "layout"} continue
+        set fig [dict get $r figure]
+        if {![dict exists $arr cace $fig run]} {
+            {*}$bad $cfg "*cace(*" "no run measures figure '$fig' of row '$id' (set cace($fig) {run RUN ...})"
+        }
+        set run [dict get $arr cace $fig run]
+        if {![dict exists $arr runs $run]} { {*}$bad $cfg "*cace($fig)*" "cace($fig) names run '$run', which runs() does not hold" }
+        set have [spec::run_conds $arr $run]
+        set need [spec::required $spec $kit $where pre]
+        set miss [lmap c $need {expr {$c in $have ? [continue] : $c}}]
+        set extra [lmap c $have {expr {$c in $need ? [continue] : $c}}]
+        if {$where eq "typ"} { set extra {} }
+        if {[llength $miss] || [llength $extra]} {
+            {*}$bad $cfg "*runs($run)*" "run '$run' (row '$id', where $where) is not the table's conditions (@conditions $kit [expr {$where eq "pvt" ? "pvt" : $where}]): missing [expr {[llength $miss] ? [join $miss { }] : "none"}]; extra [expr {[llength $extra] ? [join $extra { }] : "none"}]"
+        }
+        if {$where eq "mc"} {
+            set R [dict get $arr runs $run]
+            set bn [dict get $R bench]
+            foreach form {short long} {
+                set v [dict merge [dict get $arr bench $bn,fixed] [dict get $arr bench $bn,$form]]
+                if {[dict exists $R $form]} { set v [dict merge $v [dict get $R $form]] }
+                if {[dict exists $R values]} { set v [dict merge $v [dict get $R values]] }
+                set ns [expr {[llength [dict get $v chunks]] * [dict get $v mc_runs]}]
+                if {$ns < [dict get $r nmin]} {
+                    {*}$bad $cfg "*runs($run)*" "run '$run' draws $ns Monte Carlo samples in the $form form, row '$id' needs mc>=[dict get $r nmin]"
+                }
+            }
+        }
+    }
+}
+
+# ---- the manifest of the brief: every row, cell, bench, view and fault, each with its release --
+# spec/manifest.tsv: 'ID | RELEASE | KIT | KIND | REF | WHAT' a line; KIND and REF:
+#   row    ROWID                the table's row measured on KIT at every stage it needs: a
+#                               binding row met, a stretch row measured
+#   cell   BLOCK                BLOCK's sign-off on KIT passed in the run (every step), its
+#                               binding rows fixed in the table
+#   step   BLOCK STEP,STEP..    those steps of BLOCK's sign-off on KIT passed in the run
+#   bench  BLOCK FIG,FIG..      the figures measured on KIT and judged by a row of the table
+#   fault  BLOCK FAULT CHK,..   CI planted FAULT in BLOCK on KIT and each named check said miss
+#                               (RUN/*/faults.result)
+#   report NAME                 RUN/NAME/report.result says 'status pass' (a report made from
+#                               measured figures)
+# Every row of the table stands in a 'row' item. The file is append-only (git history).
+proc spec::read_manifest {mfile tfile tline spec} {
+    if {![file readable $mfile] || [file isdirectory $mfile]} { spec::bad $tfile $tline "the manifest $mfile cannot be read" }
+    set known [concat [dict get $spec exist] [dict get $spec planned]]
+    set steps {cace agree xcheck layout drc kdrc lvs ring match pex rcx post_pex post_rcx xcheck_pex xcheck_rcx spec datasheet}
+    set items {}
+    set ids [dict create]
+    set f [open $mfile]
+    fconfigure $f -encoding utf-8
+    set n 0
+    while {[gets $f l] >= 0} {
+        incr n
+        set t [string trim $l]
+        if {$t eq "" || [string index $t 0] eq "#"} continue
+        set p [lmap x [split $l |] {string trim $x}]
+        if {[llength $p] != 6} { close $f; spec::bad $mfile $n "[llength $p] fields, expected 6 (id | release | kit | kind | ref | what)" }
+        lassign $p id rel kit kind ref what
+        set ref [regexp -all -inline {\S+} $ref]
+        if {![regexp {^[A-Za-z][\w.]*$} $id]} { close $f; spec::bad $mfile $n "bad item id '$id'" }
+        if {[dict exists $ids $id]} { close $f; spec::bad $mfile $n "item '$id' twice (first at line [dict get $ids $id])" }
+        dict set ids $id $n
+        if {$rel ni {1 2 3}} { close $f; spec::bad $mfile $n "item '$id': release '$rel' must be 1, 2 or 3" }
+        if {$kit ni $kit::known} { close $f; spec::bad $mfile $n "item '$id': unknown kit '$kit' (known: [join $kit::known {, }])" }
+        if {$what eq ""} { close $f; spec::bad $mfile $n "item '$id' says not what it is" }
+        set nref [dict get {row 1 cell 1 step 2 bench 2 fault 3 report 1} [expr {$kind in {row cell step bench fault report} ? $kind : "row"}]]
+        if {$kind ni {row cell step bench fault report}} { close $f; spec::bad $mfile $n "item '$id': kind '$kind' must be row, cell, step, bench, fault or report" }
+        if {[llength $ref] != $nref} { close $f; spec::bad $mfile $n "item '$id': a $kind item's ref has $nref words, not '[join $ref { }]'" }
+        set blk [lindex $ref 0]
+        switch -- $kind {
+            row {
+                if {![dict exists $spec rows $blk]} { close $f; spec::bad $mfile $n "item '$id': no row '$blk' in the table" }
+            }
+            cell - step - bench - fault {
+                if {$blk ni $known} { close $f; spec::bad $mfile $n "item '$id': block '$blk' neither exists nor is @planned in the table" }
+            }
+        }
+        if {$kind eq "step"} {
+            foreach s [split [lindex $ref 1] ,] {
+                if {$s ni $steps} { close $f; spec::bad $mfile $n "item '$id': unknown sign-off step '$s' (steps: [join $steps { }])" }
+            }
+        }
+        if {$kind eq "bench" && $blk in [dict get $spec exist]} {
+            set figs [spec::block_figures $blk]
+            foreach g [split [lindex $ref 1] ,] {
+                if {$g ni $figs} { close $f; spec::bad $mfile $n "item '$id': block '$blk' measures no figure '$g'" }
+            }
+        }
+        if {$kind eq "fault" && $blk in [dict get $spec exist]} {
+            variable blockcfg
+            if {![dict exists $blockcfg $blk arrays faults [lindex $ref 1]]} {
+                close $f; spec::bad $mfile $n "item '$id': block '$blk' plants no fault '[lindex $ref 1]' (faults() in its block.tcl)"
+            }
+        }
+        lappend items [dict create id $id rel $rel kit $kit kind $kind ref $ref what $what line $n]
+    }
+    close $f
+    # every row of the table stands in the manifest
+    set named [lmap it $items {expr {[dict get $it kind] eq "row" ? [lindex [dict get $it ref] 0] : [continue]}}]
+    foreach id [dict get $spec order] {
+        if {$id ni $named} { spec::bad $mfile 1 "row '$id' of the table ([file tail $tfile]:[dict get $spec rows $id line]) stands in no manifest item" }
+    }
+    # append-only: an item leaves the list on evidence, never by an edit of this file
+    set ao [spec::append_only $mfile]
+    set note ""
+    if {$ao ne "" && $ao ne "untracked"} { spec::bad $mfile 1 "the manifest is append-only: $ao" }
+    return [dict create file $mfile items $items note $note]
+}
+proc spec::block_figures {b} {
+    variable blockcfg
+    if {![dict exists $blockcfg $b arrays block figures]} { return {} }
+    return [dict get $blockcfg $b arrays block figures]
+}
+
+# spec::append_only FILE -> "" when every committed version of FILE (git) begins with the one
+# before it and the file as it is now begins with the last committed; "untracked" when FILE is
+# not under git; else why not (a line deleted or edited)
+proc spec::append_only {file} {
+    set dir [file dirname [file normalize $file]]
+    set name [file tail $file]
+    if {[auto_execok git] eq "" || [catch {exec git -C $dir ls-files --error-unmatch -- $name 2>@1}]} { return untracked }
+    if {[catch {exec git -C $dir log --format=%H --reverse -- $name} hs]} { return "git log failed: $hs" }
+    if {[catch {exec git -C $dir ls-files --full-name -- $name} rel]} { return "git ls-files failed: $rel" }
+    set prev ""
+    set prevh ""
+    foreach h $hs {
+        if {[catch {exec -keepnewline git -C $dir show $h:$rel} cur]} { return "commit [string range $h 0 9] removed it" }
+        if {$prev ne "" && [string first $prev $cur] != 0} {
+            return "commit [string range $h 0 9] changed or deleted what commit [string range $prevh 0 9] wrote (an append-only file)"
+        }
+        set prev $cur; set prevh $h
+    }
+    set h [open $file]; fconfigure $h -encoding utf-8; set now [read $h]; close $h
+    if {$prev ne "" && [string first $prev $now] != 0} { return "the file as it is now changes or deletes lines of its last commit [string range $prevh 0 9] (an append-only file)" }
+    return ""
+}
+
+# ---- evidence: what a run folder holds (RUN/*/signoff.result, RUN/*/faults.result) ----------
+proc spec::evidence {rundir} {
+    set ev [dict create signoff {} faults {}]
+    if {$rundir eq ""} { return $ev }
+    foreach f [lsort [glob -nocomplain -directory $rundir -- */signoff.result]] {
+        set hd {}; set steps [dict create]
+        if {[catch {
+            foreach l [split [mr::slurp $f] \n] {
+                if {[string trim $l] eq "" || [string index $l 0] eq "#"} continue
+                if {[lindex $l 0] eq "step"} { dict set steps [dict get [lindex $l 1] step] [dict get [lindex $l 1] status] } else { set hd $l }
+            }
+        }]} continue
+        if {![dict exists $hd block] || ![dict exists $hd kit] || ![dict size $steps]} continue
+        dict lappend ev signoff [dict create file $f block [dict get $hd block] kit [dict get $hd kit] steps $steps]
+    }
+    foreach f [lsort [glob -nocomplain -directory $rundir -- */faults.result]] {
+        set hd {}
+        if {[catch {
+            foreach l [split [mr::slurp $f] \n] {
+                if {[string trim $l] eq "" || [string index $l 0] eq "#"} continue
+                if {[lindex $l 0] eq "block"} { set hd $l; continue }
+                if {[lindex $l 0] eq "fault" && [dict exists $hd block] && [dict exists $hd kit]} {
+                    dict lappend ev faults [dict merge [lrange $l 2 end] [dict create name [lindex $l 1] block [dict get $hd block] kit [dict get $hd kit] file $f]]
+                }
+            }
+        }]} continue
+    }
+    return $ev
+}
+
+# spec::manifest_unmet SPEC RESULTS EVIDENCE -> the manifest's items not met, each the item
+# with 'why'
+proc spec::manifest_unmet {spec results ev} {
+    set out {}
+    set fx [dict get $spec fixed]
+    foreach it [dict get $spec manifest items] {
+        set kit [dict get $it kit]
+        set ref [dict get $it ref]
+        set why ""
+        switch -- [dict get $it kind] {
+            row {
+                set id [lindex $ref 0]
+                set r [dict get $spec rows $id]
+                set res [lmap x $results {expr {[dict get $x id] eq $id && [dict get $x kit] eq $kit ? $x : [continue]}}]
+                set need [expr {[dict get $r where] eq "mc" ? "pre" : ([dict get $r where] eq "layout" ? "layout" : "pre pex rcx")}]
+                if {[dict get $r class] eq "stretch"} { set need [lindex $need 0] }
+                foreach st $need {
+                    set got [lmap x $res {expr {[dict get $x stage] eq $st ? $x : [continue]}}]
+                    if {![llength $got]} { set why "not measured on $kit ($st)"; break }
+                    foreach x $got {
+                        if {![dict get $x covered]} { set why "not measured over its conditions on $kit ($st)"; break }
+                        if {[dict get $r class] eq "binding" && ![dict get $x pass]} { set why "not met on $kit ($st)"; break }
+                    }
+                    if {$why ne ""} break
+                }
+            }
+            cell - step {
+                set b [lindex $ref 0]
+                set so [lmap s [dict get $ev signoff] {expr {[dict get $s block] eq $b && [dict get $s kit] eq $kit ? $s : [continue]}}]
+                if {![llength $so]} { set why "no sign-off of $b on $kit in the run" } else {
+                    set st [dict get [lindex $so end] steps]
+                    set want [expr {[dict get $it kind] eq "cell" ? [dict keys $st] : [split [lindex $ref 1] ,]}]
+                    set bad [lmap s $want {expr {[dict exists $st $s] && [dict get $st $s] eq "pass" ? [continue] : $s}}]
+                    if {[llength $bad]} { set why "sign-off of $b on $kit: [join $bad {, }] not passed" }
+                }
+                if {$why eq "" && [dict get $it kind] eq "cell"} {
+                    set unf [lmap id [dict get $spec order] {expr {[dict get $spec rows $id block] eq $b && [dict get $spec rows $id class] eq "binding" && [dict size $fx] && $id in [dict get $fx unfixed] ? $id : [continue]}}]
+                    if {![dict size $fx]} { set why "the table is not fixed" } elseif {[llength $unf]} { set why "rows not fixed: [join $unf {, }]" }
+                }
+            }
+            bench {
+                set b [lindex $ref 0]
+                foreach g [split [lindex $ref 1] ,] {
+                    set hit [lmap x $results {expr {[dict get $x kit] eq $kit && [dict get $spec rows [dict get $x id] block] eq $b && [dict get $spec rows [dict get $x id] figure] eq $g ? 1 : [continue]}}]
+                    if {![llength $hit]} { set why "figure $g not measured on $kit"; break }
+                }
+            }
+            fault {
+                lassign $ref b fn chks
+                set fl [lmap x [dict get $ev faults] {expr {[dict get $x block] eq $b && [dict get $x kit] eq $kit && [dict get $x name] eq $fn ? $x : [continue]}}]
+                if {![llength $fl]} { set why "not planted on $kit in the run" } else {
+                    set x [lindex $fl end]
+                    set by [expr {[dict exists $x caught_by] ? [dict get $x caught_by] : {}}]
+                    set miss [lmap c [split $chks ,] {expr {$c in $by ? [continue] : $c}}]
+                    if {![dict exists $x verdict] || [dict get $x verdict] ne "caught"} { set why "planted, [expr {[dict exists $x verdict] ? [dict get $x verdict] : "no verdict"}]" } elseif {[llength $miss]} { set why "not caught by [join $miss {, }]" }
+                }
+            }
+            report {
+                variable rundir
+                set rf [file join $rundir [lindex $ref 0] report.result]
+                if {$rundir eq "" || ![file readable $rf] || [catch {dict get [mr::slurp $rf] status} s] || $s ne "pass"} { set why "no report made in the run" }
+            }
+        }
+        if {$why ne ""} { lappend out [dict merge $it [dict create why $why]] }
+    }
+    return $out
 }
 
 # spec::brief_of BRIEF -> {BMIN BMAX}, or {} for '-' (the row is not one of the brief's
@@ -212,9 +596,8 @@ proc spec::check_brief {file r} {
         if {$note eq ""} {
             spec::bad $file $n "row '$id' is none of the brief's figures (brief '-'): its note must say where the limit comes from"
         }
-        if {$mark eq "revised"} {
-            spec::bad $file $n "row '$id' says 'revised:' but has no brief figure (brief '-'): nothing to revise against"
-        }
+        # 'revised:' without a brief figure: only a fixed row's recorded revision (check_fixed)
+        if {$mark eq "revised"} { dict set r nobrief_revised 1 }
         return $r
     }
     lassign $b bl bh
@@ -315,7 +698,10 @@ proc spec::sha256 {texts} {
     }]
 }
 
-# spec::read_fixed FFILE -> dict id {sha S line N} (comments '#' and blank lines skipped)
+# spec::read_fixed FFILE -> dict id {sha S line N ?old OLDROW oldsha S0 revline N2?} (comments '#'
+# and blank lines skipped). A line 'ID SHA256' fixes a row; a later line 'ID SHA256 rev OLDROW'
+# records its one revision: OLDROW, the row's 10 fields as they were fixed (their sha256 must
+# be the first line's), SHA256 the row as revised. A row is revised once at most.
 proc spec::read_fixed {ffile} {
     set f [open $ffile]
     fconfigure $f -encoding utf-8
@@ -325,18 +711,79 @@ proc spec::read_fixed {ffile} {
         incr n
         set t [string trim $l]
         if {$t eq "" || [string index $t 0] eq "#"} continue
-        set toks [regexp -all -inline {\S+} $t]
-        if {[llength $toks] != 2} { close $f; spec::bad $ffile $n "[llength $toks] fields, expected 'ID SHA256'" }
+        set rev ""
+        if {[regexp {^(\S+)\s+(\S+)\s+rev\s+(\S.*)$} $t -> id d rev]} {
+            set toks [list $id $d]
+        } else {
+            set toks [regexp -all -inline {\S+} $t]
+        }
+        if {[llength $toks] != 2} { close $f; spec::bad $ffile $n "[llength $toks] fields, expected 'ID SHA256' (or 'ID SHA256 rev OLDROW')" }
         lassign $toks id d
         if {![regexp {^[A-Za-z][\w.]*$} $id]} { close $f; spec::bad $ffile $n "bad row id '$id'" }
         if {![regexp {^[0-9a-fA-F]{64}$} $d]} { close $f; spec::bad $ffile $n "fingerprint of '$id' is not a sha256 (64 hex digits): '$d'" }
-        if {[dict exists $out $id]} {
-            close $f; spec::bad $ffile $n "row '$id' fixed twice (first at line [dict get $out $id line])"
+        set d [string tolower $d]
+        if {$rev eq ""} {
+            if {[dict exists $out $id]} {
+                close $f; spec::bad $ffile $n "row '$id' fixed twice (first at line [dict get $out $id line])"
+            }
+            dict set out $id [dict create sha $d line $n]
+            continue
         }
-        dict set out $id [dict create sha [string tolower $d] line $n]
+        # a revision: of a row fixed before it, once
+        if {![dict exists $out $id]} { close $f; spec::bad $ffile $n "a revision of row '$id', which no line above fixes" }
+        if {[dict exists $out $id revline]} {
+            close $f; spec::bad $ffile $n "row '$id' revised a second time (first revision at line [dict get $out $id revline]): a limit changes once"
+        }
+        set fields [lmap x [split $rev |] {string trim $x}]
+        if {[llength $fields] != 10 || [lindex $fields 0] ne $id} {
+            close $f; spec::bad $ffile $n "the revision of '$id' must hold the row as it was fixed: its 10 fields joined by '|'"
+        }
+        set old "[join $fields |]\n"
+        if {[lindex [spec::sha256 [list $old]] 0] ne [dict get $out $id sha]} {
+            close $f; spec::bad $ffile $n "the revision of '$id' quotes a row that is not the one fixed at line [dict get $out $id line] (its sha256 differs)"
+        }
+        dict set out $id [dict merge [dict get $out $id] [dict create old $fields oldsha [dict get $out $id sha] sha $d revline $n]]
     }
     close $f
     return $out
+}
+
+# spec::check_revision FILE ROW OLDFIELDS -> "" or why the revision of a fixed row is refused:
+# its note says 'revised: REASON'; each limit side is kept and moves by a factor of 2 at most
+# (dB: 6.02 dB; a window: its half-width, centre kept); a row whose fixed limit already
+# differed from the brief's changed once already
+proc spec::check_revision {r old} {
+    lassign $old - - - - - olo ohi unit obrief
+    if {[dict get $r mark] ne "revised"} { return "its note must say 'revised: REASON' (the reason of the revision)" }
+    if {$unit ne [dict get $r unit]} { return "its unit changed ($unit -> [dict get $r unit])" }
+    set lo [dict get $r min]; set hi [dict get $r max]
+    if {($lo eq "-") != ($olo eq "-") || ($hi eq "-") != ($ohi eq "-")} { return "its limit's sides changed ([spec::span $olo $ohi $unit] -> [spec::span $lo $hi $unit])" }
+    if {$obrief ne [dict get $r brief]} { return "the brief's figure changed ($obrief -> [dict get $r brief])" }
+    set b [dict get $r bmin]
+    if {$b ne "" || [dict get $r bmax] ne ""} {
+        foreach l [list $olo $ohi] bv [list [dict get $r bmin] [dict get $r bmax]] {
+            if {$l ne "-" && ![spec::same $l $bv]} { return "its limit [spec::span $olo $ohi $unit] had already changed from the brief's (a limit changes once)" }
+        }
+    }
+    set f2 [expr {$unit eq "dB" ? 20.0 * log10(2.0) : 2.0}]
+    if {$olo ne "-" && $ohi ne "-" && $unit ne "dB"} {
+        set ow [expr {($ohi - $olo) / 2.0}]; set w [expr {($hi - $lo) / 2.0}]
+        if {abs(($lo + $hi) - ($olo + $ohi)) > 1e-9 * max(abs($olo + $ohi), $ow)} { return "the window [spec::span $lo $hi $unit] moved its centre (was [spec::span $olo $ohi $unit])" }
+        set q [expr {$ow > 0 ? $w / $ow : 1.0}]
+        if {$q < 0.5 - 1e-9 || $q > 2.0 + 1e-9} { return "the window's half-width moved by a factor of [format %.6g [expr {$q >= 1 ? $q : ($q > 0 ? 1.0 / $q : Inf)}]] (2 at most; was [spec::span $olo $ohi $unit])" }
+        return ""
+    }
+    foreach l [list $lo $hi] o [list $olo $ohi] side {min max} {
+        if {$l eq "-"} continue
+        if {$unit eq "dB"} {
+            if {abs($l - $o) > $f2 + 1e-9} { return "$side $l dB is [format %.4g [expr {abs($l - $o)}]] dB from the fixed $o dB (6.0206 dB, a factor of 2, at most)" }
+            continue
+        }
+        if {$o == 0} { if {$l != 0} { return "$side $o cannot be scaled" }; continue }
+        set q [expr {double($l) / $o}]
+        if {$q < 0.5 - 1e-9 || $q > 2.0 + 1e-9} { return "$side $l against the fixed $o: a factor of [expr {$q > 0 ? [format %.6g [expr {$q >= 1 ? $q : 1.0 / $q}]] : "[format %.6g $q], the sign changed"}] (2 at most)" }
+    }
+    return ""
 }
 
 # spec::check_fixed FILE SPEC FFILE FIXLINE MODE -> SPEC with 'fixed' and 'notes' set, and
@@ -356,6 +803,13 @@ proc spec::check_fixed {file spec ffile fixline mode} {
     } else {
         spec::bad $file $fixline "the fixed rows' file $ffile does not exist (write it with 'tclsh flow/spec_check.tcl -fix $file')"
     }
+    set extra_notes {}
+    # the fingerprints are append-only: no committed line is ever deleted or edited (git; a
+    # file git does not track has no history to hold it to)
+    if {[file exists $ffile]} {
+        set ao [spec::append_only $ffile]
+        if {$ao ne "" && $ao ne "untracked"} { spec::bad $ffile 1 "the fingerprints are append-only: $ao" }
+    }
     set shas [spec::sha256 [lmap id $order {dict get $rows $id canon}]]
     foreach id $order sha $shas { dict set rows $id sha $sha }
     dict for {id fx} $listed {
@@ -364,11 +818,20 @@ proc spec::check_fixed {file spec ffile fixline mode} {
             spec::bad $file $fixline "row '$id' was fixed ($ffile:$fl) and is gone"
         }
         if {[dict get $rows $id sha] ne [dict get $fx sha]} {
-            spec::bad $file [dict get $rows $id line] "row '$id' changed after the table was fixed ($ffile:$fl)"
+            if {[dict exists $fx revline]} {
+                spec::bad $file [dict get $rows $id line] "row '$id' changed after its revision ($ffile:[dict get $fx revline]): a fixed row is revised once"
+            }
+            spec::bad $file [dict get $rows $id line] "row '$id' changed after the table was fixed ($ffile:$fl); a revision is recorded with 'tclsh flow/spec_check.tcl -revise [file tail $file] $id'"
+        }
+        if {[dict exists $fx old]} {
+            set why [spec::check_revision [dict get $rows $id] [dict get $fx old]]
+            if {$why ne ""} { spec::bad $ffile [dict get $fx revline] "the revision of row '$id' is refused: $why" }
+            dict set rows $id was [spec::span [lindex [dict get $fx old] 5] [lindex [dict get $fx old] 6] [lindex [dict get $fx old] 7]]
         }
     }
+
     set unfixed {}
-    set notes {}
+    set notes $extra_notes
     foreach id $order {
         set r [dict get $rows $id]
         if {[dict get $r class] ne "binding" || [dict exists $listed $id]} continue
@@ -398,16 +861,26 @@ proc spec::read_meas {file} {
         switch -- $key {
             block - typical { dict set m $key [lindex $l 1] }
             engine {
-                if {[lindex $l 1] ni {fallback cace}} { spec::bad $file $n "engine must be fallback or cace (with its version)" }
+                if {[lindex $l 1] ni {fallback cace magic}} { spec::bad $file $n "engine must be fallback, cace (with its version) or magic (a layout figure)" }
                 dict set m engine [lrange $l 1 end]
             }
             kind {
-                if {[lindex $l 1] ni {corners mc}} { spec::bad $file $n "kind must be corners or mc" }
+                if {[lindex $l 1] ni {corners mc layout}} { spec::bad $file $n "kind must be corners, mc or layout" }
                 dict set m kind [lindex $l 1]
             }
             stage {
-                if {[lindex $l 1] ni {pre pex rcx}} { spec::bad $file $n "stage must be pre, pex or rcx" }
+                if {[lindex $l 1] ni {pre pex rcx layout}} { spec::bad $file $n "stage must be pre, pex, rcx or layout" }
                 dict set m stage [lindex $l 1]
+            }
+            kit {
+                if {[lindex $l 1] ni $kit::known} { spec::bad $file $n "unknown kit '[lindex $l 1]'" }
+                dict set m kit [lindex $l 1]
+            }
+            netlist {
+                # the netlist the figures were simulated on: PATH SHA256
+                if {[llength $l] != 3 || ![regexp {^[0-9a-f]{64}$} [lindex $l 2]]} { spec::bad $file $n "expected 'netlist PATH SHA256'" }
+                dict set m netlist [lrange $l 1 2]
+                dict set m netline $n
             }
             fig {
                 if {[llength $l] != 4} { spec::bad $file $n "expected 'fig NAME CONDITION VALUE'" }
@@ -425,6 +898,25 @@ proc spec::read_meas {file} {
         if {![dict exists $m $k]} { spec::bad $file 1 "missing '$k' line" }
     }
     if {![llength [dict get $m figs]]} { spec::bad $file 1 "no figure" }
+    if {([dict get $m stage] eq "layout") != ([dict get $m kind] eq "layout")} {
+        spec::bad $file [spec::line_of $file stage*] "stage [dict get $m stage] with kind [dict get $m kind]: a layout figure is stage layout, kind layout"
+    }
+    # provenance: a post-layout figure names the extracted netlist it was simulated on, and that
+    # netlist is the extraction step's output, with its parasitics, unchanged since
+    if {[dict get $m stage] in {pex rcx}} {
+        if {![dict exists $m netlist]} {
+            spec::bad $file 1 "a [dict get $m stage] figure names no netlist ('netlist PATH SHA256'): what was simulated is unknown"
+        }
+        lassign [dict get $m netlist] np nsha
+        if {![file readable $np]} {
+            puts stderr "error: $file:[dict get $m netline]: the netlist $np it was simulated on is gone: not judged"
+            exit 4
+        }
+        set now [mr::sha256_file $np]
+        if {$now ne $nsha} { spec::bad $file [dict get $m netline] "the netlist $np changed since it was simulated (sha256 $now, recorded $nsha)" }
+        set why [mr::extracted_check [dict get $m stage] $np]
+        if {$why ne ""} { spec::bad $file [dict get $m netline] "a [dict get $m stage] figure simulated on $np, which is not the extraction's output: $why" }
+    }
     # the typical condition must be one of the conditions measured (corner runs)
     if {[dict get $m kind] eq "corners"} {
         set conds [lsort -unique [lmap fc [dict get $m figs] {lindex $fc 1}]]
@@ -463,10 +955,12 @@ proc spec::limit {r} {
 # spec::brief R -- the brief's figure as printed beside the limit: "brief >= 10 ratio",
 # "brief <= -35 dB (revised)", or "-" for a row that is none of the brief's figures
 proc spec::brief {r} {
-    if {![dict exists $r bmin] || ([dict get $r bmin] eq "" && [dict get $r bmax] eq "")} { return "-" }
+    # a fixed row's revision: the limit it was fixed with, beside the new one
+    set was [expr {[dict exists $r was] ? " (was [dict get $r was])" : ""}]
+    if {![dict exists $r bmin] || ([dict get $r bmin] eq "" && [dict get $r bmax] eq "")} { return [expr {$was eq "" ? "-" : "-$was"}] }
     set s "brief [spec::span [dict get $r bmin] [dict get $r bmax] [dict get $r unit]]"
     if {[dict get $r mark] eq "revised"} { append s " (revised)" }
-    return $s
+    return "$s$was"
 }
 
 # spec::evaluate SPEC MEASLIST -> list of results, each a dict:
@@ -475,21 +969,28 @@ proc spec::evaluate {spec measlist} {
     set out {}
     # report stages in flow order: pre-layout, extracted C, extracted R+C
     set measlist [lsort -command {apply {{a b} {
-        set r {pre 0 pex 1 rcx 2}
+        set r {pre 0 pex 1 rcx 2 layout 3}
         expr {[dict get $r [dict get $a stage]] - [dict get $r [dict get $b stage]]}
     }}} $measlist]
     dict for {id r} [dict get $spec rows] {
         set where [dict get $r where]
-        set kind [expr {$where eq "mc" ? "mc" : "corners"}]
+        set kind [dict get {mc mc layout layout typ corners pvt corners} $where]
         foreach m $measlist {
             if {[dict get $m block] ne [dict get $r block] || [dict get $m kind] ne $kind} continue
             set typ ""; set worst ""; set corner ""; set wm Inf; set n 0
             set fig [dict get $r figure]
+            # the kit the figures were measured on, and the conditions the table requires there
+            set mkit [expr {[dict exists $m kit] ? [dict get $m kit] : [spec::block_kit [dict get $m block]]}]
+            if {[catch {spec::required $spec $mkit $where [dict get $m stage]} need]} {
+                spec::bad [dict get $m file] 1 "row '$id' cannot be judged on kit '$mkit': $need"
+            }
+            set have {}
             foreach fc [dict get $m figs] {
                 lassign $fc f cond v line
                 if {$f ne $fig} continue
                 if {$cond eq [dict get $m typical]} { set typ $v }
                 if {$where eq "typ" && $cond ne [dict get $m typical]} continue
+                lappend have [expr {$kind eq "layout" || [catch {spec::cond_norm $cond} cn] ? $cond : $cn}]
                 if {$where eq "mc" && $v < 0} {
                     spec::bad [dict get $m file] $line "Monte Carlo figure $f is negative ($v): abs(mean) + 3 sigma cannot be"
                 }
@@ -498,8 +999,10 @@ proc spec::evaluate {spec measlist} {
                 if {$mg < $wm} { set wm $mg; set worst $v; set corner $cond }
             }
             if {$n == 0} continue
-            set res [dict create id $id stage [dict get $m stage] typ $typ worst $worst \
-                corner $corner margin $wm pass [expr {$wm >= 0}] n $n why ""]
+            set missing [lmap c $need {expr {$c in $have ? [continue] : $c}}]
+            set res [dict create id $id stage [dict get $m stage] typ $typ worst $worst kit $mkit \
+                corner $corner margin $wm pass [expr {$wm >= 0}] n $n why "" \
+                covered [expr {![llength $missing]}] missing $missing file [dict get $m file]]
             if {$where eq "mc"} {
                 dict set res typ $worst
                 # the sample count of the figure at its worst condition: FIG.n, distinct samples
@@ -544,7 +1047,7 @@ proc spec::scope {spec blk rows} {
         set b [dict get $r block]
         if {$b ni [dict get $spec exist]} continue
         if {$blk ne "" && $b ne $blk} continue
-        lappend out [list $id [expr {[dict get $r where] eq "mc" ? "pre" : "pre pex rcx"}]]
+        lappend out [list $id [dict get {mc pre layout layout typ {pre pex rcx} pvt {pre pex rcx}} [dict get $r where]]]
     }
     return $out
 }
@@ -563,13 +1066,19 @@ proc spec::report {spec results scope} {
     foreach id [dict get $spec order] {
         set r [dict get $spec rows $id]
         set got {}
+        set short {}
         foreach res $results {
             if {[dict get $res id] ne $id} continue
-            lappend got [dict get $res stage]
             set ok [expr {[dict get $res pass] ? "pass" : "FAIL"}]
             if {![dict get $res pass] && [dict get $r class] eq "binding"} { lappend failed $id }
             set margin [spec::fmt [dict get $res margin]]
             if {[dict get $res why] ne ""} { set margin [dict get $res why] }
+            # a figure not measured over every condition the table requires is not judged
+            if {[dict get $res covered]} { lappend got [dict get $res stage] } else {
+                set miss [dict get $res missing]
+                lappend short "[dict get $res stage]: [llength $miss] conditions missing ([join [lrange $miss 0 3] {, }][expr {[llength $miss] > 4 ? ", ..." : ""}])"
+                if {[dict get $res pass]} { set ok "n/c" }
+            }
             lappend lines [format $fmt $id [dict get $res stage] [dict get $r class] [spec::fmt [dict get $res typ]] \
                 [spec::fmt [dict get $res worst]] [dict get $res corner] \
                 "[spec::limit $r]" $margin $ok [spec::brief $r]]
@@ -585,7 +1094,7 @@ proc spec::report {spec results scope} {
             } else {
                 set missing [lmap s $need {expr {$s in $got ? [continue] : $s}}]
             }
-            if {[llength $missing]} { lappend unjudged "$id (not measured: [join $missing {, }])" }
+            if {[llength $missing]} { lappend unjudged "$id (not measured: [join $missing {, }][expr {[llength $short] ? "; not over the table's conditions: [join $short {; }]" : ""}])" }
         }
         if {[dict get $r class] ne "binding"} continue
         if {$id in $failed} { lappend unmet "$id: not met" } elseif {![llength $got]} {
@@ -596,8 +1105,9 @@ proc spec::report {spec results scope} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: tclsh flow/spec_check.tcl SPEC.tsv ?-block BLOCK? ?-rows ID,ID? ?MEAS ...?\n\
-       tclsh flow/spec_check.tcl -table-only SPEC.tsv\n       tclsh flow/spec_check.tcl -fix SPEC.tsv"
+    set usage "usage: tclsh flow/spec_check.tcl SPEC.tsv ?-block BLOCK? ?-rows ID,ID? ?-run DIR? ?MEAS ...?\n\
+       tclsh flow/spec_check.tcl -table-only SPEC.tsv\n       tclsh flow/spec_check.tcl -fix SPEC.tsv\n\
+       tclsh flow/spec_check.tcl -revise SPEC.tsv ROWID ?-from OLDTABLE?"
     if {[llength $argv] < 1} { puts stderr $usage; exit 2 }
     if {[lindex $argv 0] eq "-table-only"} {
         # the table alone, measured nothing: 0 when every check of the table holds
@@ -644,9 +1154,65 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         foreach id $add { puts "  $id [dict get $spec rows $id sha]" }
         exit 0
     }
+    if {[lindex $argv 0] eq "-revise"} {
+        # a fixed row's one revision: 'ID SHA256 rev OLDROW' appended, OLDROW the row as it was
+        # fixed, read from the table's last commit (git) or from -from FILE
+        if {[llength $argv] ni {3 5} || ([llength $argv] == 5 && [lindex $argv 3] ne "-from")} { puts stderr $usage; exit 2 }
+        lassign $argv - table id - from
+        set tabs [file normalize $table]
+        if {$from eq ""} {
+            set dir [file dirname $tabs]
+            if {[catch {exec git -C $dir ls-files --full-name -- [file tail $tabs]} rel] || $rel eq ""
+                || [catch {exec -keepnewline git -C $dir show HEAD:$rel} oldtext]} {
+                puts stderr "error: $table: no committed version to take row '$id' from (git); give -from OLDTABLE"; exit 2
+            }
+        } else {
+            if {[catch {mr::slurp $from} oldtext]} { puts stderr "error: $from: cannot read"; exit 2 }
+        }
+        set old ""
+        foreach l [split $oldtext \n] {
+            set p [lmap x [split $l |] {string trim $x}]
+            if {[llength $p] == 10 && [lindex $p 0] eq $id} { set old [join $p |] }
+        }
+        if {$old eq ""} { puts stderr "error: no row '$id' in the table's committed version"; exit 2 }
+        # the table as it is must parse but for this row's fingerprint: parse in fix mode after
+        # writing nothing; the checks run again on the next parse with the revision recorded
+        set ffline [spec::line_of $table @fixed*]
+        if {![regexp -line {^@fixed\s+(\S+)\s*$} [mr::slurp $table] -> fx]} { puts stderr "error: $table: no '@fixed FILE' line"; exit 2 }
+        set ffile [file join [file dirname $table] $fx]
+        set listed [spec::read_fixed $ffile]
+        if {![dict exists $listed $id]} { puts stderr "error: $ffile: row '$id' is not fixed: nothing to revise (-fix fixes it)"; exit 2 }
+        if {[dict exists $listed $id revline]} { puts stderr "error: $ffile:[dict get $listed $id revline]: row '$id' is revised already: a limit changes once"; exit 2 }
+        if {[lindex [spec::sha256 [list "$old\n"]] 0] ne [dict get $listed $id sha]} {
+            puts stderr "error: row '$id' of the committed table is not the row fixed in $ffile:[dict get $listed $id line]"; exit 2
+        }
+        # the new row's fingerprint, from the table as it is now
+        set new ""
+        foreach l [split [mr::slurp $table] \n] {
+            set p [lmap x [split $l |] {string trim $x}]
+            if {[llength $p] == 10 && [lindex $p 0] eq $id} { set new "[join $p |]\n" }
+        }
+        if {$new eq ""} { puts stderr "error: $table: no row '$id'"; exit 2 }
+        set h [open $ffile rb]; set all [read $h]; close $h
+        set line "$id [lindex [spec::sha256 [list $new]] 0] rev $old\n"
+        set h [open $ffile a]
+        fconfigure $h -translation lf -encoding utf-8
+        puts -nonewline $h [expr {$all ne "" && [string index $all end] ne "\n" ? "\n$line" : $line}]
+        close $h
+        # the whole table again, with the revision: a refused revision is taken back
+        set rc [catch {exec [info nameofexecutable] [info script] -table-only $table 2>@1} msg]
+        if {$rc} {
+            set h [open $ffile wb]; puts -nonewline $h $all; close $h
+            puts stderr "$msg\nspec -revise: refused, $ffile left as it was"
+            exit 2
+        }
+        puts "spec -revise: row $id revised ([string trim $line])"
+        exit 0
+    }
     set spec [spec::parse [lindex $argv 0]]
     foreach l [dict get $spec notes] { puts $l }
     set blk ""; set rows {}; set files {}
+    set spec::rundir ""
     set args [lrange $argv 1 end]
     while {[llength $args]} {
         set a [lindex $args 0]
@@ -655,6 +1221,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                      if {$blk ni [dict get $spec exist]} { puts stderr "error: -block '$blk': no such block"; exit 2 } }
             -rows  { set rows [split [lindex $args 1] ,]; set args [lrange $args 2 end]
                      foreach id $rows { if {![dict exists $spec rows $id]} { puts stderr "error: -rows: no row '$id' in [lindex $argv 0]"; exit 2 } } }
+            -run   { set spec::rundir [lindex $args 1]; set args [lrange $args 2 end]
+                     if {![file isdirectory $spec::rundir]} { puts stderr "error: -run '$spec::rundir': no such run folder"; exit 2 } }
             default { lappend files $a; set args [lrange $args 1 end] }
         }
     }
@@ -667,12 +1235,34 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         lappend ml $m
     }
     set scope [spec::scope $spec $blk $rows]
-    lassign [spec::report $spec [spec::evaluate $spec $ml] $scope] text unmet failed unjudged
+    set results [spec::evaluate $spec $ml]
+    lassign [spec::report $spec $results $scope] text unmet failed unjudged
     if {[llength $rows]} { set failed [lmap id $failed {expr {$id in $rows ? $id : [continue]}}] }
+    # a block signs off against fixed rows: a binding row of the block not fixed is not judged
+    if {$blk ne "" && [dict size [dict get $spec fixed]]} {
+        foreach id [dict get $spec fixed unfixed] {
+            if {[dict get $spec rows $id block] eq $blk} { lappend unjudged "$id (not fixed: 'tclsh flow/spec_check.tcl -fix spec/spec.tsv' fixes it before the block signs off)" }
+        }
+    }
     puts $text
     puts ""
-    puts "unmet list ([llength $unmet] binding rows, release [dict get $spec release]):"
-    foreach u $unmet { puts "  $u" }
+    set mitems {}
+    if {[dict size [dict get $spec manifest]] && $blk eq "" && ![llength $rows]} {
+        # the whole brief: the manifest's items not met, by release, with the evidence of the run
+        set mitems [spec::manifest_unmet $spec $results [spec::evidence $spec::rundir]]
+        set byrel {}
+        foreach rel {1 2 3} { lappend byrel "release $rel: [llength [lmap it $mitems {expr {[dict get $it rel] == $rel ? 1 : [continue]}}]]" }
+        puts "unmet list ([llength $mitems] of [llength [dict get $spec manifest items]] items of the brief; [join $byrel {, }]; table release [dict get $spec release]; evidence: [expr {$spec::rundir eq "" ? "none (no -run)" : $spec::rundir}]):"
+        foreach rel {1 2 3} {
+            set these [lmap it $mitems {expr {[dict get $it rel] == $rel ? $it : [continue]}}]
+            if {![llength $these]} continue
+            puts "  release $rel ([llength $these]):"
+            foreach it $these { puts [format "    %-26s %-5s %-10s %s -- %s" [dict get $it id] [dict get $it kind] [dict get $it kit] [dict get $it what] [dict get $it why]] }
+        }
+    } else {
+        puts "unmet list ([llength $unmet] binding rows, release [dict get $spec release]):"
+        foreach u $unmet { puts "  $u" }
+    }
     # the unmet list may hold only rows of blocks that do not exist yet
     set own {}
     foreach u $unmet {
@@ -695,9 +1285,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts "spec check: NOT JUDGED (rows of existing blocks in the unmet list: [join $own {, }])"
         exit 4
     }
-    if {![llength $rows] && [dict get $spec release] >= 1 && [llength $unmet]} {
-        puts "spec check: FAIL (release [dict get $spec release] allows no unmet row)"
-        exit 1
+    if {![llength $rows] && $blk eq "" && [dict get $spec release] >= 1} {
+        set due [lmap it $mitems {expr {[dict get $it rel] <= [dict get $spec release] ? [dict get $it id] : [continue]}}]
+        if {[llength $unmet] || [llength $due]} {
+            puts "spec check: FAIL (release [dict get $spec release] allows no unmet item: [llength $unmet] rows, [llength $due] items of the manifest)"
+            exit 1
+        }
     }
     puts "spec check: pass ([expr {[llength $rows] ? "rows [join $rows {, }]" : ($blk ne "" ? "every binding row of $blk" : "every binding row of every block")}] measured and met)"
 }

@@ -34,18 +34,40 @@ if {[selected spec]} {
         if {$hi == Inf} { return [expr {$lo >= 0 ? $lo * 2.0 + 1 : $lo / 2.0}] }
         return [expr {($lo + $hi) / 2.0}]
     }
-    # write_set DIR BLOCK OVERRIDES -- one .meas a stage (corners) and one Monte Carlo .meas;
-    # OVERRIDES: a list of {stage kind fig cond value}, replacing or adding lines
-    proc write_set {dir blk overrides {typical tt/27/3.3}} {
-        global spec typc altc mcc
+    # the conditions the table requires of the block's kit: pvt before layout, post after
+    set kitc [spec::block_kit sqrt_cell]
+    set pvtc [spec::required $spec $kitc pvt pre]
+    set postc [spec::required $spec $kitc pvt pex]
+    # fake_extraction DIR STAGE -> the 'netlist PATH SHA' line of a netlist that passes as the
+    # extraction step's output (mr::extracted_check): a netlist with a parasitic C and R, and
+    # beside it the extraction's result naming it with its sha256
+    proc fake_extraction {dir st} {
+        set d [file join $dir extract.$st]
+        file mkdir $d
+        set net [file join $d cell.$st.spice]
+        set h [open $net w]; puts $h ".subckt cell a b\nC1 a b 1f\nR1 a b 1\n.ends cell"; close $h
+        set sha [mr::sha256_file $net]
+        set h [open [file join $d extract_$st.result] w]
+        puts $h [list step extract_$st status pass errors 0 detail [list netlist $net sha256 $sha caps 1 res 1]]
+        close $h
+        return "netlist $net $sha"
+    }
+    # write_set DIR BLOCK OVERRIDES ?TYPICAL? ?DROP? -- one .meas a stage (corners) and one Monte
+    # Carlo .meas, each figure at every condition the table requires (the pvt set before layout,
+    # the post set after), a layout .meas for the layout rows; OVERRIDES: a list of {stage kind
+    # fig cond value}, replacing or adding lines; DROP: conditions left out (glob patterns)
+    proc write_set {dir blk overrides {typical tt/27/3.3} {drop {}}} {
+        global spec typc altc mcc pvtc postc
         file delete -force $dir
         file mkdir $dir
-        set figs {}; set mcfigs {}
+        set figs {}; set mcfigs {}; set layfigs {}
         dict for {id r} [dict get $spec rows] {
             if {[dict get $r block] ne $blk} continue
             if {[dict get $r where] eq "mc"} {
                 dict set mcfigs [dict get $r figure] [safe_value $spec $blk [dict get $r figure]]
                 dict set mcfigs [dict get $r figure].n [dict get $r nmin]
+            } elseif {[dict get $r where] eq "layout"} {
+                dict set layfigs [dict get $r figure] [safe_value $spec $blk [dict get $r figure]]
             } else {
                 dict set figs [dict get $r figure] [safe_value $spec $blk [dict get $r figure]]
             }
@@ -53,8 +75,13 @@ if {[selected spec]} {
         set files {}
         foreach st {pre pex rcx} {
             set lines [list "block $blk" "stage $st" "kind corners" "typical $typical"]
+            if {$st ne "pre"} { lappend lines [fake_extraction $dir $st] }
             set vals [dict create]
-            dict for {f v} $figs { dict set vals [list $f $typc] $v; dict set vals [list $f $altc] $v }
+            foreach c [expr {$st eq "pre" ? $pvtc : $postc}] {
+                set keep 1
+                foreach p $drop { if {[string match $p $c]} { set keep 0 } }
+                if {$keep} { dict for {f v} $figs { dict set vals [list $f $c] $v } }
+            }
             foreach o $overrides { lassign $o ost okind of oc ov; if {$ost eq $st && $okind eq "corners"} { dict set vals [list $of $oc] $ov } }
             dict for {k v} $vals { lappend lines "fig [lindex $k 0] [lindex $k 1] $v" }
             set fn [file join $dir corners-$st.meas]
@@ -68,6 +95,16 @@ if {[selected spec]} {
             foreach o $overrides { lassign $o ost okind of oc ov; if {$okind eq "mc"} { dict set vals [list $of $oc] $ov } }
             dict for {k v} $vals { lappend lines "fig [lindex $k 0] [lindex $k 1] $v" }
             set fn [file join $dir mc-pre.meas]
+            set h [open $fn w]; puts $h [join $lines \n]; close $h
+            lappend files $fn
+        }
+        if {[dict size $layfigs]} {
+            set lines [list "engine magic" "block $blk" "stage layout" "kind layout" "typical layout"]
+            set vals [dict create]
+            dict for {f v} $layfigs { dict set vals [list $f layout] $v }
+            foreach o $overrides { lassign $o ost okind of oc ov; if {$okind eq "layout"} { dict set vals [list $of $oc] $ov } }
+            dict for {k v} $vals { lappend lines "fig [lindex $k 0] [lindex $k 1] $v" }
+            set fn [file join $dir layout.meas]
             set h [open $fn w]; puts $h [join $lines \n]; close $h
             lappend files $fn
         }
@@ -102,6 +139,14 @@ if {[selected spec]} {
                 }
                 continue
             }
+            if {$where eq "layout"} {
+                foreach {tag v code pat} [list past $past 1 "FAIL \\(measured binding rows missed: .*$id" \
+                                               inside $in 0 {spec check: pass}] {
+                    set f [write_set [file join $sdir [incr k]] $blk [list [list layout layout $fig layout $v]]]
+                    want spec/$id/$side/layout/$tag [check $f -block $blk] $code $pat
+                }
+                continue
+            }
             set cond [expr {$where eq "typ" ? $typc : $altc}]
             foreach st {pre pex rcx} {
                 foreach {tag v code pat} [list past $past 1 "FAIL \\(measured binding rows missed: .*$id" \
@@ -128,13 +173,17 @@ if {[selected spec]} {
             want spec/$id/negative [check $f -block $blk] 2 "error: .*mc-pre.meas:\\d+: Monte Carlo figure .* is negative"
             # without its sample count the figure is not judged
             set f [write_set [file join $sdir [incr k]] $blk {}]
-            set mf [lindex $f end]
+            set mf [lsearch -inline $f *mc-pre.meas]
             set h [open $mf]; set t [read $h]; close $h
             set h [open $mf w]; puts -nonewline $h [regsub -all -line "^fig [string map {. \\.} $fig]\\.n .*\n" $t ""]; close $h
             want spec/$id/no_sample_count [check $f -block $blk] 4 "NOT JUDGED.*$id"
         }
+        if {$where eq "layout"} {
+            set f [write_set [file join $sdir [incr k]] $blk {}]
+            want spec/$id/unmeasured_layout [check [lsearch -all -inline -not $f *layout.meas] -block $blk] 4 "NOT JUDGED.*$id \\(not measured: layout\\)"
+        }
         # the row not measured after extraction (rcx missing) or not at all: not judged
-        if {$where ne "mc"} {
+        if {$where in {typ pvt}} {
             set f [write_set [file join $sdir [incr k]] $blk {}]
             want spec/$id/unmeasured_rcx [check [lsearch -all -inline -not $f *rcx*] -block $blk] 4 "NOT JUDGED.*$id \\(not measured: rcx\\)"
         }
@@ -149,6 +198,50 @@ if {[selected spec]} {
     set h [open [lindex $f 0]]; set t [read $h]; close $h
     set h [open [lindex $f 0] w]; puts -nonewline $h [string map {"block sqrt_cell" "block sqrt_cel"} $t]; close $h
     want spec/meas_unknown_block [check $f] 2 {error: .*corners-pre.meas:1: unknown block 'sqrt_cel'}
+
+    # the table's conditions (@conditions): a pvt row measured over all but one corner, one
+    # temperature or one supply is not judged (before layout: the pvt set; after: the post set);
+    # a typ row measured at another typical condition, an mc row at another condition, likewise
+    foreach {tag drop} {corner {sf/*} temperature {*/125/*} supply {*/*/3.6} one_condition {fs/-40/2.7}} {
+        set f [write_set [file join $sdir [incr k]] sqrt_cell {} tt/27/3.3 [list $drop]]
+        want spec/conditions/pre_drop_$tag [check [lsearch -all -inline $f *pre*] -block sqrt_cell] 4 \
+            {NOT JUDGED .*sqrt\.err_pvt \(not measured: pre, pex, rcx; not over the table's conditions: pre: \d+ conditions missing}
+        want spec/conditions/drop_$tag [check $f -block sqrt_cell] 4 {NOT JUDGED .*sqrt\.err_pvt \(not measured: pre[^;]*; not over the table's conditions: pre: \d+ conditions missing}
+    }
+    # after extraction: the post set (typical and the extremes)
+    set f [write_set [file join $sdir [incr k]] sqrt_cell {} tt/27/3.3 {ff/125/3.6}]
+    want spec/conditions/post_drop_extreme [check $f -block sqrt_cell] 4 {sqrt\.err_pvt \(not measured: pre, pex, rcx; not over the table's conditions: pre: 1 conditions missing \(ff/125/3.6\); pex: 1 conditions missing \(ff/125/3.6\); rcx}
+    # a miss is a miss over any conditions: a figure past its limit on a partial sweep fails
+    set f [write_set [file join $sdir [incr k]] sqrt_cell [list [list pre corners sqrt.err $altc 9]] tt/27/3.3 {sf/*}]
+    want spec/conditions/miss_on_partial [check $f -block sqrt_cell] 1 {FAIL \(measured binding rows missed: .*sqrt\.err_pvt}
+    # Monte Carlo at another condition than the table's
+    set f [write_set [file join $sdir [incr k]] sqrt_cell {}]
+    set mf [lsearch -inline $f *mc-pre.meas]
+    set h [open $mf]; set t [read $h]; close $h
+    set h [open $mf w]; puts -nonewline $h [string map {tt_mm/27/3.3 tt_mm/27/2.7} $t]; close $h
+    want spec/conditions/mc_elsewhere [check $f -block sqrt_cell] 4 {sqrt\.err_mc \(not measured: pre; not over the table's conditions: pre: 1 conditions missing \(tt_mm/27/3.3\)}
+    # provenance: a post-layout .meas names the extracted netlist it was simulated on; the
+    # schematic's netlist (no extraction record beside it), a netlist changed since, one gone, or
+    # no netlist line are refused
+    set f [write_set [file join $sdir [incr k]] sqrt_cell {}]
+    set pf [lsearch -inline $f *corners-pex.meas]
+    set h [open $pf]; set t [read $h]; close $h
+    regexp -line {^netlist (\S+) (\S+)$} $t -> pnet psha
+    set sch [file join $sdir $k sqrt_cell.spice]
+    set h [open $sch w]; puts $h ".subckt sqrt_cell a b\nM1 a b 0 0 n w=1 l=1\n.ends"; close $h
+    set h [open $pf w]; puts -nonewline $h [string map [list "netlist $pnet $psha" "netlist $sch [mr::sha256_file $sch]"] $t]; close $h
+    want spec/provenance/schematic_netlist [check $f -block sqrt_cell] 2 {corners-pex\.meas:\d+: a pex figure simulated on .*sqrt_cell\.spice, which is not the extraction's output: no extraction record}
+    set h [open $pf w]; puts -nonewline $h [regsub -line {^netlist .*$} $t ""]; close $h
+    want spec/provenance/no_netlist_line [check $f -block sqrt_cell] 2 {corners-pex\.meas:1: a pex figure names no netlist}
+    set h [open $pf w]; puts -nonewline $h $t; close $h
+    want spec/provenance/as_extracted [check $f -block sqrt_cell] 0 {spec check: pass}
+    set h [open $pnet a]; puts $h "* edited"; close $h
+    want spec/provenance/netlist_changed [check $f -block sqrt_cell] 2 {corners-pex\.meas:\d+: the netlist .* changed since it was simulated}
+    file delete $pnet
+    want spec/provenance/netlist_gone [check $f -block sqrt_cell] 4 {the netlist .* it was simulated on is gone: not judged}
+    # the typical condition of the .meas is not the table's
+    set f [write_set [file join $sdir [incr k]] sqrt_cell {} ss/-40/2.7]
+    want spec/conditions/typical_elsewhere [check $f -block sqrt_cell] 4 {sqrt\.err_typ \(not measured: pre, pex, rcx; not over the table's conditions: pre: 1 conditions missing \(tt/27/3.3\)}
     # make check on a tree with nothing measured fails, it does not pass
     set empty [file join $sdir Empty.Build]
     file mkdir $empty
@@ -200,6 +293,17 @@ if {[selected spec]} {
         set n 0
         foreach l [split [slurpb $f] \n] { incr n; if {[string match $pat $l]} { return $n } }
         return 0
+    }
+    # the fingerprint of a row of the fixture table, computed here (sha256sum of its canonical text)
+    proc canon_sha_fixture {id} {
+        global fixture
+        foreach l [split [slurpb [file join $fixture table.tsv]] \n] {
+            set p [lmap x [split $l |] {string trim $x}]
+            if {[llength $p] == 10 && [lindex $p 0] eq $id} {
+                return [lindex [exec sha256sum << [encoding convertto utf-8 "[join $p |]\n"]] 0]
+            }
+        }
+        error "no row $id"
     }
     set why "the hand analysis of issue 6 shows it"
     set ok {spec table: ok}
@@ -341,6 +445,110 @@ if {[selected spec]} {
     lassign [fixture fixed_twice] t x
     edit $t {"@fixed fixed.tsv" "@fixed fixed.tsv\n@fixed other.tsv"}
     want spec/fixed/fixed_twice [run_checker -table-only $t] 2 "error: [rq $t]:9: a second '@fixed' line \\(the first at line 8\\)"
+
+    # --- a fixed row revised once: -revise records 'ID SHA256 rev OLDROW' (the row as fixed,
+    # quoted from the old table), a factor of 2 at most from the fixed limit, 'revised: REASON',
+    # the old limit printed beside the new; a second revision refused
+    set orig [file join $fixture table.tsv]
+    foreach {name map code pat} [list \
+        cell_inside   {"| -2    | 2      | %     | -         | cell limit: the error budget of issue 2" "| -3.99 | 3.99   | %     | -         | cell limit: the error budget of issue 2; revised: the mismatch of the pair needs it"} 0 {spec -revise: row demo.err revised} \
+        cell_factor2  {"| -2    | 2      | %     | -         | cell limit: the error budget of issue 2" "| -4    | 4      | %     | -         | cell limit: the error budget of issue 2; revised: the mismatch of the pair needs it"} 0 {spec -revise: row demo.err revised} \
+        cell_past     {"| -2    | 2      | %     | -         | cell limit: the error budget of issue 2" "| -4.01 | 4.01   | %     | -         | cell limit: the error budget of issue 2; revised: the mismatch of the pair needs it"} 2 {the revision of row 'demo.err' is refused: the window's half-width moved by a factor of 2.005} \
+        cell_tighter_past {"| -2    | 2      | %     | -         | cell limit: the error budget of issue 2" "| -0.99 | 0.99   | %     | -         | cell limit: the error budget of issue 2; revised: the mismatch of the pair needs it"} 2 {half-width moved by a factor of 2.0202} \
+        cell_no_reason {"| -2    | 2      | %     | -         | cell limit: the error budget of issue 2" "| -3    | 3      | %     | -         | cell limit: the error budget of issue 2"} 2 {its note must say 'revised: REASON'} \
+        brief_confirmed {{| 10    | -      | ratio | 10 -      | brief ">= 10:1"; confirmed: the hand analysis gives 12:1 at tt} {| 12    | -      | ratio | 10 -      | brief ">= 10:1"; revised: the hand analysis gives 12:1 at tt}} 0 {spec -revise: row demo.span revised} \
+        brief_again   {"| -     | 200e-6 | A     | - 150e-6  | revised: the class-A" "| -     | 250e-6 | A     | - 150e-6  | revised: the class-A"} 2 {the revision of row 'demo.idd' is refused: its limit <= 200e-6 A had already changed from the brief's} \
+    ] {
+        lassign [fixture rev_$name] t x
+        set before [slurpb $x]
+        edit $t $map
+        want spec/revise/$name [run_checker -revise $t [expr {[string match brief_c* $name] ? "demo.span" : ([string match brief_a* $name] ? "demo.idd" : "demo.err")}] -from $orig] $code $pat
+        if {$code == 0} {
+            want spec/revise/$name/then_accepted [run_checker -table-only $t] 0 $ok
+            set tail [string range [slurpb $x] [string length $before] end]
+            result spec/revise/$name/appended [expr {[string first $before [slurpb $x]] == 0 && [regexp {^demo\.\w+ [0-9a-f]{64} rev demo\.\w+\|[^\n]*\n$} $tail]}] $tail
+        } else {
+            result spec/revise/$name/nothing_written [expr {[slurpb $x] eq $before}]
+        }
+    }
+    # the old limit beside the new in the report
+    lassign [fixture rev_report] t x
+    edit $t {"| -2    | 2      | %     | -         | cell limit: the error budget of issue 2" "| -3    | 3      | %     | -         | cell limit: the error budget of issue 2; revised: the mismatch of the pair needs it"}
+    run_checker -revise $t demo.err -from $orig
+    want spec/revise/report_was [run_checker $t] 4 {demo\.err .*-3\.\.3 % .* - \(was -2\.\.2 %\)}
+    # a second revision: by -revise, by a hand-written line, or the row changed after its revision
+    edit $t {"| -3    | 3      | %" "| -3.5  | 3.5    | %"}
+    want spec/revise/second_refused [run_checker -revise $t demo.err -from $orig] 2 {row 'demo.err' is revised already: a limit changes once}
+    want spec/revise/changed_after_revision [run_checker -table-only $t] 2 "row 'demo.err' changed after its revision"
+    spitb $x "[slurpb $x]demo.err [string repeat a 64] rev [lindex [regexp -inline -line {rev (.*)$} [slurpb $x]] 1]\n"
+    want spec/revise/second_line_refused [run_checker -table-only $t] 2 "error: [rq $x]:\\d+: row 'demo.err' revised a second time"
+    # a revision line quoting a row that is not the one fixed
+    lassign [fixture rev_forged] t x
+    edit $t {"| -2    | 2      | %     | -         | cell limit: the error budget of issue 2" "| -3    | 3      | %     | -         | cell limit: the error budget of issue 2; revised: the mismatch of the pair needs it"}
+    spitb $x "[slurpb $x]demo.err [string repeat b 64] rev demo.err|demo|binding|demo.err|typ|-1.5|1.5|%|-|cell limit: the error budget of issue 2\n"
+    want spec/revise/forged_old_row [run_checker -table-only $t] 2 "the revision of 'demo.err' quotes a row that is not the one fixed"
+
+    # --- append-only: the fingerprints (and the manifest) under git: a committed line deleted
+    # or edited, in a later commit or in the working tree, is refused; appending is fine
+    if {[auto_execok git] ne ""} {
+        set g [fresh [file join $fdir Git.Repo]]
+        file copy [file join $fixture table.tsv] [file join $fixture fixed.tsv] $g
+        set G [list git -C $g -c user.name=t -c user.email=t@t.t -c commit.gpgsign=false]
+        exec {*}$G init -q
+        exec {*}$G add table.tsv fixed.tsv
+        exec {*}$G commit -q -m fixed
+        set tg [file join $g table.tsv]; set xg [file join $g fixed.tsv]
+        want spec/append_only/committed [run_checker -table-only $tg] 0 $ok
+        set base [slurpb $xg]
+        # appended (a stretch row fixed too) and committed: fine
+        spitb $xg "${base}demo.area [canon_sha_fixture demo.area]\n"
+        exec {*}$G commit -q -am append
+        want spec/append_only/appended [run_checker -table-only $tg] 0 $ok
+        set base [slurpb $xg]
+        # a line deleted in the working tree (the row loosened with it): refused
+        spitb $xg [regsub -line {^demo\.err .*\n} $base ""]
+        edit $tg {"| -2    | 2      |" "| -3    | 3      |"}
+        want spec/append_only/deleted_uncommitted [run_checker -table-only $tg] 2 "error: [rq $xg]:1: the fingerprints are append-only: the file as it is now changes or deletes lines of its last commit"
+        # ... and committed: the history says so
+        exec {*}$G commit -q -am loosen
+        want spec/append_only/deleted_committed [run_checker -table-only $tg] 2 "error: [rq $xg]:1: the fingerprints are append-only: commit \\w+ changed or deleted what commit \\w+ wrote"
+        # an edited fingerprint, committed
+        exec {*}$G reset -q --hard HEAD~1
+        spitb $xg [string map {6390911b4d0ab0b4 7390911b4d0ab0b4} $base]
+        exec {*}$G commit -q -am edit
+        want spec/append_only/edited_committed [run_checker -table-only $tg] 2 "the fingerprints are append-only: commit \\w+ changed or deleted"
+    }
+
+    # --- block.tcl's runs against the table's conditions (a copy of the tree, one edit each):
+    # a corner, a temperature or a supply dropped from the pvt sweep, the Monte Carlo short of
+    # its samples or elsewhere, the typical condition moved, the table's statement itself
+    # narrowed: each refused naming the file and line
+    set ctree [fresh [file join $out spec.Conditions]]
+    foreach d {flow spec blocks} { file copy [file join $root $d] [file join $ctree $d] }
+    set cchk [file join $ctree flow spec_check.tcl]
+    set ctab [file join $ctree spec spec.tsv]
+    set cblk [file join $ctree blocks sqrt_cell block.tcl]
+    set cb0 [slurpb $cblk]; set ct0 [slurpb $ctab]
+    want spec/conditions/tree_copy [sh {} $tcl $cchk -table-only $ctab] 0 $ok
+    foreach {name file map pat} [list \
+        pvt_corner      $cblk {"sweep {corner {tt ss ff sf fs} temperature {-40 27 125} vdd {2.7 3.3 3.6}}\n\}\n# the output" "sweep {corner {tt ss ff fs} temperature {-40 27 125} vdd {2.7 3.3 3.6}}\n\}\n# the output"} {block\.tcl:\d+: run 'pvt' \(row 'sqrt\.err_pvt', where pvt\) is not the table's conditions \(@conditions sky130A pvt\): missing sf/-40/2\.7} \
+        pvt_temperature $cblk {"sweep {corner {tt ss ff sf fs} temperature {-40 27 125} vdd {2.7 3.3 3.6}}\n\}\n# the output" "sweep {corner {tt ss ff sf fs} temperature {-40 27} vdd {2.7 3.3 3.6}}\n\}\n# the output"} {run 'pvt' .*missing ff/125/2\.7} \
+        pvt_supply      $cblk {"sweep {corner {tt ss ff sf fs} temperature {-40 27 125} vdd {2.7 3.3 3.6}}\n\}\n# the output" "sweep {corner {tt ss ff sf fs} temperature {-40 27 125} vdd {2.7 3.3}}\n\}\n# the output"} {run 'pvt' .*missing ff/-40/3\.6} \
+        cmp_corner      $cblk {"sweep {corner {tt ss ff sf fs} temperature {-40 27 125} vdd {2.7 3.3 3.6}}\n    values" "sweep {corner {tt ss ff sf} temperature {-40 27 125} vdd {2.7 3.3 3.6}}\n    values"} {run 'cmp' \(row 'sqrt\.err_cmp'.*missing fs/-40/2\.7} \
+        mc_short        $cblk {"short {chunks {1 2} mc_runs 15}" "short {chunks {1 2} mc_runs 14}"} {run 'mc' draws 28 Monte Carlo samples in the short form, row 'sqrt\.err_mc' needs mc>=30} \
+        mc_elsewhere    $cblk {"sweep {corner tt_mm temperature 27 vdd 3.3}" "sweep {corner tt_mm temperature 27 vdd 3.6}"} {run 'mc' .*missing tt_mm/27/3\.3; extra tt_mm/27/3\.6} \
+        typical_moved   $cblk {"set block(typical)  {corner tt temperature 27 vdd 3.3}" "set block(typical)  {corner tt temperature 27 vdd 3.6}"} {block\.tcl:\d+: block\(typical\) is 'tt/27/3\.6', the table's typical condition \(@conditions sky130A typ\) is 'tt/27/3\.3'} \
+        extremes_moved  $cblk {"temperature 125 vdd 3.6" "temperature 125 vdd 3.3"} {the post-layout conditions .* are ff/125/3\.3 ss/-40/2\.7 tt/27/3\.3, the table's \(@conditions sky130A post\) ff/125/3\.6} \
+        table_narrowed  $ctab {"corner=tt,ss,ff,sf,fs" "corner=tt,ss,ff,sf"} {run 'pvt' .*missing none; extra fs/-40/2\.7} \
+        table_twice     $ctab {"@conditions sky130A mc   tt_mm/27/3.3" "@conditions sky130A mc   tt_mm/27/3.3\n@conditions sky130A mc   tt_mm/27/3.3"} {spec\.tsv:\d+: @conditions sky130A mc stated twice} \
+        table_bad_kit   $ctab {"@conditions sky130A mc " "@conditions sky130B mc "} {spec\.tsv:\d+: @conditions: unknown kit 'sky130B'} \
+        table_no_post   $ctab {"@conditions sky130A post tt/27/3.3 ss/-40/2.7 ff/125/3.6\n" ""} {block 'sqrt_cell' \(kit sky130A\): the table states no '@conditions sky130A post'} \
+    ] {
+        spitb $cblk $cb0; spitb $ctab $ct0
+        edit $file $map
+        want spec/conditions/$name [sh {} $tcl $cchk -table-only $ctab] 2 "error: .*$pat"
+    }
+    spitb $cblk $cb0; spitb $ctab $ct0
 
     # --- -fix: appends the binding rows not yet fixed, never rewrites a line
     lassign [fixture fix_append] t x
