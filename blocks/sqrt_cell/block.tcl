@@ -164,8 +164,10 @@ proc measure {run results} {
 #   layout:    an anchor of the layout script (anchors: blocks/sqrt_cell/layout/sqrt_cell.tcl)
 #   edit:      literal OLD -> NEW edits in a copy of the block folder, laid out anew
 #   check post: extract the faulty layout, re-run the post-layout bench: a spec miss after extraction
-set faults(core_width)   {kind schematic instance MA param W scale 2 run post check spec rows {sqrt.err_typ sqrt.err_pvt}}
-set faults(null_sch)     {kind schematic instance MA param W scale 1 run post check spec rows {sqrt.err_typ sqrt.err_pvt} null 1}
+# (the schematic faults run the bench at typical and the extremes: the typ row is judged there;
+# the pvt row needs the table's whole sweep)
+set faults(core_width)   {kind schematic instance MA param W scale 2 run post check spec rows {sqrt.err_typ}}
+set faults(null_sch)     {kind schematic instance MA param W scale 1 run post check spec rows {sqrt.err_typ} null 1}
 set faults(metal_space)  {kind layout anchor space check {drc kdrc}}
 set faults(net_open)     {kind layout anchor open check lvs}
 set faults(net_short)    {kind layout anchor short check lvs}
