@@ -295,3 +295,46 @@ proc mr::area_agree {a k} {
     }
     return ""
 }
+
+# mr::sha256_file FILE -- the sha256 (64 hex digits) of FILE's bytes, by sha256sum; throws when
+# the file cannot be read or sha256sum says no digest
+proc mr::sha256_file {file} {
+    if {![file isfile $file] || ![file readable $file]} { return -code error "$file: no readable file" }
+    if {[catch {exec sha256sum -- $file} out]} { return -code error "sha256sum $file: $out" }
+    # sha256sum marks a file name it had to escape with a leading '\'
+    if {![regexp {^\\?([0-9a-f]{64})\s} $out -> d]} { return -code error "sha256sum said '$out', not a digest" }
+    return $d
+}
+
+# mr::extracted_check STAGE PATH -- "" when PATH is the netlist the extraction step of STAGE
+# (pex or rcx: flow/layout_flow.tcl extract BLOCK RUN STAGE) wrote, as it wrote it: the file
+# exists, and beside it RUN/extract_STAGE.result (the same folder) records this path, the
+# sha256 of the file's bytes now and parasitics (caps > 0; res > 0 for rcx). Else a one-line
+# reason. The step's own verdict is not asked (a planted fault's wrong layout still extracts).
+proc mr::extracted_check {stage path} {
+    if {$stage ni {pex rcx}} { return "stage '$stage' has no extraction (pex or rcx)" }
+    set path [file normalize $path]
+    if {![file isfile $path]} { return "no such file" }
+    set rf [file join [file dirname $path] extract_$stage.result]
+    if {![file exists $rf]} { return "no extraction record [file tail $rf] beside it: not written by the $stage extraction (flow/layout_flow.tcl extract BLOCK RUN $stage)" }
+    if {[catch {string trim [mr::slurp $rf]} r] || [catch {dict get $r detail} d] || [catch {dict size $d}]} {
+        return "$rf: unreadable (not a result dict with a detail)"
+    }
+    if {![dict exists $r step] || [dict get $r step] ne "extract_$stage"} { return "$rf: not the record of step extract_$stage" }
+    foreach k {netlist sha256 caps res} {
+        if {![dict exists $d $k]} { return "$rf records no '$k' (an extraction of an older flow: extract again)" }
+    }
+    if {[file normalize [dict get $d netlist]] ne $path} {
+        return "not the netlist the $stage extraction wrote ($rf records [dict get $d netlist])"
+    }
+    if {[catch {mr::sha256_file $path} sha]} { return "cannot fingerprint it: $sha" }
+    if {$sha ne [dict get $d sha256]} {
+        return "changed since the $stage extraction wrote it (sha256 $sha, $rf records [dict get $d sha256])"
+    }
+    foreach {k what} {caps "parasitic capacitance" res "parasitic resistance"} {
+        if {$k eq "res" && $stage ne "rcx"} continue
+        set n [dict get $d $k]
+        if {![string is integer -strict $n] || $n <= 0} { return "no $what in it ($k '$n' in $rf)" }
+    }
+    return ""
+}

@@ -194,8 +194,10 @@ proc gds_top {step} {
 # RUN/BLOCK.MODE.spice with the top .subckt renamed BLOCK and its pins in schematic order.
 # Its devices (model, W, L, count) must be the schematic's. pex/rcx are also simulated once
 # in ngspice when the block defines block(smoke). INVENTORY 0: the devices are not compared
-# (LVS leaves that to netgen, whose verdict it reports). Returns a detail dict; on a miss it
-# finishes STEP.
+# (LVS leaves that to netgen, whose verdict it reports). Returns a detail dict (devices caps
+# res ?smoke? netlist sha256 pins: the sha256 of the netlist's bytes as finally written, its
+# parasitic C and R elements); on a miss it finishes STEP, once the netlist is written with
+# the same keys after 'problem' (mr::extracted_check reads them: the post-layout benches).
 proc extract_netlist {mode step {inventory 1}} {
     global run block mag blockdir
     need $mag "layout; run 'build' first"
@@ -274,23 +276,27 @@ proc extract_netlist {mode step {inventory 1}} {
         lappend out_lines $l
     }
     spit $out [join $out_lines \n]
+    # what was written, as written: its sha256 and its parasitic C and R elements, recorded in
+    # the step's result even when it then misses (mr::extracted_check reads them: the benches
+    # after layout simulate this file only as long as it is these bytes)
+    if {[catch {mr::sha256_file $out} sha]} { finish $step error 1 "extracted netlist: $sha" }
+    set ncap 0; set nres 0; set in 0
+    foreach l [split [slurp $out] \n] {
+        if {[string match -nocase ".subckt $block *" $l]} { set in 1; continue }
+        if {$in && [string match -nocase ".ends*" $l]} { break }
+        if {!$in} continue
+        switch -glob -- [string toupper [string index $l 0]] { C { incr ncap } R { incr nres } }
+    }
     # the extracted devices must be the schematic's, device by device class
-    if {[catch {mr::inventory $out $block} linv]} { finish $step error 1 "extracted netlist: $linv" }
+    if {[catch {mr::inventory $out $block} linv]} { finish $step error 1 [list problem "extracted netlist: $linv" caps $ncap res $nres netlist $out sha256 $sha] }
     set diff [mr::inv_diff $linv $sinv]
     set ndev [tcl::mathop::+ 0 {*}[dict values $linv]]
-    set detail [list netlist $out pins $want devices $ndev]
-    if {$inventory && [llength $diff]} { finish $step fail [llength $diff] "extracted devices differ from the schematic: [join $diff {; }]" }
+    # (the short figures first: the printed detail is cut at 200 characters, the paths last)
+    set detail [list devices $ndev caps $ncap res $nres netlist $out sha256 $sha pins $want]
+    if {$inventory && [llength $diff]} { finish $step fail [llength $diff] [list problem "extracted devices differ from the schematic: [join $diff {; }]" {*}$detail] }
     if {$mode ne "lvs"} {
-        set ncap 0; set nres 0; set in 0
-        foreach l [split [slurp $out] \n] {
-            if {[string match -nocase ".subckt $block *" $l]} { set in 1; continue }
-            if {$in && [string match -nocase ".ends*" $l]} { break }
-            if {!$in} continue
-            switch -glob -- [string toupper [string index $l 0]] { C { incr ncap } R { incr nres } }
-        }
-        lappend detail caps $ncap res $nres
-        if {$ncap == 0} { finish $step fail 1 "no parasitic capacitance extracted ($out)" }
-        if {$mode eq "rcx" && $nres == 0} { finish $step fail 1 "no parasitic resistance extracted ($out)" }
+        if {$ncap == 0} { finish $step fail 1 [list problem "no parasitic capacitance extracted ($out)" {*}$detail] }
+        if {$mode eq "rcx" && $nres == 0} { finish $step fail 1 [list problem "no parasitic resistance extracted ($out)" {*}$detail] }
         # simulatability: the block's smoke deck (block(smoke)) on the netlist, one ngspice run
         set smoke [block_value smoke]
         if {$smoke ne ""} {
@@ -303,9 +309,9 @@ proc extract_netlist {mode step {inventory 1}} {
             set slog [slurp [file join $run sim_$mode.log]]
             if {![regexp {= (\S+)} [lindex [regexp -all -inline -line {^\S+ = \S+$} $slog] end] -> val]
                 || ![string is double -strict $val]} {
-                finish $step error 1 "ngspice could not simulate $out (rc $rc); see $run/sim_$mode.log"
+                finish $step error 1 [list problem "ngspice could not simulate $out (rc $rc); see $run/sim_$mode.log" {*}$detail]
             }
-            lappend detail smoke $val
+            set detail [linsert $detail 6 smoke $val]
         }
     }
     return $detail
@@ -424,7 +430,7 @@ lvs {
     # --- LVS: always a fresh extraction, then netgen; the report is parsed
     clean lvs.result $block.lvs.report lvs.log
     need $mag "layout; run 'build' first"
-    extract_netlist lvs lvs 0
+    set xd [extract_netlist lvs lvs 0]
     set lay [file join $run $block.lvs.spice]
     set sch [file join $run xschem $block.spice]
     set rep [file join $run $block.lvs.report]
@@ -449,7 +455,7 @@ lvs {
     if {$props} { lappend errs "property errors" }
     if {$pinbad || !$pinsok || [regexp {failed pin matching} $verdict]} { lappend errs "pin mismatch" }
     finish lvs [expr {[llength $errs] == 0 ? "pass" : "fail"}] [llength $errs] \
-        [list verdict $verdict problems $errs report $rep]
+        [list verdict $verdict problems $errs report $rep netlist $lay sha256 [dict get $xd sha256]]
 }
 ring {
     # --- guard rings: every gate inside a closed tap ring, and as many gates as the
