@@ -11,7 +11,9 @@
 # models load once a corner; one thread each, $MR_JOBS processes at a time, each in its own
 # folder with the kit's ngspice init file), and the block's measure proc turns the data files
 # into figures: RUNDIR/RUN-STAGE.meas.
-# -dut replaces the schematic subckt of the cell by an extracted netlist (post-layout);
+# -dut (with -stage pex|rcx, and only there) replaces the schematic subckt of the cell by the
+# netlist of that extraction, refused unless it is what the extraction wrote (mr::extracted_check);
+# the .meas records the kit and the netlist simulated with its sha256 ('kit', 'netlist' lines);
 # -xschem takes the schematics from another folder (planted faults work on copies).
 
 source [file join [file dirname [info script]] common.tcl]
@@ -29,7 +31,16 @@ foreach {k v} [lrange $argv 3 end] {
 }
 if {$opt(-form) ni {short long}} { mr::die 2 "error: -form must be short or long, not '$opt(-form)'" }
 if {$opt(-stage) ni {pre pex rcx}} { mr::die 2 "error: -stage must be pre, pex or rcx, not '$opt(-stage)'" }
-if {$opt(-dut) ne "" && ![file exists $opt(-dut)]} { mr::die 2 "error: $opt(-dut): extracted netlist not found" }
+# the cell's netlist: before layout the schematic's (netlisted here); after it only the netlist
+# the extraction of that stage wrote, as it wrote it (mr::extracted_check), else nothing runs
+if {$opt(-stage) eq "pre"} {
+    if {$opt(-dut) ne ""} { mr::die 2 "error: -dut $opt(-dut) with -stage pre: the pre-layout cell is the schematic (netlisted here); -dut goes with -stage pex or rcx; nothing was run" }
+} elseif {$opt(-dut) eq ""} {
+    mr::die 2 "error: -stage $opt(-stage) needs -dut NETLIST, the netlist of the $opt(-stage) extraction (flow/layout_flow.tcl extract BLOCK RUN $opt(-stage)); nothing was run"
+} else {
+    set why [mr::extracted_check $opt(-stage) $opt(-dut)]
+    if {$why ne ""} { mr::die 2 "error: -dut $opt(-dut) refused for -stage $opt(-stage): $why; nothing was run" }
+}
 
 # every path a tool is handed must be one it can take (capitals and dots are fine)
 set rundir [file normalize $rundir]
@@ -137,6 +148,8 @@ if {$opt(-dut) ne ""} {
 if {![regexp -nocase "(^|\n)\\.subckt\\s+$cell\\s" [mr::slurp $dut]]} {
     mr::die 1 "error: $dut: no .subckt $cell (the cell's netlist)"
 }
+# what is simulated, by its bytes: recorded in the .meas ('netlist PATH SHA256')
+if {[catch {mr::sha256_file $dut} dutsha]} { mr::die 4 "error: $dutsha" }
 set spiceinit [kit::path spiceinit]
 
 # ---- one ngspice process per corner (x chunk) ----------------------------------
@@ -194,6 +207,7 @@ foreach g $groups {
 set t0 [clock milliseconds]
 set rcs [mr::pool $cmds]
 set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+if {[catch {mr::sha256_file $dut} sha] || $sha ne $dutsha} { mr::die 4 "error: $dut changed while it was simulated (not judged)" }
 puts "bench $blk/$run ($opt(-stage), $opt(-form)): [llength $conds] conditions in [llength $cmds] ngspice processes, [mr::jobs] at a time, ${dt} s"
 
 # ---- read data, measure -----------------------------------------------------
@@ -254,6 +268,8 @@ set meas [file join $rundir $run-$opt(-stage).meas]
 set fo [open $meas w]
 puts $fo "# block $block(name) run $run stage $opt(-stage) form $opt(-form) processes [llength $cmds]"
 puts $fo "engine fallback"
+puts $fo "kit $kitname"
+puts $fo "netlist $dut $dutsha"
 puts $fo "block $block(name)"
 puts $fo "stage $opt(-stage)"
 puts $fo "kind $kind"
