@@ -7,7 +7,9 @@
 # -stage pex|rcx with -dut NETLIST: the post-layout figures (the .meas of that stage), the bench
 # on the extracted netlist (its .subckt in place of the schematic's), the sweep path alone at
 # the typical condition and the extreme corners (the post-layout benches run there; there is no
-# post-layout Monte Carlo); written to DIR/xcheck-STAGE.txt and .meas.
+# post-layout Monte Carlo); written to DIR/xcheck-STAGE.txt and .meas, which record the netlist
+# and its sha256. NETLIST must be what that extraction wrote (mr::extracted_check), and each
+# .meas must say it holds the figures of these bytes ('netlist PATH SHA256'): else bad input.
 #
 # The block's section "independent cross-check" of blocks/BLOCK/block.tcl (array xcheck and
 # proc xcheck_error) names the bench (xcheck(template), an xschem schematic netlisted as a
@@ -75,9 +77,14 @@ set stage $opt(-stage)
 if {$stage ni {pre pex rcx}} { mr::die 2 "error: -stage must be pre, pex or rcx, not '$stage'" }
 if {($stage eq "pre") != ($opt(-dut) eq "")} { mr::die 2 "error: -dut NETLIST goes with -stage pex or rcx (and only there)" }
 set dut ""
+set dutsha ""
 if {$opt(-dut) ne ""} {
     set dut [file normalize $opt(-dut)]
     mr::check_path $dut "-dut netlist"
+    # only the netlist the extraction of this stage wrote, as it wrote it; else nothing runs
+    set why [mr::extracted_check $stage $dut]
+    if {$why ne ""} { mr::die 2 "error: -dut $opt(-dut) refused for -stage $stage: $why; nothing was run" }
+    set dutsha [mr::sha256_file $dut]
 }
 # the files of a stage: xcheck.* pre-layout, xcheck-STAGE.* after
 set sfx [expr {$stage eq "pre" ? "" : "-$stage"}]
@@ -259,7 +266,7 @@ foreach c [concat $sweepconds [list $mccond]] {
 }
 
 # what the recomputed figures depend on: a -reuse file must have been made with the same
-set setup [list [file tail $template] $xcheck(fixed) $scale $xcheck(grid) $sweepconds $mccond [info body ::xcheck_error] $sweepviz $stage $dut]
+set setup [list [file tail $template] $xcheck(fixed) $scale $xcheck(grid) $sweepconds $mccond [info body ::xcheck_error] $sweepviz $stage $dut $dutsha]
 if {"paired" in $paths} { lappend setup paired $paired(seeds) $paired(samples) }
 if {"stat" in $paths} { lappend setup stat $stat(seeds) $stat(samples) $xcheck(mcgrid) }
 set setup [string map {\n " "} $setup]
@@ -278,9 +285,10 @@ file delete -force $txt $mout
 
 # notjudged MSG -- write the verdict files and exit 4
 proc notjudged {msg} {
-    global txt mout block form
-    mr::spit $txt "cross-check of $block(name) ($form form): NOT JUDGED\n$msg\n"
-    mr::spit $mout "block $block(name)\nform $form\nresult notjudged\n"
+    global txt mout block form dut dutsha
+    set nl [expr {$dut eq "" ? "" : "netlist $dut $dutsha\n"}]
+    mr::spit $txt "cross-check of $block(name) ($form form): NOT JUDGED\n$nl$msg\n"
+    mr::spit $mout "block $block(name)\nform $form\n${nl}result notjudged\n"
     mr::die 4 "not judged: $msg"
 }
 
@@ -304,6 +312,13 @@ foreach mf $measfiles {
             block { if {[lindex $l 1] ne $block(name)} { mr::die 2 "error: $mf:$ln: figures of block '[lindex $l 1]', not '$block(name)'" } }
             stage { if {[lindex $l 1] ne $stage} { mr::die 2 "error: $mf:$ln: stage '[lindex $l 1]': this cross-check recomputes the figures of stage $stage" } }
             engine { lappend engines [lindex $l 1] }
+            netlist {
+                # after layout: the figures must be of the netlist this cross-check runs
+                if {$dut ne "" && [lindex $l 2] ne $dutsha} {
+                    mr::die 2 "error: $mf:$ln: figures of the netlist [lindex $l 1] (sha256 [lindex $l 2]), but this cross-check runs $dut (sha256 $dutsha)"
+                }
+                set hasnet($mf) 1
+            }
             fig {
                 if {$nw != 4} { mr::die 2 "error: $mf:$ln: a figure line is 'fig NAME CONDITION VALUE', got '$l'" }
                 lassign $l - name cond val
@@ -324,6 +339,7 @@ foreach mf $measfiles {
         }
     }
     if {$nfig == 0} { notjudged "$mf: empty (no 'fig' line)" }
+    if {$dut ne "" && ![info exists hasnet($mf)]} { mr::die 2 "error: $mf: no 'netlist PATH SHA256' line: the post-layout figures of which netlist?" }
 }
 
 # the rows to judge: {FIG CONDKEY PATH PARAMS REASON}
@@ -552,6 +568,7 @@ if {[llength $lacking]} { notjudged "recomputed figures missing ($runinfo):\n  [
 set result [expr {$nmiss ? "miss" : "pass"}]
 set o "cross-check of $block(name) ($form form, kit $kitname[expr {$stage eq "pre" ? "" : ", stage $stage: the extracted netlist [file tail $dut]"}]): bench [file tail $template], $runinfo\n"
 append o "main figures: [join $measfiles {, }]\n"
+if {$dut ne ""} { append o "netlist: $dut sha256 $dutsha\n" }
 append o "verdict: [expr {$nmiss ? "$nmiss of [llength $table] DISAGREE" : "all [llength $table] agree"}]\n\n"
 set fmt "%-16s %-14s %-6s %14s %14s %12s %10s  %s\n"
 append o [format $fmt figure condition path main check difference tolerance verdict]
@@ -569,7 +586,7 @@ if {"stat" in $paths} { append o "  stat seeds: $stat(seeds) x $stat(samples), g
 mr::spit $txt $o
 
 set m "# cross-check of $block(name): check PATH FIG COND VALUE (recomputed); cmp FIG COND PATH MAIN CHECK DIFF TOL VERDICT\n"
-append m "block $block(name)\nform $form\nkit $kitname\nsetup $setup\n"
+append m "block $block(name)\nform $form\nkit $kitname\n[expr {$dut eq "" ? "" : "netlist $dut $dutsha\n"}]setup $setup\n"
 foreach k [lsort [array names check]] {
     lassign [split $k ,] path fig ck
     append m "check $path $fig $ck $check($k)\n"
