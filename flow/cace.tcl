@@ -19,7 +19,9 @@
 # for every parameter of the datasheet; CACE's exit code is not trusted (it exits 0 on an
 # invalid datasheet). The figures: each parameter's run folders (conditions.yaml, the data
 # file) go through the block's measure proc into DIR/RUN-pre.meas and DIR/RUN-pre.rows, the
-# files flow/bench.tcl writes, with 'engine cace VERSION'.
+# files flow/bench.tcl writes, with 'engine cace VERSION', 'kit KIT' and 'netlist PATH SHA256':
+# the DUT netlist CACE simulated, as its run folders say (CACE{DUT_path} in conditions.yaml:
+# CACE's own netlist of the schematic, in the copy DIR/work), and its sha256.
 # Exit: 0 every parameter Pass; 1 a parameter Fail; 2 bad input; 3 nokit; 4 not judged (CACE
 # missing, no or unreadable summary, a parameter absent or Error/Unknown/Skip, a data file
 # missing or malformed).
@@ -183,9 +185,12 @@ foreach name $pnames {
     foreach cf $cfiles {
         set d [file dirname $cf]
         set c [yaml_scalars $cf]
-        foreach k {corner temperature vdd N filename} {
+        foreach k {corner temperature vdd N filename DUT_path} {
             if {![dict exists $c $k]} { judge_fail "$cf: no '$k'" }
         }
+        # the DUT netlist this run simulated (CACE{DUT_path}, CACE's netlist of the schematic in
+        # its copy: work/blocks/BLOCK/netlist/schematic/CELL.spice), recorded in the .meas
+        dict set dutpaths($run) [dict get $c DUT_path] $cf
         set cname [dict get $c corner]/[dict get $c temperature]/[dict get $c vdd]
         set data [file join $d [dict get $c filename]_[dict get $c N].data]
         if {![file exists $data] || [file size $data] == 0} { judge_fail "$data: missing or empty" }
@@ -217,9 +222,15 @@ foreach run [lsort [array names order]] {
     set bname [dict get $runs($run) bench]
     set kind [dict get $runs($run) kind]
     set tc [dict get $block(typical) corner]/[dict get $block(typical) temperature]/[dict get $block(typical) vdd]
+    # one DUT netlist for all of a run's figures, there now, and its bytes
+    if {[dict size $dutpaths($run)] != 1} { judge_fail "the runs of '$run' simulated [dict size $dutpaths($run)] DUT netlists: [join [dict keys $dutpaths($run)] {, }]" }
+    set dut [lindex [dict keys $dutpaths($run)] 0]
+    if {[catch {mr::sha256_file $dut} dutsha]} { judge_fail "the DUT netlist CACE simulated ([dict get $dutpaths($run) $dut]): $dutsha" }
     set fo [open [file join $out $run-pre.meas] w]
     puts $fo "# block $block(name) run $run stage pre form $opt(-form), from CACE's data files ($rdir)"
     puts $fo "engine cace $version"
+    puts $fo "kit $kitname"
+    puts $fo "netlist $dut $dutsha"
     puts $fo "block $block(name)"
     puts $fo "stage pre"
     puts $fo "kind $kind"
