@@ -397,6 +397,8 @@ proc spec::read_meas {file} {
         if {[catch {lindex $l 0} key]} { spec::bad $file $n "unreadable line" }
         switch -- $key {
             block - typical { dict set m $key [lindex $l 1] }
+            kit { dict set m kit [lindex $l 1] }
+            netlist { dict set m netlist [lrange $l 1 end] }
             engine {
                 if {[lindex $l 1] ni {fallback cace}} { spec::bad $file $n "engine must be fallback or cace (with its version)" }
                 dict set m engine [lrange $l 1 end]
