@@ -312,13 +312,7 @@ foreach mf $measfiles {
             block { if {[lindex $l 1] ne $block(name)} { mr::die 2 "error: $mf:$ln: figures of block '[lindex $l 1]', not '$block(name)'" } }
             stage { if {[lindex $l 1] ne $stage} { mr::die 2 "error: $mf:$ln: stage '[lindex $l 1]': this cross-check recomputes the figures of stage $stage" } }
             engine { lappend engines [lindex $l 1] }
-            netlist {
-                # after layout: the figures must be of the netlist this cross-check runs
-                if {$dut ne "" && [lindex $l 2] ne $dutsha} {
-                    mr::die 2 "error: $mf:$ln: figures of the netlist [lindex $l 1] (sha256 [lindex $l 2]), but this cross-check runs $dut (sha256 $dutsha)"
-                }
-                set hasnet($mf) 1
-            }
+            netlist { set netof($mf) [list $ln {*}[lrange $l 1 2]] }
             fig {
                 if {$nw != 4} { mr::die 2 "error: $mf:$ln: a figure line is 'fig NAME CONDITION VALUE', got '$l'" }
                 lassign $l - name cond val
@@ -339,7 +333,12 @@ foreach mf $measfiles {
         }
     }
     if {$nfig == 0} { notjudged "$mf: empty (no 'fig' line)" }
-    if {$dut ne "" && ![info exists hasnet($mf)]} { mr::die 2 "error: $mf: no 'netlist PATH SHA256' line: the post-layout figures of which netlist?" }
+    # after layout: the figures must be of the netlist this cross-check runs, by its bytes
+    if {$dut ne ""} {
+        if {![info exists netof($mf)]} { mr::die 2 "error: $mf: no 'netlist PATH SHA256' line: the post-layout figures of which netlist?" }
+        lassign $netof($mf) ln npath nsha
+        if {$nsha ne $dutsha} { mr::die 2 "error: $mf:$ln: figures of the netlist $npath (sha256 $nsha), but this cross-check runs $dut (sha256 $dutsha)" }
+    }
 }
 
 # the rows to judge: {FIG CONDKEY PATH PARAMS REASON}

@@ -21,6 +21,13 @@
 #                         the check's sigma
 #   xcheck_nospinit       a real faulty main run (ngspice without the kit's spinit): exit 1, caught
 #                         at ff/125/3.6
+#   post_bench_*, xcheck_post_*  after layout (a layout and its pex and rcx extractions made here):
+#                         the schematic's netlist handed to bench.tcl -stage pex / rcx and to the
+#                         cross-check, the pex netlist with one byte changed after extraction, a
+#                         pex netlist as rcx, -dut with -stage pre: refused (exit 2) before any
+#                         run; the real netlists accepted, the .meas (post and pre) naming the
+#                         netlist simulated with its sha256; the cross-check on them agrees and
+#                         records the netlist; another netlist (MA at double width) disagrees
 #   xcheck_missing_*, xcheck_empty, xcheck_nofile, xcheck_form, xcheck_run_*: exit 4
 #   xcheck_badline        a malformed figure line: exit 2 naming file and line
 #   xcheck_nokit          MR_KIT=nosuchkit: exit 3
@@ -104,35 +111,108 @@ proc xc_tests {} {
     }
     set have_real [file exists [file join $real xcheck.meas]]
 
-    # ---- after layout (-stage pex -dut NETLIST): the sweep on the netlist given. Here the
-    # schematic's own netlist (what flow/bench.tcl netlisted as the cell) stands for the
-    # extracted one, and the main's figures relabelled as stage pex: they must agree; the same
-    # netlist with MA at double width must disagree (the -dut netlist is what runs); a missing
-    # netlist is not judged; a stage mismatch or -stage without -dut is bad input
+    # ---- after layout (-stage pex|rcx -dut NETLIST): the netlist given must be what that
+    # extraction wrote (flow/layout_flow.tcl extract: extract_STAGE.result beside it records its
+    # path, sha256 and parasitics, mr::extracted_check). flow/bench.tcl and the cross-check refuse
+    # anything else before any run (exit 2): the schematic's netlist (what bench.tcl netlisted as
+    # the cell), the extracted pex netlist with one byte changed after extraction, a pex netlist
+    # handed as rcx; -dut with -stage pre. The real ones are accepted, the .meas records the
+    # netlist and its sha256 (pre-layout: the schematic's netlist simulated), the cross-check on
+    # the same netlist agrees and records it; another accepted pex netlist (MA at double width,
+    # with the record an extraction of such a layout would write, made here) disagrees: the -dut
+    # netlist is what runs; figures of other bytes, a missing netlist, a stage mismatch, -stage
+    # without -dut are bad input
     set dutnet [file join $mdir pvt-pre dut sqrt_cell.spice]
-    if {[file exists $dutnet]} {
-        set pd [fresh [file join $xdir Post]]
-        set pm {}
-        foreach f {pvt-pre.meas cmp-pre.meas} {
-            set t [string map {"\nstage pre\n" "\nstage pex\n"} [mr::slurp [file join $mdir $f]]]
-            mr::spit [file join $pd [string map {pre pex} $f]] $t
-            lappend pm [file join $pd [string map {pre pex} $f]]
+    set pd [fresh [file join $xdir Post]]
+    set lay [file join $pd Lay]
+    set lf [list $tcl [file join $root flow layout_flow.tcl]]
+    set bench [list $tcl [file join $root flow bench.tcl] sqrt_cell]
+    set r [sh {} {*}$lf build sqrt_cell $lay]
+    foreach st {pex rcx} { if {[lindex $r 0] == 0} { set r [sh {} {*}$lf extract sqrt_cell $lay $st] } }
+    want xcheck_post_extracted $r 0 {PASS extract_rcx}
+    set pex [file join $lay sqrt_cell.pex.spice]
+    set rcx [file join $lay sqrt_cell.rcx.spice]
+    # xc_bytes FILE ?DATA? -- a file's bytes read (or written), untranslated
+    proc xc_bytes {f args} {
+        set h [open $f [expr {[llength $args] ? "w" : "r"}]]
+        fconfigure $h -translation binary
+        if {[llength $args]} { puts -nonewline $h [lindex $args 0]; close $h; return }
+        set d [read $h]; close $h; return $d
+    }
+    # xc_sha FILE -- sha256sum's digest of FILE (not the flow's proc)
+    proc xc_sha {f} { return [lindex [exec sha256sum $f] 0] }
+    # xc_netline MEAS NET -- "" when MEAS says 'kit sky130A' and 'netlist NET SHA' (once) with SHA
+    # the sha256 of NET's bytes now, else why not
+    proc xc_netline {meas net} {
+        if {![file exists $meas]} { return "no $meas" }
+        set t [mr::slurp $meas]
+        set nl [regexp -all -inline -line {^netlist .*$} $t]
+        if {![regexp -line {^kit sky130A$} $t]} { return "no 'kit sky130A' line in $meas" }
+        if {[llength $nl] != 1} { return "[llength $nl] netlist lines in $meas" }
+        set want [list netlist $net [xc_sha $net]]
+        if {[lindex $nl 0] ne $want} { return "$meas says '[lindex $nl 0]', the file is '$want'" }
+        return ""
+    }
+    if {[lindex $r 0] == 0 && [file exists $dutnet]} {
+        # the schematic's netlist handed as extracted: refused, nothing run
+        want post_bench_sch_as_pex [sh {} {*}$bench post [file join $pd B1] -form short -stage pex -dut $dutnet] 2 {refused for -stage pex: no extraction record}
+        want post_bench_sch_as_rcx [sh {} {*}$bench post [file join $pd B2] -form short -stage rcx -dut $dutnet] 2 {refused for -stage rcx: no extraction record}
+        result post_bench_nothing_run [expr {![file exists [file join $pd B1]] && ![file exists [file join $pd B2]]}] "a run folder was made"
+        want xcheck_post_sch_as_pex [sh {} $tcl $xc sqrt_cell -out [file join $pd X1] -form short -stage pex -dut $dutnet [file join $mdir pvt-pre.meas]] 2 {refused for -stage pex: no extraction record}
+        # one byte of the extracted netlist changed after extraction (its last digit): refused;
+        # the bytes put back: accepted again
+        set orig [xc_bytes $pex]
+        set i [lindex [regexp -all -indices -inline {[0-9]} $orig] end 0]
+        xc_bytes $pex [string replace $orig $i $i [expr {([string index $orig $i] + 1) % 10}]]
+        want post_bench_edited [sh {} {*}$bench post [file join $pd B3] -form short -stage pex -dut $pex] 2 {changed since the pex extraction wrote it}
+        want xcheck_post_edited [sh {} $tcl $xc sqrt_cell -out [file join $pd X2] -form short -stage pex -dut $pex [file join $mdir pvt-pre.meas]] 2 {changed since the pex extraction wrote it}
+        xc_bytes $pex $orig
+        set why [mr::extracted_check pex $pex]
+        result post_edited_restored [expr {$why eq ""}] $why
+        want post_bench_pex_as_rcx [sh {} {*}$bench post [file join $pd B4] -form short -stage rcx -dut $pex] 2 {not the netlist the rcx extraction wrote}
+        want xcheck_post_pex_as_rcx [sh {} $tcl $xc sqrt_cell -out [file join $pd X3] -form short -stage rcx -dut $pex [file join $mdir pvt-pre.meas]] 2 {not the netlist the rcx extraction wrote}
+        want post_bench_pre_dut [sh {} {*}$bench post [file join $pd B5] -form short -stage pre -dut $pex] 2 {with -stage pre}
+        want post_bench_no_dut [sh {} {*}$bench post [file join $pd B6] -form short -stage pex] 2 {needs -dut}
+
+        # the real extracted netlists: accepted; the .meas names the netlist simulated by its bytes
+        set rl [file join $pd Real]
+        foreach st {pex rcx} {
+            set net [file join $lay sqrt_cell.$st.spice]
+            want post_bench_real_$st [sh {} {*}$bench post $rl -form short -stage $st -dut $net] 0 "wrote [file join $rl post-$st.meas]"
+            set why [xc_netline [file join $rl post-$st.meas] $net]
+            result post_meas_netlist_$st [expr {$why eq ""}] $why
         }
-        set r [sh {} $tcl $xc sqrt_cell -out $pd -form short -stage pex -dut $dutnet {*}$pm]
+        set why [xc_netline [file join $mdir pvt-pre.meas] $dutnet]
+        result post_meas_netlist_pre [expr {$why eq ""}] $why
+
+        # the cross-check on the same netlist: agrees, and records the netlist
+        set pm [file join $rl post-pex.meas]
+        set r [sh {} $tcl $xc sqrt_cell -out $pd -form short -stage pex -dut $pex $pm]
         want xcheck_post_same $r 0 {all 6 agree}
+        set sha [xc_sha $pex]
         result xcheck_post_files [expr {[file exists [file join $pd xcheck-pex.txt]] && [file exists [file join $pd xcheck-pex.meas]]
-            && [regexp {stage pex: the extracted netlist sqrt_cell\.spice} [mr::slurp [file join $pd xcheck-pex.txt]]]}] "no xcheck-pex.txt naming the netlist in $pd"
-        set wide [file join $pd wide.spice]
-        set nt [mr::slurp $dutnet]
-        regsub {(\nXMA [^\n]* W=)5 } $nt {\110 } nw
-        mr::spit $wide $nw
-        set r [sh {} $tcl $xc sqrt_cell -out [file join $pd Wide] -form short -stage pex -dut $wide {*}$pm]
-        result xcheck_post_netlist_used [expr {[string first "\nXMA " $nt] >= 0 && $nw ne $nt && [lindex $r 0] == 1 && [regexp {DISAGREE} [lindex $r 1]]}] "(exit [lindex $r 0]) MA at W=10 in the netlist given: [string range [lindex $r 1] 0 400]"
-        want xcheck_post_no_netlist [sh {} $tcl $xc sqrt_cell -out [file join $pd Missing] -form short -stage pex -dut [file join $pd nosuch.spice] {*}$pm] 4 {no extracted netlist}
-        want xcheck_post_stage_mismatch [sh {} $tcl $xc sqrt_cell -out [file join $pd Mismatch] -form short -stage rcx -dut $dutnet {*}$pm] 2 {stage 'pex': this cross-check recomputes the figures of stage rcx}
-        want xcheck_post_no_dut [sh {} $tcl $xc sqrt_cell -out [file join $pd NoDut] -form short -stage pex {*}$pm] 2 {-dut NETLIST goes with}
+            && [regexp {stage pex: the extracted netlist sqrt_cell\.pex\.spice} [mr::slurp [file join $pd xcheck-pex.txt]]]
+            && [string first "\nnetlist: $pex sha256 $sha\n" [mr::slurp [file join $pd xcheck-pex.txt]]] >= 0
+            && [string first "\nnetlist $pex $sha\n" [mr::slurp [file join $pd xcheck-pex.meas]]] >= 0}] "xcheck-pex.txt/.meas in $pd do not name the netlist and its sha256"
+
+        # another pex netlist: MA (the two units 'ix1 ix1') at double width, with its record
+        set wd [file join $pd Wide]
+        file mkdir $wd
+        set wide [file join $wd sqrt_cell.pex.spice]
+        set nw [regsub -all -line {^(X\S+ ix1 ix1 .* w=)5( l=20)$} $orig {\110\2} nwt]
+        xc_bytes $wide $nwt
+        set wsha [xc_sha $wide]
+        mr::spit [file join $wd extract_pex.result] [string map [list $pex $wide $sha $wsha] [mr::slurp [file join $lay extract_pex.result]]]
+        set wm [file join $wd post-pex.meas]
+        mr::spit $wm [string map [list "\nnetlist $pex $sha\n" "\nnetlist $wide $wsha\n"] [mr::slurp $pm]]
+        set r [sh {} $tcl $xc sqrt_cell -out [file join $wd X] -form short -stage pex -dut $wide $wm]
+        result xcheck_post_netlist_used [expr {$nw == 2 && [lindex $r 0] == 1 && [regexp {DISAGREE} [lindex $r 1]]}] "(exit [lindex $r 0], $nw units widened) MA at W=10 in the netlist given: [string range [lindex $r 1] 0 400]"
+        want xcheck_post_other_bytes [sh {} $tcl $xc sqrt_cell -out [file join $wd Y] -form short -stage pex -dut $wide $pm] 2 {post-pex\.meas:\d+: figures of the netlist}
+        want xcheck_post_no_netlist [sh {} $tcl $xc sqrt_cell -out [file join $pd Missing] -form short -stage pex -dut [file join $pd nosuch.spice] $pm] 2 {no such file}
+        want xcheck_post_stage_mismatch [sh {} $tcl $xc sqrt_cell -out [file join $pd Mismatch] -form short -stage rcx -dut $rcx $pm] 2 {stage 'pex': this cross-check recomputes the figures of stage rcx}
+        want xcheck_post_no_dut [sh {} $tcl $xc sqrt_cell -out [file join $pd NoDut] -form short -stage pex $pm] 2 {-dut NETLIST goes with}
     } else {
-        result xcheck_post_same 0 "no netlist of the cell in [file dirname $dutnet]"
+        result xcheck_post_same 0 "no extracted netlists in $lay or no netlist of the cell in [file dirname $dutnet]"
     }
 
     if {$have_real} {
