@@ -71,7 +71,7 @@ stops every step before any run; capitals and dots are fine (CI runs in `build/T
 | LVS | netgen with the kit's setup on a fresh extraction; the report is parsed | anything but a unique match without property or pin errors |
 | guard rings | `flow/ring_check.py` (KLayout): every gate inside a closed tap ring | any unguarded gate; gate counts not the schematic's |
 | matching | `flow/match_check.tcl` (Magic dump, judged in Tcl) on the groups `block.tcl` declares (`match()`) | unequal unit counts, a centroid off the common one by more than `tol_um`, mixed orientations in a row or per device, a row end without a dummy |
-| extraction | Magic: C (`pex`) and flattened R+C (`rcx`); the benches re-run on them at typical and both extreme corners, same spec rows | devices not the schematic's; no parasitics; a row missed |
+| extraction | Magic: C (`pex`) and flattened R+C (`rcx`); `extract_MODE.result` records the netlist's sha256 and its parasitic C and R counts; the benches re-run on them at typical and both extreme corners, same spec rows; every `.meas` names its kit and the DUT netlist simulated with its sha256 | devices not the schematic's; no parasitics; a row missed; a bench or cross-check handed (`-dut`) anything but that extraction's netlist as written (`mr::extracted_check`: the schematic's, an edited one, one of the other stage) refuses before any run (2) |
 | faults | `flow/faults.tcl` plants each block's faults in copies (schematic edits, layout anchors, layout-script edits) | a fault counts as caught only by its named check's "miss"; a null fault must come back NOT CAUGHT; anything else is NOT JUDGED and fails |
 
 The spec checker prints the table (typical, worst, worst corner, limit, margin) and then the
@@ -94,7 +94,8 @@ just past, a unit, a parameter gone, other seeds: each refused), and holds the r
 at a limit planted just inside and just past on each side, an invalid datasheet (CACE exits 0)
 and a missing CACE (not judged); `t_xcheck.tcl` plants every figure times 2, times 0.5, with its
 sign swapped, as the grid's minimum and at the other edge, and each tolerance just past and just
-inside; `t_datasheet.tcl` holds the datasheet writer to its inputs; `t_blocks.tcl` signs off each
+inside, and hands the post-layout bench and cross-check the schematic's netlist, an extracted one
+edited by a byte, a pex netlist as rcx (each refused) and the real ones; `t_datasheet.tcl` holds the datasheet writer to its inputs; `t_blocks.tcl` signs off each
 block (with the short CACE set and the agreement of the two engines) and plants its faults.
 
 Bad input stops a step with a clear message and destroys nothing: a missing kit or an unknown kit
