@@ -860,8 +860,6 @@ proc spec::read_meas {file} {
         if {[catch {lindex $l 0} key]} { spec::bad $file $n "unreadable line" }
         switch -- $key {
             block - typical { dict set m $key [lindex $l 1] }
-            kit { dict set m kit [lindex $l 1] }
-            netlist { dict set m netlist [lrange $l 1 end] }
             engine {
                 if {[lindex $l 1] ni {fallback cace magic}} { spec::bad $file $n "engine must be fallback, cace (with its version) or magic (a layout figure)" }
                 dict set m engine [lrange $l 1 end]
