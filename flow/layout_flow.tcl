@@ -452,11 +452,21 @@ lvs {
         [list verdict $verdict problems $errs report $rep]
 }
 ring {
-    # --- guard rings: every gate inside a closed tap ring, and as many gates as the
-    # schematic has transistors (fingers counted)
+    # --- guard rings: every gate inside a closed tap ring of the right type (p-tap outside the
+    # well around NMOS, n-tap in the well around PMOS), each such ring contacted (licon) and
+    # tied through metal to the block's supply pin (p-tap: a pin of type ground, n-tap: a pin
+    # of type power, block(pins)), and as many gates as the schematic has transistors
     need $gds "GDS; run 'build' first"
     set out [file join $run ring.txt]
     clean ring.txt ring.result ring.log
+    set cfg [file join $blockdir block.tcl]
+    set pins [block_value pins]
+    if {[catch {dict size $pins} np] || $np == 0} { bad "$cfg: block(pins) is not set (the ring check needs the ground and power pins)" }
+    set want [dict create ptap {} ntap {}]
+    dict for {p pd} $pins {
+        if {[catch {dict get $pd type} ty]} { bad "$cfg: block(pins): pin '$p' has no type" }
+        switch -- $ty { ground { dict lappend want ptap $p } power { dict lappend want ntap $p } }
+    }
     set rc [mr::run [file join $run ring.log] klayout -b -r [file join $flow_dir ring_check.py] \
                 -rd gds=$gds -rd top=$block -rd out=$out]
     if {![file exists $out]} {
@@ -466,23 +476,72 @@ ring {
         finish ring error 1 "ring check wrote nothing (rc $rc); see $run/ring.log"
     }
     set d [string trim [slurp $out]]
-    if {[catch {list [dict get $d unguarded] [dict get $d nmos] [dict get $d pmos]} got]
-        || ![string is integer -strict [lindex $got 0]]} {
+    if {[catch {list [dict get $d unguarded] [dict get $d nmos] [dict get $d pmos] [dict get $d wrong_type] [dict get $d rings] [dict get $d labels]} got]
+        || ![string is integer -strict [lindex $got 0]] || ![string is integer -strict [lindex $got 3]]
+        || [catch {foreach r [lindex $got 4] { dict get $r type; dict get $r gates; dict get $r contacts; dict get $r labels }}]} {
         finish ring error 1 "unreadable ring report $out"
     }
-    lassign $got n nn np
+    lassign $got n nn np nwrong rings
     if {![dict exists $d shapes] || [dict get $d shapes] == 0} { finish ring fail 1 "top cell $block in $gds is empty (no shapes)" }
     set en 0; set ep 0
     dict for {k c} [sch_inventory] {
         lassign $k model
         if {[regexp {nfet|nmos} $model]} { incr en $c } elseif {[regexp {pfet|pmos} $model]} { incr ep $c }
     }
+    # a kind of gate to guard needs its supply pin declared
+    foreach {tp ng ty} [list ptap $en ground ntap $ep power] {
+        if {$ng > 0 && ![llength [dict get $want $tp]]} { bad "$cfg: block(pins) declares no pin of type $ty (the $tp rings must be tied to it)" }
+    }
     set errs $n
     set why {}
     if {$nn != $en} { incr errs; lappend why "$nn NMOS gates in the layout, $en in the schematic" }
     if {$np != $ep} { incr errs; lappend why "$np PMOS gates in the layout, $ep in the schematic" }
-    if {$n} { lappend why "$n unguarded" }
-    finish ring [expr {$errs == 0 ? "pass" : "fail"}] $errs [dict merge $d [list expected_nmos $en expected_pmos $ep problems $why]]
+    # the gates outside every closed ring of the right type: in one of the other type, or in none
+    if {[catch {
+        array set nbad {}
+        foreach b [dict get $d bad] {
+            lassign $b kind x y w
+            set k "$kind,$w"
+            set nbad($k) [expr {[info exists nbad($k)] ? $nbad($k) + 1 : 1}]
+        }
+    }]} { finish ring error 1 "unreadable ring report $out (bad)" }
+    foreach {kind tp} {nmos ptap pmos ntap} {
+        set K [string toupper $kind]
+        if {[info exists nbad($kind,wrong_type)]} { lappend why "$nbad($kind,wrong_type) $K gates in a ring of the wrong tap type (no closed $tp ring)" }
+        if {[info exists nbad($kind,none)]} { lappend why "$nbad($kind,none) $K gates unguarded (no closed $tp ring)" }
+    }
+    # every guarding ring: contacted, its net carrying the supply pin's label and no other pin's
+    set uncont 0; set untied 0
+    foreach r $rings {
+        set tp [dict get $r type]
+        set dev [string toupper [dict get $r guards]]
+        set pw [dict get $want $tp]
+        set on [dict get $r labels]
+        set other [lmap l $on { expr {[dict exists $pins $l] && $l ni $pw ? $l : [continue]} }]
+        if {[dict get $r contacts] == 0} {
+            incr errs; incr uncont
+            lappend why "$tp ring around $dev not contacted"
+        } elseif {![llength [lmap l $on { expr {$l in $pw ? $l : [continue]} }]]} {
+            incr errs; incr untied
+            lappend why "$tp ring around $dev not tied to [join $pw /] ([expr {[llength $on] ? "its net: [join $on /]" : "floating: no pin on its net"}])"
+        } elseif {[llength $other]} {
+            incr errs; incr untied
+            lappend why "$tp ring around $dev tied to [join $other /] as well as [join $pw /]"
+        }
+    }
+    foreach {tp ty} {ptap ground ntap power} {
+        foreach p [dict get $want $tp] {
+            if {$p ni [dict get $d labels]} { lappend why "no label of the $ty pin $p in the layout" }
+        }
+    }
+    # the problems first (each once: several rings may say the same): the printed verdict line
+    # is cut at 200 characters
+    set once {}
+    foreach w $why { if {$w ni $once} { lappend once $w } }
+    set why $once
+    finish ring [expr {$errs == 0 ? "pass" : "fail"}] $errs [dict merge [list problems $why] $d \
+        [list uncontacted $uncont untied $untied expected_nmos $en expected_pmos $ep \
+             ground [dict get $want ptap] power [dict get $want ntap]]]
 }
 fault {
     # --- fault planting: apply anchor(NAME) of RUN/BLOCK.anchors.tcl to a copy of the layout

@@ -8,23 +8,25 @@ proc R {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
     paint $layer
 }
-# RING TAP CONT X1 Y1 X2 Y2 W -- closed tap ring: outer box x1 y1 x2 y2, width w (tap + li,
-# and a contact line along the ring centre)
-proc RING {tap cont x1 y1 x2 y2 w} {
+# RING_BOXES X1 Y1 X2 Y2 W -- the boxes of a closed ring (outer box x1 y1 x2 y2, width w):
+# {{its four sides} {the four pieces of its contact line along the ring centre}}, each a box
+# {x1 y1 x2 y2}; what RING paints (and what a fault anchor redraws)
+proc RING_BOXES {x1 y1 x2 y2 w} {
     set c1 [expr {($w-34)/2}]
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1+$w}] \
-                          $x1 [expr {$y2-$w}] $x2 $y2 \
-                          $x1 $y1 [expr {$x1+$w}] $y2 \
-                          [expr {$x2-$w}] $y1 $x2 $y2] {
-        R $tap $a $b $c $d
-        R locali $a $b $c $d
-    }
+    set sides [list [list $x1 $y1 $x2 [expr {$y1+$w}]] [list $x1 [expr {$y2-$w}] $x2 $y2] \
+                    [list $x1 $y1 [expr {$x1+$w}] $y2] [list [expr {$x2-$w}] $y1 $x2 $y2]]
     set cx1 [expr {$x1+$c1}]; set cy1 [expr {$y1+$c1}]
     set cx2 [expr {$x2-$c1}]; set cy2 [expr {$y2-$c1}]
-    R $cont $cx1 $cy1 $cx2 [expr {$cy1+34}]
-    R $cont $cx1 [expr {$cy2-34}] $cx2 $cy2
-    R $cont $cx1 $cy1 [expr {$cx1+34}] $cy2
-    R $cont [expr {$cx2-34}] $cy1 $cx2 $cy2
+    set conts [list [list $cx1 $cy1 $cx2 [expr {$cy1+34}]] [list $cx1 [expr {$cy2-34}] $cx2 $cy2] \
+                    [list $cx1 $cy1 [expr {$cx1+34}] $cy2] [list [expr {$cx2-34}] $cy1 $cx2 $cy2]]
+    return [list $sides $conts]
+}
+# RING TAP CONT X1 Y1 X2 Y2 W -- closed tap ring: outer box x1 y1 x2 y2, width w (tap + li,
+# and a contact line along the ring centre); CONT "" draws no contacts
+proc RING {tap cont x1 y1 x2 y2 w} {
+    lassign [RING_BOXES $x1 $y1 $x2 $y2 $w] sides conts
+    foreach b $sides { R $tap {*}$b; R locali {*}$b }
+    if {$cont ne ""} { foreach b $conts { R $cont {*}$b } }
 }
 # STRIP TAP CONT X1 Y1 X2 Y2 -- horizontal tap strip with its contact line (merges into a
 # ring at both ends)

@@ -69,7 +69,7 @@ stops every step before any run; capitals and dots are fine (CI runs in `build/T
 | layout | Magic Tcl (`blocks/*/layout/*.tcl`) through `flow/layout_flow.tcl` | an empty layout; devices (model, W, L, count) not the schematic's; the cell's area (Magic's box) and KLayout's bounding box of the GDS more than 2 % apart (not judged) |
 | DRC | Magic `drc(full)` and KLayout `sky130A_mr.drc` (feol, beol, offgrid) | any error; an empty or missing top cell |
 | LVS | netgen with the kit's setup on a fresh extraction; the report is parsed | anything but a unique match without property or pin errors |
-| guard rings | `flow/ring_check.py` (KLayout): every gate inside a closed tap ring | any unguarded gate; gate counts not the schematic's |
+| guard rings | `flow/ring_check.py` (KLayout): every NMOS gate inside a closed p-tap ring (psdm, outside the well), every PMOS gate inside a closed n-tap ring (nsdm, in the well); each such ring contacted (licon) and tied through li and metal to the block's supply pin (`block(pins)`: p-tap to the `type ground` pin, n-tap to the `type power` pin; a flat `pya.LayoutToNetlist` extraction named by the pin labels) | any unguarded gate, a ring of the wrong tap type, a ring without contacts, a ring whose net does not carry its supply pin or carries another pin; gate counts not the schematic's |
 | matching | `flow/match_check.tcl` (Magic dump, judged in Tcl) on the groups `block.tcl` declares (`match()`) | unequal unit counts, a centroid off the common one by more than `tol_um`, mixed orientations in a row or per device, a row end without a dummy |
 | extraction | Magic: C (`pex`) and flattened R+C (`rcx`); the benches re-run on them at typical and both extreme corners, same spec rows | devices not the schematic's; no parasitics; a row missed |
 | faults | `flow/faults.tcl` plants each block's faults in copies (schematic edits, layout anchors, layout-script edits) | a fault counts as caught only by its named check's "miss"; a null fault must come back NOT CAUGHT; anything else is NOT JUDGED and fails |
