@@ -175,6 +175,13 @@ set faults(layout_width) {kind layout anchor devw check {lvs post} rows {sqrt.er
 set faults(pmos_width)   {kind layout anchor pmosw check lvs}
 set faults(no_ring)      {kind layout anchor ring check ring}
 set faults(ring_gap)     {kind layout anchor gap check ring}
+# guard rings of the wrong tap type (an n-tap ring around the NMOS outside the well, a p-tap ring
+# in the well around the PMOS) and rings without contacts (floating): only the ring check judges
+# tap type and contacts
+set faults(nring_type)   {kind layout anchor nring_type check ring}
+set faults(pring_type)   {kind layout anchor pring_type check ring}
+set faults(nring_nocont) {kind layout anchor nring_nocont check ring}
+set faults(pring_nocont) {kind layout anchor pring_nocont check ring}
 set faults(null_layout)  {kind layout anchor null check {drc kdrc lvs ring match} null 1}
 # two core devices' source nets swapped in the layout: MA's source on q, MX's on p
 set faults(src_swap)     {kind edit edits {layout/sqrt_cell.tcl {{A  {ix1 ix1 p}   X  {dx ix1 q}} {A  {ix1 ix1 q}   X  {dx ix1 p}}}} check lvs}

@@ -284,6 +284,36 @@ foreach {key nm type w l} {devw MA_0 nfet 6 20 pmosw M6_0 pfet 40 10} {
         puts $f "}}"
     }
 }
+# guard rings of the wrong tap type (caught by the ring check only): the NMOS ring (and its
+# strip) redrawn as n-tap outside the well (nring_type), the PMOS ring as p-tap in the well
+# (pring_type); same boxes, same contacts, the other implant
+proc RETYPE {f key from fromc to toc outer boxes conts} {
+    puts $f "set anchor($key) {magic {"
+    puts $f "    snap internal; units internal"
+    puts $f "    box values $outer; erase $from,$fromc"
+    foreach b $boxes { puts $f "    box values $b; paint $to" }
+    foreach b $conts { puts $f "    box values $b; paint $toc" }
+    puts $f "}}"
+}
+lassign [RING_BOXES {*}$ringN $RW] nsides nconts
+set sy1 [expr {$M(q)-50}]; set sy2 [expr {$M(q)+50}]
+lappend nsides [list $rx1 $sy1 $rx2 $sy2]
+lappend nconts [list [expr {$rx1+33}] [expr {$sy1+33}] [expr {$rx2-33}] [expr {$sy2-33}]]
+RETYPE $f nring_type mvpsubdiff mvpsubdiffcont mvnsubdiff mvnsubdiffcont $ringN $nsides $nconts
+lassign [RING_BOXES {*}$ringP $RW] psides pconts
+RETYPE $f pring_type mvnsubdiff mvnsubdiffcont mvpsubdiff mvpsubdiffcont $ringP $psides $pconts
+# guard rings without contacts (floating): the contact lines of the NMOS ring and strip
+# (nring_nocont) and of the PMOS ring (pring_nocont) erased and tap and li painted back where
+# they were (a Magic contact holds both: erasing it cuts slots into the tap and the li)
+proc NOCONT {f key cont tap outer conts} {
+    puts $f "set anchor($key) {magic {"
+    puts $f "    snap internal; units internal"
+    puts $f "    box values $outer; erase $cont"
+    foreach b $conts { puts $f "    box values $b; paint $tap; paint locali" }
+    puts $f "}}"
+}
+NOCONT $f nring_nocont mvpsubdiffcont mvpsubdiff $ringN $nconts
+NOCONT $f pring_nocont mvnsubdiffcont mvnsubdiff $ringP $pconts
 puts $f "set anchor(bbox_um) {[box_um $bx1 $by1 $bx2 $by2]}"
 close $f
 quit -noprompt
