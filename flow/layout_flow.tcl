@@ -457,8 +457,6 @@ ring {
     # tied through metal to the block's supply pin (p-tap: a pin of type ground, n-tap: a pin
     # of type power, block(pins)), and as many gates as the schematic has transistors
     need $gds "GDS; run 'build' first"
-    set out [file join $run ring.txt]
-    clean ring.txt ring.result ring.log
     set cfg [file join $blockdir block.tcl]
     set pins [block_value pins]
     if {[catch {dict size $pins} np] || $np == 0} { bad "$cfg: block(pins) is not set (the ring check needs the ground and power pins)" }
@@ -467,6 +465,8 @@ ring {
         if {[catch {dict get $pd type} ty]} { bad "$cfg: block(pins): pin '$p' has no type" }
         switch -- $ty { ground { dict lappend want ptap $p } power { dict lappend want ntap $p } }
     }
+    set out [file join $run ring.txt]
+    clean ring.txt ring.result ring.log
     set rc [mr::run [file join $run ring.log] klayout -b -r [file join $flow_dir ring_check.py] \
                 -rd gds=$gds -rd top=$block -rd out=$out]
     if {![file exists $out]} {
@@ -539,9 +539,9 @@ ring {
     set once {}
     foreach w $why { if {$w ni $once} { lappend once $w } }
     set why $once
-    finish ring [expr {$errs == 0 ? "pass" : "fail"}] $errs [dict merge [list problems $why] $d \
-        [list uncontacted $uncont untied $untied expected_nmos $en expected_pmos $ep \
-             ground [dict get $want ptap] power [dict get $want ntap]]]
+    finish ring [expr {$errs == 0 ? "pass" : "fail"}] $errs [dict merge \
+        [list problems $why unguarded $n nmos $nn pmos $np wrong_type $nwrong uncontacted $uncont untied $untied] $d \
+        [list expected_nmos $en expected_pmos $ep ground [dict get $want ptap] power [dict get $want ntap]]]
 }
 fault {
     # --- fault planting: apply anchor(NAME) of RUN/BLOCK.anchors.tcl to a copy of the layout

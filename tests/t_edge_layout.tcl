@@ -15,6 +15,11 @@
 #   lvs_w_out    M2 W=5.06 (1.19 %)                              lvs: property errors
 #   lvs_pin      pin labels in/out swapped                       lvs: pin mismatch
 #   ring_one     M2 outside the p-tap ring                       ring: errors=1, 1 unguarded; drc: pass
+#   ring_type    the NMOS ring in n-tap outside the well         ring: errors=2, wrong tap type
+#   ring_ptype   the PMOS ring in p-tap in the well              ring: errors=1, wrong tap type
+#   ring_nocont  the p-tap ring without contacts                 ring: errors=1, not contacted
+#   ring_float   the p-tap ring contacted, joined to no metal    ring: errors=1, not tied; drc: pass
+#   ring_signal  the p-tap ring tied to the out track            ring: errors=1, tied to out; drc: pass
 #   dev_missing  M2 not placed                                   build, extract, ring: miss
 #   empty        a top cell with no shapes                       build drc kdrc ring: never a pass
 #
@@ -36,7 +41,7 @@ if {[selected edge]} {
         ok          drc         0 {(?n)^PASS drc edgecell: errors=0 }
         ok          kdrc        0 {(?n)^PASS kdrc edgecell: errors=0 }
         ok          lvs         0 {(?n)^PASS lvs edgecell: errors=0 .*Circuits match uniquely}
-        ok          ring        0 {(?n)^PASS ring edgecell: errors=0 .*unguarded 0 nmos 2 pmos 1}
+        ok          ring        0 {(?n)^PASS ring edgecell: errors=0 .*problems {} unguarded 0 nmos 2 pmos 1 wrong_type 0 uncontacted 0 untied 0 }
         ok          {extract lvs} 0 {(?n)^PASS extract_lvs edgecell: errors=0 .*devices 3}
 
         drc_edge    build       0 {(?n)^PASS build edgecell}
@@ -61,6 +66,19 @@ if {[selected edge]} {
         ring_one    build       0 {(?n)^PASS build edgecell}
         ring_one    drc         0 {(?n)^PASS drc edgecell: errors=0 }
         ring_one    ring        1 {(?n)^FAIL ring edgecell: errors=1 .*unguarded 1 }
+
+        ring_type   build       0 {(?n)^PASS build edgecell}
+        ring_type   ring        1 {(?n)^FAIL ring edgecell: errors=2 .*2 NMOS gates in a ring of the wrong tap type.* wrong_type 2 }
+        ring_ptype  build       0 {(?n)^PASS build edgecell}
+        ring_ptype  ring        1 {(?n)^FAIL ring edgecell: errors=1 .*1 PMOS gates in a ring of the wrong tap type.* wrong_type 1 }
+        ring_nocont build       0 {(?n)^PASS build edgecell}
+        ring_nocont ring        1 {(?n)^FAIL ring edgecell: errors=1 .*ptap ring around NMOS not contacted.* uncontacted 1 }
+        ring_float  build       0 {(?n)^PASS build edgecell}
+        ring_float  drc         0 {(?n)^PASS drc edgecell: errors=0 }
+        ring_float  ring        1 {(?n)^FAIL ring edgecell: errors=1 .*ptap ring around NMOS not tied to vss \(floating: no pin on its net\).* untied 1 }
+        ring_signal build       0 {(?n)^PASS build edgecell}
+        ring_signal drc         0 {(?n)^PASS drc edgecell: errors=0 }
+        ring_signal ring        1 {(?n)^FAIL ring edgecell: errors=1 .*ptap ring around NMOS not tied to vss \(its net: out\).* untied 1 }
 
         dev_missing build       1 {(?n)^FAIL build edgecell: .*devices differ}
         dev_missing {extract lvs} 1 {(?n)^FAIL extract_lvs edgecell: .*devices differ}
@@ -131,6 +149,16 @@ if {[selected edge]} {
             want $name $edge_rec($v,$s) $code $pat
         }
     }
+
+    # the ring check needs the supply pins: a copy of the block without block(pins) is bad input
+    # (exit 2, naming its block.tcl), judged on the ok variant's layout
+    set np [fresh [file join $edge_out NoPins]]
+    file copy $edge_block $np
+    set npb [file join $np edgecell]
+    set t [mr::slurp [file join $npb block.tcl]]
+    mr::spit [file join $npb block.tcl] [string range $t 0 [expr {[string first "set block(pins)" $t] - 1}]]
+    want edge/ring_nopins [sh {} $tcl [file join $root flow layout_flow.tcl] ring $npb [file join $edge_out Case.ok]] 2 \
+        "block\\.tcl: block\\(pins\\) is not set"
 
     # a reused run folder: a clean build, then an empty one in the same folder; nothing the
     # first build left (.ext files, netlists, reports) may make a later step pass

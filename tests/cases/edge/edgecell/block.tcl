@@ -7,3 +7,10 @@
 set block(kit)   sky130A
 set block(cell)  edgecell
 set block(title) "Layout-gate edge cases (test block): NMOS mirror, diode PMOS load"
+# pins (the ring check ties the p-tap ring to the ground pin, the n-tap ring to the power pin)
+set block(pins) {
+    in  {dir input  type signal what "mirror input (M1 diode)"}
+    out {dir output type signal what "mirror output, PMOS diode load"}
+    vdd {dir inout  type power  what "supply"}
+    vss {dir inout  type ground what "ground"}
+}

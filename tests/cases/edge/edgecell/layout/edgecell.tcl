@@ -18,6 +18,14 @@
 #   lvs_w_out   M2 drawn W=5.06: 1.19% off, one property error
 #   lvs_pin     pin labels in and out swapped: unique topology match, pin mismatch
 #   ring_one    the p-tap ring drawn around M1 only, M2 0.71 um outside it: one unguarded NMOS
+#   ring_type   the ring around M1, M2 drawn in n-tap (nsdm) outside the well: a ring of the
+#               wrong tap type, both NMOS unguarded
+#   ring_ptype  the ring around M3 drawn in p-tap (psdm) in the well: the PMOS unguarded
+#   ring_nocont the p-tap ring drawn without its contacts (no licon): tap and li only, floating
+#   ring_float  the p-tap ring contacted (licon, li) but joined to no metal (the li-metal1
+#               contacts on it left out): its net carries no pin
+#   ring_signal as ring_float, and its li joined to the out track instead (li-metal1-via1 on its
+#               right side): the ring tied to a signal pin, not to vss
 #   dev_missing M2 not placed (its wiring stays): one device fewer than the schematic
 #   empty       the top cell with no shapes at all
 #
@@ -35,7 +43,7 @@
 if {[catch {source [file join $::env(MR_FLOW) magic_lib.tcl]}]} { puts stderr "MR_FLOW (the flow folder holding magic_lib.tcl) is not set"; quit -noprompt }
 set case ok
 if {[info exists ::env(MR_CASE)] && $::env(MR_CASE) ne ""} { set case $::env(MR_CASE) }
-set cases {ok drc_edge drc_one drc_space lvs_prop lvs_w_in lvs_w_out lvs_pin ring_one dev_missing empty}
+set cases {ok drc_edge drc_one drc_space lvs_prop lvs_w_in lvs_w_out lvs_pin ring_one ring_type ring_ptype ring_nocont ring_float ring_signal dev_missing empty}
 if {$case ni $cases} {
     puts stderr "edgecell.tcl: unknown MR_CASE '$case' (known: $cases)"
     quit -noprompt
@@ -163,14 +171,25 @@ V1 $d3 $Yout
 R metal2 [expr {$d2-50}] [expr {$Yout-50}] [expr {$d3+50}] [expr {$Yout+50}]
 
 # ---------------------------------------------------------------- guard rings and rails
-RING mvpsubdiff mvpsubdiffcont {*}$ringN $RW
-RING mvnsubdiff mvnsubdiffcont {*}$ringP $RW
+# (ring_type: the NMOS ring in n-tap outside the well; ring_ptype: the PMOS ring in p-tap;
+# ring_nocont: the NMOS ring without its contact line)
+switch -- $case {
+    ring_type   { RING mvnsubdiff mvnsubdiffcont {*}$ringN $RW }
+    ring_nocont { RING mvpsubdiff "" {*}$ringN $RW }
+    default     { RING mvpsubdiff mvpsubdiffcont {*}$ringN $RW }
+}
+if {$case eq "ring_ptype"} { RING mvpsubdiff mvpsubdiffcont {*}$ringP $RW } else { RING mvnsubdiff mvnsubdiffcont {*}$ringP $RW }
 lassign $ringN nx1 ny1 nx2 ny2
 lassign $ringP px1 py1 px2 py2
 # vss rail: metal1 along the bottom of the p-tap ring, from its left side to M2's source
-# (in ring_one it runs on past the ring to M2), contacts (viali) on the ring
+# (in ring_one it runs on past the ring to M2), contacts (viali) on the ring; ring_float and
+# ring_signal: the metal1 pads without their viali (the ring's li joined to no metal)
 R metal1 $nx1 [expr {$Ybus-50}] [expr {max($s2+50,$nx2)}] [expr {$Ybus+50}]
-foreach x [list [expr {$nx1+50}] $s1 [expr {$nx2-50}]] { VL $x $Ybus }
+foreach x [list [expr {$nx1+50}] $s1 [expr {$nx2-50}]] {
+    if {$case in {ring_float ring_signal}} { R metal1 [expr {$x-50}] [expr {$Ybus-50}] [expr {$x+50}] [expr {$Ybus+50}] } else { VL $x $Ybus }
+}
+# ring_signal: the ring's right side joined to the out track (viali, metal1 pad, via1)
+if {$case eq "ring_signal"} { VL [expr {$nx2-50}] $Yout; V1 [expr {$nx2-50}] $Yout }
 # vdd rail: along the bottom of the n-tap ring
 R metal1 $px1 [expr {$Ybus-50}] $px2 [expr {$Ybus+50}]
 foreach x [list [expr {$px1+50}] $s3 [expr {$px2-50}]] { VL $x $Ybus }
