@@ -66,8 +66,8 @@ pex: layout ## extraction (C, and R+C) and the post-layout benches of BLOCK
 	$(TCLSH) flow/bench.tcl $(BLOCK) post $(BUILD)/$(BLOCK)/sim -form $(FORM) -stage pex -dut $(BUILD)/$(BLOCK)/layout/$(BLOCK).pex.spice
 	$(TCLSH) flow/bench.tcl $(BLOCK) post $(BUILD)/$(BLOCK)/sim -form $(FORM) -stage rcx -dut $(BUILD)/$(BLOCK)/layout/$(BLOCK).rcx.spice
 
-check: ## spec check of every .meas under build/ (table, then the unmet list)
-	$(TCLSH) flow/spec_check.tcl spec/spec.tsv $(wildcard $(BUILD)/*/sim/*.meas)
+check: ## spec check of every .meas under build/ (benches and layout areas; table, then the unmet list)
+	$(TCLSH) flow/spec_check.tcl spec/spec.tsv $(wildcard $(BUILD)/*/sim/*.meas) $(wildcard $(BUILD)/*/layout/layout.meas)
 
 faults: ## plant BLOCK's faults in copies and check each is caught (after signoff)
 	$(TCLSH) flow/faults.tcl $(BLOCK) $(BUILD)/$(BLOCK)

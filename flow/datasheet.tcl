@@ -130,7 +130,8 @@ foreach r [lsort [array names runs]] {
 }
 set ml {}
 foreach n $needmeas { need [file join $run sim $n] "the figures of run [lindex [split $n -] 0]" }
-foreach f [lsort [glob -nocomplain [file join $run sim *.meas]]] {
+# (and the layout's area, layout/layout.meas, where the build wrote it)
+foreach f [list {*}[lsort [glob -nocomplain [file join $run sim *.meas]]] {*}[glob -nocomplain [file join $run layout layout.meas]]] {
     set m [spec::read_meas $f]
     if {![dict exists $m engine]} { bad $f 1 "no 'engine ...' line: which engine measured these figures is unknown" }
     lappend ml $m

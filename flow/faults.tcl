@@ -20,7 +20,9 @@
 #                                            of the finished layout (flow/layout_flow.tcl fault)
 # Checks (check {...}): drc kdrc lvs ring extract (layout_flow steps), match
 # (flow/match_check.tcl), spec (the bench run 'run' pre-layout, then the spec rows 'rows'),
-# post (pex extraction of the faulty layout, the post-layout bench, the spec rows 'rows').
+# post (pex extraction of the faulty layout, the post-layout bench, the spec rows 'rows'),
+# area (the copy laid out, then the spec rows 'rows' on the area figure its build wrote,
+# RUN/layout.meas: schematic and edit faults only, a planted anchor is not built anew).
 # schematic and edit faults are laid out anew from the copy when a layout check is named.
 # Prints one line a fault; exit 0 when every fault is caught and every null fault is not,
 # 1 otherwise.
@@ -79,7 +81,7 @@ foreach name $names {
     set null [expr {[dict exists $F null] && [dict get $F null]}]
     set checks [dict get $F check]
     set rows [expr {[dict exists $F rows] ? [join [dict get $F rows] ,] : ""}]
-    if {$rows eq "" && ([lsearch -exact $checks spec] >= 0 || [lsearch -exact $checks post] >= 0)} {
+    if {$rows eq "" && ([lsearch -exact $checks spec] >= 0 || [lsearch -exact $checks post] >= 0 || [lsearch -exact $checks area] >= 0)} {
         mr::die 2 "error: $config: fault '$name' names a spec check but no rows"
     }
     set dir [file join $out fault-$name]
@@ -140,6 +142,16 @@ foreach name $names {
                         set v [run_check [file join $dir spec.out] $tcl [file join $flow spec_check.tcl] \
                             [file join $mr::root spec spec.tsv] -rows $rows {*}[glob -nocomplain [file join $dir sim *.meas]]]
                     } else { set v "error:the bench did not run ($v)" }
+                }
+                area {
+                    # the copy's area as its build wrote it, against the table's rows
+                    set lm [file join $frun layout.meas]
+                    if {![file exists $lm]} {
+                        set v "error:no $lm (the build wrote no area)"
+                    } else {
+                        set v [run_check [file join $dir area.out] $tcl [file join $flow spec_check.tcl] \
+                            [file join $mr::root spec spec.tsv] -rows $rows $lm]
+                    }
                 }
                 post {
                     # the faulty layout extracted (its own gate may already say miss: the

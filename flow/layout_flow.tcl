@@ -21,6 +21,9 @@
 # Block-specific things live in BLOCKDIR/layout/BLOCK.tcl (Magic script, run with
 # MR_RUN=RUN and MR_FLOW=this folder, for flow/magic_lib.tcl; MR_CASE passes through) which must write RUN/BLOCK.mag, RUN/BLOCK.gds and
 # RUN/BLOCK.anchors.tcl. Schematic: BLOCKDIR/xschem/BLOCK.sch. Kit: block(kit), or $MR_KIT.
+# 'build' also needs block(area) (the name of the area figure, one of block(figures)): a build
+# that passes writes RUN/layout.meas (stage, kind and condition 'layout') with that figure in
+# um^2, the area of Magic's cell box; 'ring' needs block(pins) (the ground and power pins).
 
 set flow_dir [file dirname [file normalize [info script]]]
 set root [file dirname $flow_dir]
@@ -318,11 +321,16 @@ proc block_value {key} {
 
 switch $cmd {
 build {
-    # --- build: the layout script, then its devices against the schematic's
+    # --- build: the layout script, then its devices against the schematic's; on a pass the
+    # cell's area (Magic's cell box) as the figure block(area) names, RUN/layout.meas
     set script [file join $blockdir layout $block.tcl]
     need $script "layout script"
+    set cfg [file join $blockdir block.tcl]
+    set areafig [block_value area]
+    if {$areafig eq ""} { bad "$cfg: block(area) is not set (the name of the block's area figure, written to RUN/layout.meas)" }
+    if {$areafig ni [block_value figures]} { bad "$cfg: block(area) '$areafig' is not one of block(figures)" }
     file mkdir $run
-    clean *.mag *.ext *.gds *.spice *.result *.txt *.lyrdb *.report *.magic.tcl *.log *.anchors.tcl *.sim *.nodes
+    clean *.mag *.ext *.gds *.spice *.result *.txt *.lyrdb *.report *.magic.tcl *.log *.anchors.tcl *.sim *.nodes layout.meas
     file delete -force [file join $run xschem]
     set rc [mr::run [file join $run build.log] env MR_RUN=$run MR_FLOW=$flow_dir \
                 magic -dnull -noconsole -rcfile [kit::path magicrc] $script]
@@ -347,8 +355,12 @@ build {
     set why [mr::area_agree $area $karea]
     if {$why ne ""} { finish build error 1 "$why ($gds)" }
     set d [extract_netlist lvs build]
+    # the area as a figure (the project's .meas format, flow/spec_check.tcl), only for a build
+    # that passed its own checks
+    set lm [file join $run layout.meas]
+    spit $lm "# block $block layout area (layout_flow build)\nengine magic\nkit $kitname\nblock $block\nstage layout\nkind layout\ntypical layout\nfig $areafig layout $area\n"
     # (the short figures first: the printed detail is cut at 200 characters, the paths last)
-    finish build pass 0 [list devices [dict get $d devices] area_um2 $area area_klayout_um2 [format %.1f $karea] magic_rc $rc mag $mag gds $gds]
+    finish build pass 0 [list devices [dict get $d devices] area_um2 $area area_klayout_um2 [format %.1f $karea] magic_rc $rc mag $mag gds $gds meas $lm]
 }
 drc {
     # --- Magic DRC

@@ -98,8 +98,11 @@ foreach st {pex rcx} {
     step xcheck_$st [list $tcl [file join $flow crosscheck.tcl] $blk -out $out -form $opt(-form) -stage $st \
         -dut [file join $lay $cell.$st.spice] [file join $sim post-$st.meas]]
 }
-set meas [glob -nocomplain [file join $sim *.meas]]
-step spec     [list $tcl [file join $flow spec_check.tcl] [file join $mr::root spec spec.tsv] -block $blk {*}[lsort $meas]]
+# the figures: the benches' (sim/*.meas) and the layout's area (layout/layout.meas, written by a
+# build that passed; without it the area row is not measured)
+set meas [lsort [glob -nocomplain [file join $sim *.meas]]]
+if {[file exists [file join $lay layout.meas]]} { lappend meas [file join $lay layout.meas] }
+step spec     [list $tcl [file join $flow spec_check.tcl] [file join $mr::root spec spec.tsv] -block $blk {*}$meas]
 file copy -force [file join $out spec.out] [file join $out spec.txt]
 set total [expr {([clock milliseconds] - $t0) / 1000.0}]
 

@@ -160,6 +160,29 @@ if {[selected edge]} {
     want edge/ring_nopins [sh {} $tcl [file join $root flow layout_flow.tcl] ring $npb [file join $edge_out Case.ok]] 2 \
         "block\\.tcl: block\\(pins\\) is not set"
 
+    # the area figure: a build that passes writes RUN/layout.meas (the ok variant: edge.area at
+    # stage layout), a build that misses (lvs_prop: devices differ) or finds the cell empty none
+    set lm [file join $edge_out Case.ok layout.meas]
+    set lt [expr {[file exists $lm] ? [mr::slurp $lm] : ""}]
+    result edge/area_meas_ok [expr {[regexp {(?n)^engine magic\nkit sky130A\nblock edgecell\nstage layout\nkind layout\ntypical layout\nfig edge\.area layout 264\.0$} $lt]}] "$lm: '$lt'"
+    foreach v {lvs_prop empty} {
+        result edge/area_meas_$v [expr {![file exists [file join $edge_out Case.$v layout.meas]]}] "a build that did not pass wrote [file join $edge_out Case.$v layout.meas]"
+    }
+    # a block without block(area), or one whose area is none of its figures: bad input (exit 2,
+    # naming its block.tcl), nothing of the run folder deleted
+    foreach {case from to pat} {
+        noarea  "set block(area)    edge.area" "" {block\(area\) is not set}
+        notfig  "set block(figures) {edge.area}" "set block(figures) {edge.other}" {block\(area\) 'edge\.area' is not one of block\(figures\)}
+    } {
+        set nb [fresh [file join $edge_out Area.$case]]
+        file copy $edge_block $nb
+        set nbb [file join $nb edgecell]
+        mr::spit [file join $nbb block.tcl] [string map [list $from $to] [mr::slurp [file join $nbb block.tcl]]]
+        want edge/area_$case [sh {MR_CASE ok} $tcl [file join $root flow layout_flow.tcl] build $nbb [file join $edge_out Case.ok]] 2 \
+            "[string map {. \\.} [file join $nbb block.tcl]]: $pat"
+        result edge/area_${case}_kept [expr {[file exists $lm] && [file exists [file join $edge_out Case.ok edgecell.gds]]}] "the run folder's files deleted"
+    }
+
     # a reused run folder: a clean build, then an empty one in the same folder; nothing the
     # first build left (.ext files, netlists, reports) may make a later step pass
     set st [file join $edge_out Case.Stale]
@@ -169,6 +192,7 @@ if {[selected edge]} {
     foreach s {lvs {extract lvs} drc ring} { sh {MR_CASE ok} {*}$L {*}[lindex $s 0] $edge_block $st {*}[lrange $s 1 end] }
     lassign [sh {MR_CASE empty} {*}$L build $edge_block $st] rc2
     result edge/stale/builds [expr {$rc1 == 0 && $rc2 == 1}] "ok build exit $rc1, empty build exit $rc2"
+    result edge/stale/layout_meas [expr {![file exists [file join $st layout.meas]]}] "the ok build's layout.meas left beside the empty build"
     foreach s {lvs {extract lvs} drc kdrc ring} {
         lassign [sh {} {*}$L {*}[lindex $s 0] $edge_block $st {*}[lrange $s 1 end]] rc text
         result edge/stale/[join $s _] [expr {$rc in {1 4} && [regexp -line {^(FAIL|NOT JUDGED) } $text]}] "(exit $rc): [string range [string trim $text] 0 200]"

@@ -5,7 +5,10 @@ set block(kit)   sky130A
 set block(cell)  sqrt_cell
 set block(title) "Up-down voltage-translinear square-root cell"
 # the figures its benches write (flow/spec_check.tcl refuses a table row naming another)
-set block(figures) {sqrt.err sqrt.err_cmp sqrt.err_mc3s sqrt.err_mc3s.n sqrt.mc_mean sqrt.mc_sigma sqrt.mc_ratio sqrt.mc_samples}
+set block(figures) {sqrt.err sqrt.err_cmp sqrt.err_mc3s sqrt.err_mc3s.n sqrt.mc_mean sqrt.mc_sigma sqrt.mc_ratio sqrt.mc_samples sqrt.area}
+# the layout's area figure (um^2, Magic's cell box): flow/layout_flow.tcl build writes it to
+# RUN/layout.meas (stage layout), the spec step holds it against the table
+set block(area) sqrt.area
 # extracted-netlist smoke test (flow/layout_flow.tcl extract pex|rcx): deck body, printed value
 set block(smoke) {{X1 ix1 ix2 iz vdd 0 @B
 V1 vdd 0 3.3
@@ -185,6 +188,15 @@ set faults(pring_nocont) {kind layout anchor pring_nocont check ring}
 set faults(null_layout)  {kind layout anchor null check {drc kdrc lvs ring match} null 1}
 # two core devices' source nets swapped in the layout: MA's source on q, MX's on p
 set faults(src_swap)     {kind edit edits {layout/sqrt_cell.tcl {{A  {ix1 ix1 p}   X  {dx ix1 q}} {A  {ix1 ix1 q}   X  {dx ix1 p}}}} check lvs}
+
+# the area binding: MT_0 moved 77 um to the right (XT + 15400 internal units) with the p-tap ring
+# stretched around it (right side 13705 -> 29105): the metal2 tracks follow it; DRC (Magic and
+# KLayout), LVS, ring and matching checks stay clean (checked), the cell grows from 5857 to
+# 11656 um^2 (x1.99) and only the area row sqrt.area (check area: the copy laid out, its
+# layout.meas against the table) catches it; area_null: the same edit moving it by 0 (the same
+# cell, 5857 um^2): must pass
+set faults(area_x2)   {kind edit edits {layout/sqrt_cell.tcl {{set XT [expr {6*$P + 2900}]} {set XT [expr {6*$P + 2900 + 15400}]} {set ringN [list -1750 -7956 13705 3252]} {set ringN [list -1750 -7956 29105 3252]}}} check area rows sqrt.area}
+set faults(area_null) {kind edit edits {layout/sqrt_cell.tcl {{set XT [expr {6*$P + 2900}]} {set XT [expr {6*$P + 2900 + 0}]}}} check area rows sqrt.area null 1}
 
 # matched groups (flow/match_check.tcl): units are layout instances <device>_<k>
 #   devices: the matched devices; dummy: the end-of-row dummies' name; tol_um: how far each

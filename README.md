@@ -66,13 +66,13 @@ stops every step before any run; capitals and dots are fine (CI runs in `build/T
 | cross-check | `flow/crosscheck.tcl`: every reported figure recomputed by an independent bench of another construction (`xschem/tb_xcheck.sch`) at typical and the extreme corners, before layout and on the same extracted netlists after (`-stage pex|rcx -dut NETLIST`) | a disagreement beyond each figure's stated tolerance (tight enough to catch a factor of 2, a swapped sign, a minimum reported as a maximum) |
 | Monte Carlo | the same bench on the kit's `*_mm` corner: `setseed` once a process (a fixed seed a chunk), every `reset` a new mismatch draw | the mc row gates the number of distinct samples (`mc>=N`, figure `FIG.n`) |
 | spec | `flow/spec_check.tcl` against `spec/spec.tsv`, the one table | a binding row of the block missed (1) or not measured before and after extraction (4); an unknown block or figure, a NaN, a negative mc figure, a typical condition that matches nothing (2); in the table itself (2): a limit more than a factor of 2 from the brief's figure (linear quantity: 6.02 dB, a window's half-width), a row of the brief without 'confirmed: REASON' or 'revised: REASON', a fixed row changed or gone (fingerprints in `spec/fixed.tsv`, appended by `-fix`, never rewritten) |
-| layout | Magic Tcl (`blocks/*/layout/*.tcl`) through `flow/layout_flow.tcl` | an empty layout; devices (model, W, L, count) not the schematic's; the cell's area (Magic's box) and KLayout's bounding box of the GDS more than 2 % apart (not judged) |
+| layout | Magic Tcl (`blocks/*/layout/*.tcl`) through `flow/layout_flow.tcl`; a build that passes writes the cell's area (Magic's box, um^2) as the figure `block(area)` names to `RUN/layout.meas` (stage, kind and condition `layout`), which the spec step holds against the block's area row; a block without `block(area)` is bad input (2) | an empty layout; devices (model, W, L, count) not the schematic's; the cell's area (Magic's box) and KLayout's bounding box of the GDS more than 2 % apart (not judged) |
 | DRC | Magic `drc(full)` and KLayout `sky130A_mr.drc` (feol, beol, offgrid) | any error; an empty or missing top cell |
 | LVS | netgen with the kit's setup on a fresh extraction; the report is parsed | anything but a unique match without property or pin errors |
 | guard rings | `flow/ring_check.py` (KLayout): every NMOS gate inside a closed p-tap ring (psdm, outside the well), every PMOS gate inside a closed n-tap ring (nsdm, in the well); each such ring contacted (licon) and tied through li and metal to the block's supply pin (`block(pins)`: p-tap to the `type ground` pin, n-tap to the `type power` pin; a flat `pya.LayoutToNetlist` extraction named by the pin labels) | any unguarded gate, a ring of the wrong tap type, a ring without contacts, a ring whose net does not carry its supply pin or carries another pin; gate counts not the schematic's |
 | matching | `flow/match_check.tcl` (Magic dump, judged in Tcl) on the groups `block.tcl` declares (`match()`) | unequal unit counts, a centroid off the common one by more than `tol_um`, mixed orientations in a row or per device, a row end without a dummy |
 | extraction | Magic: C (`pex`) and flattened R+C (`rcx`); the benches re-run on them at typical and both extreme corners, same spec rows | devices not the schematic's; no parasitics; a row missed |
-| faults | `flow/faults.tcl` plants each block's faults in copies (schematic edits, layout anchors, layout-script edits) | a fault counts as caught only by its named check's "miss"; a null fault must come back NOT CAUGHT; anything else is NOT JUDGED and fails |
+| faults | `flow/faults.tcl` plants each block's faults in copies (schematic edits, layout anchors, layout-script edits); check `area`: the copy laid out, the spec rows on its `layout.meas` | a fault counts as caught only by its named check's "miss"; a null fault must come back NOT CAUGHT; anything else is NOT JUDGED and fails |
 
 The spec checker prints the table (typical, worst, worst corner, limit, margin) and then the
 **unmet list**: every binding row not met or not measured yet. It may hold only rows of blocks
