@@ -18,7 +18,8 @@
 # are blocks/*/cace/KIT.yaml, one a block signed off on that kit.
 #
 # The mapping (block.tcl's cace(FIGURE) {run R result COL ?count COL2 script S?}):
-#   a table row of the block -> a parameter named after the row (dots as '_', display = the id)
+#   a table row of the block -> a parameter named after the row (dots as '_', display = the id);
+#         not a 'layout' row (the area, measured by the layout build, not by a bench)
 #   spec: the row's min/max -> minimum/maximum of the result column, unit = the row's unit
 #         (the bench writes the column in that unit's base: a '%' limit CACE scales by 1/100);
 #         'mc>=N' -> the count column's minimum N (unit 'samples': not scaled)
@@ -58,6 +59,8 @@ proc sheet::params {form} {
     foreach id [dict get $spec order] {
         set r [dict get [dict get $spec rows] $id]
         if {[dict get $r block] ne $block(name)} continue
+        # a layout row (the area: Magic's figure, flow/layout_flow.tcl build) is no bench's
+        if {[dict get $r where] eq "layout"} continue
         set fig [dict get $r figure]
         if {![info exists cace($fig)]} {
             mr::die 2 "error: $block(config): no cace($fig) (how CACE measures the figure of row $id)"
@@ -308,7 +311,7 @@ proc sheet::check {file form kitname} {
     set seen {}
     foreach id [dict get $spec order] {
         set r [dict get [dict get $spec rows] $id]
-        if {[dict get $r block] ne $block(name)} continue
+        if {[dict get $r block] ne $block(name) || [dict get $r where] eq "layout"} continue
         set m $cace([dict get $r figure])
         set R $runs([dict get $m run])
         set res [dict get $m result]
