@@ -21,6 +21,9 @@
 # Block-specific things live in BLOCKDIR/layout/BLOCK.tcl (Magic script, run with
 # MR_RUN=RUN and MR_FLOW=this folder, for flow/magic_lib.tcl; MR_CASE passes through) which must write RUN/BLOCK.mag, RUN/BLOCK.gds and
 # RUN/BLOCK.anchors.tcl. Schematic: BLOCKDIR/xschem/BLOCK.sch. Kit: block(kit), or $MR_KIT.
+# 'build' also needs block(area) (the name of the area figure, one of block(figures)): a build
+# that passes writes RUN/layout.meas (stage, kind and condition 'layout') with that figure in
+# um^2, the area of Magic's cell box; 'ring' needs block(pins) (the ground and power pins).
 
 set flow_dir [file dirname [file normalize [info script]]]
 set root [file dirname $flow_dir]
@@ -324,11 +327,16 @@ proc block_value {key} {
 
 switch $cmd {
 build {
-    # --- build: the layout script, then its devices against the schematic's
+    # --- build: the layout script, then its devices against the schematic's; on a pass the
+    # cell's area (Magic's cell box) as the figure block(area) names, RUN/layout.meas
     set script [file join $blockdir layout $block.tcl]
     need $script "layout script"
+    set cfg [file join $blockdir block.tcl]
+    set areafig [block_value area]
+    if {$areafig eq ""} { bad "$cfg: block(area) is not set (the name of the block's area figure, written to RUN/layout.meas)" }
+    if {$areafig ni [block_value figures]} { bad "$cfg: block(area) '$areafig' is not one of block(figures)" }
     file mkdir $run
-    clean *.mag *.ext *.gds *.spice *.result *.txt *.lyrdb *.report *.magic.tcl *.log *.anchors.tcl *.sim *.nodes
+    clean *.mag *.ext *.gds *.spice *.result *.txt *.lyrdb *.report *.magic.tcl *.log *.anchors.tcl *.sim *.nodes layout.meas
     file delete -force [file join $run xschem]
     set rc [mr::run [file join $run build.log] env MR_RUN=$run MR_FLOW=$flow_dir \
                 magic -dnull -noconsole -rcfile [kit::path magicrc] $script]
@@ -353,8 +361,12 @@ build {
     set why [mr::area_agree $area $karea]
     if {$why ne ""} { finish build error 1 "$why ($gds)" }
     set d [extract_netlist lvs build]
+    # the area as a figure (the project's .meas format, flow/spec_check.tcl), only for a build
+    # that passed its own checks
+    set lm [file join $run layout.meas]
+    spit $lm "# block $block layout area (layout_flow build)\nengine magic\nkit $kitname\nblock $block\nstage layout\nkind layout\ntypical layout\nfig $areafig layout $area\n"
     # (the short figures first: the printed detail is cut at 200 characters, the paths last)
-    finish build pass 0 [list devices [dict get $d devices] area_um2 $area area_klayout_um2 [format %.1f $karea] magic_rc $rc mag $mag gds $gds]
+    finish build pass 0 [list devices [dict get $d devices] area_um2 $area area_klayout_um2 [format %.1f $karea] magic_rc $rc mag $mag gds $gds meas $lm]
 }
 drc {
     # --- Magic DRC
@@ -458,9 +470,19 @@ lvs {
         [list verdict $verdict problems $errs report $rep netlist $lay sha256 [dict get $xd sha256]]
 }
 ring {
-    # --- guard rings: every gate inside a closed tap ring, and as many gates as the
-    # schematic has transistors (fingers counted)
+    # --- guard rings: every gate inside a closed tap ring of the right type (p-tap outside the
+    # well around NMOS, n-tap in the well around PMOS), each such ring contacted (licon) and
+    # tied through metal to the block's supply pin (p-tap: a pin of type ground, n-tap: a pin
+    # of type power, block(pins)), and as many gates as the schematic has transistors
     need $gds "GDS; run 'build' first"
+    set cfg [file join $blockdir block.tcl]
+    set pins [block_value pins]
+    if {[catch {dict size $pins} np] || $np == 0} { bad "$cfg: block(pins) is not set (the ring check needs the ground and power pins)" }
+    set want [dict create ptap {} ntap {}]
+    dict for {p pd} $pins {
+        if {[catch {dict get $pd type} ty]} { bad "$cfg: block(pins): pin '$p' has no type" }
+        switch -- $ty { ground { dict lappend want ptap $p } power { dict lappend want ntap $p } }
+    }
     set out [file join $run ring.txt]
     clean ring.txt ring.result ring.log
     set rc [mr::run [file join $run ring.log] klayout -b -r [file join $flow_dir ring_check.py] \
@@ -472,23 +494,72 @@ ring {
         finish ring error 1 "ring check wrote nothing (rc $rc); see $run/ring.log"
     }
     set d [string trim [slurp $out]]
-    if {[catch {list [dict get $d unguarded] [dict get $d nmos] [dict get $d pmos]} got]
-        || ![string is integer -strict [lindex $got 0]]} {
+    if {[catch {list [dict get $d unguarded] [dict get $d nmos] [dict get $d pmos] [dict get $d wrong_type] [dict get $d rings] [dict get $d labels]} got]
+        || ![string is integer -strict [lindex $got 0]] || ![string is integer -strict [lindex $got 3]]
+        || [catch {foreach r [lindex $got 4] { dict get $r type; dict get $r gates; dict get $r contacts; dict get $r labels }}]} {
         finish ring error 1 "unreadable ring report $out"
     }
-    lassign $got n nn np
+    lassign $got n nn np nwrong rings
     if {![dict exists $d shapes] || [dict get $d shapes] == 0} { finish ring fail 1 "top cell $block in $gds is empty (no shapes)" }
     set en 0; set ep 0
     dict for {k c} [sch_inventory] {
         lassign $k model
         if {[regexp {nfet|nmos} $model]} { incr en $c } elseif {[regexp {pfet|pmos} $model]} { incr ep $c }
     }
+    # a kind of gate to guard needs its supply pin declared
+    foreach {tp ng ty} [list ptap $en ground ntap $ep power] {
+        if {$ng > 0 && ![llength [dict get $want $tp]]} { bad "$cfg: block(pins) declares no pin of type $ty (the $tp rings must be tied to it)" }
+    }
     set errs $n
     set why {}
     if {$nn != $en} { incr errs; lappend why "$nn NMOS gates in the layout, $en in the schematic" }
     if {$np != $ep} { incr errs; lappend why "$np PMOS gates in the layout, $ep in the schematic" }
-    if {$n} { lappend why "$n unguarded" }
-    finish ring [expr {$errs == 0 ? "pass" : "fail"}] $errs [dict merge $d [list expected_nmos $en expected_pmos $ep problems $why]]
+    # the gates outside every closed ring of the right type: in one of the other type, or in none
+    if {[catch {
+        array set nbad {}
+        foreach b [dict get $d bad] {
+            lassign $b kind x y w
+            set k "$kind,$w"
+            set nbad($k) [expr {[info exists nbad($k)] ? $nbad($k) + 1 : 1}]
+        }
+    }]} { finish ring error 1 "unreadable ring report $out (bad)" }
+    foreach {kind tp} {nmos ptap pmos ntap} {
+        set K [string toupper $kind]
+        if {[info exists nbad($kind,wrong_type)]} { lappend why "$nbad($kind,wrong_type) $K gates in a ring of the wrong tap type (no closed $tp ring)" }
+        if {[info exists nbad($kind,none)]} { lappend why "$nbad($kind,none) $K gates unguarded (no closed $tp ring)" }
+    }
+    # every guarding ring: contacted, its net carrying the supply pin's label and no other pin's
+    set uncont 0; set untied 0
+    foreach r $rings {
+        set tp [dict get $r type]
+        set dev [string toupper [dict get $r guards]]
+        set pw [dict get $want $tp]
+        set on [dict get $r labels]
+        set other [lmap l $on { expr {[dict exists $pins $l] && $l ni $pw ? $l : [continue]} }]
+        if {[dict get $r contacts] == 0} {
+            incr errs; incr uncont
+            lappend why "$tp ring around $dev not contacted"
+        } elseif {![llength [lmap l $on { expr {$l in $pw ? $l : [continue]} }]]} {
+            incr errs; incr untied
+            lappend why "$tp ring around $dev not tied to [join $pw /] ([expr {[llength $on] ? "its net: [join $on /]" : "floating: no pin on its net"}])"
+        } elseif {[llength $other]} {
+            incr errs; incr untied
+            lappend why "$tp ring around $dev tied to [join $other /] as well as [join $pw /]"
+        }
+    }
+    foreach {tp ty} {ptap ground ntap power} {
+        foreach p [dict get $want $tp] {
+            if {$p ni [dict get $d labels]} { lappend why "no label of the $ty pin $p in the layout" }
+        }
+    }
+    # the problems first (each once: several rings may say the same): the printed verdict line
+    # is cut at 200 characters
+    set once {}
+    foreach w $why { if {$w ni $once} { lappend once $w } }
+    set why $once
+    finish ring [expr {$errs == 0 ? "pass" : "fail"}] $errs [dict merge \
+        [list problems $why unguarded $n nmos $nn pmos $np wrong_type $nwrong uncontacted $uncont untied $untied] $d \
+        [list expected_nmos $en expected_pmos $ep ground [dict get $want ptap] power [dict get $want ntap]]]
 }
 fault {
     # --- fault planting: apply anchor(NAME) of RUN/BLOCK.anchors.tcl to a copy of the layout
