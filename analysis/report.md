@@ -209,6 +209,7 @@ From spec/spec.tsv (the one table; the checker refuses a limit more than a facto
 | sqrt.err_pvt | binding | -5..5 % | (plan or cell row) | - | cell limit (issue 2): all corners tt ss ff sf fs x -40/27/125 C x 2.7/3.3/3.6 V |
 | sqrt.err_mc | binding | <= 5 % (n >= 30) | (plan or cell row) | - | cell limit (issue 2): abs(mean) + 3 sigma, tt_mm, >= 30 fixed-seed samples |
 | sqrt.err_cmp | binding | -5..5 % | (plan or cell row) | - | cell limit (issue 7): Iz error at the ends of the output compliance, V(iz) = 1.4 and 2.4 V (1.5 V is sqrt.err_pvt's), every corner x -40/27/125 C x 2.7/3.3/3.6 V; the same limit as sqrt.err_pvt: the datasheet's range is where that limit holds |
+| sqrt.area | binding | <= 7321 um2 | (plan or cell row) | - | plan row: the cell's layout area (Magic's cell box; flow/layout_flow.tcl build writes it to RUN/layout.meas, stage layout); analysis/report.md "Area (predicted)" counts two square-root cells at the signed-off cell's 5857 um^2; limit 5857 um^2 + 25 % (the margin of the plan's other budgets, e.g. integ.idd = plan 31 uA + 25 %) |
 
 ## 5. Hand numbers against simulation {#check}
 
