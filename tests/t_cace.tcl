@@ -43,7 +43,10 @@ if {[selected cace]} {
         regexp {maximum:\n +value: (\S+)} $pv -> hi
         lappend cases swapped   [string map [list "minimum:" "maximumX:" "maximum:" "minimum:"] $pv] 1 {minimum .* is|maximum .* is}
         lappend cases corner_gone [regsub {"ss", } $pv ""] 1 {missing: ss}
+        # the same, held against the table's own statement of the conditions (@conditions)
+        lappend cases corner_gone_table [regsub {"ss", } $pv ""] 1 {its conditions are not the table's \(@conditions sky130A pvt\): missing ss/-40/2\.7}
         lappend cases temp_extra [regsub {enumerate: \[-40, } $pv {enumerate: [-55, -40, }] 1 {extra: -55}
+        lappend cases temp_extra_table [regsub {enumerate: \[-40, } $pv {enumerate: [-55, -40, }] 1 {not the table's \(@conditions sky130A pvt\): missing none, extra ff/-55/2\.7}
         lappend cases limit_past [regsub "maximum:\n( +)value: $hi" $pv "maximum:\n\\1value: [expr {$hi * (1 + 1e-6)}]"] 1 {maximum of err is}
         lappend cases limit_moved [regsub "minimum:\n( +)value: $lo" $pv "minimum:\n\\1value: [expr {$lo * 0.5}]"] 1 {minimum of err is}
         lappend cases unit [regsub {unit: "%"} $pv {unit: "ppm"}] 1 {unit 'ppm'}

@@ -15,7 +15,7 @@ if {[selected unmet]} {
         return [lsort [glob -nocomplain -directory $rundir -- */sim/*.meas */layout/layout.meas]]
     }
     # um_items TEXT -> the item ids of the printed unmet list
-    proc um_items {text} { return [regexp -all -inline -line {^    (r[123]\.\S+)} $text] }
+    proc um_items {text} { return [lmap {m id} [regexp -all -inline -line {^    (r[123]\.\S+)} $text] {set id}] }
     proc um_has {text id} { return [regexp -line "^    [string map {. \\.} $id]\\s" $text] }
     set meas [um_meas $out]
     set ran [llength [glob -nocomplain -directory $out -- */signoff.result]]
@@ -65,7 +65,8 @@ if {[selected unmet]} {
         set d [um_evidence $er $out]
         mr::spit $sr [string map {"kit sky130A" "kit ihp-sg13g2"} [mr::slurp $sr]]
         lassign [sh {} $tcl $checker $tab -run $er {*}$meas] rc t
-        result unmet/evidence/other_kit [expr {[um_has $t r1.cell.sqrt] && [um_has $t r2.cell.sqrt]}] [um_items $t]
+        # (the same sign-off said to be on the other kit ticks that kit's item instead)
+        result unmet/evidence/other_kit [expr {[um_has $t r1.cell.sqrt] && ![um_has $t r2.cell.sqrt]}] [um_items $t]
         set d [um_evidence $er $out]
         set fr [file join $d faults.result]
         mr::spit $fr [regsub -line {^(fault net_short .*verdict )caught} [mr::slurp $fr] {\1not_caught}]
