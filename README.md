@@ -65,7 +65,7 @@ stops every step before any run; capitals and dots are fine (CI runs in `build/T
 | agreement | `flow/cace_compare.tcl`: CACE's and the fallback's figures side by side at the same conditions (`-race RUN`: one run of each on the same conditions, timed) | a figure apart by more than 0.001 percentage points, a count by any |
 | cross-check | `flow/crosscheck.tcl`: every reported figure recomputed by an independent bench of another construction (`xschem/tb_xcheck.sch`) at typical and the extreme corners, before layout and on the same extracted netlists after (`-stage pex|rcx -dut NETLIST`) | a disagreement beyond each figure's stated tolerance (tight enough to catch a factor of 2, a swapped sign, a minimum reported as a maximum) |
 | Monte Carlo | the same bench on the kit's `*_mm` corner: `setseed` once a process (a fixed seed a chunk), every `reset` a new mismatch draw | the mc row gates the number of distinct samples (`mc>=N`, figure `FIG.n`) |
-| spec | `flow/spec_check.tcl` against `spec/spec.tsv`, the one table | a binding row of the block missed (1) or not measured before and after extraction (4); an unknown block or figure, a NaN, a negative mc figure, a typical condition that matches nothing (2); in the table itself (2): a limit more than a factor of 2 from the brief's figure (linear quantity: 6.02 dB, a window's half-width), a row of the brief without 'confirmed: REASON' or 'revised: REASON', a fixed row changed or gone (fingerprints in `spec/fixed.tsv`, appended by `-fix`, never rewritten) |
+| spec | `flow/spec_check.tcl` against `spec/spec.tsv`, the one table, and its manifest `spec/manifest.tsv` | a binding row of the block missed (1) or not measured before and after extraction, or not over the conditions the table states for it (`@conditions KIT typ|pvt|post|mc`: the whole corner x temperature x supply sweep before layout, typical and the extremes after, the Monte Carlo condition), or a row of the block not fixed (4); an unknown block or figure, a NaN, a negative mc figure, a typical condition that matches nothing, a post-layout figure whose `netlist` line is not the extraction's output as written (2); in the table itself (2): a limit more than a factor of 2 from the brief's figure (linear quantity: 6.02 dB, a window's half-width), a row of the brief without 'confirmed: REASON' or 'revised: REASON', a fixed row changed or gone (fingerprints in `spec/fixed.tsv`, appended by `-fix`), a fixed row revised other than once by `-revise` (the row as fixed quoted, a factor of 2 at most from its fixed limit, 'revised: REASON'), a line of `spec/fixed.tsv` or `spec/manifest.tsv` deleted or edited (both append-only, held to their git history), a block.tcl run or CACE datasheet whose conditions are not the table's |
 | layout | Magic Tcl (`blocks/*/layout/*.tcl`) through `flow/layout_flow.tcl`; a build that passes writes the cell's area (Magic's box, um^2) as the figure `block(area)` names to `RUN/layout.meas` (stage, kind and condition `layout`), which the spec step holds against the block's area row; a block without `block(area)` is bad input (2) | an empty layout; devices (model, W, L, count) not the schematic's; the cell's area (Magic's box) and KLayout's bounding box of the GDS more than 2 % apart (not judged) |
 | DRC | Magic `drc(full)` and KLayout `sky130A_mr.drc` (feol, beol, offgrid) | any error; an empty or missing top cell |
 | LVS | netgen with the kit's setup on a fresh extraction; the report is parsed | anything but a unique match without property or pin errors |
@@ -74,12 +74,24 @@ stops every step before any run; capitals and dots are fine (CI runs in `build/T
 | extraction | Magic: C (`pex`) and flattened R+C (`rcx`); `extract_MODE.result` records the netlist's sha256 and its parasitic C and R counts; the benches re-run on them at typical and both extreme corners, same spec rows; every `.meas` names its kit and the DUT netlist simulated with its sha256 | devices not the schematic's; no parasitics; a row missed; a bench or cross-check handed (`-dut`) anything but that extraction's netlist as written (`mr::extracted_check`: the schematic's, an edited one, one of the other stage) refuses before any run (2) |
 | faults | `flow/faults.tcl` plants each block's faults in copies (schematic edits, layout anchors, layout-script edits); check `area`: the copy laid out, the spec rows on its `layout.meas` | a fault counts as caught only by its named check's "miss"; a null fault must come back NOT CAUGHT; anything else is NOT JUDGED and fails |
 
-The spec checker prints the table (typical, worst, worst corner, limit, margin) and then the
-**unmet list**: every binding row not met or not measured yet. It may hold only rows of blocks
-declared `@planned` in the table (not built yet); every binding row of a block that exists must be
-measured. Before release 1 (`@release 0` in the table) unmet rows of planned blocks are listed;
-from release 1 on any unmet row fails. `make check` on a tree with nothing measured fails
-("nothing measured").
+The spec checker prints the table (typical, worst, worst corner, limit, margin, and beside the
+limit the brief's figure and, for a revised fixed row, the limit it was fixed with) and then the
+**unmet list**: every item of the brief not built or not met yet. The items are in the manifest
+`spec/manifest.tsv` (read by the checker, `@manifest` in the table), each with its release and kit:
+the table's rows (a binding row leaves the list when measured over its conditions at every stage
+and met, a stretch row when measured), the cells (their sign-off passed in the run, every step, and
+their rows fixed), the benches (their figures measured and judged), the views (DRC on both decks,
+LVS, extraction with the benches re-run: those steps of the sign-off passed), each kit's CACE
+datasheet, the planted faults (CI planted it and its named check said miss: `RUN/*/faults.result`)
+and the study report. The evidence is the run folder (`-run DIR`: `DIR/*/signoff.result` with the
+block and its kit, `DIR/*/faults.result`) and the `.meas` files given; editing the manifest cannot
+tick an item (it is append-only; every row of the table must stand in it). `make check` and CI print
+the list grouped by release with a count (`tests/t_unmet.tcl`: the run's evidence removed, the item
+returns). Before release 1 (`@release 0` in the table) the list is printed; from release N on any
+unmet item of a release up to N fails, and so does an unmet row. Every binding row of a block that
+exists must be measured. `make check` on a tree with nothing measured fails ("nothing measured").
+A fixed row that must change is edited in the table with 'revised: REASON' in its note and recorded
+with `tclsh flow/spec_check.tcl -revise spec/spec.tsv ROW` (once; the old row is taken from git HEAD).
 
 The tests (`tests/run.tcl`, one file a group `tests/t_*.tcl`) hold every gate at its limit:
 `t_spec.tcl` moves each binding row just past and just inside its limit on each side, at each
