@@ -8,8 +8,12 @@
 
 namespace eval kit {
     variable known {sky130A ihp-sg13g2}
-    variable name ""
-    variable root ""
+    # sourcing this file again (a step that sources another step's file, e.g. cace_compare.tcl
+    # -race sourcing cace_sheet.tcl) keeps the kit already required
+    variable name
+    variable root
+    if {![info exists name]} { set name "" }
+    if {![info exists root]} { set root "" }
     # relative paths of the kit files each flow step needs
     variable files
     array set files {
