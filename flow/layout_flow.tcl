@@ -16,8 +16,10 @@
 # (reports, .ext files, netlists), so nothing stale is ever judged; it writes
 # RUN/<step>.result (a Tcl dict: status pass|fail|error errors N time_s T detail {...}),
 # prints one verdict line and exits
-#     0 pass, 1 miss (the gate's verdict), 2 bad arguments or missing input, 3 nokit,
-#     4 not judged (a tool crashed, a report is missing or unreadable, the cell is empty).
+#     0 pass, 1 miss (the gate's verdict), 2 bad arguments or a missing input file (no
+#     RUN/BLOCK.mag: run 'build' first), 3 nokit, 4 not judged (a tool crashed, a report is
+#     missing or unreadable, the top cell is empty or missing: every step, build drc kdrc lvs
+#     ring extract).
 # Block-specific things live in BLOCKDIR/layout/BLOCK.tcl (Magic script, run with
 # MR_RUN=RUN and MR_FLOW=this folder, for flow/magic_lib.tcl; MR_CASE passes through) which must write RUN/BLOCK.mag, RUN/BLOCK.gds and
 # RUN/BLOCK.anchors.tcl. Schematic: BLOCKDIR/xschem/BLOCK.sch. Kit: block(kit), or $MR_KIT.
@@ -174,7 +176,7 @@ set mag [file join $run $block.mag]
 set gds [file join $run $block.gds]
 
 # gds_top -- KLayout's view of the top cell of RUN/BLOCK.gds: {found 0|1 shapes N bbox {..}};
-# not judged when it cannot be read, an empty or missing top cell is a miss of STEP
+# not judged (4) when it cannot be read and when the top cell is empty or missing
 proc gds_top {step} {
     global run gds block flow_dir
     set out [file join $run gds_top.txt]
@@ -185,8 +187,8 @@ proc gds_top {step} {
         finish $step error 1 "KLayout could not read $gds (rc $rc); see $run/gds_top.log"
     }
     set d [string trim [slurp $out]]
-    if {![dict get $d found]} { finish $step fail 1 "no top cell $block in $gds" }
-    if {$n == 0} { finish $step fail 1 "top cell $block in $gds is empty (no shapes)" }
+    if {![dict get $d found]} { finish $step error 1 "no top cell $block in $gds" }
+    if {$n == 0} { finish $step error 1 "top cell $block in $gds is empty (no shapes)" }
     return $d
 }
 
@@ -245,7 +247,7 @@ proc extract_netlist {mode step {inventory 1}} {
     clean *.ext *.res.ext *.sim *.nodes $block.$mode.spice ${block}_rcx.mag
     set rc [magic_run extract_$mode [string map [list @B $block @O $out] $body]]
     set merr [magic_error extract_$mode]
-    if {$merr ne ""} { finish $step fail 1 "layout not extractable: $merr" }
+    if {$merr ne ""} { finish $step error 1 "layout not extractable: $merr" }
     if {![file exists $out] || [file size $out] == 0} {
         finish $step error 1 "Magic wrote no netlist $out (rc $rc); see $run/extract_$mode.magic.log"
     }
@@ -255,7 +257,7 @@ proc extract_netlist {mode step {inventory 1}} {
     set sch [file join $run xschem $block.spice]
     set want [subckt_pins $sch $block]
     set cellname [expr {$mode eq "rcx" ? "${block}_rcx" : $block}]
-    if {[catch {subckt_pins $out $cellname} got]} { finish $step fail 1 "$got" }
+    if {[catch {subckt_pins $out $cellname} got]} { finish $step error 1 "$got" }
     if {[lsort $got] ne [lsort $want]} {
         finish $step fail 1 "extracted pins {$got} differ from schematic pins {$want}"
     }
@@ -338,7 +340,7 @@ build {
     if {![regexp {size ([0-9.]+) x ([0-9.]+) um = ([0-9.]+) um\^2} $log -> w h area]} {
         finish build error 1 "the layout script printed no 'size W x H um = A um^2' line; see $run/build.log"
     }
-    if {$area <= 0} { finish build fail 1 "the layout is empty (area $area um^2)" }
+    if {$area <= 0} { finish build error 1 "the layout is empty (area $area um^2)" }
     # the area again, another way: KLayout's bounding box of every shape of the GDS against
     # the layout script's (Magic's cell box), within 2 % (mr::area_agree): not judged beyond it
     set g [gds_top build]
@@ -370,7 +372,7 @@ drc {
         close $f
     }]]
     set merr [magic_error drc]
-    if {$merr ne ""} { finish drc fail 1 "no layout to check: $merr" }
+    if {$merr ne ""} { finish drc error 1 "no layout to check: $merr" }
     if {![file exists $out]} { finish drc error 1 "magic DRC produced no $out (rc $rc); see $run/drc.magic.log" }
     set lines [split [string trim [slurp $out]] \n]
     set n [lindex [lindex $lines 0] 1]
@@ -461,7 +463,7 @@ ring {
                 -rd gds=$gds -rd top=$block -rd out=$out]
     if {![file exists $out]} {
         if {[file exists [file join $run ring.log]] && [regexp {ring_check: no cell} [slurp [file join $run ring.log]]]} {
-            finish ring fail 1 "no top cell $block in $gds"
+            finish ring error 1 "no top cell $block in $gds"
         }
         finish ring error 1 "ring check wrote nothing (rc $rc); see $run/ring.log"
     }
@@ -471,7 +473,7 @@ ring {
         finish ring error 1 "unreadable ring report $out"
     }
     lassign $got n nn np
-    if {![dict exists $d shapes] || [dict get $d shapes] == 0} { finish ring fail 1 "top cell $block in $gds is empty (no shapes)" }
+    if {![dict exists $d shapes] || [dict get $d shapes] == 0} { finish ring error 1 "top cell $block in $gds is empty (no shapes)" }
     set en 0; set ep 0
     dict for {k c} [sch_inventory] {
         lassign $k model

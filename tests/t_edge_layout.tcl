@@ -16,7 +16,7 @@
 #   lvs_pin      pin labels in/out swapped                       lvs: pin mismatch
 #   ring_one     M2 outside the p-tap ring                       ring: errors=1, 1 unguarded; drc: pass
 #   dev_missing  M2 not placed                                   build, extract, ring: miss
-#   empty        a top cell with no shapes                       build drc kdrc ring: never a pass
+#   empty        a top cell with no shapes                       every step: not judged (4)
 #
 # Counts measured directly with magic, klayout and netgen: tests/cases/edge/README.md.
 # Each variant's steps run in order in one chain (tests/cases/edge/chain.tcl); the chains run
@@ -66,12 +66,14 @@ if {[selected edge]} {
         dev_missing {extract lvs} 1 {(?n)^FAIL extract_lvs edgecell: .*devices differ}
         dev_missing ring        1 {(?n)^FAIL ring edgecell: .*1 NMOS gates in the layout, 2 in the schematic}
 
-        empty       build       notpass {}
-        empty       drc         notpass {}
-        empty       kdrc        notpass {}
-        empty       ring        notpass {}
-        empty       lvs         notpass {}
-        empty       {extract lvs} notpass {}
+        empty       build       4 {(?n)^NOT JUDGED build edgecell: .*empty}
+        empty       drc         4 {(?n)^NOT JUDGED drc edgecell: .*empty}
+        empty       kdrc        4 {(?n)^NOT JUDGED kdrc edgecell: .*empty}
+        empty       ring        4 {(?n)^NOT JUDGED ring edgecell: .*empty}
+        empty       lvs         4 {(?n)^NOT JUDGED lvs edgecell: .*empty}
+        empty       {extract lvs} 4 {(?n)^NOT JUDGED extract_lvs edgecell: .*empty}
+        empty       {extract pex} 4 {(?n)^NOT JUDGED extract_pex edgecell: .*empty}
+        empty       {extract rcx} 4 {(?n)^NOT JUDGED extract_rcx edgecell: .*empty}
     }
 
     # one chain a variant: its steps in the order of the checks
@@ -140,10 +142,10 @@ if {[selected edge]} {
     lassign [sh {MR_CASE ok} {*}$L build $edge_block $st] rc1
     foreach s {lvs {extract lvs} drc ring} { sh {MR_CASE ok} {*}$L {*}[lindex $s 0] $edge_block $st {*}[lrange $s 1 end] }
     lassign [sh {MR_CASE empty} {*}$L build $edge_block $st] rc2
-    result edge/stale/builds [expr {$rc1 == 0 && $rc2 == 1}] "ok build exit $rc1, empty build exit $rc2"
+    result edge/stale/builds [expr {$rc1 == 0 && $rc2 == 4}] "ok build exit $rc1, empty build exit $rc2 (wanted 0, 4)"
     foreach s {lvs {extract lvs} drc kdrc ring} {
         lassign [sh {} {*}$L {*}[lindex $s 0] $edge_block $st {*}[lrange $s 1 end]] rc text
-        result edge/stale/[join $s _] [expr {$rc in {1 4} && [regexp -line {^(FAIL|NOT JUDGED) } $text]}] "(exit $rc): [string range [string trim $text] 0 200]"
+        result edge/stale/[join $s _] [expr {$rc == 4 && [regexp -line {^NOT JUDGED } $text]}] "(exit $rc, wanted 4): [string range [string trim $text] 0 200]"
     }
 }
 
