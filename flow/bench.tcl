@@ -13,6 +13,9 @@
 # into figures: RUNDIR/RUN-STAGE.meas.
 # -dut replaces the schematic subckt of the cell by an extracted netlist (post-layout);
 # -xschem takes the schematics from another folder (planted faults work on copies).
+# Exit: 0 every row of every data file read (the runner judges no limit: flow/spec_check.tcl
+# does); 2 bad input; 3 nokit; 4 not judged (a netlist that cannot be written, an ngspice run
+# that wrote no data, a data file malformed or short: never 1, which is a gate's miss).
 
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] kit.tcl]
@@ -125,7 +128,7 @@ mr::spit [file join $bdir $cell.sym] [string map {type=subcircuit type=primitive
 set net [mr::xschem_netlist [file join $bdir [file tail $template]] $bdir sim]
 set deck [mr::slurp $net]
 if {[regexp "\n\\.subckt $cell\[ \n\]" $deck]} {
-    mr::die 1 "error: $net: the bench netlist holds the cell's subckt (the primitive symbol was not used)"
+    mr::die 4 "error: $net: the bench netlist holds the cell's subckt (the primitive symbol was not used)"
 }
 if {$opt(-dut) ne ""} {
     set dut [file normalize $opt(-dut)]
@@ -135,7 +138,7 @@ if {$opt(-dut) ne ""} {
     set dut [mr::xschem_netlist $sch [file join $simdir dut] dut]
 }
 if {![regexp -nocase "(^|\n)\\.subckt\\s+$cell\\s" [mr::slurp $dut]]} {
-    mr::die 1 "error: $dut: no .subckt $cell (the cell's netlist)"
+    mr::die [expr {$opt(-dut) ne "" ? 2 : 4}] "error: $dut: no .subckt $cell (the cell's netlist)"
 }
 set spiceinit [kit::path spiceinit]
 
@@ -210,25 +213,25 @@ array set cnt {}
 foreach j $jobs rc $rcs {
     lassign $j n corner temps vdds data per
     set log [file rootname $data].log
-    if {![file exists $data]} { mr::die 1 "error: run $n ($corner) wrote no data (exit $rc); see $log" }
+    if {![file exists $data]} { mr::die 4 "error: run $n ($corner) wrote no data (exit $rc); see $log" }
     set f [open $data]; set ln 0
     while {[gets $f l] >= 0} {
         incr ln
         if {[catch {llength $l} nt] || $nt != [llength $columns]} {
             close $f
-            mr::die 1 "error: $data:$ln: [expr {[string is integer $nt] ? $nt : "unreadable"}] fields, expected [llength $columns] ($columns): '$l'"
+            mr::die 4 "error: $data:$ln: [expr {[string is integer $nt] ? $nt : "unreadable"}] fields, expected [llength $columns] ($columns): '$l'"
         }
         set r {}
         foreach k $columns x $l {
             if {![regexp $numre $x]} {
                 close $f
-                mr::die 1 "error: $data:$ln: column $k is '$x', not a number"
+                mr::die 4 "error: $data:$ln: column $k is '$x', not a number"
             }
             dict set r $k $x
         }
         if {[dict get $r tc] ni $temps || [dict get $r vd] ni $vdds} {
             close $f
-            mr::die 1 "error: $data:$ln: temperature [dict get $r tc] / supply [dict get $r vd] is not of this run ($temps / $vdds)"
+            mr::die 4 "error: $data:$ln: temperature [dict get $r tc] / supply [dict get $r vd] is not of this run ($temps / $vdds)"
         }
         set cname $corner/[dict get $r tc]/[dict get $r vd]
         lappend byc($cname) $r
@@ -238,13 +241,13 @@ foreach j $jobs rc $rcs {
     foreach t $temps { foreach vd $vdds {
         set got [expr {[info exists cnt($n,$corner/$t/$vd)] ? $cnt($n,$corner/$t/$vd) : 0}]
         if {$got != $per} {
-            mr::die 1 "error: $data: $got rows, expected $per for $corner/$t/$vd (run $n); see $log"
+            mr::die 4 "error: $data: $got rows, expected $per for $corner/$t/$vd (run $n); see $log"
         }
     } }
 }
 foreach c $conds {
     set cname [condname $c]
-    if {![info exists byc($cname)]} { mr::die 1 "error: no rows for condition $cname" }
+    if {![info exists byc($cname)]} { mr::die 4 "error: no rows for condition $cname" }
     lappend results $cname $byc($cname)
 }
 set figs [measure $run $results]
