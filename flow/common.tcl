@@ -5,6 +5,21 @@ namespace eval mr {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
 
+# A Tcl error no step catches is a crash: not judged (exit 4), never tclsh's own exit 1, which
+# reads as a gate's miss (a crashed check would count as catching a planted fault). The first
+# time this file is sourced, the main script ($argv0) runs again from here inside a catch; in
+# that run this file is sourced again and the script goes on as written.
+if {![info exists mr::guarded] && [info exists ::argv0] && [file isfile $::argv0]
+    && [file normalize $::argv0] ne [file normalize [info script]]} {
+    set mr::guarded 1
+    if {[catch {uplevel #0 [list source $::argv0]} msg opts]} {
+        puts stderr [dict get $opts -errorinfo]
+        puts stderr "NOT JUDGED: [file tail $::argv0] crashed (an uncaught Tcl error: exit 4, not judged)"
+        exit 4
+    }
+    exit 0
+}
+
 # mr::die CODE MSG -- print MSG on stderr and exit with CODE (2 = bad input, 3 = nokit).
 proc mr::die {code msg} {
     puts stderr $msg
