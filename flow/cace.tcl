@@ -120,7 +120,7 @@ foreach l [split [mr::slurp $summary] \n] {
     lassign $cells disp tool res
     set st [lindex $cells 9]
     if {$disp in {Parameter} || [string match :-* $disp]} continue
-    if {$disp eq ""} { set disp $lastdisp }
+    if {$disp eq "" && [info exists lastdisp]} { set disp $lastdisp }
     set lastdisp $disp
     dict lappend status $disp [list $res [lindex [split $st] 0] $ln]
     # CACE's own minimum and maximum of the result (values as '0.816 %', '30.000 samples')
@@ -193,7 +193,7 @@ foreach name $pnames {
         set n 0
         foreach l [split [string trimright [mr::slurp $data] \n] \n] {
             incr n
-            if {[llength $l] != [llength $columns]} { judge_fail "$data:$n: [llength $l] fields, expected [llength $columns]" }
+            if {[catch {llength $l} nf] || $nf != [llength $columns]} { judge_fail "$data:$n: [expr {[string is integer $nf] ? $nf : "unreadable"}] fields, expected [llength $columns]" }
             set r {}
             foreach k $columns x $l {
                 if {![regexp $numre $x]} { judge_fail "$data:$n: column $k is '$x', not a number" }
