@@ -13,7 +13,9 @@
 #   tclsh flow/signoff.tcl BLOCK ?-form short|long? ?-out DIR? ?-datasheet block|none|PATH?
 #
 # Results: DIR/signoff.result (a Tcl dict a step), the spec report DIR/spec.txt and the
-# datasheet (default blocks/BLOCK/datasheet.md, the committed one). Exit 1 when any step misses.
+# datasheet (default blocks/BLOCK/datasheet.md, the committed one). Exit 0 every step passed;
+# 1 a step missed (its exit 1); 4 not judged (a step exited 2 or 4 or crashed, none missed);
+# 2 bad input; 3 nokit (a step's nokit stops the sign-off at once).
 
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] kit.tcl]
@@ -114,6 +116,9 @@ if {$opt(-datasheet) ne "none"} {
 }
 set bad {}
 foreach s $steps { if {[dict get $s status] ne "pass"} { lappend bad [dict get $s step] } }
-puts [format "signoff %s: %s in %.0f s%s" $blk [expr {[llength $bad] ? "FAIL" : "pass"}] $total \
-    [expr {[llength $bad] ? " (missed: [join $bad {, }])" : ""}]]
-exit [expr {[llength $bad] ? 1 : 0}]
+# a miss is the verdict; any other failure of a step leaves the sign-off not judged
+set code [expr {[llength $bad] ? 4 : 0}]
+foreach s $steps { if {[dict get $s code] == 1} { set code 1 } }
+puts [format "signoff %s: %s in %.0f s%s" $blk [dict get {0 pass 1 FAIL 4 "NOT JUDGED"} $code] $total \
+    [expr {[llength $bad] ? " (failed: [join [lmap s $steps {expr {[dict get $s code] ? "[dict get $s step] (exit [dict get $s code])" : [continue]}}] {, }])" : ""}]]
+exit $code
