@@ -163,14 +163,33 @@ exit 0"
         want install/root_install $r 1 {magic: Debian has no package of that name here; skipped.*apt-get install netgen-lvs .*\n  netgen +\S+/netgen-lvs .*MISSING magic:\n}
         result install/root_install/package_by_package [expr {$calls eq {{update -qq} {install -y -q netgen-lvs}}}] "apt-get calls: $calls"
         result install/root_install/only_magic_missing [expr {[regexp -all {MISSING} [lindex $r 1]] == 1}] [lindex $r 1]
-        # the same as a plain user (setpriv drops root): nothing installed, the message
+        # the same as a plain user (setpriv drops root): nothing installed, the message. The
+        # checkout may lie in a folder other users cannot enter (a clone under /root, a mktemp -d
+        # folder: 0700), so the script, what it reads (flow/cace-requirements.txt, common.tcl)
+        # and the case's bin folder are copied to a scratch folder that user can enter; CACE there
+        # is a stand-in answering as the pinned version (so no install of it is ever tried)
         set sp [lindex [auto_execok setpriv] 0]
         if {$sp ne ""} {
+            set ubase [file join [mr::scratch] user_install]
+            file mkdir [file join $ubase flow] [file join $ubase cace bin]
+            foreach f {install-deps.sh cace-requirements.txt common.tcl} {
+                file copy -force [file join $root flow $f] [file join $ubase flow $f]
+            }
+            set ucace [file join $ubase cace bin cace]
+            mr::spit $ucace "#!/bin/sh\necho 'cace [mr::cace_version]'\n"
+            set saved_idir $idir
+            set idir $ubase
             set bin [inst_bin user_install {magic} {}]
-            file attributes [file join $idir user_install] -permissions 0777
-            set r [sh [list PATH $bin HOME "" MR_NETGEN "" MR_NO_INSTALL ""] $sp --reuid=65534 --regid=65534 --clear-groups $ibash $deps]
+            file attributes $ucace -permissions 0755
+            exec chmod a+rx [mr::scratch]
+            exec chmod -R a+rX $ubase
+            file attributes [file join $ubase user_install] -permissions 0777
+            set r [sh [list PATH $bin HOME "" MR_NETGEN "" MR_NO_INSTALL "" MR_CACE_HOME [file join $ubase cace]] \
+                $sp --reuid=65534 --regid=65534 --clear-groups $ibash [file join $ubase flow install-deps.sh]]
             want install/user_install $r 1 {MISSING [^\n]*magic.*not root: nothing installed}
             inst_nothing install/user_install/nothing_installed user_install $r
+            set idir $saved_idir
+            file delete -force $ubase
         }
     } else {
         want install/user_install $r 1 {MISSING [^\n]*magic.*not root: nothing installed}
