@@ -4,7 +4,9 @@
 #
 #   tclsh flow/faults.tcl BLOCK OUTDIR ?FAULT ...?
 #
-# OUTDIR must hold a finished layout run (OUTDIR/layout, from flow/signoff.tcl).
+# OUTDIR must hold a finished layout run (OUTDIR/layout, from flow/signoff.tcl or make layout:
+# build.result with status pass, BLOCK.mag, BLOCK.gds, BLOCK.anchors.tcl): without it the step
+# refuses at once (exit 2), naming the step to run.
 # A fault is CAUGHT only when every check named for it gives its verdict "miss" (exit 1);
 # a check that passes makes it NOT CAUGHT; anything else (a crash, a tool error, no data,
 # a plant that did not complete) makes it NOT JUDGED. A null fault (null 1: a plant that
@@ -22,8 +24,12 @@
 # (flow/match_check.tcl), spec (the bench run 'run' pre-layout, then the spec rows 'rows'),
 # post (pex extraction of the faulty layout, the post-layout bench, the spec rows 'rows').
 # schematic and edit faults are laid out anew from the copy when a layout check is named.
-# Prints one line a fault; exit 0 when every fault is caught and every null fault is not,
-# 1 otherwise.
+# Prints one line a fault and writes OUTDIR/faults.result (deleted first, written whole at the
+# end): a first line 'block BLOCK kit KIT', then a Tcl list a fault:
+#   fault NAME verdict caught|not_caught|not_judged checks {CHECK ...} caught_by {CHECK ...} null 0|1
+# (caught_by: the checks that said miss). Exit 0 when every fault is caught and every null fault
+# is not; 1 a fault not caught or a null fault caught (the verdict); 4 a fault not judged (and
+# none wrong); 2 bad input (no finished layout in OUTDIR); 3 nokit.
 
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] kit.tcl]
@@ -40,6 +46,16 @@ set tcl [info nameofexecutable]
 set flow [file join $mr::root flow]
 set lay [file join $out layout]
 set cell $block(cell)
+set fres [file join $out faults.result]
+file delete -force $fres
+# a finished layout or nothing: the layout faults plant into it, and a check on no layout is
+# no check (refused at once, before any plant)
+set bres [file join $lay build.result]
+if {[catch {dict get [string trim [mr::slurp $bres]] status} bst] || $bst ne "pass"
+    || ![file exists [file join $lay $cell.mag]] || ![file exists [file join $lay $cell.gds]]
+    || ![file exists [file join $lay $cell.anchors.tcl]]} {
+    mr::die 2 "error: no finished layout in $lay: run 'make signoff' (or make layout) first; nothing was planted"
+}
 
 # run_check NAME CMD... -- run a check, its output into LOG; returns miss|pass|error:<why>
 proc run_check {log args} {
@@ -73,6 +89,8 @@ proc replace_once {file old new} {
 }
 
 set bad {}
+set wrong 0
+set lines [list [list block $block(name) kit $kit::name]]
 foreach name $names {
     if {![info exists faults($name)]} { mr::die 2 "error: $config: no fault '$name'" }
     set F $faults($name)
@@ -173,26 +191,35 @@ foreach name $names {
         }
     }
     if {[llength $errs]} {
+        set v not_judged
         puts [format "fault %-13s NOT JUDGED (%s; %s)" $name $what [join $errs {; }]]
         lappend bad $name
     } elseif {[llength $passed]} {
+        set v not_caught
         if {$null} {
             puts [format "fault %-13s NOT CAUGHT, as a null fault must be (%s; passed: %s)" $name $what [join $passed ,]]
         } else {
             puts [format "fault %-13s NOT CAUGHT (%s; passed: %s)" $name $what [join $passed ,]]
             lappend bad $name
+            incr wrong
         }
     } else {
+        set v caught
         if {$null} {
             puts [format "fault %-13s caught by %s, but it is a null fault: the check cannot say no (%s)" $name [join $caught ,] $what]
             lappend bad $name
+            incr wrong
         } else {
             puts [format "fault %-13s caught by %-12s (%s)" $name [join $caught ,] $what]
         }
     }
+    lappend lines [list fault $name verdict $v checks $checks caught_by $caught null $null]
 }
+# the evidence a later step reads: written whole, under a temporary name first
+mr::spit $fres.tmp "[join $lines \n]\n"
+file rename -force $fres.tmp $fres
 if {[llength $bad]} {
-    puts "faults: [llength $bad] of [llength $names] wrong: [join $bad {, }]"
-    exit 1
+    puts "faults: [llength $bad] of [llength $names] wrong: [join $bad {, }] ([expr {$wrong ? "a verdict wrong: exit 1" : "not judged: exit 4"}])"
+    exit [expr {$wrong ? 1 : 4}]
 }
 puts "faults: every fault caught by its check, every null fault not caught ([llength $names])"

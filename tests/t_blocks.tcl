@@ -52,16 +52,35 @@ foreach b $blocks {
             }
         }
         result fault/$b/exit [expr {$rc == 0}] "faults.tcl exit $rc"
-        # a check that cannot run (here: no finished layout to plant into) is NOT JUDGED,
-        # never a catch
+        # the evidence file: the block and kit, then one line a fault with its verdict, its
+        # checks and the checks that said miss, as printed
+        set fr [file join $bo faults.result]
+        set frl [expr {[file exists $fr] ? [split [string trim [mr::slurp $fr]] \n] : {}}]
+        result fault/$b/result_head [expr {[lindex $frl 0] eq [list block $b kit [dict get [mr::peek [file join $root blocks $b block.tcl]] block kit]]}] "first line '[lindex $frl 0]'"
+        set frok [expr {[llength $frl] == [llength $fl] / 2 + 1}]
+        foreach l [lrange $frl 1 end] {
+            if {[catch {dict get $l fault} fn] || ![dict exists $fl $fn]} { set frok 0; break }
+            set F [dict get $fl $fn]
+            set null [expr {[dict exists $F null] && [dict get $F null]}]
+            set want [expr {$null ? [list verdict not_caught checks [dict get $F check] caught_by {} null 1]
+                                  : [list verdict caught checks [dict get $F check] caught_by [dict get $F check] null 0]}]
+            if {[lrange $l 2 end] ne $want} { set frok 0; break }
+        }
+        result fault/$b/result_lines $frok "[llength $frl] lines in $fr: [join $frl { | }]"
+        # no finished layout to plant into: refused at once (bad input, 2), naming the step to
+        # run; nothing planted, no evidence file left
         set nl [lsearch -inline -all -index 1 -regexp [lmap {fn F} $fl {list $fn [dict get $F kind]}] layout]
         if {[llength $nl]} {
             set fn [lindex $nl 0 0]
             set empty [file join $out NoLayout.$b]
             file delete -force $empty
             file mkdir $empty
-            lassign [sh {} $tcl [file join $root flow faults.tcl] $b $empty $fn] rc text
-            result fault/$b/not_judged [expr {$rc == 1 && [regexp "fault $fn\\s+NOT JUDGED" $text]}] "(exit $rc) $text"
+            mr::spit [file join $empty faults.result] "stale\n"
+            set t0f [clock milliseconds]
+            set r [sh {} $tcl [file join $root flow faults.tcl] $b $empty $fn]
+            want fault/$b/refused $r 2 "no finished layout in [string map {. \\.} $empty]/layout: run 'make signoff' \\(or make layout\\) first"
+            result fault/$b/refused_at_once [expr {[clock milliseconds] - $t0f < 5000 && [glob -nocomplain -directory $empty *] eq ""}] \
+                "[expr {[clock milliseconds] - $t0f}] ms; left: [glob -nocomplain -directory $empty *]"
         }
     }
 }
