@@ -30,7 +30,7 @@ if {$outmd eq ""} { set outmd [file join $block(dir) datasheet.md] }
 set outmd [file normalize $outmd]
 set run [file normalize $run]
 set sres [file join $run signoff.result]
-if {![file exists $sres]} { mr::die 2 "error: $sres not found: run flow/signoff.tcl first" }
+if {![file exists $sres]} { mr::die 2 "error: $sres not found: run 'make signoff' (flow/signoff.tcl) first" }
 
 # ---- what this writes: nothing is touched until every input has been read and checked (bad
 # input destroys nothing: the datasheet and plots already there stay as they were)

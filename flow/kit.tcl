@@ -77,3 +77,19 @@ proc kit::path {key} {
     if {![file exists $p]} { kit::fail "kit '$name' is incomplete: $p is missing" }
     return $p
 }
+
+# tclsh flow/kit.tcl BLOCK... -- the kit of each block (block(kit) of its block.tcl, or $MR_KIT)
+# required, one line each ('kit KIT: PATH (block BLOCK)'), else nokit (exit 3) at the first
+# one missing: make's 'kit' target, which runs before anything is installed or run.
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    source [file join [file dirname [info script]] common.tcl]
+    if {![llength $::argv]} { mr::die 2 "usage: tclsh flow/kit.tcl BLOCK..." }
+    foreach b $::argv {
+        set cfg [file join [mr::blockdir $b] block.tcl]
+        if {![file exists $cfg]} { mr::die 2 "error: $cfg: no such block configuration (block '$b')" }
+        if {[catch {mr::peek $cfg} d]} { mr::die 2 "error: $cfg: $d" }
+        if {![dict exists $d block kit]} { mr::die 2 "error: $cfg: block(kit) is not set" }
+        set k [kit::select [dict get $d block kit]]
+        puts "kit $k: [kit::require $k] (block $b)"
+    }
+}
