@@ -35,8 +35,9 @@
 #
 # Prints one verdict line, writes RUN/match.result (a one-line Tcl dict: step match block BLOCK
 # status pass|fail|error errors N time_s T detail {...}) and exits
-#   0 pass, 1 miss (a group breaks a rule), 2 bad arguments or a malformed block file,
-#   3 nokit, 4 NOT JUDGED: RUN/BLOCK.mag missing or empty, a top cell without instances, Magic
+#   0 pass, 1 miss (a group breaks a rule), 2 bad arguments, a malformed block file or no
+#   layout built (RUN/BLOCK.mag missing: run 'build' first, as in flow/layout_flow.tcl),
+#   3 nokit, 4 NOT JUDGED: RUN/BLOCK.mag empty, a top cell without instances, Magic
 #   failed or its dump is unreadable, block.tcl declares no match group, a group device has no
 #   unit in the layout.
 # Fail-closed: RUN/match.result and the dump are deleted before anything else is done, so a
@@ -167,8 +168,10 @@ kit::require $kitname
 set magicrc [kit::path magicrc]
 
 # ---------------------------------------------------------------- the layout
-if {![file isdirectory $run]} { notjudged "no run folder $run" }
-if {![file exists $mag]} { notjudged "no layout $mag" }
+# a layout never built is a missing input (2), as in flow/layout_flow.tcl; an empty one is not judged
+if {![file isdirectory $run] || ![file exists $mag]} {
+    finish error 1 [list reason "missing input: no layout $mag"] 2 "missing input: no layout $mag (run 'make layout' or flow/layout_flow.tcl build first)"
+}
 if {[file size $mag] == 0} { notjudged "layout $mag is empty" }
 
 # ---------------------------------------------------------------- dump (one Magic session)

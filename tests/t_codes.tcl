@@ -6,6 +6,8 @@
 #   bench   flow/bench.tcl with a fake ngspice on PATH (exits 0): no data file, an empty one
 #           (short), a malformed one -> 4, never 1
 #   crash   a flow script's uncaught Tcl error (flow/common.tcl's guard) -> 4, never tclsh's 1
+#   match   flow/match_check.tcl on an empty top cell -> 4; on a layout never built -> 2 (as the
+#           layout steps: run 'build' first)
 #   race    flow/cace_compare.tcl -race gets past the kit (it sourced kit.tcl anew, which reset
 #           it: nokit 3 after CACE had passed): a run without a pvt row is bad input, 2
 if {[selected codes]} {
@@ -36,6 +38,13 @@ if {[selected codes]} {
     want codes/no_crash [sh {} $tcl $cs] 0 {^fine$}
     mr::spit $cs "source [list [file join $root flow common.tcl]]\nputs miss\nexit 1\n"
     want codes/exit_kept [sh {} $tcl $cs] 1 {^miss\n}
+    # the matching check: an empty top cell is not judged (4), a layout never built bad input (2)
+    set me [file join $co match_empty]
+    file mkdir $me
+    mr::spit [file join $me $b.mag] "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n<< end >>\n"
+    want codes/match_empty [sh {} $tcl [file join $root flow match_check.tcl] $b $me] 4 {NOT JUDGED: top cell \S+ has no instances}
+    want codes/match_unbuilt [sh {} $tcl [file join $root flow match_check.tcl] $b [file join $co match_unbuilt]] 2 \
+        {missing input: no layout .*run 'make layout'}
     # the race past the kit: 'mc' has no pvt row (bad input, 2), no longer nokit (3)
     want codes/race_kit [sh {} $tcl [file join $root flow cace_compare.tcl] $b -race mc -out [file join $co race]] \
         2 {no pvt row of .* is measured by run 'mc'}
