@@ -38,6 +38,9 @@ if {[llength $argv] < 2} { mr::die 2 "usage: tclsh flow/faults.tcl BLOCK OUTDIR 
 set blk [lindex $argv 0]
 set out [file normalize [lindex $argv 1]]
 mr::check_path $out "the run folder"
+# the evidence of an earlier run never outlives a run that stops (bad input, nokit) or crashes
+set fres [file join $out faults.result]
+file delete -force $fres
 set config [mr::load_block $blk]
 kit::require [kit::select $block(kit)]
 set names [lrange $argv 2 end]
@@ -46,8 +49,6 @@ set tcl [info nameofexecutable]
 set flow [file join $mr::root flow]
 set lay [file join $out layout]
 set cell $block(cell)
-set fres [file join $out faults.result]
-file delete -force $fres
 # a finished layout or nothing: the layout faults plant into it, and a check on no layout is
 # no check (refused at once, before any plant)
 set bres [file join $lay build.result]
