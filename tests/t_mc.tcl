@@ -11,7 +11,8 @@
 #   mc/B/count          every figure NAME.n of the .meas (the distinct samples a Monte Carlo
 #                       figure rests on) equals N
 #   mc/B/data_*         the bench fails closed on a bad data file (a copy of the bench with
-#                       its echo line altered): an extra column, a non-number, extra rows
+#                       its echo line altered): an extra column, a non-number, extra rows:
+#                       not judged (4), never a miss
 
 # mc_config FILE -- what the tests need from a block file, read in a child interpreter
 proc mc_config {file} {
@@ -139,7 +140,7 @@ if {[selected mc]} {
             file mkdir $d/xschem
             foreach f [glob -directory [file join $root blocks $b xschem] *] { file copy $f $d/xschem }
             set h [open $d/xschem/$tpl w]; puts -nonewline $h [string map [list $eline $bad] $sch]; close $h
-            want mc/$b/data_$case [sh {} $tcl [file join $root flow bench.tcl] $b mc $d/Run -xschem $d/xschem] 1 \
+            want mc/$b/data_$case [sh {} $tcl [file join $root flow bench.tcl] $b mc $d/Run -xschem $d/xschem] 4 \
                 "error: \[^\n\]*\\.data\[^\n\]*$pat"
         }
         # the old fault: '.option seed' re-seeds at every reset, each process repeats one sample;
