@@ -1,13 +1,25 @@
-# t_blocks.tcl -- per block: short-form sign-off (each step a test), planted faults.
+# t_blocks.tcl -- per block: short-form sign-off (each step a test), planted faults, both as a
+# user runs them: make signoff (every block; its prerequisites kit, deps and the hand analysis
+# first), make faults, make datasheet, with BUILD the tests' run folder, the datasheets beside
+# each block's run (DATASHEET) and the analysis report out of the committed analysis/ (ANALYSIS).
+# t_targets.tcl takes this make signoff as its 'signoff' target (::make_signoff).
 # (The Monte Carlo tests are in t_mc.tcl.)
 # Sourced by tests/run.tcl.
+# mk_env -- the environment of a make run from the tests: nothing installed, the outer make's
+# flags (make test) not passed on
+set mk_env {MR_NO_INSTALL 1 MAKEFLAGS "" MFLAGS "" MAKELEVEL "" BLOCK "" FORM "" BUILD "" DATASHEET "" ANALYSIS "" FAULTS ""}
+if {[selected signoff]} {
+    puts "== make signoff (short form)"
+    set t0s [clock milliseconds]
+    set r [sh $mk_env make -s -C $root signoff FORM=short BUILD=$out DATASHEET=$out ANALYSIS=[file join $out analysis.signoff]]
+    set ::make_signoff [list build $out rc [lindex $r 0] text [lindex $r 1] time [expr {([clock milliseconds] - $t0s) / 1000.0}]]
+    puts [lindex $r 1]
+    result signoff/make_exit [expr {[lindex $r 0] == 0}] "make signoff exit [lindex $r 0]"
+}
 foreach b $blocks {
     set bo [file join $out $b]
     if {[selected signoff]} {
         puts "== sign-off $b (short form)"
-        lassign [sh {} $tcl [file join $root flow signoff.tcl] $b -form short -out $bo \
-            -datasheet [file join $bo datasheet.md]] rc text
-        puts $text
         set f [file join $bo signoff.result]
         if {![file exists $f]} { result signoff/$b 0 "no signoff.result" } else {
             set h [open $f]
@@ -23,9 +35,11 @@ foreach b $blocks {
         if {[file exists [file join $bo spec.txt]]} {
             set h [open [file join $bo spec.txt]]; puts "== spec check ($b)\n[read $h]"; close $h
         }
-        # the datasheet is rewritten byte for byte the same from the same run
-        set d2 [file join $bo datasheet.again.md]
-        sh {} $tcl [file join $root flow datasheet.tcl] $b $bo $d2
+        # the datasheet is rewritten byte for byte the same from the same run (make datasheet)
+        set d2 [file join $out again $b datasheet.md]
+        file delete -force $d2
+        set r [sh $mk_env make -s -C $root datasheet BLOCK=$b BUILD=$out DATASHEET=[file join $out again]]
+        result signoff/$b/make_datasheet [expr {[lindex $r 0] == 0}] [lindex $r 1]
         set same 0
         if {[file exists $d2] && [file exists [file join $bo datasheet.md]]} {
             set h [open $d2]; set x [read $h]; close $h
@@ -39,7 +53,7 @@ foreach b $blocks {
         # fault must come back NOT CAUGHT; NOT JUDGED (a crash, no data) fails
         puts "== planted faults $b"
         set fl [dict get [mr::peek [file join $root blocks $b block.tcl]] faults]
-        lassign [sh {} $tcl [file join $root flow faults.tcl] $b $bo] rc text
+        lassign [sh $mk_env make -s -C $root faults BLOCK=$b BUILD=$out] rc text
         puts $text
         foreach {fn F} [lsort -stride 2 $fl] {
             set null [expr {[dict exists $F null] && [dict get $F null]}]
@@ -51,7 +65,7 @@ foreach b $blocks {
                 result fault/$b/$fn [regexp "^fault $fn\\s+caught by" $l] $l
             }
         }
-        result fault/$b/exit [expr {$rc == 0}] "faults.tcl exit $rc"
+        result fault/$b/exit [expr {$rc == 0}] "make faults exit $rc"
         # the evidence file: the block and kit, then one line a fault with its verdict, its
         # checks and the checks that said miss, as printed
         set fr [file join $bo faults.result]

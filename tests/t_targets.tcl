@@ -9,7 +9,10 @@
 # (short, fallback engine: make cace ran CACE just before; it runs the targets kit, deps and
 # analysis as its prerequisites, whose verdict lines are checked in its output: a separate make
 # analysis would repeat the same recipe), faults after it (FAULTS: one fault and one null fault),
-# datasheet after it (the same bytes as the sign-off's), clean. First, a failing target prints
+# datasheet after it (the same bytes as the sign-off's), clean. In the whole suite t_blocks.tcl
+# has run make signoff (CACE engine), make faults (every fault) and make datasheet on the tests'
+# fresh run folder just before (::make_signoff): that run is taken as this chain's sign-off and
+# the three are not run twice; alone (-only targets) this chain runs them itself. First, a failing target prints
 # its step's code (1 miss, 2 bad input, 3 nokit before any install, 4 not judged); make exits 2.
 # `make test` is what CI runs (.ci/run): not run from here. Nothing committed may change.
 if {[selected targets]} {
@@ -23,12 +26,13 @@ if {[selected targets]} {
     proc mk {target args} {
         global root tg_times
         set t0 [clock milliseconds]
-        set r [sh {MR_NO_INSTALL 1 MAKEFLAGS "" MFLAGS "" MAKELEVEL ""} make -s -C $root $target {*}$args]
+        set r [sh {MR_NO_INSTALL 1 MAKEFLAGS "" MFLAGS "" MAKELEVEL "" BLOCK "" FORM "" BUILD "" DATASHEET "" ANALYSIS "" FAULTS ""} \
+            make -s -C $root $target {*}$args]
         lappend tg_times $target [expr {([clock milliseconds] - $t0) / 1000.0}]
         return $r
     }
     set tg_times {}
-    set S [list FORM=short BUILD=$tb]
+    set S [list FORM=short BUILD=$tb BLOCK=sqrt_cell]
 
     # -- a failing target prints its step's own code and meaning; make's own exit is 2
     set e [file join $tg empty]
@@ -96,33 +100,47 @@ if {[selected targets]} {
         {no finished layout in \S+: run 'make signoff' \(or make layout\) first.*\nmake: step faults exited 2 \(bad input\)}
 
     # -- the sign-off (short form); its prerequisites kit, deps and analysis run as their targets
-    set ds [file join $tg ds]
-    set r [sh {MR_NO_INSTALL 1 MAKEFLAGS "" MFLAGS "" MAKELEVEL "" MR_ENGINE fallback} make -s -C $root signoff {*}$S \
-        DATASHEET=$ds ANALYSIS=[file join $tg analysis]]
-    lappend tg_times signoff -
+    if {[info exists ::make_signoff]} {
+        # t_blocks.tcl's make signoff on the tests' run folder (make faults, make datasheet too)
+        set sb [dict get $::make_signoff build]
+        set r [list [dict get $::make_signoff rc] [dict get $::make_signoff text]]
+        set sa [file join $sb analysis.signoff]
+        set dsf [file join $sb sqrt_cell datasheet.md]
+        lappend tg_times signoff(t_blocks) [dict get $::make_signoff time]
+    } else {
+        set ds [file join $tg ds]
+        set sa [file join $tg analysis]
+        set t0s [clock milliseconds]
+        set r [sh {MR_NO_INSTALL 1 MAKEFLAGS "" MFLAGS "" MAKELEVEL "" MR_ENGINE fallback BLOCK "" DATASHEET "" ANALYSIS "" FAULTS ""} \
+            make -s -C $root signoff {*}$S DATASHEET=$ds ANALYSIS=$sa]
+        lappend tg_times signoff [expr {([clock milliseconds] - $t0s) / 1000.0}]
+        set dsf [file join $ds sqrt_cell datasheet.md]
+    }
     want targets/signoff $r 0 {(?n)^signoff sqrt_cell: pass in}
     result targets/signoff/kit_deps [regexp {(?n)^kit sky130A: .*\n(.*\n)*install-deps: all tools found:} [lindex $r 1]] "kit and deps in make signoff's output"
     result targets/analysis [expr {[regexp {(?n)^report: \S+/report\.md \(eq\. 11} [lindex $r 1]]
-        && [file exists [file join $tg analysis report.md]]}] "make signoff's prerequisite analysis: its report line and [file join $tg analysis report.md]"
-    set dsf [file join $ds sqrt_cell datasheet.md]
+        && [file exists [file join $sa report.md]]}] "make signoff's prerequisite analysis: its report line and [file join $sa report.md]"
     result targets/signoff/datasheet [file exists $dsf] $dsf
-
-    set r [mk faults {*}$S FAULTS=pin_wrong\ null_sch]
-    want targets/faults $r 0 {(?n)^faults: every fault caught by its check}
-    set fr [file join $tb sqrt_cell faults.result]
-    set frl [expr {[file exists $fr] ? [split [string trim [mr::slurp $fr]] \n] : {}}]
-    result targets/faults/result [expr {$frl eq [list {block sqrt_cell kit sky130A} \
-        {fault pin_wrong verdict caught checks lvs caught_by lvs null 0} \
-        {fault null_sch verdict not_caught checks spec caught_by {} null 1}]}] "$fr: $frl"
-
-    set again [file join $tg again]
-    want targets/datasheet [mk datasheet {*}$S DATASHEET=$again] 0 {(?n)^wrote \S+/datasheet\.md}
-    set df [file join $again sqrt_cell datasheet.md]
-    result targets/datasheet/same [expr {[file exists $df] && [file exists $dsf] && [mr::slurp $df] eq [mr::slurp $dsf]}] \
-        "$df against the sign-off's $dsf"
+    if {[info exists ::make_signoff]} {
+        puts "   signoff, faults and datasheet after it: t_blocks.tcl's make runs on [dict get $::make_signoff build]"
+    } else {
+        # -- after the sign-off: faults judged (one fault, one null fault), the datasheet again
+        set r [mk faults {*}$S FAULTS=pin_wrong\ null_sch]
+        want targets/faults $r 0 {(?n)^faults: every fault caught by its check}
+        set fr [file join $tb sqrt_cell faults.result]
+        set frl [expr {[file exists $fr] ? [split [string trim [mr::slurp $fr]] \n] : {}}]
+        result targets/faults/result [expr {$frl eq [list {block sqrt_cell kit sky130A} \
+            {fault pin_wrong verdict caught checks lvs caught_by lvs null 0} \
+            {fault null_sch verdict not_caught checks spec caught_by {} null 1}]}] "$fr: $frl"
+        set again [file join $tg again]
+        want targets/datasheet [mk datasheet {*}$S DATASHEET=$again] 0 {(?n)^wrote \S+/datasheet\.md}
+        set df [file join $again sqrt_cell datasheet.md]
+        result targets/datasheet/same [expr {[file exists $df] && [file exists $dsf] && [mr::slurp $df] eq [mr::slurp $dsf]}] \
+            "$df against the sign-off's $dsf"
+    }
 
     want targets/clean [mk clean BUILD=$tb] 0 {}
-    result targets/clean/gone [expr {![file exists $tb] && [file exists $ds]}] "$tb after make clean"
+    result targets/clean/gone [expr {![file exists $tb] && [file exists [file join $tg miss]]}] "$tb after make clean (only it)"
 
     set tg_after [sh {} git -C $root status --porcelain]
     result targets/committed_untouched [expr {$tg_before eq $tg_after}] [lindex $tg_after 1]
