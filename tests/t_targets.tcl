@@ -12,8 +12,9 @@
 # datasheet after it (the same bytes as the sign-off's), clean. In the whole suite t_blocks.tcl
 # has run make signoff (CACE engine), make faults (every fault) and make datasheet on the tests'
 # fresh run folder just before (::make_signoff): that run is taken as this chain's sign-off and
-# the three are not run twice; alone (-only targets) this chain runs them itself. First, a failing target prints
-# its step's code (1 miss, 2 bad input, 3 nokit before any install, 4 not judged); make exits 2.
+# the three are not run twice; alone (-only targets) this chain runs them itself. First, a
+# failing target prints its step's code (1 miss, 2 bad input, 3 nokit before any install, 4 not
+# judged); make exits 2.
 # `make test` is what CI runs (.ci/run): not run from here. Nothing committed may change.
 if {[selected targets]} {
     puts "== make targets (short form, one fresh BUILD)"
