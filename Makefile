@@ -107,7 +107,7 @@ pex: layout ## extraction (C, and R+C) and the post-layout benches of BLOCK
 	$(RUN) post_rcx $(TCLSH) flow/bench.tcl $(BLOCK) post $(SIM) -form $(FORM) -stage rcx -dut $(LAY)/$(BLOCK).rcx.spice
 
 check: ## spec check of every .meas under BUILD (benches and layout areas; the table, then the unmet list of the brief from BUILD's evidence)
-	$(RUN) check $(TCLSH) flow/spec_check.tcl spec/spec.tsv -run $(BUILD) $(wildcard $(BUILD)/*/sim/*.meas) $(wildcard $(BUILD)/*/layout/layout.meas)
+	$(RUN) check $(TCLSH) flow/spec_check.tcl spec/spec.tsv $(if $(wildcard $(BUILD)),-run $(BUILD)) $(wildcard $(BUILD)/*/sim/*.meas) $(wildcard $(BUILD)/*/layout/layout.meas)
 
 faults: ## plant BLOCK's faults (FAULTS) in copies and check each is caught (after signoff or make layout)
 	$(RUN) faults $(TCLSH) flow/faults.tcl $(BLOCK) $(BUILD)/$(BLOCK) $(FAULTS)

@@ -193,11 +193,10 @@ proc spec::parse {file {mode check}} {
     foreach b [dict keys $exist] {
         spec::check_block_conditions $file $spec $b
     }
-    if {$manifest ne ""} {
-        dict set spec manifest [spec::read_manifest [file join [file dirname $file] $manifest] $file $mfline $spec]
-    }
+    # the manifest is read after the table's own checks (a fixed row gone is said as such first)
     if {$fixed eq ""} {
         spec::nobrief_revised $file $spec {}
+        if {$manifest ne ""} { dict set spec manifest [spec::read_manifest [file join [file dirname $file] $manifest] $file $mfline $spec] }
         # a release is judged against the table as it was fixed, never a table still moving
         if {$release >= 1} {
             spec::bad $file $relline "release $release: a release needs a fixed table (add '@fixed FILE' and write it with 'tclsh flow/spec_check.tcl -fix $file')"
@@ -207,7 +206,7 @@ proc spec::parse {file {mode check}} {
     }
     set spec [spec::check_fixed $file $spec [file join [file dirname $file] $fixed] $fixline $mode]
     spec::nobrief_revised $file $spec [dict get $spec fixed listed]
-    if {[dict size [dict get $spec manifest]] && [dict get $spec manifest note] ne ""} { dict lappend spec notes [dict get $spec manifest note] }
+    if {$manifest ne ""} { dict set spec manifest [spec::read_manifest [file join [file dirname $file] $manifest] $file $mfline $spec] }
     return $spec
 }
 # a row without a brief figure may say 'revised:' only as the recorded revision of a fixed row
@@ -425,9 +424,8 @@ proc spec::read_manifest {mfile tfile tline spec} {
     }
     # append-only: an item leaves the list on evidence, never by an edit of this file
     set ao [spec::append_only $mfile]
-    set note ""
     if {$ao ne "" && $ao ne "untracked"} { spec::bad $mfile 1 "the manifest is append-only: $ao" }
-    return [dict create file $mfile items $items note $note]
+    return [dict create file $mfile items $items]
 }
 proc spec::block_figures {b} {
     variable blockcfg
@@ -901,8 +899,21 @@ proc spec::read_meas {file} {
     if {([dict get $m stage] eq "layout") != ([dict get $m kind] eq "layout")} {
         spec::bad $file [spec::line_of $file stage*] "stage [dict get $m stage] with kind [dict get $m kind]: a layout figure is stage layout, kind layout"
     }
-    # provenance: a post-layout figure names the extracted netlist it was simulated on, and that
-    # netlist is the extraction step's output, with its parasitics, unchanged since
+    # the typical condition must be one of the conditions measured (corner runs)
+    if {[dict get $m kind] eq "corners"} {
+        set conds [lsort -unique [lmap fc [dict get $m figs] {lindex $fc 1}]]
+        if {[dict get $m typical] ni $conds} {
+            spec::bad $file [spec::line_of $file typical*] "typical condition '[dict get $m typical]' matches none measured ([join $conds {, }])"
+        }
+    }
+    return $m
+}
+# spec::provenance M -- a post-layout figure names the extracted netlist it was simulated on
+# ('netlist PATH SHA256'), and that netlist is the extraction step's output, with its
+# parasitics, unchanged since (mr::extracted_check). The gate's, not the datasheet's: refused (2),
+# or not judged (4) when the netlist is gone.
+proc spec::provenance {m} {
+    set file [dict get $m file]
     if {[dict get $m stage] in {pex rcx}} {
         if {![dict exists $m netlist]} {
             spec::bad $file 1 "a [dict get $m stage] figure names no netlist ('netlist PATH SHA256'): what was simulated is unknown"
@@ -917,15 +928,8 @@ proc spec::read_meas {file} {
         set why [mr::extracted_check [dict get $m stage] $np]
         if {$why ne ""} { spec::bad $file [dict get $m netline] "a [dict get $m stage] figure simulated on $np, which is not the extraction's output: $why" }
     }
-    # the typical condition must be one of the conditions measured (corner runs)
-    if {[dict get $m kind] eq "corners"} {
-        set conds [lsort -unique [lmap fc [dict get $m figs] {lindex $fc 1}]]
-        if {[dict get $m typical] ni $conds} {
-            spec::bad $file [spec::line_of $file typical*] "typical condition '[dict get $m typical]' matches none measured ([join $conds {, }])"
-        }
-    }
-    return $m
 }
+
 proc spec::line_of {file pattern} {
     set n 0
     set f [open $file]
@@ -1229,6 +1233,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set ml {}
     foreach f $files {
         set m [spec::read_meas $f]
+        spec::provenance $m
         if {[dict get $m block] ni [dict get $spec exist]} {
             spec::bad $f [spec::line_of $f block*] "unknown block '[dict get $m block]' (blocks: [join [dict get $spec exist] {, }])"
         }

@@ -128,6 +128,7 @@ if {[selected analysis]} {
         set d [file join $fdir $name]
         file mkdir $d
         file copy -force [file join $root spec fixed.tsv] [file join $d fixed.tsv]
+        file copy -force [file join $root spec manifest.tsv] [file join $d manifest.tsv]
         mr::spit [file join $d spec.tsv] $text
         return [file join $d spec.tsv]
     }

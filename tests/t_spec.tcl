@@ -493,16 +493,16 @@ if {[selected spec]} {
     if {[auto_execok git] ne ""} {
         set g [fresh [file join $fdir Git.Repo]]
         file copy [file join $fixture table.tsv] [file join $fixture fixed.tsv] $g
-        set G [list git -C $g -c user.name=t -c user.email=t@t.t -c commit.gpgsign=false]
-        exec {*}$G init -q
-        exec {*}$G add table.tsv fixed.tsv
-        exec {*}$G commit -q -m fixed
+        set gitc [list git -C $g -c user.name=t -c user.email=t@t.t -c commit.gpgsign=false]
+        exec {*}$gitc init -q
+        exec {*}$gitc add table.tsv fixed.tsv
+        exec {*}$gitc commit -q -m fixed
         set tg [file join $g table.tsv]; set xg [file join $g fixed.tsv]
         want spec/append_only/committed [run_checker -table-only $tg] 0 $ok
         set base [slurpb $xg]
         # appended (a stretch row fixed too) and committed: fine
         spitb $xg "${base}demo.area [canon_sha_fixture demo.area]\n"
-        exec {*}$G commit -q -am append
+        exec {*}$gitc commit -q -am append
         want spec/append_only/appended [run_checker -table-only $tg] 0 $ok
         set base [slurpb $xg]
         # a line deleted in the working tree (the row loosened with it): refused
@@ -510,12 +510,12 @@ if {[selected spec]} {
         edit $tg {"| -2    | 2      |" "| -3    | 3      |"}
         want spec/append_only/deleted_uncommitted [run_checker -table-only $tg] 2 "error: [rq $xg]:1: the fingerprints are append-only: the file as it is now changes or deletes lines of its last commit"
         # ... and committed: the history says so
-        exec {*}$G commit -q -am loosen
+        exec {*}$gitc commit -q -am loosen
         want spec/append_only/deleted_committed [run_checker -table-only $tg] 2 "error: [rq $xg]:1: the fingerprints are append-only: commit \\w+ changed or deleted what commit \\w+ wrote"
         # an edited fingerprint, committed
-        exec {*}$G reset -q --hard HEAD~1
+        exec {*}$gitc reset -q --hard HEAD~1
         spitb $xg [string map {6390911b4d0ab0b4 7390911b4d0ab0b4} $base]
-        exec {*}$G commit -q -am edit
+        exec {*}$gitc commit -q -am edit
         want spec/append_only/edited_committed [run_checker -table-only $tg] 2 "the fingerprints are append-only: commit \\w+ changed or deleted"
     }
 

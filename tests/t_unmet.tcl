@@ -87,10 +87,10 @@ if {[selected unmet]} {
         # ---- the manifest cannot be edited to tick an item (a copy of the tree, under git)
         set tree [fresh [file join $out Unmet.Tree]]
         foreach d {flow spec blocks} { file copy [file join $root $d] [file join $tree $d] }
-        set G [list git -C $tree -c user.name=t -c user.email=t@t.t -c commit.gpgsign=false]
-        exec {*}$G init -q
-        exec {*}$G add flow spec blocks
-        exec {*}$G commit -q -m tree
+        set gitc [list git -C $tree -c user.name=t -c user.email=t@t.t -c commit.gpgsign=false]
+        exec {*}$gitc init -q
+        exec {*}$gitc add flow spec blocks
+        exec {*}$gitc commit -q -m tree
         set tc [file join $tree flow spec_check.tcl]
         set tt [file join $tree spec spec.tsv]
         set mf [file join $tree spec manifest.tsv]
@@ -98,22 +98,22 @@ if {[selected unmet]} {
         want unmet/manifest/copy [sh {} $tcl $tc -table-only $tt] 0 {spec table: ok}
         mr::spit $mf [regsub -line {^r1\.cell\.osc .*\n} $m0 ""]
         want unmet/manifest/item_deleted [sh {} $tcl $tc -table-only $tt] 2 {manifest\.tsv:1: the manifest is append-only: the file as it is now changes or deletes lines}
-        exec {*}$G commit -q -am "tick by deleting"
+        exec {*}$gitc commit -q -am "tick by deleting"
         want unmet/manifest/item_deleted_committed [sh {} $tcl $tc -table-only $tt] 2 {the manifest is append-only: commit \w+ changed or deleted}
-        exec {*}$G reset -q --hard HEAD~1
+        exec {*}$gitc reset -q --hard HEAD~1
         mr::spit $mf [regsub -line {^(r1\.cell\.osc\s+\|\s+)1} $m0 {\13}]
         want unmet/manifest/item_edited [sh {} $tcl $tc -table-only $tt] 2 {the manifest is append-only}
-        exec {*}$G checkout -q -- spec
+        exec {*}$gitc checkout -q -- spec
         # appended items are checked too: an unknown kind, a row that is not in the table
         mr::spit $mf "${m0}r9.x | 1 | sky130A | done | osc | ticked by hand\n"
         want unmet/manifest/unknown_kind [sh {} $tcl $tc -table-only $tt] 2 "manifest\\.tsv:\\d+: item 'r9\\.x': kind 'done' must be"
         mr::spit $mf "${m0}r9.x | 1 | sky130A | row | osc.nothing | a row nobody measures\n"
         want unmet/manifest/unknown_row [sh {} $tcl $tc -table-only $tt] 2 "item 'r9\\.x': no row 'osc\\.nothing' in the table"
-        exec {*}$G checkout -q -- spec
+        exec {*}$gitc checkout -q -- spec
         # a table row in no manifest item
         mr::spit $tt "[mr::slurp $tt]sqrt.extra | sqrt_cell | binding | sqrt.err | typ | -3 | 3 | % | - | cell limit: a row nobody listed\n"
         want unmet/manifest/row_unlisted [sh {} $tcl $tc -table-only $tt] 2 "row 'sqrt\\.extra' of the table \\(spec\\.tsv:\\d+\\) stands in no manifest item"
-        exec {*}$G checkout -q -- spec
+        exec {*}$gitc checkout -q -- spec
 
         # ---- the release mark: with items unmet, a miss
         mr::spit $tt [string map {"@release 0" "@release 1"} [mr::slurp $tt]]
@@ -131,10 +131,10 @@ if {[selected unmet]} {
         um_keep $fx {^(osc|integ)\.}
         mr::spit $mf [join [lmap l [split [mr::slurp $mf] \n] {expr {[regexp {^r} $l] && ![regexp {^r1\.\w+\.sqrt[\s.]} $l] ? [continue] : $l}}] \n]
         mr::spit $tt [string map {"@release 0" "@release 1"} [mr::slurp $tt]]
-        set G [list git -C $tree -c user.name=t -c user.email=t@t.t -c commit.gpgsign=false]
-        exec {*}$G init -q
-        exec {*}$G add flow spec blocks
-        exec {*}$G commit -q -m "the square-root cell alone"
+        set gitc [list git -C $tree -c user.name=t -c user.email=t@t.t -c commit.gpgsign=false]
+        exec {*}$gitc init -q
+        exec {*}$gitc add flow spec blocks
+        exec {*}$gitc commit -q -m "the square-root cell alone"
         lassign [sh {} $tcl $tc $tt -run $out {*}$meas] rc t
         result unmet/release/all_met [expr {$rc == 0 && [regexp {unmet list \(0 of \d+ items} $t] && [regexp {spec check: pass} $t]}] "(exit $rc) [string range $t [string first "unmet list" $t] end]"
         set d [um_evidence $er $out]
