@@ -63,13 +63,13 @@ proc selected {name} { global opt; return [string match $opt(-only) $name] }
 # fresh DIR -- DIR emptied (made anew); returns it
 proc fresh {dir} { file delete -force $dir; file mkdir $dir; return $dir }
 
-set t0 [clock seconds]
+set run_t0 [clock seconds]
 foreach part [lsort [glob -directory $here t_*.tcl]] {
     if {[catch {source $part} msg]} { result [file tail $part] 0 "crashed: $msg" }
 }
 
 puts ""
-puts "tests took [expr {[clock seconds] - $t0}] s"
+puts "tests took [expr {[clock seconds] - $run_t0}] s"
 if {$nfail} { puts "failed: [join $failed {, }]" }
 puts "$npass passed, $nfail failed"
 exit [expr {$nfail ? 1 : 0}]

@@ -50,8 +50,8 @@ if {[selected unmet]} {
         }
         set tab [file join $root spec spec.tsv]
         set d [um_evidence $er $out]
-        lassign [sh {} $tcl $checker $tab -run $er {*}$meas] rc t0
-        result unmet/evidence/copy [expr {$rc == 0 && ![um_has $t0 r1.cell.sqrt] && ![um_has $t0 r1.fault.sqrt.short]}] "(exit $rc)"
+        lassign [sh {} $tcl $checker $tab -run $er {*}$meas] rc tcopy
+        result unmet/evidence/copy [expr {$rc == 0 && ![um_has $tcopy r1.cell.sqrt] && ![um_has $tcopy r1.fault.sqrt.short]}] "(exit $rc)"
         file delete [file join $d signoff.result]
         lassign [sh {} $tcl $checker $tab -run $er {*}$meas] rc t
         result unmet/evidence/no_signoff [expr {[um_has $t r1.cell.sqrt] && [um_has $t r1.view.sqrt.drc] && [um_has $t r1.view.sqrt.lvs] && [um_has $t r1.view.sqrt.pex]
