@@ -37,6 +37,7 @@ Ix2 = 5 uA into ix2; Ix1 = 1.25 .. 20 uA (Ix1/Ix2 = 0.25 .. 4) into ix1; (Ix1 + 
 | sqrt.err_cmp | pre | 1.45 | 2.19 | sf/125/2.7 | -5..5 % | 2.81 | pass |
 | sqrt.err_cmp | pex | 1.45 | 1.94 | ff/125/3.6 | -5..5 % | 3.06 | pass |
 | sqrt.err_cmp | rcx | 1.44 | 1.94 | ff/125/3.6 | -5..5 % | 3.06 | pass |
+| sqrt.area | layout | 5857.20 | 5857.20 | layout | <= 7321 um2 | 1463.80 | pass |
 
 ## Transfer and error over the input range
 
