@@ -686,7 +686,7 @@ set karea ""
 if {[dict exists $b detail area_klayout_um2]} { set karea [dict get $b detail area_klayout_um2] }
 lappend md "| cell area | [f2 $area %.0f] um^2 ([f2 [expr {$area eq {} ? {} : $area / 1e6}] %.4f] mm^2)[expr {$karea eq {} ? {} : "; again from the GDS (KLayout's bounding box): [f2 $karea %.0f] um^2, [f2 [expr {100.0 * ($karea - $area) / $area}] %+.2f] % (the build step stops beyond 2 %)"}] |"
 foreach {name label} {drc "Magic DRC, drc(full)" kdrc "KLayout sky130A_mr.drc (feol, beol, offgrid)" \
-                      lvs "LVS, netgen with sky130A_setup.tcl" ring "guard-ring check (every gate inside a closed tap ring)" \
+                      lvs "LVS, netgen with sky130A_setup.tcl" ring "guard-ring check (every NMOS gate inside a closed p-tap ring, every PMOS gate inside a closed n-tap ring, each ring contacted and tied to its supply pin)" \
                       match "matching check (common centroid, unit counts, orientation, end dummies)"} {
     set r [layres $name]
     if {![dict size $r]} {

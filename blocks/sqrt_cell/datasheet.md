@@ -300,7 +300,7 @@ tolerances (sweep, paired: |main - check| <= abs + rel * |check|; stat: k standa
 | Magic DRC, drc(full) | pass, 0 errors |
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | pass, 0 errors |
 | LVS, netgen with sky130A_setup.tcl | pass, 0 errors (Final result: Circuits match uniquely.) |
-| guard-ring check (every gate inside a closed tap ring) | pass, 0 errors |
+| guard-ring check (every NMOS gate inside a closed p-tap ring, every PMOS gate inside a closed n-tap ring, each ring contacted and tied to its supply pin) | pass, 0 errors |
 | matching check (common centroid, unit counts, orientation, end dummies) | pass, 0 errors |
 
 ## Sign-off steps
