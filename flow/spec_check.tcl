@@ -1297,5 +1297,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             exit 1
         }
     }
-    puts "spec check: pass ([expr {[llength $rows] ? "rows [join $rows {, }]" : ($blk ne "" ? "every binding row of $blk" : "every binding row of every block")}] measured and met)"
+    set left [expr {[dict size [dict get $spec manifest]] && $blk eq "" && ![llength $rows] ? "; [llength $mitems] items of the brief unmet, table release [dict get $spec release]" : ""}]
+    puts "spec check: pass ([expr {[llength $rows] ? "rows [join $rows {, }]" : ($blk ne "" ? "every binding row of $blk" : "every binding row of every block")}] measured and met$left)"
 }
