@@ -571,6 +571,56 @@ proc spec::brief_of {b} {
 # spec::same A B -- numerically equal, relative 1e-9 (the table writes 150e-6 or 0.00015)
 proc spec::same {a b} { return [expr {abs($a - $b) <= 1e-9 * max(abs($a), abs($b))}] }
 
+# spec::factor2 LO HI RLO RHI UNIT REF -> "" when the limit LO..HI is within a factor of 2 of the
+# reference limit RLO..RHI (REF, its words in the message: "the brief's >= 10 ratio", "the fixed
+# -2..2 %"), else why not. A factor of 2 of the LINEAR quantity: in dB 6.0206 dB either way; a
+# window keeps its centre and its half-width moves by a factor of 2 at most; a one-sided limit is
+# the reference times 0.5..2 (no sign change; a reference of 0 cannot be scaled). The sides are
+# the caller's to check.
+proc spec::factor2 {lo hi rlo rhi unit ref} {
+    set f2db [expr {20.0 * log10(2.0)}]
+    set lim [spec::span $lo $hi $unit]
+    if {$unit eq "dB"} {
+        # a dB figure is the log of an amplitude ratio: a factor of 2 is 6.0206 dB either way
+        foreach side {min max} l [list $lo $hi] bv [list $rlo $rhi] {
+            if {$l eq "-"} continue
+            set d [expr {abs($l - $bv)}]
+            if {$d > $f2db + 1e-9} {
+                return "$side $l dB is [format %.4g $d] dB from $ref, a factor of [format %.6g [expr {10 ** ($d / 20.0)}]] in amplitude (a limit moves by a factor of 2 at most, [format %.4f $f2db] dB)"
+            }
+        }
+    } elseif {$rlo ne "-" && $rhi ne "-"} {
+        # a window keeps its centre; its half-width moves by a factor of 2 at most
+        set bc [expr {($rlo + $rhi) / 2.0}]; set bw [expr {($rhi - $rlo) / 2.0}]
+        set c [expr {($lo + $hi) / 2.0}]; set w [expr {($hi - $lo) / 2.0}]
+        # relative to the window's size too: a window about 0 has a centre of 0
+        if {abs($c - $bc) > 1e-9 * max(abs($bc), $bw)} {
+            return "the window $lim is centred on [format %.6g $c], $ref on [format %.6g $bc]: a revised window keeps its centre (its half-width moves by a factor of 2 at most)"
+        }
+        set q [expr {$w / $bw}]
+        if {$q < 0.5 - 1e-9 || $q > 2.0 + 1e-9} {
+            return "the window $lim has a half-width of [format %.6g $w], $ref [format %.6g $bw]: a factor of [format %.6g [expr {$q >= 1 ? $q : ($q > 0 ? 1.0 / $q : Inf)}]] (a limit moves by a factor of 2 at most)"
+        }
+    } else {
+        # (picked with if, not expr: the message quotes the figures as the table writes them)
+        if {$lo ne "-"} { lassign [list min $lo $rlo] side l bv } else { lassign [list max $hi $rhi] side l bv }
+        if {$bv == 0} {
+            return "$ref is 0, which no factor can move: give the figure as a window or in another unit"
+        }
+        # the ratio of the limit to the reference; negative: the limit changed its sign
+        set q [expr {double($l) / $bv}]
+        if {$q < 0.5 - 1e-9 || $q > 2.0 + 1e-9} {
+            if {$q > 0} {
+                set fac [format %.6g [expr {$q >= 1 ? $q : 1.0 / $q}]]
+            } else {
+                set fac "[format %.6g $q], the sign changed"
+            }
+            return "$side $l $unit against $ref: a factor of $fac (a limit moves by a factor of 2 at most)"
+        }
+    }
+    return ""
+}
+
 # spec::check_brief FILE ROW -> ROW with bmin bmax (brief's limits, '-' = none; both ""
 # when the row is none of the brief's figures) and mark (confirmed, revised or "").
 # The project's rule: "A limit changes once, for a written engineering reason, by a factor
@@ -615,45 +665,8 @@ proc spec::check_brief {file r} {
         spec::bad $file $n "row '$id': '$mark:' needs a written reason of 15 characters at least, up to the next ';' (got '$reason')"
     }
     # the factor of 2, side by side
-    set f2db [expr {20.0 * log10(2.0)}]
-    if {$unit eq "dB"} {
-        # a dB figure is the log of an amplitude ratio: a factor of 2 is 6.0206 dB either way
-        foreach side {min max} l [list $lo $hi] bv [list $bl $bh] {
-            if {$l eq "-"} continue
-            set d [expr {abs($l - $bv)}]
-            if {$d > $f2db + 1e-9} {
-                spec::bad $file $n "row '$id': $side $l dB is [format %.4g $d] dB from the brief's $brf, a factor of [format %.6g [expr {10 ** ($d / 20.0)}]] in amplitude (a limit moves by a factor of 2 at most, [format %.4f $f2db] dB)"
-            }
-        }
-    } elseif {$bl ne "-" && $bh ne "-"} {
-        # a window keeps its centre; its half-width moves by a factor of 2 at most
-        set bc [expr {($bl + $bh) / 2.0}]; set bw [expr {($bh - $bl) / 2.0}]
-        set c [expr {($lo + $hi) / 2.0}]; set w [expr {($hi - $lo) / 2.0}]
-        # relative to the window's size too: a window about 0 has a centre of 0
-        if {abs($c - $bc) > 1e-9 * max(abs($bc), $bw)} {
-            spec::bad $file $n "row '$id': the window $lim is centred on [format %.6g $c], the brief's $brf on [format %.6g $bc]: a revised window keeps the brief's centre (its half-width moves by a factor of 2 at most)"
-        }
-        set q [expr {$w / $bw}]
-        if {$q < 0.5 - 1e-9 || $q > 2.0 + 1e-9} {
-            spec::bad $file $n "row '$id': the window $lim has a half-width of [format %.6g $w], the brief's $brf [format %.6g $bw]: a factor of [format %.6g [expr {$q >= 1 ? $q : ($q > 0 ? 1.0 / $q : Inf)}]] (a limit moves by a factor of 2 at most)"
-        }
-    } else {
-        # (picked with if, not expr: the message quotes the figures as the table writes them)
-        if {$lo ne "-"} { lassign [list min $lo $bl] side l bv } else { lassign [list max $hi $bh] side l bv }
-        if {$bv == 0} {
-            spec::bad $file $n "row '$id': the brief's $brf is 0, which no factor can move: give the brief's figure as a window or in another unit"
-        }
-        # the ratio of the limit to the brief's figure; negative: the limit changed its sign
-        set q [expr {double($l) / $bv}]
-        if {$q < 0.5 - 1e-9 || $q > 2.0 + 1e-9} {
-            if {$q > 0} {
-                set fac [format %.6g [expr {$q >= 1 ? $q : 1.0 / $q}]]
-            } else {
-                set fac "[format %.6g $q], the sign changed"
-            }
-            spec::bad $file $n "row '$id': $side $l $unit against the brief's $brf: a factor of $fac (a limit moves by a factor of 2 at most)"
-        }
-    }
+    set why [spec::factor2 $lo $hi $bl $bh $unit "the brief's $brf"]
+    if {$why ne ""} { spec::bad $file $n "row '$id': $why" }
     # confirmed: the brief's own limits; revised: other limits
     set same 1
     foreach l [list $lo $hi] bv [list $bl $bh] {
@@ -763,25 +776,7 @@ proc spec::check_revision {r old} {
             if {$l ne "-" && ![spec::same $l $bv]} { return "its limit [spec::span $olo $ohi $unit] had already changed from the brief's (a limit changes once)" }
         }
     }
-    set f2 [expr {$unit eq "dB" ? 20.0 * log10(2.0) : 2.0}]
-    if {$olo ne "-" && $ohi ne "-" && $unit ne "dB"} {
-        set ow [expr {($ohi - $olo) / 2.0}]; set w [expr {($hi - $lo) / 2.0}]
-        if {abs(($lo + $hi) - ($olo + $ohi)) > 1e-9 * max(abs($olo + $ohi), $ow)} { return "the window [spec::span $lo $hi $unit] moved its centre (was [spec::span $olo $ohi $unit])" }
-        set q [expr {$ow > 0 ? $w / $ow : 1.0}]
-        if {$q < 0.5 - 1e-9 || $q > 2.0 + 1e-9} { return "the window's half-width moved by a factor of [format %.6g [expr {$q >= 1 ? $q : ($q > 0 ? 1.0 / $q : Inf)}]] (2 at most; was [spec::span $olo $ohi $unit])" }
-        return ""
-    }
-    foreach l [list $lo $hi] o [list $olo $ohi] side {min max} {
-        if {$l eq "-"} continue
-        if {$unit eq "dB"} {
-            if {abs($l - $o) > $f2 + 1e-9} { return "$side $l dB is [format %.4g [expr {abs($l - $o)}]] dB from the fixed $o dB (6.0206 dB, a factor of 2, at most)" }
-            continue
-        }
-        if {$o == 0} { if {$l != 0} { return "$side $o cannot be scaled" }; continue }
-        set q [expr {double($l) / $o}]
-        if {$q < 0.5 - 1e-9 || $q > 2.0 + 1e-9} { return "$side $l against the fixed $o: a factor of [expr {$q > 0 ? [format %.6g [expr {$q >= 1 ? $q : 1.0 / $q}]] : "[format %.6g $q], the sign changed"}] (2 at most)" }
-    }
-    return ""
+    return [spec::factor2 $lo $hi $olo $ohi $unit "the fixed [spec::span $olo $ohi $unit]"]
 }
 
 # spec::check_fixed FILE SPEC FFILE FIXLINE MODE -> SPEC with 'fixed' and 'notes' set, and

@@ -114,6 +114,18 @@ if {[selected unmet]} {
         mr::spit $tt "[mr::slurp $tt]sqrt.extra | sqrt_cell | binding | sqrt.err | typ | -3 | 3 | % | - | cell limit: a row nobody listed\n"
         want unmet/manifest/row_unlisted [sh {} $tcl $tc -table-only $tt] 2 "row 'sqrt\\.extra' of the table \\(spec\\.tsv:\\d+\\) stands in no manifest item"
         exec {*}$gitc checkout -q -- spec
+        # the manifest missing or empty; a run folder that is not there; evidence files empty
+        file delete $mf
+        want unmet/manifest/missing [sh {} $tcl $tc -table-only $tt] 2 {spec\.tsv:\d+: the manifest .*manifest\.tsv cannot be read}
+        mr::spit $mf ""
+        want unmet/manifest/empty [sh {} $tcl $tc -table-only $tt] 2 {manifest\.tsv:1: row '\S+' of the table .* stands in no manifest item}
+        exec {*}$gitc checkout -q -- spec
+        want unmet/run_missing [sh {} $tcl $checker [file join $root spec spec.tsv] -run [file join $out No.Such.Run] {*}$meas] 2 {-run '.*No\.Such\.Run': no such run folder}
+        set d [um_evidence $er $out]
+        mr::spit [file join $d signoff.result] ""
+        mr::spit [file join $d faults.result] ""
+        lassign [sh {} $tcl $checker $tab -run $er {*}$meas] rc t
+        result unmet/evidence/empty_files [expr {[um_has $t r1.cell.sqrt] && [um_has $t r1.fault.sqrt.short]}] [um_items $t]
 
         # ---- the release mark: with items unmet, a miss
         mr::spit $tt [string map {"@release 0" "@release 1"} [mr::slurp $tt]]
