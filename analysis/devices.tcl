@@ -6,19 +6,29 @@
 #   vmax: top of the Vgs sweep (3.3 V, the nominal supply: the paper's sweep stopped at 3 V,
 #         "higher gate voltages are not very interesting for low-voltage operation")
 #   vgs_lambda: the fixed gate voltage of the drain sweep (about Vth + 0.5 V)
-#   corners: only these corners (default: the kit's); role plan: a size the design plan uses
-#         (pfet5: the output group at L = 5 um; nfet5: the square-root cell's core unit), fitted
-#         to show how far the W = L = 20 window carries to it
+#   corners: only these corners (default: the kit's)
+#   role drawn: a size the design plan draws, fitted at that size at every corner (narrow-width
+#         and short-length terms of the model change Vth, beta and the window: issue 15): pout the
+#         output PMOS, its copies and the multiplier's output mirror (W = 7.5, L = 5), prep the
+#         Io1 replica (twice the output's W/L), nfet5 the square-root cell's core unit
+#   role squarer: the candidate drawn sizes of the multiplier's squarer unit (L = 20, W = 1.0 ..
+#         1.8 um); the plan picks the one whose own fitted window holds the squarers' currents
 namespace eval fit {
     variable devices {
         {kit sky130A name nfet model sky130_fd_pr__nfet_g5v0d10v5 type n w 20 l 20 vmax 3.3 vgs_lambda 1.25}
         {kit sky130A name pfet model sky130_fd_pr__pfet_g5v0d10v5 type p w 20 l 20 vmax 3.3 vgs_lambda 1.4}
-        {kit sky130A name pfet5 model sky130_fd_pr__pfet_g5v0d10v5 type p w 5 l 5 vmax 3.3 vgs_lambda 1.4 corners {tt} role plan}
-        {kit sky130A name nfet5 model sky130_fd_pr__nfet_g5v0d10v5 type n w 5 l 20 vmax 3.3 vgs_lambda 1.25 corners {tt} role plan}
+        {kit sky130A name pout model sky130_fd_pr__pfet_g5v0d10v5 type p w 7.5 l 5 vmax 3.3 vgs_lambda 1.4 role drawn}
+        {kit sky130A name prep model sky130_fd_pr__pfet_g5v0d10v5 type p w 15 l 5 vmax 3.3 vgs_lambda 1.4 role drawn}
+        {kit sky130A name nfet5 model sky130_fd_pr__nfet_g5v0d10v5 type n w 5 l 20 vmax 3.3 vgs_lambda 1.25 role drawn}
+        {kit sky130A name sq10 model sky130_fd_pr__nfet_g5v0d10v5 type n w 1.0 l 20 vmax 3.3 vgs_lambda 1.25 role squarer}
+        {kit sky130A name sq12 model sky130_fd_pr__nfet_g5v0d10v5 type n w 1.2 l 20 vmax 3.3 vgs_lambda 1.25 role squarer}
+        {kit sky130A name sq14 model sky130_fd_pr__nfet_g5v0d10v5 type n w 1.4 l 20 vmax 3.3 vgs_lambda 1.25 role squarer}
+        {kit sky130A name sq16 model sky130_fd_pr__nfet_g5v0d10v5 type n w 1.6 l 20 vmax 3.3 vgs_lambda 1.25 role squarer}
+        {kit sky130A name sq18 model sky130_fd_pr__nfet_g5v0d10v5 type n w 1.8 l 20 vmax 3.3 vgs_lambda 1.25 role squarer}
         {kit ihp-sg13g2 name hvn model sg13_hv_nmos type n w 20 l 20 ng 2 vmax 3.3 vgs_lambda 1.05}
         {kit ihp-sg13g2 name hvp model sg13_hv_pmos type p w 20 l 20 ng 2 vmax 3.3 vgs_lambda 1.2}
     }
-    variable corners {sky130A {tt ss ff} ihp-sg13g2 {mos_tt}}
+    variable corners {sky130A {tt ss ff sf fs} ihp-sg13g2 {mos_tt}}
     variable temps {-40 27 125}
 }
 proc fit::kits {} { return [dict keys $fit::corners] }

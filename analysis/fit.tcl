@@ -252,40 +252,55 @@ proc fit::run {rundir} {
             lappend jobs [list $kitname $corner $dir]
         }
     }
+    # one process a kit and corner: ngspice, then this file's -post (the fits of that corner's
+    # sweeps, ~1 s a device and temperature of Tcl) in the same process chain, spread over the
+    # cores; the rows come back in DIR/rows.txt
     set cmds {}
+    set me [file join $mr::root analysis fit.tcl]
     foreach j $jobs {
         lassign $j kitname corner dir
-        lappend cmds [list sh -c "cd '$dir' && PDK=$kitname exec ngspice -b fit.sp > fit.log 2>&1"]
+        file delete -force [file join $dir rows.txt]
+        lappend cmds [list sh -c "cd '$dir' && PDK=$kitname ngspice -b fit.sp > fit.log 2>&1 && exec '[info nameofexecutable]' '$me' -post $kitname $corner '$dir' > post.log 2>&1"]
     }
     set rcs [mr::pool $cmds]
     set rows {}
     foreach j $jobs rc $rcs {
         lassign $j kitname corner dir
-        if {$rc != 0} { error "fit::run: ngspice failed for $kitname $corner (exit $rc): see [file join $dir fit.log]" }
-        foreach dev [fit::devs $kitname $corner] {
-            set n [dict get $dev name]
-            foreach t [fit::temps] {
-                set tt [string map {- m} $t]
-                lassign [fit::read [file join $dir ${n}_${tt}_id.txt]] vs is
-                set r [fit::square $vs $is]
-                set vth [dict get $r vth]; set beta [dict get $r beta]
-                # body effect: Vth at Vsb = 0.25, 0.5, 1.0 V; gamma from the 0 and 1 V points
-                # with 2 phi_F = 0.7 V: dVth = gamma (sqrt(2phiF + Vsb) - sqrt(2phiF))
-                set dv {}
-                foreach vsb {0.25 0.5 1.0} {
-                    lassign [fit::read [file join $dir ${n}_${tt}_vsb[string map {. p} $vsb].txt]] bv bi
-                    lappend dv [expr {[fit::vth_body $bv $bi $beta [dict get $r ilo] [dict get $r ihi]] - $vth}]
-                }
-                set gamma [expr {[lindex $dv 2] / (sqrt(1.7) - sqrt(0.7))}]
-                set lam [fit::lambda [file join $dir ${n}_${tt}_lambda.txt]]
-                lappend rows [dict create kit $kitname dev $n model [dict get $dev model] \
-                    type [dict get $dev type] w [dict get $dev w] l [dict get $dev l] \
-                    corner $corner temp $t vth $vth beta $beta \
-                    ilo [dict get $r ilo] ihi [dict get $r ihi] vlo [dict get $r vlo] \
-                    vhi [dict get $r vhi] decades [dict get $r decades] open [dict get $r open] \
-                    dvth025 [lindex $dv 0] dvth05 [lindex $dv 1] dvth1 [lindex $dv 2] \
-                    gamma $gamma lambda $lam]
+        if {$rc != 0} { error "fit::run: ngspice or the fits failed for $kitname $corner (exit $rc): see [file join $dir fit.log] and post.log" }
+        if {[catch {mr::slurp [file join $dir rows.txt]} got] || ![llength $got]} {
+            error "fit::run: no fits from $kitname $corner: see [file join $dir post.log]"
+        }
+        lappend rows {*}$got
+    }
+    return $rows
+}
+
+# fit::post KIT CORNER DIR -> the rows of one kit and corner from its sweeps in DIR
+proc fit::post {kitname corner dir} {
+    set rows {}
+    foreach dev [fit::devs $kitname $corner] {
+        set n [dict get $dev name]
+        foreach t [fit::temps] {
+            set tt [string map {- m} $t]
+            lassign [fit::read [file join $dir ${n}_${tt}_id.txt]] vs is
+            set r [fit::square $vs $is]
+            set vth [dict get $r vth]; set beta [dict get $r beta]
+            # body effect: Vth at Vsb = 0.25, 0.5, 1.0 V; gamma from the 0 and 1 V points
+            # with 2 phi_F = 0.7 V: dVth = gamma (sqrt(2phiF + Vsb) - sqrt(2phiF))
+            set dv {}
+            foreach vsb {0.25 0.5 1.0} {
+                lassign [fit::read [file join $dir ${n}_${tt}_vsb[string map {. p} $vsb].txt]] bv bi
+                lappend dv [expr {[fit::vth_body $bv $bi $beta [dict get $r ilo] [dict get $r ihi]] - $vth}]
             }
+            set gamma [expr {[lindex $dv 2] / (sqrt(1.7) - sqrt(0.7))}]
+            set lam [fit::lambda [file join $dir ${n}_${tt}_lambda.txt]]
+            lappend rows [dict create kit $kitname dev $n model [dict get $dev model] \
+                type [dict get $dev type] w [dict get $dev w] l [dict get $dev l] \
+                corner $corner temp $t vth $vth beta $beta \
+                ilo [dict get $r ilo] ihi [dict get $r ihi] vlo [dict get $r vlo] \
+                vhi [dict get $r vhi] decades [dict get $r decades] open [dict get $r open] \
+                dvth025 [lindex $dv 0] dvth05 [lindex $dv 1] dvth1 [lindex $dv 2] \
+                gamma $gamma lambda $lam]
         }
     }
     return $rows
@@ -336,6 +351,13 @@ proc fit::get {rows dev corner temp} {
     error "fit::get: no fit of $dev at $corner $temp C"
 }
 
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]] && [lindex $argv 0] eq "-post"} {
+    # the fits of one kit and corner (fit::run's worker): DIR/rows.txt
+    lassign $argv - kitname corner dir
+    if {[catch {fit::post $kitname $corner $dir} rows]} { puts stderr "error: $rows"; exit 4 }
+    mr::spit [file join $dir rows.txt] $rows
+    exit 0
+}
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     array set opt [list -out [file join $mr::root build analysis] -tsv ""]
     foreach {k v} $argv {

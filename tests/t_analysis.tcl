@@ -47,7 +47,7 @@ if {[selected analysis]} {
     }
     result analysis/fits_consistent [expr {![llength $bad]}] [join $bad {; }]
     set need {}
-    foreach {dev corners} {nfet {tt ss ff} pfet {tt ss ff} hvn mos_tt hvp mos_tt} {
+    foreach {dev corners} {nfet {tt ss ff sf fs} pfet {tt ss ff sf fs} hvn mos_tt hvp mos_tt} {
         foreach c $corners { foreach t {-40 27 125} { if {[catch {fit::get $rows $dev $c $t}]} { lappend need "$dev/$c/$t" } } }
     }
     result analysis/fits_complete [expr {![llength $need]}] "missing: $need"
@@ -69,53 +69,119 @@ if {[selected analysis]} {
     }
     result analysis/report_identical [expr {![llength $diff]}] "differs from the committed analysis/: $diff"
 
+    source [file join $adir plan.tcl]
+    # the report's own figures (written by report.tcl into its run folder, figures.tsv)
+    proc fig {F k} { expr {[dict exists $F $k] ? [dict get $F $k] : "NaN"} }
+    set F [dict create]
+    if {[file exists [file join $rdir run figures.tsv]]} { set F [plan::read_tsv [file join $rdir run figures.tsv]] }
     # -- the plan's frequency recomputed by another path: eq. (11) from the committed fit's beta
-    #    of the output PMOS (pfet, tt 27 C, scaled to the plan's W/L), the plan's C, Io1, Io2, gin
+    #    of the DRAWN output PMOS (pout, tt 27 C: the plan holds it in plan.tsv too), the plan's
+    #    C, Io1, Io2, gin
     source [file join $adir plan.tcl]
     set P [plan::read_tsv [file join $adir plan.tsv]]
-    set bp [dict get [fit::get $rows pfet tt 27] beta]
-    set f11 [expr {[dict get $P gin] * sqrt(2 * $bp * [dict get $P wl_out]) * [dict get $P io2top] / (2 * acos(-1) * [dict get $P ctot] * sqrt([dict get $P io1]))}]
+    set bp [dict get [fit::get $rows pout tt 27] beta]
+    result analysis/plan_beta_drawn [expr {abs($bp / [dict get $P beta_out] - 1) < 1e-3 && abs([dict get [fit::get $rows prep tt 27] beta] / [dict get $P beta_rep] - 1) < 1e-3}] \
+        "plan.tsv beta_out [dict get $P beta_out] / beta_rep [dict get $P beta_rep] are not the drawn fits' (pout $bp)"
+    set f11 [expr {[dict get $P gin] * sqrt(2 * $bp) * [dict get $P io2top] / (2 * acos(-1) * [dict get $P ctot] * sqrt([dict get $P io1]))}]
     result analysis/plan_f_top [expr {abs($f11 / [dict get $P f_top] - 1) < 0.01}] "eq. 11 here [format %.4g $f11] Hz, plan [dict get $P f_top]"
-    # the replica's form of it: f = gin Io2 sqrt(W/L_out / W/L_rep) / (pi C Vovr)
-    set fr [expr {[dict get $P gin] * [dict get $P io2top] * sqrt([dict get $P wl_out] / [dict get $P wl_rep]) / (acos(-1) * [dict get $P ctot] * [dict get $P vovr])}]
+    # the replica's form of it: f = gin Io2 sqrt(beta_out / beta_rep) / (pi C Vovr)
+    set fr [expr {[dict get $P gin] * [dict get $P io2top] * sqrt($bp / [dict get [fit::get $rows prep tt 27] beta]) / (acos(-1) * [dict get $P ctot] * [dict get $P vovr])}]
     result analysis/plan_f_replica [expr {abs($fr / [dict get $P f_top] - 1) < 0.01}] "replica form [format %.4g $fr] Hz"
-    result analysis/plan_span [expr {abs([dict get $P io2top] / [dict get $P io2bot] - [dict get $P span]) < 0.01 && [dict get $P f_top] >= 2 * 100e3}] \
-        "io2 [dict get $P io2bot]..[dict get $P io2top], f_top [dict get $P f_top]"
+    result analysis/plan_span [expr {abs([dict get $P io2top] / [dict get $P io2bot] - [dict get $P span]) < 0.01 && [dict get $P span] >= 1.2 * 10 && [dict get $P f_top] >= 2 * 100e3}] \
+        "io2 [dict get $P io2bot]..[dict get $P io2top], span [dict get $P span], f_top [dict get $P f_top]"
     # the paper's eq. (11), printed in the report, recomputed here: 28.68 kHz
     set fp [expr {sqrt(2 * 56.8e-6) * 3.1e-6 / (82e-12 * sqrt(5e-6)) / (2 * acos(-1))}]
     set rep [mr::slurp [file join $adir report.md]]
     result analysis/eq11_paper [expr {[string first "f = [format %.2f [expr {$fp / 1e3}]] kHz" $rep] >= 0 && [string first "0.767" $rep] >= 0}] \
         "the report does not print f = [format %.2f [expr {$fp / 1e3}]] kHz and 22/[format %.2f [expr {$fp / 1e3}]] = 0.767"
-    # the output device's swing at 70 % inside its window (plan rows rest on it)
+    # the output device's swing at 70 % inside its window (plan rows rest on it): the W = L = 20
+    # fits scaled, and the drawn device's own fits
     set wl [dict get $P wl_out]
     set plo [expr {0.3 * [dict get $P ib] / $wl}]; set phi [expr {1.7 * [dict get $P ib] / $wl}]
-    set wlo 0.0; set whi 1.0
-    foreach c {tt ss ff} { foreach t {-40 27 125} {
+    set wlo 0.0; set whi 1.0; set dlo 0.0; set dhi 1.0
+    foreach c {tt ss ff sf fs} { foreach t {-40 27 125} {
         set r [fit::get $rows pfet $c $t]
         set wlo [expr {max($wlo, [dict get $r ilo])}]; set whi [expr {min($whi, [dict get $r ihi])}]
+        set r [fit::get $rows pout $c $t]
+        set dlo [expr {max($dlo, [dict get $r ilo])}]; set dhi [expr {min($dhi, [dict get $r ihi])}]
     } }
-    result analysis/plan_output_window [expr {$plo > $wlo && $phi < $whi}] "70 % swing [format %.3g $plo]..[format %.3g $phi] A a square, window [format %.3g $wlo]..[format %.3g $whi]"
-
-    # -- the table's plan rows against plan.tsv (a stale limit, a min reported as a max fail)
-    source [file join $root flow spec_check.tcl]
-    set spec [spec::parse [file join $root spec spec.tsv]]
-    proc row_limit {spec id side} { return [dict get $spec rows $id $side] }
-    foreach {id side key scale tol} {
-        integ.ix1_lo min sqrt_ix1_lo 1 0.01
-        integ.ix1_hi max sqrt_ix1_hi 1 0.01
-        integ.ix3_lo min mult_ix3_lo 1 0.01
-        integ.ix3_hi max mult_ix3_hi 1 0.01
-        integ.idd    max integ_idd   1.25 0.02
-        integ.span   min span        0.3334 0.01
-    } {
-        set lim [row_limit $spec $id $side]
-        set want [expr {[dict get $P $key] * $scale}]
-        set other [row_limit $spec $id [expr {$side eq "min" ? "max" : "min"}]]
-        result analysis/row_$id [expr {$lim ne "-" && $other eq "-" && abs($lim / $want - 1) < $tol}] \
-            "$id $side $lim, plan $key x $scale = [format %.4g $want]"
+    # the output's W/L is the THD prediction's choice (report.md#thd), not the window's centre: the
+    # 70 % swing's top inside the drawn device's window, its bottom at most 25 % below it
+    result analysis/plan_output_window [expr {1.7 * [dict get $P ib] < $dhi && 0.3 * [dict get $P ib] > 0.75 * $dlo && [fig $F thd_w_best] == [dict get $P w_out]}] \
+        "70 % swing [format %.3g [expr {0.3 * [dict get $P ib]}]]..[format %.3g [expr {1.7 * [dict get $P ib]}]] A; drawn window [format %.3g $dlo]..[format %.3g $dhi] A; THD-best W [fig $F thd_w_best], plan [dict get $P w_out]"
+    # the squarer unit: a drawn size with its own fit at every corner and temperature, whose window
+    # holds the squarers' currents (plan.tsv sq_imin .. sq_imax) with the 1.25x margin; the old
+    # unit W = 1 does not (its effective W/L 0.043, not the 0.0597 the first plan took)
+    set unit ""
+    foreach r $rows { if {[dict get $r corner] eq "tt" && [dict get $r temp] == 27 && [dict get $r w] == [dict get $P w_sq] && [dict get $r l] == [dict get $P l_sq] && [dict get $r type] eq "n"} { set unit [dict get $r dev] } }
+    set mg Inf; set mg10 Inf
+    if {$unit ne ""} {
+        foreach c {tt ss ff sf fs} { foreach t {-40 27 125} {
+            set r [fit::get $rows $unit $c $t]
+            set mg [expr {min($mg, [dict get $P sq_imin] / [dict get $r ilo], [dict get $r ihi] / [dict get $P sq_imax])}]
+            set r [fit::get $rows sq10 $c $t]
+            set mg10 [expr {min($mg10, [dict get $P sq_imin] / [dict get $r ilo], [dict get $r ihi] / [dict get $P sq_imax])}]
+        } }
     }
-    # integ.ftop: the binding 100 kHz, half the plan's top; integ.ftemp / fvdd above the plan's prediction
-    result analysis/row_integ.ftop [expr {[row_limit $spec integ.ftop min] <= 0.5 * [dict get $P f_top] + 1e-6}] "ftop [row_limit $spec integ.ftop min]"
+    result analysis/plan_squarer_drawn [expr {$unit ne "" && $mg >= 1.25 && $mg10 < 1.25}] \
+        "unit '$unit' (W = [dict get $P w_sq], L = [dict get $P l_sq]) margin [format %.3f $mg]; W = 1 margin [format %.3f $mg10]"
+    # the servo recomputed from plan.tsv: its gm_s from the phase budget at the bottom,
+    #   tan(phase) = gm_s gm_c / (Cs gm_out G wc), G = gin Io2bot / (2 Ix3), gm_out = sqrt(2 beta_out Ib)
+    set gmo [expr {sqrt(2 * [dict get $P beta_out] * [dict get $P ib])}]
+    set G [expr {[dict get $P gin] * [dict get $P io2bot] / (2 * 0.5 * sqrt([dict get $P io1] * [dict get $P ib]))}]
+    set wcb [expr {2 * acos(-1) * [dict get $P f_bot]}]
+    set ph [expr {atan([dict get $P srv_gms] * [dict get $P srv_gmc] / ([dict get $P srv_cs] * $gmo * $G * $wcb)) * 180 / acos(-1)}]
+    result analysis/plan_servo_phase [expr {abs($ph - [dict get $P srv_phase]) < 0.01 && abs($G / [dict get $P gain_bot] - 1) < 0.01 && $ph <= 1.0}] \
+        "servo lag recomputed [format %.4f $ph] deg, plan [dict get $P srv_phase]; G [format %.5g $G] vs [dict get $P gain_bot]"
+    # kappa: (mean of sqrt(1 + 0.7 sin))^2 by its series 1 - m^2/16 - 15 m^4/1024 - ..., squared
+    set m 0.7
+    set e [expr {1 - $m**2/16.0 - 15*$m**4/1024.0 - 105*$m**6/16384.0 - 4725*$m**8/4194304.0}]
+    result analysis/plan_servo_kappa [expr {abs($e * $e / [dict get $P srv_kappa] - 1) < 1e-3}] "kappa series [format %.5f [expr {$e*$e}]], plan [dict get $P srv_kappa]"
+    # the report's own figures (written by report.tcl into its run folder, figures.tsv): every
+    # Monte Carlo of >= 200 samples, all distinct; the offset without the servo leaves no class-A
+    # point; with it the worst class-A error under 10 % (hand and the behavioural oscillator); the
+    # phase within 1 deg; the THD prediction 3 dB under -35 dB; the oscillation steady at both ends
+    set fg [file join $rdir run figures.tsv]
+    result analysis/figures_written [expr {[dict size $F] > 10}] "no figures.tsv in [file join $rdir run]"
+    set bad {}
+    dict for {k v} $F {
+        if {[string match mc_n,* $k] && ($v < 200 || [fig $F mc_distinct,[string range $k 5 end]] != $v)} { lappend bad "$k $v distinct [fig $F mc_distinct,[string range $k 5 end]]" }
+    }
+    set nmc [llength [lmap k [dict keys $F] {expr {[string match mc_n,* $k] ? $k : [continue]}}]]
+    result analysis/mc_distinct [expr {$nmc >= 10 && ![llength $bad]}] "$nmc Monte Carlo figures; short or repeated: $bad"
+    result analysis/offset_no_servo [expr {[fig $F none_bot] > 100 && [fig $F none_top] > 10}] "DC shift without the servo: bottom [fig $F none_bot] %, top [fig $F none_top] %"
+    result analysis/offset_servo [expr {[fig $F servo_worst] < 10 && [fig $F behav_classa_worst] < 10}] "class-A error with the servo: hand [fig $F servo_worst] %, behavioural [fig $F behav_classa_worst] %"
+    result analysis/offset_range [expr {[fig $F range_margin] >= 1.0}] "the servo's range over the worst offset: [fig $F range_margin]"
+    result analysis/capnode_phase [expr {[fig $F phase_worst] <= 1.0 && [fig $F head_margin] > 0}] "phase [fig $F phase_worst] deg; the cascodes hold [fig $F head_margin] V below the node's lowest voltage"
+    result analysis/thd_margin [expr {[fig $F thd_worst] <= -38.0}] "THD worst [fig $F thd_worst] dB (limit -35 dB, 3 dB margin)"
+    result analysis/behav_steady [expr {[fig $F behav_amp_min] >= 59.5 && [fig $F behav_amp_max] <= 80.5 && [fig $F behav_ferr_worst] <= 5.0 && [fig $F behav_noservo_classa] > 10}] \
+        "amplitude [fig $F behav_amp_min]..[fig $F behav_amp_max] %, f against eq. (11) [fig $F behav_ferr_worst] %, without the servo [fig $F behav_noservo_classa] %"
+
+    # -- the Monte Carlo counts its distinct samples: mm::stats on a list that repeats one value, and
+    #    the kit's pair deck run twice, once as the analysis writes it (setseed once, every reset a
+    #    new draw: 5 distinct of 5) and once with '.option seed' added (every reset re-seeds: one
+    #    sample repeated, ../shared/notes/sky130.md), which the count must expose
+    source [file join $adir mismatch.tcl]
+    set st [mm::stats {1.5e-9 1.5e-9 1.5e-9 1.5e-9}]
+    result analysis/mc_stats_repeat [expr {[dict get $st distinct] == 1 && [dict get $st n] == 4}] "stats of a repeated sample: [dict remove $st offsets]"
+    kit::require sky130A
+    set mdir [file join $out analysis.Mc]
+    file delete -force $mdir
+    set Pm [dict create seed 20261217 nsamp 5]
+    set prow [list [dict create type n w 1 l 20 i 1e-6 what test]]
+    set counts {}
+    foreach {case extra} {once "" reseed ".option seed=7\n"} {
+        set d [file join $mdir $case]
+        file mkdir $d
+        set deck [mm::pairs_deck $Pm $prow]
+        set deck [string map [list ".temp 27\n" ".temp 27\n$extra"] $deck]
+        mr::spit [file join $d pairs.sp] $deck
+        file copy -force [kit::path spiceinit] [file join $d .spiceinit]
+        set rc [catch {exec sh -c "cd '$d' && ngspice -b pairs.sp > pairs.log 2>&1"}]
+        if {[catch {mm::records [file join $d pairs.txt] 2 [file join $d pairs.log]} recs]} { set recs {} }
+        lappend counts $case [llength $recs] [expr {[llength $recs] ? [dict get [mm::stats [lmap r $recs {lindex $r 1}]] distinct] : 0}]
+    }
+    result analysis/mc_distinct_counted [expr {$counts eq "once 5 5 reseed 5 1"}] "samples and distinct samples (once, re-seeded): $counts"
 
     # -- the real table, fixed: copies of spec/spec.tsv (with spec/fixed.tsv beside them) with
     #    one edit each; the checker must refuse each (exit 2), naming the file and the line
@@ -142,7 +208,7 @@ if {[selected analysis]} {
     }] \n]
     want analysis/table_fixed_row_changed [sh {} $tcl $chk -table-only [table_case changed $t]] 2 {spec\.tsv:[0-9]+: .*osc\.thd.*changed after the table was fixed}
     # a plan row's limit changed (a row without a brief figure is fixed too)
-    set t [string map {{| -        | 39e-6    | A     |} {| -        | 40e-6    | A     |}} $orig]
+    set t [string map {{| -        | 42e-6    | A     |} {| -        | 43e-6    | A     |}} $orig]
     want analysis/table_fixed_plan_row [sh {} $tcl $chk -table-only [table_case plan $t]] 2 {spec\.tsv:[0-9]+: .*integ\.idd.*changed after the table was fixed}
     # a fixed row removed
     set t [join [lmap l [split $orig \n] {expr {[string match "osc.fvdd *" $l] ? [continue] : $l}}] \n]

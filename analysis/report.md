@@ -14,12 +14,23 @@ The fit is the paper's (section 2, Fig. 4 text): Id = beta/2 (Vgs - Vth)^2, with
 | --- | --: | --: | --: | --: | --: | --: | --: |
 | sky130A sky130_fd_pr__nfet_g5v0d10v5 W=20 L=20 | 0.762 | 84.23 | 1.34 .. 159 uA | 2.07 | 0.940 .. 2.715 | 164 | 0.20 |
 | sky130A sky130_fd_pr__pfet_g5v0d10v5 W=20 L=20 | 1.003 | 31.80 | 0.372 .. 4.63 uA | 1.09 | 1.155 .. 1.545 | 153 | 1.36 |
-| sky130A sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 | 0.990 | 32.26 | 0.367 .. 4.75 uA | 1.11 | 1.140 .. 1.535 | 152 | 1.24 |
-| sky130A sky130_fd_pr__nfet_g5v0d10v5 W=5 L=20 | 0.767 | 85.22 | 0.341 .. 30.8 uA | 1.96 | 0.945 .. 2.475 | 168 | 0.18 |
 | ihp-sg13g2 sg13_hv_nmos W=20 L=20 | 0.621 | 109.86 | 12 .. 233 uA | 1.29 | 1.085 .. 2.690 | 147 | 0.59 |
 | ihp-sg13g2 sg13_hv_pmos W=20 L=20 | 0.639 | 24.67 | 0.817 .. 29 uA | 1.55 | 0.895 .. 2.180 | 228 | 0.09 |
 
-(pfet W=L=5 and nfet W=5 L=20 are sizes the plan uses. The pfet at L = 5: beta 32.26 uA/V^2 against 31.80, window 0.367 .. 4.75 uA against 0.372 .. 4.63: the output group may be drawn at L = 5 um with the L = 20 window, at a sixteenth of the gate area. The nfet at W = 5: beta 85.22 uA/V^2 a square against 84.23, +1.2 %.)
+### At the drawn sizes {#drawn}
+
+The plan draws its devices at other sizes than W = L = 20 um, and the model's narrow-width and short-channel terms move Vth, beta and the window (the review of issue 15: an nfet W = 1, L = 20 behaves as W/L = 0.042, not 0.05). Each drawn device is fitted at its own W and L, at every corner and temperature (analysis/devices.tcl, role drawn and squarer); the plan holds its currents to these fits. Effective W/L: the drawn device's beta over the W = L = 20 device's beta per square, at tt 27 C.
+
+| device | W | L | drawn W/L | effective W/L | eff./drawn | Vth/V (vs W=L=20) | 1 % window/uA | window per eff. square/uA | what it is |
+| --- | --: | --: | --: | --: | --: | --: | --: | --: | --- |
+| pout | 7.5 | 5 | 1.5000 | 1.5535 | 1.036 | 0.998 (-5 mV) | 0.574 .. 7.18 | 0.369 .. 4.62 | output PMOS, its copies, the multiplier's output mirror |
+| prep | 15 | 5 | 3.0000 | 3.1071 | 1.036 | 1.000 (-3 mV) | 1.13 .. 14.6 | 0.363 .. 4.69 | Io1 replica (2x the output's W/L) |
+| nfet5 | 5 | 20 | 0.2500 | 0.2529 | 1.012 | 0.767 (+4 mV) | 0.341 .. 30.8 | 1.35 .. 122 | square-root cell core unit |
+| sq10 | 1.0 | 20 | 0.0500 | 0.0430 | 0.860 | 0.773 (+10 mV) | 0.071 .. 11.5 | 1.65 .. 268 | squarer unit (the plan before the review) |
+| sq12 | 1.2 | 20 | 0.0600 | 0.0532 | 0.886 | 0.772 (+9 mV) | 0.0845 .. 14.2 | 1.59 .. 267 | squarer unit candidate |
+| sq14 | 1.4 | 20 | 0.0700 | 0.0633 | 0.904 | 0.771 (+8 mV) | 0.0965 .. 16.9 | 1.53 .. 267 | squarer unit candidate |
+| sq16 | 1.6 | 20 | 0.0800 | 0.0734 | 0.917 | 0.770 (+7 mV) | 0.113 .. 19.2 | 1.53 .. 262 | squarer unit candidate |
+| sq18 | 1.8 | 20 | 0.0900 | 0.0836 | 0.929 | 0.769 (+7 mV) | 0.122 .. 20.8 | 1.47 .. 248 | squarer unit candidate |
 
 ### Every corner and temperature
 
@@ -43,6 +54,18 @@ The fit is the paper's (section 2, Fig. 4 text): Id = beta/2 (Vgs - Vth)^2, with
 | sky130_fd_pr__pfet_g5v0d10v5 | ff | -40 | 1.079 | 41.48 | 0.387 .. 8.05 | 1.32 |
 | sky130_fd_pr__pfet_g5v0d10v5 | ff | 27 | 0.963 | 32.24 | 0.377 .. 4.69 | 1.10 |
 | sky130_fd_pr__pfet_g5v0d10v5 | ff | 125 | 0.800 | 24.61 | 0.426 .. 4.1 | 0.98 |
+| sky130_fd_pr__nfet_g5v0d10v5 | sf | -40 | 0.819 | 130.05 | 1.39 .. 267 | 2.28 |
+| sky130_fd_pr__nfet_g5v0d10v5 | sf | 27 | 0.721 | 84.61 | 1.36 .. 168 | 2.09 |
+| sky130_fd_pr__nfet_g5v0d10v5 | sf | 125 | 0.576 | 51.69 | 1.25 .. 72.6 | 1.76 |
+| sky130_fd_pr__pfet_g5v0d10v5 | sf | -40 | 1.199 | 40.12 | 0.374 .. 7.29 | 1.29 |
+| sky130_fd_pr__pfet_g5v0d10v5 | sf | 27 | 1.082 | 30.98 | 0.365 .. 4.86 | 1.12 |
+| sky130_fd_pr__pfet_g5v0d10v5 | sf | 125 | 0.920 | 23.76 | 0.411 .. 4.1 | 1.00 |
+| sky130_fd_pr__nfet_g5v0d10v5 | fs | -40 | 0.901 | 129.02 | 1.35 .. 232 | 2.23 |
+| sky130_fd_pr__nfet_g5v0d10v5 | fs | 27 | 0.803 | 83.84 | 1.32 .. 151 | 2.06 |
+| sky130_fd_pr__nfet_g5v0d10v5 | fs | 125 | 0.658 | 51.01 | 1.21 .. 72.7 | 1.78 |
+| sky130_fd_pr__pfet_g5v0d10v5 | fs | -40 | 1.039 | 41.87 | 0.389 .. 7.99 | 1.31 |
+| sky130_fd_pr__pfet_g5v0d10v5 | fs | 27 | 0.924 | 32.76 | 0.403 .. 4.24 | 1.02 |
+| sky130_fd_pr__pfet_g5v0d10v5 | fs | 125 | 0.760 | 24.79 | 0.429 .. 4.2 | 0.99 |
 | sg13_hv_nmos | mos_tt | -40 | 0.720 | 159.87 | 22.6 .. 347 | 1.19 |
 | sg13_hv_nmos | mos_tt | 27 | 0.621 | 109.86 | 12 .. 233 | 1.29 |
 | sg13_hv_nmos | mos_tt | 125 | 0.486 | 67.79 | 6.75 .. 156 | 1.36 |
@@ -78,28 +101,247 @@ wc = sqrt(2 beta) Io2 / (C sqrt(Io1)) with the paper's beta = 56.8 uA/V^2, Io1 =
 
 3. **The mirrors.** f ~ Io2 / sqrt(Io1): an Io2 delivered a fraction e2 low lowers f by e2, an Io1 a fraction e1 high by e1/2. The paper's mirrors ran in moderate inversion "to gain voltage room", where gm/Id ~ 15-25 /V: a 5-10 mV threshold offset is 8-25 % of current. Channel-length modulation adds lambda x Vds difference (here: pfet 1.4 %/V at L = 20). So the mirrors can plausibly move f by 10 % either way, but to account for -23 % alone Io2 would have to be 23 % low (or Io1 70 % high). Together with the beta question this is why the plan (section 3) puts the output device's own fitted beta into eq. (11), derives Io1 from a replica of that device, and holds the computed f0 against the simulated one as a row of its own (within 5 %).
 
-## 3. The design plan for SKY130 {#plan}
+## 3. The design plan for SKY130, revised for mismatch (issue 15) {#plan}
 
-Notation: Ib the class-A bias of the output PMOS, Iout = Ib + A sin(wt), A = m Ib; Io1 the square-root cell's second input; Io2 the tuning current; Ix3 = 1/2 sqrt(Io1 Iout) the divider input; gin the gain of the mirror that brings the other integrator's swing into the multiplier (Ix1 = gin A cos wt). Then wc = gin sqrt(2 beta_out) Io2 / (C sqrt(Io1)); with Io1 from a replica of W/L_rep at the fixed overdrive Vovr: **wc = 2 gin Io2 sqrt(beta_out/beta_rep) / (C Vovr)** -- no beta, no temperature in it.
+Notation: Ib the class-A bias of the output PMOS, Iout = Ib + A sin(wt), A = m Ib; Io1 the square-root cell's second input; Io2 the tuning current; Ix3 = 1/2 sqrt(Io1 Iout) the divider input; gin the gain of the mirror that brings the other integrator's swing into the multiplier (Ix1 = gin A cos wt). Then wc = gin sqrt(2 beta_out) Io2 / (C sqrt(Io1)); with Io1 from a replica of beta_rep at the fixed overdrive Vovr: **wc = 2 gin Io2 sqrt(beta_out/beta_rep) / (C Vovr)** -- no beta, no temperature in it. The multiplier's path from the other integrator's output to this capacitor node has the current gain G = gin Io2 / (2 Ix3): every DC error current Ios at the node is cancelled by the loop with a DC shift Ios / G of the other output (Ix3 ~ Ib/2 at rest). This plan was fixed at the first milestone with the devices at W = L = 20 um scaled to their sizes and no mismatch; the review (issue 15, section [3a](#review)) found its multiplier's offset 18 times its budget. What changed: every drawn device fitted at its own size; gin and Io2 searched together; the span's design value 12:1 instead of 30:1; a DC servo cancels the offset ([3b](#offset)); the multiplier's output cascoded ([3c](#capnode)).
 
 ### The choices
 
-| quantity | value | reason |
-| --- | --: | --- |
-| class-A bias Ib | 2 uA | the supply budget: the oscillator's branches add to 48.0 Ib (table below); 2 uA gives 96 uA, under the binding 150 uA with 1.56x to spare (the aim of 75 uA needs Ib = 1.56 uA, and C shrinks in proportion) |
-| amplitude A | 70 % of Ib (1.4 uA) | the brief; windows checked at the tolerance's top, 80.5 % |
-| output PMOS | W/L = 1.10 (W = 5.5, L = 5) | the 70 % swing Ib (1 +/- 0.7) = 0.6 .. 3.4 uA centred (geometric mean) in the pfet's 1 % window common to tt/ss/ff x -40..125 C, 0.435 .. 4.049 uA at W/L = 1; L = 5 um (the fitted W = L = 5 pfet has the L = 20 window; a sixteenth of the W = L = 20 gate capacitance) |
-| Io1 | 2 uA at tt 27 C (k1 = 1.0 Ib) | Ix1/Ix2 of the square-root cell = Iout/Io1 stays around 1 (0.15 .. 2.4 over the swing and temperature), the middle of the cell's range; Ix3 = 1/2 sqrt(Io1 Iout) ~ Ib/2 |
-| replica | W/L = 2.20 = 2 x the output's, Vovr = 0.239 V | Io1 = beta_rep/2 Vovr^2: at twice the output's W/L the replica's current density (0.91 uA a square) sits inside the window (0.435 .. 4.05 uA a square); Io1 then moves with beta: 1.51 .. 2.61 uA over corners and temperature |
-| gin | 0.50 | the squarers' input |Ix| = gin A + Io2 must stay well inside 4 Ix3; at gin = 1 the top Io2 falls to 0.05 Ib (searched: gin 0.35..1, the product gin Io2top that sets f is largest at 0.5-0.7 and gin = 0.5 costs less current) |
-| Io2 range | 16.7 nA .. 0.500 uA (30:1) | top: the largest Io2 (step 0.01 Ib; feasible 0.58 uA, rounded down to 0.05 Ib) for which one W/L of the squarer devices keeps all their currents, 108 nA .. 2.07 uA, inside the nfet's 1 % window and under the headroom at 2.7 V with a 1.25x margin at both ends, at every corner and temperature, with Io1 at its extremes and the amplitude at 80.5 %; bottom: the 30:1 aim |
-| squarer devices | W/L = 0.0597 (W = 1.0, L = 20) | the geometric middle of the feasible W/L interval 0.0594 .. 0.0600; long L for matching (the offset sets the span's bottom) |
-| C per integrator | 1.177 pF total: MiM 1.016 pF + gates 0.161 pF | for f_top = 200 kHz at Io2top: C = gin Io2 sqrt(beta_out/beta_rep) / (pi f Vovr); the 3 PMOS gates on the node (output, two copies; 1.95 fF/um^2 in saturation, ngspice) count as part of C; cap_mim_m3_1 at 2.03 fF/um^2 is 500 um^2 |
-| Aref | 245 nA | the detector squares both outputs (each a copy of the swing, Iy = Ib/2): (A sin)^2/(8 Iy) + (A cos)^2/(8 Iy) = A^2/(8 Iy), held equal to Aref: A = 0.7 Ib needs Aref = 0.49 Ib^2/(4 Ib) = 0.1225 Ib; Aref and Iy are mirrored from Ib, so A/Ib rests on mirror ratios only (a 2 % ratio error moves A by 1 %) |
+| quantity | value | before (issue 6) | reason |
+| --- | --: | --: | --- |
+| class-A bias Ib | 2 uA | 2 uA | the supply budget: the oscillator's branches add to 50.0 Ib (table below); 2 uA gives 100 uA, under the binding 150 uA with 1.50x to spare |
+| amplitude A | 70 % of Ib (1.4 uA) | 70 % | the brief; windows checked at the tolerance's top, 80.5 % |
+| output PMOS | W = 7.5, L = 5 (W/L 1.50) | W = 5.5, L = 5 (W/L 1.1) | the 70 % swing Ib (1 +/- 0.7) = 0.6 .. 3.4 uA placed where the real device distorts least ([3d](#thd): the THD against W at tt 27 C), not at the geometric centre of the pfet's 1 % window (W/L 1.08); the drawn device's own window 0.663 .. 6.143 uA: margins 0.90x / 1.81x at 70 %; its fitted beta 49.40 uA/V^2 enters eq. (11) |
+| Io1 | 2 uA at tt 27 C (k1 = 1.0 Ib) | 2 uA | Ix1/Ix2 of the square-root cell = Iout/Io1 stays around 1; Ix3 = 1/2 sqrt(Io1 Iout) ~ Ib/2 |
+| replica | W = 15, L = 5 (2 x the output's W/L), Vovr = 0.201 V | Vovr 0.239 V (W = L = 20 fit) | Io1 = beta_rep/2 Vovr^2 with the drawn replica's fitted beta 98.81 uA/V^2; Io1 moves with beta: 1.48 .. 2.68 uA over corners and temperature |
+| gin | 0.55 | 0.50 | searched with Io2 (below) over gin 0.30 .. 0.80: the largest feasible Io2 at each gin is 0.30: 0.54 uA, 0.35: 0.52 uA, 0.40: 0.50 uA, 0.45: 0.48 uA, 0.50: 0.46 uA, 0.55: 0.42 uA, 0.60: 0.38 uA, 0.65: 0.34 uA, 0.70: 0.30 uA, 0.75: 0.26 uA, 0.80: 0.20 uA; the product gin Io2top, the main path's gain G at the top, is largest at gin = 0.55 (0.231 uA) |
+| Io2 range | 33.3 nA .. 0.400 uA (12:1) | 16.7 nA .. 0.5 uA (30:1) | top: the largest Io2 (step 0.01 Ib; feasible 0.42 uA, rounded down to 0.025 Ib) for which a drawn squarer unit holds all the squarers' currents, 144 nA .. 2.02 uA, in its own 1 % window and under the headroom at 2.7 V with a 1.25x margin at both ends, every corner and temperature, Io1 at its extremes, the amplitude at 80.5 %; bottom: the span's design value 12:1 (the binding 10:1 with 1.2x margin; the offset's cost grows as the span squared, [3b](#offset)) |
+| squarer unit | W = 1.4, L = 20 (drawn W/L 0.070, effective 0.0633) | W = 1.0, L = 20 (W/L taken as 0.0597, behaves as 0.043) | the drawn candidate with the largest margin in its own window at Io2top (sq10 0.90, sq12 1.11, sq14 1.31, sq16 1.15, sq18 1.01); L = 20 um keeps the squarers' poles near 10 MHz (a longer L lowers the offset as 1/L but the poles as 1/L^2, [3b](#offset)) |
+| C per integrator | 1.231 pF total: MiM 0.928 pF + gates 0.302 pF | 1.177 pF | for f_top = 200 kHz at Io2top: C = gin Io2 sqrt(beta_out/beta_rep) / (pi f Vovr); the 3 PMOS gates on the node (the output, whose drain feeds the sqrt cell's Ix1 directly, and two copies: the outgoing one and the detector's; 1.95 fF/um^2 in saturation) and the other servo's sense gate (~83 fF in weak inversion) count as part of C; cap_mim_m3_1 at 2.03 fF/um^2 is 457 um^2 |
+| DC servo | Cs = 20 pF, range +-300 nA, gm_c = 300 nS, gm_s = 10.99 nS | none | the offset scheme ([3b](#offset)): holds the other integrator's output mean at Ib; its phase lag at wc at the span's bottom 0.70 deg; the sense pair's tail 14.8 nA with its output divided 20:1 |
+| feedback multiplier | Iy_fb = 443 nA, the squarer unit, its output mirror W = 11, L = 10 | as the main one | Iy_fb: its input gin A at 80.5 % inside 4 Iy_fb u; its output goes to the integrator's input, where its offset damps the integrator by ios_fb / (2 gin Ib) after the servo: a mirror of 4x the output's gate area (it need not match the output device, and its bandwidth matters little: it carries a few % of the signal) keeps that offset low ([3e](#behav)) |
+| amplitude loop | proportional + integral: kp = 0.203, wi = 1195 /s | proportional (the paper) | the integral takes out the feedback multiplier's residual damping (a proportional loop would leave it as an amplitude error); kp damps the loop: natural frequency w_bot/24, damping 0.37 at the bottom (1.3 at the top) |
+| Aref | 245 nA | 245 nA | the detector squares both outputs (each a copy of the swing, Iy = Ib/2): A^2/(8 Iy) = Aref at A = 0.7 Ib: Aref = 0.1225 Ib; Aref and Iy are mirrored from Ib, so A/Ib rests on mirror ratios only |
 
 ### Frequency: eq. (11) at the plan's values
 
-At tt 27 C: Io2top = 0.500 uA gives f_top = **200.0 kHz** (eq. (11) with beta_out = 34.98 uA/V^2 and Io1 = 2 uA: 200.0 kHz), Io2bot = 16.7 nA gives **6.67 kHz**: span 30:1, linear in Io2 by eq. (11). The binding top (>= 100 kHz) then has 2x margin for corners and drift; the binding span (>= 10:1) has 3x. The span's bottom is not set by the square law (the multiplier's currents only shrink with Io2) but by the multiplier's offset: a DC error Ios at the capacitor is cancelled by the loop with a DC shift of the other integrator's input of Ios 2 Ix3 / (gin Io2); to keep that under 10 % of Ib at Io2bot (Ix3 ~ Ib/2), Ios <= 0.83 nA (0.042 % of Ib) at 30:1 and 2.5 nA at 10:1. This is the multiplier's budget for issue 8 (3 sigma).
+At tt 27 C: Io2top = 0.400 uA gives f_top = **200.0 kHz** (eq. (11) with the drawn output's beta_out = 49.40 uA/V^2 and Io1 = 2 uA: 200.0 kHz), Io2bot = 33.3 nA gives **16.67 kHz**: span 12:1, linear in Io2 by eq. (11). The binding top (>= 100 kHz) has 2x margin for corners and drift; the binding span (>= 10:1) 1.2x: the span is the ratio of the two Io2 values the user applies, so its margin is for the linearity at the bottom, not for a process spread. The main path's gain G = gin Io2/(2 Ix3) is 0.1100 at the top and 0.00917 at the bottom: an offset Ios at the node shifts the other output by Ios / G, and 10 % of Ib at the bottom allows only Ios = 1.83 nA ([3a](#review): the multiplier's 3 sigma offset is a hundred times that).
+
+### 3a. The review reproduced: mismatch, narrow width, the capacitor node {#review}
+
+analysis/mismatch.tcl (Tcl driving ngspice, sky130A tt_mm: the kit's mismatch is a Vth draw per device) with fixed seeds: one `setseed 20261217` a process, every `reset` a new draw; each figure below counts its samples and its DISTINCT samples (a deck that re-seeds every pass repeats one sample: ../shared/notes/sky130.md), and the run refuses a count that differs.
+
+**Device pairs** (a 1:1 mirror, Vds = Vgs on both, tt_mm 27 C):
+
+| device | W | L | I/uA | sigma(dI)/nA | sigma(dI/I)/% | samples (distinct) | what |
+| --- | --: | --: | --: | --: | --: | --: | --- |
+| nfet | 1 | 20 | 0.1 | 2.18 | 2.183 | 200 (200) | fixed |
+| nfet | 1 | 20 | 0.5 | 5.22 | 1.043 | 200 (200) | fixed |
+| nfet | 1 | 20 | 1 | 7.51 | 0.751 | 200 (200) | fixed |
+| nfet | 1 | 20 | 2 | 10.50 | 0.525 | 200 (200) | fixed |
+| nfet | 4 | 20 | 1 | 7.23 | 0.723 | 200 (200) | fixed |
+| nfet | 10 | 20 | 1 | 7.43 | 0.743 | 200 (200) | fixed |
+| pfet | 5.5 | 5 | 2 | 39.59 | 1.979 | 200 (200) | fixed |
+| nfet | 1.4 | 20 | 1 | 7.27 | 0.727 | 200 (200) | squarer unit |
+| pfet | 7.5 | 5 | 2 | 43.71 | 2.186 | 200 (200) | output mirror |
+| pfet | 10 | 10 | 0.00739 | 0.25 | 3.350 | 200 (200) | servo pair |
+
+**The multiplier's offset, the plan as fixed** (two up-down squarers of nfet W = 1.0, L = 20 at Iy = 1 uA, y = Io2 = 0.5 uA, x = 0, tt_mm 27 C): the squarers alone (outputs held at 1.8 V) sigma = **15.7 nA** (200 samples, 200 distinct); with the PMOS output mirror (W = 5.5, L = 5) that subtracts them sigma = **39.8 nA**, |mean| + 3 sigma = **130 nA** (200 samples, 200 distinct). The plan's budget (an offset Ios shifts the other output by Ios 2 Ix3 / (gin Io2), 10 % of Ib allowed) was 0.83 nA at 30:1 and 2.50 nA at 10:1: the offset is **52 times** the 10:1 budget; by the same rule the bottom Io2 would have to be 2.60 uA, above the planned top (0.5 uA): at the span's bottom the loop had no class-A operating point.
+
+**Narrow width.** The unit drawn W = 1, L = 20 (sq10 in [the drawn fits](#drawn)) has beta 3.624 uA/V^2: W/L = 0.0430 effective, against 0.05 drawn and the 0.0597 the plan's windows assumed; its own 1 % window holds the plan's squarer currents (108 nA .. 2.07 uA) with a margin of 0.88 (below 1: outside) at the worst corner, not the 1.25 the plan claimed. The revised plan fits every drawn device at its size and picks the squarer unit from fitted candidates.
+
+**The capacitor node, uncascoded** (the multiplier's PMOS mirror output and the other squarer's replicas straight on the node, as the plan was drawn): G = 43.7 nS at tt 27 C 3.3 V (up to 66.5 nS over corners, temperatures, supplies and the node's range), against C wc = 49.3 nS at the old bottom (6.67 kHz, 1.177 pF): the integrator's phase there was 41.6 deg from 90, a Q of 1.1. ([3c](#capnode): cascoded.)
+
+### 3b. The offset: options weighed, the DC servo chosen {#offset}
+
+The revised multiplier (squarer unit W = 1.4, L = 20 at Iy = 1 uA, both outputs through NMOS cascodes, the PMOS mirror W = 7.5, L = 5 as the output device and cascoded: [3c](#capnode)), its offset at x = 0 by Monte Carlo (200 samples, the same devices at each temperature):
+
+| Io2 | T/C | mean/nA | sigma/nA | |mean| + 3 sigma/nA | systematic (tt)/nA | samples (distinct) | budget (10 % of Ib)/nA |
+| --- | --: | --: | --: | --: | --: | --: | --: |
+| bottom 33.3 nA | -40 | -3.7 | 48.4 | 149.0 | -1.0 | 200 (200) | 1.83 |
+| bottom 33.3 nA | 27 | -3.5 | 42.3 | 130.3 | -1.1 | 200 (200) | 1.83 |
+| bottom 33.3 nA | 125 | -3.6 | 36.5 | 113.2 | -1.6 | 200 (200) | 1.83 |
+| top 400 nA | -40 | -12.3 | 48.3 | 157.4 | -9.7 | 200 (200) | 22.00 |
+| top 400 nA | 27 | -14.4 | 42.2 | 141.0 | -12.1 | 200 (200) | 22.00 |
+| top 400 nA | 125 | -20.2 | 36.5 | 129.5 | -18.3 | 200 (200) | 22.00 |
+
+Worst 157 nA against a budget of 1.83 nA at the bottom and 22.0 nA at the top: the offset must be cancelled, at the top too. The options, each with its numbers (DC shift of the class-A point, % of Ib, at 3 sigma and the worst temperature):
+
+| option | DC shift, bottom | DC shift, top | added current | added area | ripple, noise | phase at wc (bottom) | verdict |
+| --- | --: | --: | --: | --: | --- | --- | --- |
+| none (the offset as it is) | 858 | 72 | 0 | 0 | - | 0 | no class-A point: the other output is pushed 858 % of Ib |
+| current levels and longer channels | 10 at L = 1717 um | - | 0 (gin Io2 is already the largest the windows allow: [3](#plan)) | 7367x the squarers' gate area | - | the squarers' pole 5 MHz at L = 20 falls to 0.65 kHz: 90 deg lag at the top | infeasible: the offset falls as 1/L, the bandwidth as 1/L^2 |
+| a trim at 27 C (6-bit current DAC into the node) | 125 | 12.8 | the DAC's ~R | a DAC, fuses or a register | - | 0 | fails over temperature: each sample's offset moves 18 nA (3 sigma) from 27 C to -40 / 125 C |
+| chopping the multiplier at 1 MHz (squarers swapped, output commutated) | 10.9 | 0.91 | a clock: ~5 uA | switches, clock: small | a 45 % of Ib peak-to-peak triangle at f_ch on each output; the swap's settling costs 13 % of the gain | 0 (the settling loss is a gain error) | the charge-injection DC (1 fC a swap) is within budget at the top only; the ripple and the settling loss conflict (both need f_ch, one high, one low) |
+| **a DC servo a capacitor node** (chosen) | 9.0 | 9.0 | 5.1 uA an integrator | Cs 9852 um^2 MiM an integrator | none at wc (a linear path); the correction pair's noise | 0.70 deg lag | **meets 10 %** over the span and temperature |
+
+**The servo.** Integrator i's servo holds the OTHER integrator's output mean at Ib: a weak-inversion PMOS pair (W = 10, L = 10, tail 14.8 nA, its differential output divided 20:1) compares that integrator's capacitor node with Vref, the gate voltage of a replica of the output device at kappa Ib (kappa = 0.9611: the mean gate voltage of a 70 % swing, since the node's voltage goes as sqrt(Iout)); the difference is integrated on Cs = 20 pF; a cascoded transconductor gm_c = R / Vsw = 300 nS (range +-R = 300 nA, 1.91x the worst 3 sigma offset) pulls the correction from integrator i's own node. It adds to the multiplier's path G a parallel path gm_s gm_c / (s Cs gm_out) (gm_s = 10.99 nS, gm_out = 14.06 uS), so the integrator becomes wc (s + ws) / s^2 with ws = gm_s gm_c / (Cs gm_out G): at wc its phase lags by atan(ws / wc), largest at the bottom where G is smallest; the plan gives it 0.70 deg there (ws = 1279 /s, a time constant of 0.78 ms), 1/144 of that at the top. Sign: with both servos, the loop's characteristic equation (s^2 +- j wc (s + ws)) has a DC root at -ws (decays) and the oscillation at +-j(wc) + ws (a growth of ws that the amplitude loop takes out): the correction must act as the main path does at DC (integrator 1's path from the other output is inverted, so is its servo). A servo that held an integrator's OWN output by its own node would give the roots +-j(wc + ws') and +-j ws': an undamped slow mode, the reason it senses the other output. The DC loop gain gm_s ro gm_c / (gm_out G) = 411836 at the bottom (ro = 16094 GOhm, the divider's output at its current).
+
+**What is left** (the class-A point's error, % of Ib, with the Monte Carlo of the sense pair's offset and the reference replica's Vsg mismatch against the output device, 200 samples each, times gm_out at that temperature; the finite loop gain with the worst offset; kappa for an amplitude 10 % off its nominal 70 %):
+
+| T/C | gm_out/uS | sense + reference, 3 sigma | finite loop gain | kappa over the amplitude tolerance | total (worst case sum) |
+| --: | --: | --: | --: | --: | --: |
+| -40 | 16.04 | 8.15 | 0.00 | 0.80 | **8.96** |
+| 27 | 14.06 | 7.15 | 0.00 | 0.45 | **7.60** |
+| 125 | 12.24 | 6.27 | 0.00 | 1.07 | **7.34** |
+
+Worst **9.0 % of Ib** (limit 10 %) at every Io2 of the span: the servo's residue does not depend on Io2 ([3e](#behav) shows it in the oscillator with the offsets at 3 sigma of both signs).
+
+### 3c. The capacitor node: conductance, the phase at wc, the headroom {#capnode}
+
+The multiplier's outputs are cascoded: each squarer's replicas through an NMOS cascode (W = 8, L = 2, gate at 1.85 V), squarer A's into the PMOS mirror diode, the mirror (both sides cascoded alike, the mirror's gate at the input cascode's drain) through a PMOS cascode (W = 40, L = 4, its gate 0.30 V below the mirror's gate: it tracks the PMOS threshold) onto the node, squarer B's onto the node. G = -dIcap/dV from a sweep of the node (x = 0, Io2 = bottom), every corner, temperature and supply; the integrator's phase at wc at the bottom: a lead atan(G / (wc C)) from G and the servo's lag 0.70 deg (C wc = 128.9 nS at 16.67 kHz).
+
+| corner | T/C | VDD/V | the node's range/V | uncascoded G, max/nS | cascoded G, max/nS | phase - 90 deg (G lead .. servo lag) | cascodes hold down to/V |
+| --- | --: | --: | --: | --: | --: | --: | --: |
+| tt | -40 | 2.7 | 1.20 .. 1.50 | 53.9 | 0.287 | -0.57 .. -0.70 | 1.04 |
+| tt | -40 | 3.3 | 1.80 .. 2.10 | 48.5 | 0.223 | -0.60 .. -0.70 | 1.04 |
+| tt | -40 | 3.6 | 2.10 .. 2.40 | 47.8 | 0.223 | -0.60 .. -0.70 | 1.04 |
+| tt | 27 | 2.7 | 1.26 .. 1.60 | 50.4 | 0.367 | -0.54 .. -0.70 | 1.04 |
+| tt | 27 | 3.3 | 1.86 .. 2.20 | 45.3 | 0.267 | -0.58 .. -0.70 | 1.04 |
+| tt | 27 | 3.6 | 2.16 .. 2.50 | 44.7 | 0.266 | -0.58 .. -0.70 | 1.04 |
+| tt | 125 | 2.7 | 1.35 .. 1.75 | 50.2 | 0.593 | -0.44 .. -0.70 | 1.1 |
+| tt | 125 | 3.3 | 1.95 .. 2.35 | 47.1 | 0.488 | -0.48 .. -0.70 | 1.1 |
+| tt | 125 | 3.6 | 2.25 .. 2.65 | 46.4 | 0.485 | -0.48 .. -0.70 | 1.1 |
+| ss | -40 | 2.7 | 1.16 .. 1.46 | 54.6 | 0.317 | -0.56 .. -0.70 | 1.04 |
+| ss | -40 | 3.3 | 1.76 .. 2.06 | 47.9 | 0.225 | -0.60 .. -0.70 | 1.04 |
+| ss | -40 | 3.6 | 2.06 .. 2.36 | 47.1 | 0.223 | -0.60 .. -0.70 | 1.04 |
+| ss | 27 | 2.7 | 1.22 .. 1.56 | 51.2 | 0.421 | -0.51 .. -0.70 | 1.04 |
+| ss | 27 | 3.3 | 1.82 .. 2.16 | 44.6 | 0.271 | -0.58 .. -0.70 | 1.04 |
+| ss | 27 | 3.6 | 2.12 .. 2.46 | 43.9 | 0.267 | -0.58 .. -0.70 | 1.04 |
+| ss | 125 | 2.7 | 1.31 .. 1.71 | 50.8 | 0.703 | -0.39 .. -0.70 | 1.1 |
+| ss | 125 | 3.3 | 1.91 .. 2.31 | 45.8 | 0.476 | -0.49 .. -0.70 | 1.1 |
+| ss | 125 | 3.6 | 2.21 .. 2.61 | 45.1 | 0.468 | -0.49 .. -0.70 | 1.1 |
+| ff | -40 | 2.7 | 1.25 .. 1.54 | 53.4 | 0.264 | -0.58 .. -0.70 | 1.04 |
+| ff | -40 | 3.3 | 1.85 .. 2.14 | 49.2 | 0.224 | -0.60 .. -0.70 | 1.04 |
+| ff | -40 | 3.6 | 2.15 .. 2.44 | 48.6 | 0.225 | -0.60 .. -0.70 | 1.04 |
+| ff | 27 | 2.7 | 1.30 .. 1.64 | 49.8 | 0.329 | -0.55 .. -0.70 | 1.04 |
+| ff | 27 | 3.3 | 1.90 .. 2.24 | 46.1 | 0.268 | -0.58 .. -0.70 | 1.04 |
+| ff | 27 | 3.6 | 2.20 .. 2.54 | 45.5 | 0.269 | -0.58 .. -0.70 | 1.04 |
+| ff | 125 | 2.7 | 1.40 .. 1.79 | 51.4 | 0.561 | -0.45 .. -0.70 | 1.11 |
+| ff | 125 | 3.3 | 2.00 .. 2.39 | 48.5 | 0.516 | -0.47 .. -0.70 | 1.1 |
+| ff | 125 | 3.6 | 2.30 .. 2.69 | 48.0 | 0.517 | -0.47 .. -0.70 | 1.1 |
+| sf | -40 | 2.7 | 1.12 .. 1.42 | 55.4 | 0.318 | -0.56 .. -0.70 | 1.04 |
+| sf | -40 | 3.3 | 1.72 .. 2.02 | 47.5 | 0.208 | -0.61 .. -0.70 | 1.04 |
+| sf | -40 | 3.6 | 2.02 .. 2.32 | 46.7 | 0.205 | -0.61 .. -0.70 | 1.04 |
+| sf | 27 | 2.7 | 1.17 .. 1.52 | 52.4 | 0.430 | -0.51 .. -0.70 | 1.04 |
+| sf | 27 | 3.3 | 1.77 .. 2.12 | 44.2 | 0.243 | -0.59 .. -0.70 | 1.04 |
+| sf | 27 | 3.6 | 2.07 .. 2.42 | 43.4 | 0.238 | -0.59 .. -0.70 | 1.04 |
+| sf | 125 | 2.7 | 1.27 .. 1.67 | 51.7 | 0.686 | -0.39 .. -0.70 | 1.12 |
+| sf | 125 | 3.3 | 1.87 .. 2.27 | 44.9 | 0.414 | -0.52 .. -0.70 | 1.12 |
+| sf | 125 | 3.6 | 2.17 .. 2.57 | 44.1 | 0.406 | -0.52 .. -0.70 | 1.12 |
+| fs | -40 | 2.7 | 1.29 .. 1.58 | 53.1 | 0.288 | -0.57 .. -0.70 | 1.04 |
+| fs | -40 | 3.3 | 1.89 .. 2.18 | 49.7 | 0.245 | -0.59 .. -0.70 | 1.04 |
+| fs | -40 | 3.6 | 2.19 .. 2.48 | 49.1 | 0.254 | -0.59 .. -0.70 | 1.04 |
+| fs | 27 | 2.7 | 1.35 .. 1.68 | 49.5 | 0.367 | -0.54 .. -0.70 | 1.04 |
+| fs | 27 | 3.3 | 1.95 .. 2.28 | 46.8 | 0.303 | -0.57 .. -0.70 | 1.04 |
+| fs | 27 | 3.6 | 2.25 .. 2.58 | 46.2 | 0.313 | -0.56 .. -0.70 | 1.04 |
+| fs | 125 | 2.7 | 1.44 .. 1.83 | 52.6 | 0.679 | -0.40 .. -0.70 | 1.09 |
+| fs | 125 | 3.3 | 2.04 .. 2.43 | 49.9 | 0.618 | -0.43 .. -0.70 | 1.09 |
+| fs | 125 | 3.6 | 2.34 .. 2.73 | 49.4 | 0.630 | -0.42 .. -0.70 | 1.09 |
+
+The phase stays within **0.70 deg** of 90 at the bottom over every corner, temperature, supply and the node's range (requirement: 1 deg); the conductance alone leads by at most 0.31 deg, the servo lags by 0.70 deg (the two partly cancel). Headroom: at each condition the node's range is where the output PMOS puts it over its current (0.3 .. 1.7 Ib and beyond); the cascodes keep G below 2 nS down to 'hold down to', 75 mV below the node's lowest voltage at the tightest condition (sf -40 C 2.7 V). The PMOS cascode's gate must track the mirror (a gate fixed against VDD held only over a +-20 mV window and let the mirror reach triode at sf -40 C); the NMOS cascodes' gate is a fixed 1.85 V; the cell (issue 17) makes both from replica diodes.
+
+### 3d. THD predicted: the real output device, its gates, a 3 sigma copy mismatch {#thd}
+
+analysis/osc.tcl (mode thd): the oscillator in ngspice with each integrator's output PMOS and its two copies the kit's own device (pfet_g5v0d10v5 W = 7.5, L = 5: its real law, and its gates' capacitance on the node with their variation over the swing, beside the MiM's 0.928 pF and the other servo's sense gate), Io1 from a real replica at |Vth(corner, T)| + Vovr; the sqrt cell, the multipliers (eq. 9), the servo and the amplitude loop as equations. The output device's own drain current feeds the sqrt cell (Ix3 = 1/2 sqrt(Io1 Iout): no copy there; a mismatched copy in that place costs ~3 dB, the first run of this deck); the outgoing copy, which makes the other integrator's input, is offset by 0 and +-9.3 mV (3 sigma of an output/copy pair's Vth difference, [3a](#review)). Every corner and temperature at 3.3 V, Io2 at the top (and tt 27 C at the bottom), 70 % amplitude set by the loop; THD from a Fourier integral over an integer number of measured periods after the servo and the amplitude loop settled (not ngspice's own fourier).
+
+| corner | T/C | Io2 | copy mismatch/mV | HD2/dB | HD3/dB | THD/dB | amplitude/% of Ib | class-A/% of Ib | f against the replica law/% |
+| --- | --: | --- | --: | --: | --: | --: | --: | --: | --: |
+| tt | -40 | top | +9.3 | -41.9 | -52.0 | -41.4 | 70.3 | -0.2 | -5.07 |
+| tt | -40 | top | +0.0 | -60.4 | -52.8 | -51.0 | 70.3 | -0.3 | -0.87 |
+| tt | -40 | top | -9.3 | -45.1 | -53.3 | -44.2 | 70.3 | -0.4 | +3.13 |
+| tt | 27 | top | +9.3 | -45.2 | -50.8 | -43.8 | 70.2 | +0.2 | -3.58 |
+| tt | 27 | top | +0.0 | -58.2 | -51.2 | -49.4 | 70.3 | +0.1 | +0.06 |
+| tt | 27 | top | -9.3 | -43.0 | -51.5 | -42.2 | 70.3 | +0.0 | +3.54 |
+| tt | 125 | top | +9.3 | -43.1 | -48.4 | -41.7 | 70.2 | +0.9 | -2.50 |
+| tt | 125 | top | +0.0 | -52.1 | -48.7 | -46.5 | 70.2 | +0.8 | +0.71 |
+| tt | 125 | top | -9.3 | -46.3 | -48.8 | -44.0 | 70.3 | +0.8 | +3.77 |
+| ss | -40 | top | +9.3 | -42.4 | -52.2 | -41.8 | 70.2 | -0.3 | -4.85 |
+| ss | -40 | top | +0.0 | -62.7 | -53.0 | -51.4 | 70.3 | -0.4 | -0.70 |
+| ss | -40 | top | -9.3 | -44.6 | -53.5 | -43.9 | 70.3 | -0.5 | +3.26 |
+| ss | 27 | top | +9.3 | -45.8 | -51.0 | -44.3 | 70.3 | +0.1 | -3.28 |
+| ss | 27 | top | +0.0 | -54.5 | -51.5 | -48.8 | 70.3 | +0.0 | +0.32 |
+| ss | 27 | top | -9.3 | -42.4 | -51.7 | -41.8 | 70.3 | -0.1 | +3.76 |
+| ss | 125 | top | +9.3 | -44.0 | -48.6 | -42.4 | 70.2 | +0.8 | -2.50 |
+| ss | 125 | top | +0.0 | -55.1 | -48.8 | -47.2 | 70.2 | +0.7 | +0.66 |
+| ss | 125 | top | -9.3 | -45.8 | -49.0 | -43.8 | 70.3 | +0.7 | +3.68 |
+| ff | -40 | top | +9.3 | -41.5 | -51.8 | -41.0 | 70.3 | -0.1 | -5.29 |
+| ff | -40 | top | +0.0 | -57.2 | -52.6 | -50.4 | 70.3 | -0.2 | -1.04 |
+| ff | -40 | top | -9.3 | -45.6 | -53.0 | -44.6 | 70.3 | -0.3 | +3.00 |
+| ff | 27 | top | +9.3 | -44.5 | -50.5 | -43.3 | 70.2 | +0.2 | -3.75 |
+| ff | 27 | top | +0.0 | -64.6 | -51.0 | -49.7 | 70.3 | +0.2 | -0.06 |
+| ff | 27 | top | -9.3 | -43.6 | -51.2 | -42.7 | 70.3 | +0.1 | +3.45 |
+| ff | 125 | top | +9.3 | -42.2 | -48.3 | -41.0 | 70.2 | +0.9 | -2.65 |
+| ff | 125 | top | +0.0 | -49.7 | -48.6 | -45.6 | 70.3 | +0.9 | +0.59 |
+| ff | 125 | top | -9.3 | -46.6 | -48.7 | -44.2 | 70.3 | +0.8 | +3.70 |
+| sf | -40 | top | +9.3 | -42.4 | -52.3 | -41.9 | 70.3 | -0.3 | -4.50 |
+| sf | -40 | top | +0.0 | -62.7 | -53.1 | -51.4 | 70.3 | -0.4 | -0.34 |
+| sf | -40 | top | -9.3 | -44.5 | -53.6 | -43.8 | 70.3 | -0.5 | +3.62 |
+| sf | 27 | top | +9.3 | -45.9 | -51.0 | -44.4 | 70.2 | +0.1 | -2.68 |
+| sf | 27 | top | +0.0 | -54.3 | -51.5 | -48.8 | 70.3 | +0.0 | +0.94 |
+| sf | 27 | top | -9.3 | -42.4 | -51.7 | -41.8 | 70.3 | -0.1 | +4.40 |
+| sf | 125 | top | +9.3 | -44.0 | -48.6 | -42.5 | 70.2 | +0.8 | -1.77 |
+| sf | 125 | top | +0.0 | -55.1 | -48.9 | -47.2 | 70.3 | +0.7 | +1.41 |
+| sf | 125 | top | -9.3 | -45.8 | -49.0 | -43.8 | 70.3 | +0.7 | +4.46 |
+| fs | -40 | top | +9.3 | -41.4 | -51.7 | -41.0 | 70.3 | -0.1 | -5.77 |
+| fs | -40 | top | +0.0 | -56.9 | -52.5 | -50.3 | 70.3 | -0.2 | -1.54 |
+| fs | -40 | top | -9.3 | -45.6 | -53.0 | -44.7 | 70.3 | -0.3 | +2.49 |
+| fs | 27 | top | +9.3 | -44.4 | -50.5 | -43.2 | 70.2 | +0.2 | -4.65 |
+| fs | 27 | top | +0.0 | -65.5 | -51.0 | -49.7 | 70.3 | +0.2 | -0.99 |
+| fs | 27 | top | -9.3 | -43.6 | -51.2 | -42.7 | 70.3 | +0.1 | +2.50 |
+| fs | 125 | top | +9.3 | -42.1 | -48.3 | -41.0 | 70.2 | +0.9 | -3.12 |
+| fs | 125 | top | +0.0 | -49.6 | -48.6 | -45.6 | 70.3 | +0.9 | +0.12 |
+| fs | 125 | top | -9.3 | -46.6 | -48.7 | -44.2 | 70.3 | +0.8 | +3.21 |
+| tt | 27 | bottom | +0.0 | -53.9 | -51.3 | -48.6 | 70.2 | +0.1 | +0.07 |
+
+**The output device's W/L.** The same deck at tt 27 C with the output PMOS (and its copies, the replica, the references) drawn at other widths, L = 5 (THD in dB; Io2 at the top):
+
+| W/um | W/L | 27 C: copy +3 sigma | matched | -3 sigma | -40 C, worst of the three | 125 C, worst of the three | worst |
+| --: | --: | --: | --: | --: | --: | --: | --: |
+| 5.5 | 1.10 | -42.0 | -39.5 | -36.6 | -39.5 | -36.3 | -36.3 |
+| 6.5 | 1.30 | -45.4 | -44.0 | -39.2 | -41.8 | -40.4 | -39.2 |
+| **7.5** | 1.50 | -43.8 | -49.4 | -42.2 | -41.4 | -41.7 | -41.4 |
+| 8.5 | 1.70 | -40.5 | -46.9 | -44.5 | -39.2 | -37.7 | -37.7 |
+
+The window's geometric centre (W/L 1.08, the first plan's 1.1) is not where the device distorts least: at W/L ~1.5 the swing's bottom sits in moderate inversion, its top below the strong mobility reduction of this pfet, and the two departures from the square law nearly cancel in the integrator's gain; the plan draws the width whose worst THD at tt is lowest, W = 7.5 (the 70 % swing's bottom then lies 10 % below the drawn device's 1 % window, its top 1.81x inside).
+
+Worst **-41.0 dB** (fs, -40 C, copy +9.3 mV): 6.0 dB of margin to the binding -35 dB (required: 3 dB), 1.0 dB short of the -42 dB stretch.
+
+### 3e. The behavioural proof: two integrators, offsets at 3 sigma, the servo, the amplitude loop {#behav}
+
+analysis/osc.tcl (mode behav): the two-integrator loop in ngspice with the integrator law of eq. (9) (Icap = Io2 Iin / (2 Ix3), Ix3 = 1/2 sqrt(Io1 Iout), the output's square law with the drawn device's fit), each multiplier's output offset at +-3 sigma (141 nA at 27 C; 157 / 130 nA at -40 / 125 C, [3b](#offset)) and the feedback multiplier's at its input (+-50 nA), both signs on each integrator; the capacitor node's worst conductance (0.70 nS); the servo of [3b](#offset) with its sense error at 3 sigma (+-10.2 mV) on the side that adds; the amplitude loop: the detector ((Iout1 - Ib)^2 + (Iout2 - Ib)^2) / (8 Iy), its error against Aref integrated and proportional (kp = 0.203, wi = 1195 /s: natural frequency w_bot/24, damping 0.37 at the bottom) into the feedback multipliers. The feedback multiplier's offset, cancelled at DC by the servo at the node, still damps or boosts each integrator by ios_fb / (2 gin Ib) = 2.3 %: a proportional loop (the paper's) would leave an amplitude error of that over twice its authority gin Aref / (2 Iy_fb) = 0.152 (7 %); the integral takes it out. Start from rest, run until the servo and the amplitude loop settle (counted in periods), measure over the last periods.
+
+| case | Io2 | T/C | offsets (1, 2) | class-A 1/% of Ib | class-A 2/% of Ib | amplitude/% of Ib | f against eq. (11)/% | THD/dB | servo correction/range | settled |
+| --- | --- | --: | --- | --: | --: | --: | --: | --: | --: | --- |
+| io2bot_pp_27 | bottom | 27 | ++ | -6.6 | +7.1 | 69.3 | -0.02 | -42.4 | 0.47 | yes |
+| io2bot_pm_27 | bottom | 27 | +- | +7.1 | +6.8 | 69.4 | -0.03 | -42.1 | 0.47 | yes |
+| io2bot_mp_27 | bottom | 27 | -+ | -6.9 | -6.6 | 69.4 | -0.03 | -41.5 | 0.47 | yes |
+| io2bot_mm_27 | bottom | 27 | -- | +6.8 | -6.9 | 69.3 | -0.02 | -42.7 | 0.47 | yes |
+| io2top_pp_27 | top | 27 | ++ | -6.6 | +7.1 | 69.3 | -0.03 | -42.6 | 0.45 | yes |
+| io2top_pm_27 | top | 27 | +- | +7.1 | +6.8 | 69.4 | -0.04 | -41.6 | 0.45 | yes |
+| io2top_mp_27 | top | 27 | -+ | -6.9 | -6.6 | 69.4 | -0.04 | -42.0 | 0.45 | yes |
+| io2top_mm_27 | top | 27 | -- | +6.8 | -6.9 | 69.4 | -0.03 | -42.4 | 0.45 | yes |
+| io2bot_pp_m40 | bottom | -40 | ++ | -7.6 | +6.3 | 69.3 | -0.03 | -41.6 | 0.52 | yes |
+| io2bot_pm_m40 | bottom | -40 | +- | +6.2 | +5.9 | 69.5 | -0.02 | -43.7 | 0.52 | yes |
+| io2bot_mp_m40 | bottom | -40 | -+ | -8.1 | -7.6 | 69.1 | -0.04 | -40.3 | 0.52 | yes |
+| io2bot_mm_m40 | bottom | -40 | -- | +5.8 | -8.0 | 69.3 | -0.02 | -42.6 | 0.52 | yes |
+| io2top_pp_m40 | top | -40 | ++ | -7.6 | +6.3 | 69.3 | -0.03 | -42.0 | 0.52 | yes |
+| io2top_pm_m40 | top | -40 | +- | +6.2 | +5.9 | 69.6 | -0.03 | -43.1 | 0.52 | yes |
+| io2top_mp_m40 | top | -40 | -+ | -8.0 | -7.6 | 69.2 | -0.04 | -40.8 | 0.50 | yes |
+| io2top_mm_m40 | top | -40 | -- | +5.8 | -8.0 | 69.4 | -0.03 | -42.5 | 0.52 | yes |
+| io2bot_pp_125 | bottom | 125 | ++ | -5.6 | +7.8 | 69.3 | -0.02 | -42.8 | 0.43 | yes |
+| io2bot_pm_125 | bottom | 125 | +- | +7.8 | +7.6 | 69.2 | -0.05 | -40.8 | 0.43 | yes |
+| io2bot_mp_125 | bottom | 125 | -+ | -5.8 | -5.6 | 69.5 | -0.03 | -43.0 | 0.43 | yes |
+| io2bot_mm_125 | bottom | 125 | -- | +7.7 | -5.8 | 69.3 | -0.03 | -42.6 | 0.43 | yes |
+| io2top_pp_125 | top | 125 | ++ | -5.6 | +7.8 | 69.3 | -0.03 | -42.8 | 0.42 | yes |
+| io2top_pm_125 | top | 125 | +- | +7.8 | +7.6 | 69.2 | -0.05 | -40.5 | 0.41 | yes |
+| io2top_mp_125 | top | 125 | -+ | -5.8 | -5.6 | 69.6 | -0.03 | -43.5 | 0.42 | yes |
+| io2top_mm_125 | top | 125 | -- | +7.7 | -5.8 | 69.4 | -0.03 | -42.3 | 0.42 | yes |
+| io2bot_pp_27_noservo | bottom | 27 | ++, no servo | -100.0 | +5712.2 | none | - | - | 0.00 | yes |
+| io2bot_pp_27_reversed | bottom | 27 | ++, servo reversed | -100.0 | +6445.1 | none | - | - | 0.82 | no |
+
+![start-up at the bottom](behav_startup.png)
+
 
 ### Sub-cell operating ranges (currents) {#ranges}
 
@@ -107,17 +349,17 @@ Over the swing (amplitude up to 80.5 %), the Io2 range, tt/ss/ff and -40..125 C 
 
 | cell | pin | current range | note |
 | --- | --- | --: | --- |
-| output stage | drain (class-A) | 0.390 .. 3.610 uA | Ib 2 uA +/- 80.5 %; window margin 0.81x / 1.23x at 80.5 %; at 70 %: 0.60 .. 3.40 uA, margin 1.25x / 1.31x |
+| output stage | drain (class-A) | 0.390 .. 3.610 uA | Ib 2 uA +/- 80.5 %; the drawn device's window margin 0.59x / 1.70x at 80.5 % (below 1 at the bottom: the tolerance's top leaves the 1 % window for part of the cycle); at 70 %: 0.60 .. 3.40 uA, margin 0.90x / 1.81x |
 | sqrt cell | ix1 (= Iout) | 0.390 .. 3.610 uA | a copy of the output device |
-| sqrt cell | ix2 (= Io1) | 1.509 .. 2.609 uA | from the replica |
-| sqrt cell | Ix1/Ix2 | 0.149 .. 2.393 | the signed-off cell covers 0.25..4 at Ix2 = 5 uA: to be re-signed at this level (issue 8) |
-| sqrt cell | core I_X = I_Z | 0.858 .. 3.089 uA | core W/L in 0.104 .. 0.218 keeps every core current in the window |
-| sqrt cell | iz (= Ix3 of the multiplier) | 0.384 .. 1.534 uA | 1/2 sqrt(Io1 Iout) |
-| multiplier | Ix1 (= gin Iin) | -1.610 .. 1.610 uA x gin = -0.805 .. 0.805 uA | four-quadrant: both signs |
-| multiplier | Ix2 (= Io2) | 16.7 nA .. 0.500 uA | the tuning range |
-| multiplier | Ix3 | 0.384 .. 1.534 uA | from the sqrt cell |
-| multiplier | squarer devices I1, I2 | 108 nA .. 2.07 uA | at Io2top, the worst corner |
-| multiplier | Icap (output) at 70 % | +/- 189.0 nA at Io2top | Iin Io2 / (2 Ix3) |
+| sqrt cell | ix2 (= Io1) | 1.482 .. 2.682 uA | from the replica |
+| sqrt cell | Ix1/Ix2 | 0.145 .. 2.435 | the signed-off cell covers 0.25..4 at Ix2 = 5 uA: to be re-signed at this level (the next issue) |
+| sqrt cell | core I_X = I_Z | 0.848 .. 3.129 uA | 1 core unit(s) W = 5, L = 20 (drawn fit nfet5) hold every core current (0.390 .. 3.610 uA) in the unit's own window with 1.12x margin |
+| sqrt cell | iz (= Ix3 of the multiplier) | 0.380 .. 1.556 uA | 1/2 sqrt(Io1 Iout) |
+| multiplier | Ix1 (= gin Iin) | -1.610 .. 1.610 uA x gin = -0.886 .. 0.886 uA | four-quadrant: both signs |
+| multiplier | Ix2 (= Io2) | 33.3 nA .. 0.400 uA | the tuning range |
+| multiplier | Ix3 | 0.380 .. 1.556 uA | from the sqrt cell |
+| multiplier | squarer devices I1, I2 | 144 nA .. 2.02 uA | at Io2top, the worst corner |
+| multiplier | Icap (output) at 70 % | +/- 166.3 nA at Io2top | Iin Io2 / (2 Ix3) |
 
 ### Sub-cell pin voltages
 
@@ -125,34 +367,36 @@ Each pin's voltage over tt/ss/ff x -40..125 C x 2.7..3.6 V (square law with the 
 
 | cell | pin | how | range |
 | --- | --- | --- | --: |
-| output stage | gate (capacitor node) | VDD - |Vth_p| - Vov(Iout), swing at 80.5 % | 1.14 .. 2.63 V |
-| output stage | copy drains (Ix1 to the sqrt cell, outgoing copy) | must stay below VDD - Vov(Iout) (saturation): at most | <= 2.18 V |
-| sqrt cell | ix1 | lift + Vth(body) + Vov(Ix1), core W/L 0.150 | 1.32 .. 2.01 V |
-| sqrt cell | ix2 | lift + Vth(body) + Vov(Io1) | 1.63 .. 1.87 V |
-| sqrt cell / multiplier | iz = Ix3 | the multiplier's Ix3 diode, W/L 0.060 | 1.51 .. 2.05 V |
-| multiplier | Icap output | the capacitor node (above) | 1.14 .. 2.63 V |
+| output stage | gate (capacitor node) at 2.7 V | VDD - |Vth_p| - Vov(Iout), swing at 80.5 % | 1.17 .. 1.80 V |
+| output stage | gate (capacitor node) at 3.6 V | VDD - |Vth_p| - Vov(Iout), swing at 80.5 % | 2.07 .. 2.70 V |
+| output stage | copy drains (Ix1 to the sqrt cell, outgoing copy) | must stay below VDD - Vov(Iout) (saturation): at most | <= 2.26 V |
+| sqrt cell | ix1 | lift + Vth(body) + Vov(Ix1), core 1 x nfet5 (W = 5, L = 20) | 1.23 .. 1.82 V |
+| sqrt cell | ix2 | lift + Vth(body) + Vov(Io1) | 1.46 .. 1.72 V |
+| sqrt cell / multiplier | iz = Ix3 | the multiplier's Ix3 diode, the squarer unit W = 1.4, L = 20 | 1.46 .. 2.05 V |
+| multiplier | Icap output (cascoded) | the capacitor node over 2.7..3.6 V (above) | 1.17 .. 2.70 V |
 
-The copy PMOS that feeds ix1 must stay saturated: its drain (ix1, up to 2.01 V) must stay below 2.18 V at the worst corner (2.7 V, top of the swing): met, 163 mV to spare.
+The copy PMOS that feeds ix1 must stay saturated: its drain (ix1, up to 1.82 V) must stay below 2.26 V at the worst corner (2.7 V, top of the swing): met, 434 mV to spare.
 
 ### Supply current (predicted) {#budget}
 
 | branch | current/uA |
 | --- | --: |
 | integrator x2: output PMOS (class-A, its sink in the same branch) | 4.0 |
-| integrator x2: Iout copies on the capacitor node: sqrt-cell Ix1, outgoing copy | 8.0 |
-| integrator x2: outgoing copy mirrored (x gin) to the other integrator's Iin and to the detector | 4.0 |
+| integrator x2: Iout copies on the capacitor node: the outgoing copy and the detector copy (the output device itself feeds the sqrt cell's Ix1) | 8.0 |
+| integrator x2: outgoing copy mirrored (x gin) to the other integrator's Iin, the detector copy (x gin) to the detector | 4.4 |
 | integrator x2: sqrt cell: Ix2 = Io1, I_X (M5/MX), I_Z extra in MT, replica output (I_X + I_Z)/2 | 16.0 |
-| integrator x2: multiplier: 2 squarers, I1 + I2 + 2 Iy each (~4 Iy) | 16.0 |
-| integrator x2: multiplier: PMOS output mirrors (I1 + I2 of each squarer) | 8.0 |
+| integrator x2: multiplier: 2 squarers (MA, MY bias 2 Iy; core mirror 2 I1; ~8 Iy in all) | 16.0 |
+| integrator x2: multiplier: output replicas I1 + I2 of each squarer, through the cascodes and the PMOS mirror | 8.0 |
 | integrator x2: multiplier: Io2 copies (2) and the gin Iin copies' bias (2) | 6.0 |
-| integrator x2: feedback multiplier (amplitude loop, half scale) | 14.0 |
+| integrator x2: DC servo: Vref replica (ref_n units of the output device at kappa Ib each), correction pair (tail 2 R, its mirror 2 R), sense tail | 10.1 |
+| integrator x2: feedback multiplier (amplitude loop, half scale) | 7.5 |
 | amplitude detector: 2 squarers (Iy = Ib/2) + mirrors + Aref | 14.0 |
 | bias: replica (Io1), reference branches for Ib, Io1, Io2 | 6.0 |
-| **total** | **96.0** |
+| **total** | **100.0** |
 
 ### Area (predicted)
 
-Two MiM capacitors 1001 um^2; devices (gate area x 4 for diffusion, contacts and spacing) 35860 um^2; two square-root cells at the signed-off cell's 5857 um^2; +50 % for guard rings and wiring: **0.073 mm^2** (stretch <= 0.2 mm^2; the paper's chip 0.65 mm^2 with external capacitors).
+Two MiM capacitors 914 um^2; the two servos' Cs and the amplitude loop's Ca (7.4 pF) 23356 um^2; devices (gate area x 4 for diffusion, contacts and spacing) 42220 um^2; two square-root cells at the signed-off cell's 5857 um^2; +50 % for guard rings and wiring: **0.117 mm^2** (stretch <= 0.2 mm^2; the paper's chip 0.65 mm^2 with external capacitors).
 
 ### Frequency over corners and temperature (predicted) {#drift}
 
@@ -160,56 +404,64 @@ f at Io2top from the real device (the ngspice sweeps): the output PMOS's gm at I
 
 | corner | T/C | beta_loc(Ib)/beta_fit | Io1 replica/uA | f, Io1 fixed/kHz | f, replica/kHz | replica vs tt 27 C |
 | --- | --: | --: | --: | --: | --: | --: |
-| tt | -40 | 1.033 | 2.572 | 230.5 | 203.3 | +0.30% |
-| tt | 27 | 1.022 | 1.990 | 202.2 | 202.7 | +0.00% |
-| tt | 125 | 1.029 | 1.513 | 177.3 | 203.9 | +0.59% |
-| ss | -40 | 1.032 | 2.535 | 228.8 | 203.2 | +0.27% |
-| ss | 27 | 1.022 | 1.959 | 200.7 | 202.8 | +0.04% |
-| ss | 125 | 1.027 | 1.498 | 176.0 | 203.4 | +0.36% |
-| ff | -40 | 1.034 | 2.609 | 232.3 | 203.4 | +0.34% |
-| ff | 27 | 1.023 | 2.018 | 203.7 | 202.8 | +0.08% |
-| ff | 125 | 1.031 | 1.533 | 178.7 | 204.1 | +0.69% |
+| tt | -40 | 1.044 | 2.595 | 233.2 | 204.7 | -0.46% |
+| tt | 27 | 1.047 | 1.981 | 204.7 | 205.7 | +0.00% |
+| tt | 125 | 1.051 | 1.514 | 178.6 | 205.3 | -0.19% |
+| ss | -40 | 1.042 | 2.551 | 230.8 | 204.4 | -0.62% |
+| ss | 27 | 1.046 | 1.959 | 202.6 | 204.7 | -0.46% |
+| ss | 125 | 1.053 | 1.488 | 176.9 | 205.1 | -0.28% |
+| ff | -40 | 1.044 | 2.644 | 235.6 | 204.9 | -0.36% |
+| ff | 27 | 1.047 | 2.016 | 206.8 | 205.9 | +0.13% |
+| ff | 125 | 1.053 | 1.539 | 180.3 | 205.5 | -0.09% |
+| sf | -40 | 1.042 | 2.533 | 230.4 | 204.8 | -0.44% |
+| sf | 27 | 1.046 | 1.950 | 202.3 | 204.9 | -0.36% |
+| sf | 125 | 1.052 | 1.479 | 176.8 | 205.5 | -0.07% |
+| fs | -40 | 1.044 | 2.666 | 236.1 | 204.5 | -0.59% |
+| fs | 27 | 1.048 | 2.032 | 207.1 | 205.5 | -0.10% |
+| fs | 125 | 1.054 | 1.545 | 180.5 | 205.3 | -0.16% |
 
-Over -40..125 C at tt: **with Io1 fixed the frequency moves up to 14.0 %**, ~sqrt(beta_p(T)), inside the binding +/-15 % only just; **with the replica, 0.59 %** (and 0.69 % over every corner too): sqrt(beta)/sqrt(Io1) cancels and what is left is the real device's departure from the square law at two currents (gm at Ib, the replica's current at Vovr), both inside the 1 % window. Not counted here: the temperature coefficient of Io2 itself (the bias cell of release 3 must supply a temperature-stable Io2 and Vovr) and of the MiM capacitor (tens of ppm/K).
+Over -40..125 C at tt: **with Io1 fixed the frequency moves up to 13.9 %**, ~sqrt(beta_p(T)), inside the binding +/-15 % only just; **with the replica, 0.46 %** (and 0.62 % over every corner too): sqrt(beta)/sqrt(Io1) cancels and what is left is the real device's departure from the square law at two currents (gm at Ib, the replica's current at Vovr), both inside the 1 % window. Not counted here: the temperature coefficient of Io2 itself (the bias cell of release 3 must supply a temperature-stable Io2 and Vovr) and of the MiM capacitor (tens of ppm/K).
 
 ![frequency over temperature](plan_drift.png)
 
 ### Frequency over the supply (predicted)
 
-No term of eq. (11) depends on VDD; channel-length modulation does (lambda at tt 27 C: pfet 1.36 %/V, nfet 0.20 %/V). From 3.3 V to 2.7 V / 3.6 V: the output PMOS's beta_eff and the replica's Io1 move with their Vsd by lambda_p dV (f ~ sqrt(beta_out/Io1): the two cancel when both Vsd follow the supply, and add to lambda_p |dV| if they do not); the NMOS mirror delivering Io2 adds lambda_n dV. Worst case: 0.94 % at 2.7 V, 0.47 % at 3.6 V; with the replica's Vsd tracking the output's: 0.12 %. Against the binding 5 %: met; the design rule that follows is to give the replica the output device's Vsd.
+No term of eq. (11) depends on VDD; channel-length modulation does (lambda at tt 27 C: pfet 1.26 %/V, nfet 0.20 %/V). From 3.3 V to 2.7 V / 3.6 V: the output PMOS's beta_eff and the replica's Io1 move with their Vsd by lambda_p dV (f ~ sqrt(beta_out/Io1): the two cancel when both Vsd follow the supply, and add to lambda_p |dV| if they do not); the NMOS mirror delivering Io2 adds lambda_n dV. Worst case: 0.88 % at 2.7 V, 0.44 % at 3.6 V; with the replica's Vsd tracking the output's: 0.12 %. Against the binding 5 %: met; the design rule that follows is to give the replica the output device's Vsd.
 
 ## 4. The binding rows: confirmed or revised {#rows}
 
-From spec/spec.tsv (the one table; the checker refuses a limit more than a factor of 2 from the brief's figure, a revision without a reason, and any change after the table was fixed):
+From spec/spec.tsv (the one table; the checker refuses a limit more than a factor of 2 from the brief's figure, a revision without a reason, and any change after the table was fixed). The last column is the revised plan's own reason (issue 15): each of the brief's rows is confirmed again by it; a plan row whose limit or basis changed is revised once in the table (its old limit under 'was').
 
-| row | class | limit | brief | verdict | reason |
-| --- | --- | --- | --- | --- | --- |
-| osc.span | binding | >= 10 ratio | brief >= 10 ratio | confirmed | the plan tunes 30:1 by eq. (11) (Io2 16.7 nA .. 0.5 uA) with every translinear device in its 1 % window, 3x margin |
-| osc.ftop | binding | >= 100e3 Hz | brief >= 100e3 Hz | confirmed | the plan's top is 200 kHz at tt 27 C (C = 1.18 pF, Io2 = 0.5 uA), 2x margin for the computed-vs-simulated error and drift, report.md#plan |
-| osc.lin | binding | <= 5 % | brief <= 5 % | confirmed | eq. (11) is linear in Io2 and the multiplier's devices stay in their window over the whole range, report.md#ranges |
-| osc.thd | binding | <= -35 dB | brief <= -35 dB | confirmed | at 70 % the output PMOS swings 0.6 .. 3.4 uA inside its 1 % window with 1.25x and 1.31x margin at its ends (the paper: -42 dB), report.md#ranges |
-| osc.amp | binding | 59.5..80.5 % | brief 59.5..80.5 % | confirmed | A = sqrt(8 Iy Aref) with Iy and Aref mirrored from Ib, so A/Ib rests on mirror ratios (1 % per 2 % ratio error), report.md#plan |
-| osc.ftemp | binding | <= 15 % | brief <= 15 % | confirmed | with Io1 from the replica the plan predicts 0.59 % (14.0 % with Io1 fixed), report.md#drift |
-| osc.fvdd | binding | <= 5 % | brief <= 5 % | confirmed | channel-length modulation gives 0.94 % at worst (lambda 1.4 %/V pfet, 0.2 %/V nfet), report.md#drift |
-| osc.idd | binding | <= 150e-6 A | brief <= 150e-6 A | confirmed | the plan's branches add to 96 uA at Ib = 2 uA (1.56x margin), report.md#budget |
-| osc.thd42 | stretch | <= -42 dB | brief <= -42 dB | confirmed | kept as the stretch goal, the paper's own figure |
-| osc.drift | stretch | <= 5 % | brief <= 5 % | confirmed | the replica's predicted 0.59 % leaves room for Io2's own drift, report.md#drift |
-| osc.area | stretch | <= 0.2 mm2 | brief <= 0.2 mm2 | confirmed | the plan predicts 0.07 mm^2, report.md#plan |
-| integ.f0err | binding | -5..5 % | (plan or cell row) | - | plan row: simulated wc against eq. (11) with the output PMOS's fitted beta at that corner and temperature and the plan's C, before and after layout (report.md#eq11) |
-| integ.span | binding | >= 10 ratio | (plan or cell row) | - | plan row: wc(Io2top)/wc(Io2bot), plan 30 (Io2 16.7 nA .. 0.5 uA) |
-| integ.ftop | binding | >= 100e3 Hz | (plan or cell row) | - | plan row: wc/(2 pi) at Io2top at every corner, plan 200 kHz at tt 27 C |
-| integ.ftemp | binding | <= 5 % | (plan or cell row) | - | plan row: worst abs(wc/wc(27 C) - 1) over -40..125 C with the replica, plan 0.59 % |
-| integ.fvdd | binding | <= 2 % | (plan or cell row) | - | plan row: worst abs(wc/wc(3.3 V) - 1) over 2.7..3.6 V, plan 0.94 % |
-| integ.idd | binding | <= 39e-6 A | (plan or cell row) | - | plan row: one integrator's supply current, plan 31 uA + 25 % |
-| integ.ix1_lo | binding | >= 0.39e-6 A | (plan or cell row) | - | plan row: the sqrt cell's Ix1 (= Iout) at 70 % stays in the range the cell is signed over (plan 0.39 .. 3.61 uA) |
-| integ.ix1_hi | binding | <= 3.61e-6 A | (plan or cell row) | - | plan row: the same, top |
-| integ.ix3_lo | binding | >= 0.384e-6 A | (plan or cell row) | - | plan row: the multiplier's Ix3 at 70 % stays in its signed range (plan 0.384 .. 1.53 uA) |
-| integ.ix3_hi | binding | <= 1.53e-6 A | (plan or cell row) | - | plan row: the same, top |
-| sqrt.err_typ | binding | -2..2 % | (plan or cell row) | - | cell limit (issue 2): Iz error against the ideal, tt 27 C 3.3 V |
-| sqrt.err_pvt | binding | -5..5 % | (plan or cell row) | - | cell limit (issue 2): all corners tt ss ff sf fs x -40/27/125 C x 2.7/3.3/3.6 V |
-| sqrt.err_mc | binding | <= 5 % (n >= 30) | (plan or cell row) | - | cell limit (issue 2): abs(mean) + 3 sigma, tt_mm, >= 30 fixed-seed samples |
-| sqrt.err_cmp | binding | -5..5 % | (plan or cell row) | - | cell limit (issue 7): Iz error at the ends of the output compliance, V(iz) = 1.4 and 2.4 V (1.5 V is sqrt.err_pvt's), every corner x -40/27/125 C x 2.7/3.3/3.6 V; the same limit as sqrt.err_pvt: the datasheet's range is where that limit holds |
-| sqrt.area | binding | <= 7321 um2 | (plan or cell row) | - | plan row: the cell's layout area (Magic's cell box; flow/layout_flow.tcl build writes it to RUN/layout.meas, stage layout); analysis/report.md "Area (predicted)" counts two square-root cells at the signed-off cell's 5857 um^2; limit 5857 um^2 + 25 % (the margin of the plan's other budgets, e.g. integ.idd = plan 31 uA + 25 %) |
+| row | class | limit | brief | verdict | reason | the revised plan (issue 15) |
+| --- | --- | --- | --- | --- | --- | --- |
+| osc.span | binding | >= 10 ratio | brief >= 10 ratio | confirmed | the plan tunes 30:1 by eq. (11) (Io2 16.7 nA .. 0.5 uA) with every translinear device in its 1 % window, 3x margin | confirmed: 12:1 by eq. (11) (Io2 33.3 nA .. 0.40 uA), the DC servo holding the class-A point within 9.0 % at 3 sigma at the bottom ([3b](#offset)) |
+| osc.ftop | binding | >= 100e3 Hz | brief >= 100e3 Hz | confirmed | the plan's top is 200 kHz at tt 27 C (C = 1.18 pF, Io2 = 0.5 uA), 2x margin for the computed-vs-simulated error and drift, report.md#plan | confirmed: 200 kHz at tt 27 C (C = 1.23 pF), 2x margin |
+| osc.lin | binding | <= 5 % | brief <= 5 % | confirmed | eq. (11) is linear in Io2 and the multiplier's devices stay in their window over the whole range, report.md#ranges | confirmed: eq. (11) is linear in Io2, the squarers in their drawn windows over the span; the servo's lag shifts f by tan(0.7 deg) = 1.2 % at the bottom only |
+| osc.thd | binding | <= -35 dB | brief <= -35 dB | confirmed | at 70 % the output PMOS swings 0.6 .. 3.4 uA inside its 1 % window with 1.25x and 1.31x margin at its ends (the paper: -42 dB), report.md#ranges | confirmed: predicted -40.95 dB worst over corners and temperatures with a 3 sigma copy mismatch ([3d](#thd)) |
+| osc.amp | binding | 59.5..80.5 % | brief 59.5..80.5 % | confirmed | A = sqrt(8 Iy Aref) with Iy and Aref mirrored from Ib, so A/Ib rests on mirror ratios (1 % per 2 % ratio error), report.md#plan | confirmed: the amplitude loop integrates its error (A = sqrt(8 Iy Aref) at rest); the behavioural proof's amplitude 69.07 .. 69.58 % with the offsets at 3 sigma ([3e](#behav)) |
+| osc.ftemp | binding | <= 15 % | brief <= 15 % | confirmed | with Io1 from the replica the plan predicts 0.59 % (14.0 % with Io1 fixed), report.md#drift | confirmed: 0.62 % over corners and temperatures with the drawn replica ([3](#drift)) |
+| osc.fvdd | binding | <= 5 % | brief <= 5 % | confirmed | channel-length modulation gives 0.94 % at worst (lambda 1.4 %/V pfet, 0.2 %/V nfet), report.md#drift | confirmed: channel-length modulation 0.88 % at worst |
+| osc.idd | binding | <= 150e-6 A | brief <= 150e-6 A | confirmed | the plan's branches add to 96 uA at Ib = 2 uA (1.56x margin), report.md#budget | confirmed: 100 uA predicted (1.50x margin), the servos included ([3](#budget)) |
+| osc.thd42 | stretch | <= -42 dB | brief <= -42 dB | confirmed | kept as the stretch goal, the paper's own figure | the THD prediction is 1.0 dB from it |
+| osc.drift | stretch | <= 5 % | brief <= 5 % | confirmed | the replica's predicted 0.59 % leaves room for Io2's own drift, report.md#drift | 0.62 % predicted |
+| osc.area | stretch | <= 0.2 mm2 | brief <= 0.2 mm2 | confirmed | the plan predicts 0.07 mm^2, report.md#plan | 0.117 mm^2 predicted, the servos' Cs included |
+| integ.f0err | binding | -5..5 % | (plan or cell row) | - | plan row: simulated wc against eq. (11) with the output PMOS's fitted beta at that corner and temperature and the plan's C, before and after layout (report.md#eq11) | - |
+| integ.span | binding | >= 10 ratio (was >= 10 ratio) | (plan or cell row) | revised | the plan's design span is 12:1 since issue 15 (was plan 30:1): the multiplier's offset needs a DC servo whose cost grows as the span squared, report.md#offset | 12:1 (Io2 33.3 nA .. 0.40 uA) |
+| integ.ftop | binding | >= 100e3 Hz | (plan or cell row) | - | plan row: wc/(2 pi) at Io2top at every corner, plan 200 kHz at tt 27 C | 200 kHz at tt 27 C |
+| integ.ftemp | binding | <= 5 % | (plan or cell row) | - | plan row: worst abs(wc/wc(27 C) - 1) over -40..125 C with the replica, plan 0.59 % | 0.62 % |
+| integ.fvdd | binding | <= 2 % | (plan or cell row) | - | plan row: worst abs(wc/wc(3.3 V) - 1) over 2.7..3.6 V, plan 0.94 % | 0.88 % |
+| integ.idd | binding | <= 45e-6 A (was <= 39e-6 A) | (plan or cell row) | revised | the revised plan (issue 15) adds the DC servo, the servo's reference replica and a larger gin (was plan 31 uA + 25 % = 39 uA), report.md#budget | 36.3 uA |
+| integ.ix1_lo | binding | >= 0.39e-6 A | (plan or cell row) | - | plan row: the sqrt cell's Ix1 (= Iout) at 70 % stays in the range the cell is signed over (plan 0.39 .. 3.61 uA) | 0.390 uA |
+| integ.ix1_hi | binding | <= 3.61e-6 A | (plan or cell row) | - | plan row: the same, top | 3.610 uA |
+| integ.ix3_lo | binding | >= 0.380e-6 A (was >= 0.384e-6 A) | (plan or cell row) | revised | Io1's range comes from the drawn replica's own fit at every corner since issue 15 (1.48 .. 2.69 uA | 0.380 uA |
+| integ.ix3_hi | binding | <= 1.56e-6 A (was <= 1.53e-6 A) | (plan or cell row) | revised | Io1's top comes from the drawn replica's own fit at every corner since issue 15 (was 1.53 uA), plan 1.556 uA, report.md#ranges | 1.556 uA |
+| integ.classa | binding | <= 10 % (n >= 200) | (plan or cell row) | - | plan row (issue 15): the class-A point, abs(mean(Iout)/Ib - 1) of either output in the two-integrator loop at the span's bottom with the DC servo, abs(mean) + 3 sigma over >= 200 fixed-seed samples; plan 9.0 % worst over temperature (hand), 8.1 % in the behavioural oscillator, report.md#offset | 8.956 % (hand, worst over temperature), 8.058 % (behavioural) |
+| integ.phase | binding | -1..1 deg | (plan or cell row) | - | plan row (issue 15): the integrator's phase at wc minus 90 deg at the span's bottom (the DC servo's lag, the capacitor node's lead), every corner x temperature x supply; plan within 0.7 deg, report.md#capnode | within 0.7 deg |
+| sqrt.err_typ | binding | -2..2 % | (plan or cell row) | - | cell limit (issue 2): Iz error against the ideal, tt 27 C 3.3 V | - |
+| sqrt.err_pvt | binding | -5..5 % | (plan or cell row) | - | cell limit (issue 2): all corners tt ss ff sf fs x -40/27/125 C x 2.7/3.3/3.6 V | - |
+| sqrt.err_mc | binding | <= 5 % (n >= 30) | (plan or cell row) | - | cell limit (issue 2): abs(mean) + 3 sigma, tt_mm, >= 30 fixed-seed samples | - |
+| sqrt.err_cmp | binding | -5..5 % | (plan or cell row) | - | cell limit (issue 7): Iz error at the ends of the output compliance, V(iz) = 1.4 and 2.4 V (1.5 V is sqrt.err_pvt's), every corner x -40/27/125 C x 2.7/3.3/3.6 V; the same limit as sqrt.err_pvt: the datasheet's range is where that limit holds | - |
+| sqrt.area | binding | <= 7321 um2 | (plan or cell row) | - | plan row: the cell's layout area (Magic's cell box; flow/layout_flow.tcl build writes it to RUN/layout.meas, stage layout); analysis/report.md "Area (predicted)" counts two square-root cells at the signed-off cell's 5857 um^2; limit 5857 um^2 + 25 % (the margin of the plan's other budgets, e.g. integ.idd = plan 31 uA + 25 %) | - |
 
 ## 5. Hand numbers against simulation {#check}
 
