@@ -456,8 +456,10 @@ Iy = [u $plan::old(iy)] uA, y = Io2 = [u $plan::old(io2top)] uA, x = 0, tt_mm 27
 mirror (W = $plan::old(w_mir), L = $plan::old(l_mir)) that subtracts them sigma = **[format %.1f [expr {[dict get $om sigma] * 1e9}]] nA**, |mean| + 3 sigma =\
 **[format %.0f [expr {$m3 * 1e9}]] nA** ([dict get $om n] samples, [dict get $om distinct] distinct). The plan's budget (an offset Ios shifts the other output by\
 Ios 2 Ix3 / (gin Io2), 10 % of Ib allowed) was [format %.2f [expr {$bud30 * 1e9}]] nA at 30:1 and [format %.2f [expr {$bud10 * 1e9}]] nA at 10:1:\
-the offset is **[format %.0f [expr {$m3 / $bud10}]] times** the 10:1 budget; by the same rule the bottom Io2 would have to be\
-[format %.2f [expr {$m3 * 2 * $plan::old(iy) / ($plan::old(gin) * 0.1 * $ib) * 1e6}]] uA, above the planned top ([u $plan::old(io2top)] uA): at the\
+the squarers' own 3 sigma ([format %.0f [expr {3 * [dict get $oc sigma] * 1e9}]] nA, the review's figure) is **[format %.0f [expr {3 * [dict get $oc sigma] / $bud10}]] times** the 10:1 budget,\
+the whole offset with the mirror **[format %.0f [expr {$m3 / $bud10}]] times**; by the same rule the bottom Io2 would have to be\
+[format %.2f [expr {3 * [dict get $oc sigma] * 2 * $plan::old(iy) / ($plan::old(gin) * 0.1 * $ib) * 1e6}]] uA for the squarers alone and\
+[format %.2f [expr {$m3 * 2 * $plan::old(iy) / ($plan::old(gin) * 0.1 * $ib) * 1e6}]] uA with the mirror, above the planned top ([u $plan::old(io2top)] uA): at the\
 span's bottom the loop had no class-A operating point."
     lappend t ""
     set sq10 [fit::get $plan::fits sq10 tt 27]
@@ -525,7 +527,8 @@ numbers (DC shift of the class-A point, % of Ib, at 3 sigma and the worst temper
     lappend t "**The servo.** Integrator i's servo holds the OTHER integrator's output mean at Ib: a weak-inversion PMOS pair\
 (W = $plan::choice(srv_w), L = $plan::choice(srv_l), tail [u [expr {[dict get $sv itail] * $plan::choice(srv_div)}] 1e9 %.1f] nA, its differential output divided\
 $plan::choice(srv_div):1) compares that integrator's capacitor node with Vref, the gate voltage of a replica of the output device at\
-kappa Ib (kappa = [format %.4f [dict get $sv kappa]]: the mean gate voltage of a 70 % swing, since the node's voltage goes as sqrt(Iout));\
+kappa Ib (kappa = [format %.4f [dict get $sv kappa]]: where the pair balances on a 70 % swing, between a linear sense's [format %.4f [dict get $sv kappa_lin]] (the mean of\
+sqrt(Iout), the node's voltage) and a comparator's 1 (the median): the pair's tanh range, 2 n UT, is a fraction of the node's swing);\
 the difference is integrated on Cs = [u [dict get $sv cs] 1e12 %.0f] pF; a cascoded transconductor gm_c = R / Vsw = [u [dict get $sv gmc] 1e9 %.0f] nS (range\
 +-R = [u [dict get $sv range] 1e9 %.0f] nA, [format %.2f [dict get $off range_margin]]x the worst 3 sigma offset) pulls the correction from integrator\
 i's own node. It adds to the multiplier's path G a parallel path gm_s gm_c / (s Cs gm_out) (gm_s = [u [dict get $sv gms] 1e9 %.2f] nS,\
@@ -536,8 +539,8 @@ with both servos, the loop's characteristic equation (s^2 +- j wc (s + ws)) has 
 oscillation at +-j(wc) + ws (a growth of ws that the amplitude loop takes out): the correction must act as the main path does at DC\
 (integrator 1's path from the other output is inverted, so is its servo). A servo that held an integrator's OWN output by its own\
 node would give the roots +-j(wc + ws') and +-j ws': an undamped slow mode, the reason it senses the other output. The DC loop gain\
-gm_s ro gm_c / (gm_out G) = [format %.0f [dict get $sv loopgain]] at the bottom (ro = [format %.0f [expr {[dict get $sv ro] / 1e9}]] GOhm, the divider's output at\
-its current)."
+gm_s ro gm_c / (gm_out G) = [format %.0f [dict get $sv loopgain]] at the bottom (ro = [format %.0f [expr {[dict get $sv ro] / 1e9}]] GOhm, the divider's cascoded outputs at\
+their current)."
     lappend t ""
     lappend t "**What is left** (the class-A point's error, % of Ib, with the Monte Carlo of the sense pair's offset and the reference replica's\
 Vsg mismatch against the output device, [dict get $p flat nsamp] samples each, times gm_out at that temperature; the finite loop gain with the worst offset;\
@@ -642,7 +645,9 @@ references) drawn at other widths, L = [dict get $P l_out] (THD in dB; Io2 at th
                 [format %.1f $wm40] [format %.1f $w125] [format %.1f [thd_worst_of $r]]]
         }
         lappend t ""
-        lappend t "The window's geometric centre (W/L [format %.2f [dict get $p out wl_geo]], the first plan's 1.1) is not where the device distorts least:\
+        set w55 [expr {[dict exists [dict create {*}$tsw] 5.5] ? [format %.1f [thd_worst_of [dict get [dict create {*}$tsw] 5.5]]] : "-"}]
+        lappend t "At the plan's first W = 5.5 the worst THD at tt is $w55 dB: the review's estimate (about -36 dB at the worst corner) reproduced.\
+The window's geometric centre (W/L [format %.2f [dict get $p out wl_geo]], the first plan's 1.1) is not where the device distorts least:\
 at W/L ~1.5 the swing's bottom sits in moderate inversion, its top below the strong mobility reduction of this pfet, and the two\
 departures from the square law nearly cancel in the integrator's gain; the plan draws the width whose worst THD at tt is lowest,\
 W = [dict get $P w_out] (the 70 % swing's bottom\
@@ -880,7 +885,8 @@ proc write_plan_tsv {file p} {
         aref [dict get $p aref] A  idd [lindex [dict get $p budget] 1] A  area [dict get $p area total_mm2] mm2 \
         srv_cs [dict get $sv cs] F  srv_range [dict get $sv range] A  srv_gmc [dict get $sv gmc] S  srv_gms [dict get $sv gms] S \
         srv_itail [expr {[dict get $sv itail] * $plan::choice(srv_div)}] A  srv_div $plan::choice(srv_div) 1 \
-        srv_ro [dict get $sv ro] ohm  srv_kappa [dict get $sv kappa] 1  srv_phase [dict get $sv phi_deg] deg]
+        srv_ro [dict get $sv ro] ohm  srv_kappa [dict get $sv kappa] 1  srv_phase [dict get $sv phi_deg] deg \
+        srv_n $plan::choice(srv_n) 1]
     # one integrator's share: the per-integrator branches (its servo included) without the
     # amplitude loop's feedback multiplier
     lappend kv integ_idd [plan_integ_idd $p] A

@@ -110,21 +110,21 @@ if {[selected analysis]} {
     result analysis/plan_output_window [expr {1.7 * [dict get $P ib] < $dhi && 0.3 * [dict get $P ib] > 0.75 * $dlo && [fig $F thd_w_best] == [dict get $P w_out]}] \
         "70 % swing [format %.3g [expr {0.3 * [dict get $P ib]}]]..[format %.3g [expr {1.7 * [dict get $P ib]}]] A; drawn window [format %.3g $dlo]..[format %.3g $dhi] A; THD-best W [fig $F thd_w_best], plan [dict get $P w_out]"
     # the squarer unit: a drawn size with its own fit at every corner and temperature, whose window
-    # holds the squarers' currents (plan.tsv sq_imin .. sq_imax) with the 1.25x margin; the old
-    # unit W = 1 does not (its effective W/L 0.043, not the 0.0597 the first plan took)
+    # holds the squarers' currents (plan.tsv sq_imin .. sq_imax) with the 1.25x margin (its own
+    # window; the plan adds the headroom at 2.7 V), and its effective W/L is not the drawn one
     set unit ""
     foreach r $rows { if {[dict get $r corner] eq "tt" && [dict get $r temp] == 27 && [dict get $r w] == [dict get $P w_sq] && [dict get $r l] == [dict get $P l_sq] && [dict get $r type] eq "n"} { set unit [dict get $r dev] } }
-    set mg Inf; set mg10 Inf
+    set mg Inf; set weff 0
     if {$unit ne ""} {
         foreach c {tt ss ff sf fs} { foreach t {-40 27 125} {
             set r [fit::get $rows $unit $c $t]
             set mg [expr {min($mg, [dict get $P sq_imin] / [dict get $r ilo], [dict get $r ihi] / [dict get $P sq_imax])}]
-            set r [fit::get $rows sq10 $c $t]
-            set mg10 [expr {min($mg10, [dict get $P sq_imin] / [dict get $r ilo], [dict get $r ihi] / [dict get $P sq_imax])}]
         } }
+        set big [fit::get $rows nfet tt 27]
+        set weff [expr {[dict get [fit::get $rows $unit tt 27] beta] / ([dict get $big beta] / ([dict get $big w] / double([dict get $big l])))}]
     }
-    result analysis/plan_squarer_drawn [expr {$unit ne "" && $mg >= 1.25 && $mg10 < 1.25}] \
-        "unit '$unit' (W = [dict get $P w_sq], L = [dict get $P l_sq]) margin [format %.3f $mg]; W = 1 margin [format %.3f $mg10]"
+    result analysis/plan_squarer_drawn [expr {$unit ne "" && $mg >= 1.25 && abs($weff / [dict get $P wl_sq_eff] - 1) < 1e-3 && abs($weff / [dict get $P wl_sq] - 1) > 0.05}] \
+        "unit '$unit' (W = [dict get $P w_sq], L = [dict get $P l_sq]) margin [format %.3f $mg], effective W/L [format %.4f $weff] (plan [dict get $P wl_sq_eff], drawn [dict get $P wl_sq])"
     # the servo recomputed from plan.tsv: its gm_s from the phase budget at the bottom,
     #   tan(phase) = gm_s gm_c / (Cs gm_out G wc), G = gin Io2bot / (2 Ix3), gm_out = sqrt(2 beta_out Ib)
     set gmo [expr {sqrt(2 * [dict get $P beta_out] * [dict get $P ib])}]
@@ -133,10 +133,23 @@ if {[selected analysis]} {
     set ph [expr {atan([dict get $P srv_gms] * [dict get $P srv_gmc] / ([dict get $P srv_cs] * $gmo * $G * $wcb)) * 180 / acos(-1)}]
     result analysis/plan_servo_phase [expr {abs($ph - [dict get $P srv_phase]) < 0.01 && abs($G / [dict get $P gain_bot] - 1) < 0.01 && $ph <= 1.0}] \
         "servo lag recomputed [format %.4f $ph] deg, plan [dict get $P srv_phase]; G [format %.5g $G] vs [dict get $P gain_bot]"
-    # kappa: (mean of sqrt(1 + 0.7 sin))^2 by its series 1 - m^2/16 - 15 m^4/1024 - ..., squared
+    # kappa: the sense pair's balance on a 70 % swing lies between a linear sense's (the mean of
+    #   sqrt(1 + 0.7 sin), squared: its series 1 - m^2/16 - 15 m^4/1024 - ...) and a comparator's
+    #   1; recomputed here by the trapezoid rule on 4096 phases: mean tanh(Vov_b (sqrt(kappa) -
+    #   sqrt(1 + m sin)) / (2 n UT)) = 0 at the plan's kappa, of both signs 0.005 to each side
     set m 0.7
     set e [expr {1 - $m**2/16.0 - 15*$m**4/1024.0 - 105*$m**6/16384.0 - 4725*$m**8/4194304.0}]
-    result analysis/plan_servo_kappa [expr {abs($e * $e / [dict get $P srv_kappa] - 1) < 1e-3}] "kappa series [format %.5f [expr {$e*$e}]], plan [dict get $P srv_kappa]"
+    set vovb [expr {sqrt(2 * [dict get $P ib] / [dict get $P beta_out])}]
+    set nut [expr {2 * [dict get $P srv_n] * 1.380649e-23 * 300.15 / 1.602176634e-19}]
+    proc bal {k vovb nut m} {
+        set a 0.0
+        for {set j 0} {$j < 4096} {incr j} { set a [expr {$a + tanh($vovb * (sqrt($k) - sqrt(1 + $m * sin(2 * acos(-1) * $j / 4096.0))) / $nut)}] }
+        return [expr {$a / 4096.0}]
+    }
+    set k [dict get $P srv_kappa]
+    set b0 [bal $k $vovb $nut $m]; set bl [bal [expr {$k - 0.005}] $vovb $nut $m]; set bh [bal [expr {$k + 0.005}] $vovb $nut $m]
+    result analysis/plan_servo_kappa [expr {$k > $e * $e && $k < 1 && abs($b0) < 0.1 * min(abs($bl), abs($bh)) && $bl < 0 && $bh > 0}] \
+        "kappa [format %.5f $k] (linear [format %.5f [expr {$e*$e}]]): balance [format %.2e $b0], at -0.005 [format %.2e $bl], +0.005 [format %.2e $bh]"
     # the report's own figures (written by report.tcl into its run folder, figures.tsv): every
     # Monte Carlo of >= 200 samples, all distinct; the offset without the servo leaves no class-A
     # point; with it the worst class-A error under 10 % (hand and the behavioural oscillator); the
@@ -208,13 +221,16 @@ if {[selected analysis]} {
     }] \n]
     want analysis/table_fixed_row_changed [sh {} $tcl $chk -table-only [table_case changed $t]] 2 {spec\.tsv:[0-9]+: .*osc\.thd.*changed after the table was fixed}
     # a plan row's limit changed (a row without a brief figure is fixed too)
-    set t [string map {{| -        | 42e-6    | A     |} {| -        | 43e-6    | A     |}} $orig]
+    set t [string map {{| -        | 45e-6    | A     |} {| -        | 46e-6    | A     |}} $orig]
     want analysis/table_fixed_plan_row [sh {} $tcl $chk -table-only [table_case plan $t]] 2 {spec\.tsv:[0-9]+: .*integ\.idd.*changed after the table was fixed}
     # a fixed row removed
     set t [join [lmap l [split $orig \n] {expr {[string match "osc.fvdd *" $l] ? [continue] : $l}}] \n]
     want analysis/table_fixed_row_gone [sh {} $tcl $chk -table-only [table_case gone $t]] 2 {osc\.fvdd.*was fixed .*and is gone}
     # without the mark: the factor-2 rule on the real rows (span 10 -> 4.9 is past 2; 5 passes)
     set nofix [string map {{@fixed fixed.tsv} {}} $orig]
+    # without the fixed file the plan rows' recorded revisions ('revised:' without a brief figure)
+    # have nothing to stand on: their mark renamed
+    set nofix [string map {{; revised: } {; since issue 15: }} $nofix]
     set t [string map {{| 10    | -      | ratio | 10 -      | fmax/fmin of the Io2 tuning sweep; brief ">= 10:1"; confirmed:} {| 4.9   | -      | ratio | 10 -      | fmax/fmin of the Io2 tuning sweep; brief ">= 10:1"; revised: a reason long enough here;}} $nofix]
     want analysis/table_span_past_2 [sh {} $tcl $chk -table-only [table_case span49 $t]] 2 {spec\.tsv:[0-9]+: .*osc\.span.*factor of 2\.04}
     set t [string map {{| 10    | -      | ratio | 10 -      | fmax/fmin of the Io2 tuning sweep; brief ">= 10:1"; confirmed:} {| 5     | -      | ratio | 10 -      | fmax/fmin of the Io2 tuning sweep; brief ">= 10:1"; revised: a reason long enough here;}} $nofix]

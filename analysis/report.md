@@ -146,7 +146,7 @@ analysis/mismatch.tcl (Tcl driving ngspice, sky130A tt_mm: the kit's mismatch is
 | pfet | 7.5 | 5 | 2 | 43.71 | 2.186 | 200 (200) | output mirror |
 | pfet | 10 | 10 | 0.00739 | 0.25 | 3.350 | 200 (200) | servo pair |
 
-**The multiplier's offset, the plan as fixed** (two up-down squarers of nfet W = 1.0, L = 20 at Iy = 1 uA, y = Io2 = 0.5 uA, x = 0, tt_mm 27 C): the squarers alone (outputs held at 1.8 V) sigma = **15.7 nA** (200 samples, 200 distinct); with the PMOS output mirror (W = 5.5, L = 5) that subtracts them sigma = **39.8 nA**, |mean| + 3 sigma = **130 nA** (200 samples, 200 distinct). The plan's budget (an offset Ios shifts the other output by Ios 2 Ix3 / (gin Io2), 10 % of Ib allowed) was 0.83 nA at 30:1 and 2.50 nA at 10:1: the offset is **52 times** the 10:1 budget; by the same rule the bottom Io2 would have to be 2.60 uA, above the planned top (0.5 uA): at the span's bottom the loop had no class-A operating point.
+**The multiplier's offset, the plan as fixed** (two up-down squarers of nfet W = 1.0, L = 20 at Iy = 1 uA, y = Io2 = 0.5 uA, x = 0, tt_mm 27 C): the squarers alone (outputs held at 1.8 V) sigma = **15.7 nA** (200 samples, 200 distinct); with the PMOS output mirror (W = 5.5, L = 5) that subtracts them sigma = **39.8 nA**, |mean| + 3 sigma = **130 nA** (200 samples, 200 distinct). The plan's budget (an offset Ios shifts the other output by Ios 2 Ix3 / (gin Io2), 10 % of Ib allowed) was 0.83 nA at 30:1 and 2.50 nA at 10:1: the squarers' own 3 sigma (47 nA, the review's figure) is **19 times** the 10:1 budget, the whole offset with the mirror **52 times**; by the same rule the bottom Io2 would have to be 0.94 uA for the squarers alone and 2.60 uA with the mirror, above the planned top (0.5 uA): at the span's bottom the loop had no class-A operating point.
 
 **Narrow width.** The unit drawn W = 1, L = 20 (sq10 in [the drawn fits](#drawn)) has beta 3.624 uA/V^2: W/L = 0.0430 effective, against 0.05 drawn and the 0.0597 the plan's windows assumed; its own 1 % window holds the plan's squarer currents (108 nA .. 2.07 uA) with a margin of 0.88 (below 1: outside) at the worst corner, not the 1.25 the plan claimed. The revised plan fits every drawn device at its size and picks the squarer unit from fitted candidates.
 
@@ -175,7 +175,7 @@ Worst 157 nA against a budget of 1.83 nA at the bottom and 22.0 nA at the top: t
 | chopping the multiplier at 1 MHz (squarers swapped, output commutated) | 10.9 | 0.91 | a clock: ~5 uA | switches, clock: small | a 45 % of Ib peak-to-peak triangle at f_ch on each output; the swap's settling costs 13 % of the gain | 0 (the settling loss is a gain error) | the charge-injection DC (1 fC a swap) is within budget at the top only; the ripple and the settling loss conflict (both need f_ch, one high, one low) |
 | **a DC servo a capacitor node** (chosen) | 9.0 | 9.0 | 5.1 uA an integrator | Cs 9852 um^2 MiM an integrator | none at wc (a linear path); the correction pair's noise | 0.70 deg lag | **meets 10 %** over the span and temperature |
 
-**The servo.** Integrator i's servo holds the OTHER integrator's output mean at Ib: a weak-inversion PMOS pair (W = 10, L = 10, tail 14.8 nA, its differential output divided 20:1) compares that integrator's capacitor node with Vref, the gate voltage of a replica of the output device at kappa Ib (kappa = 0.9611: the mean gate voltage of a 70 % swing, since the node's voltage goes as sqrt(Iout)); the difference is integrated on Cs = 20 pF; a cascoded transconductor gm_c = R / Vsw = 300 nS (range +-R = 300 nA, 1.91x the worst 3 sigma offset) pulls the correction from integrator i's own node. It adds to the multiplier's path G a parallel path gm_s gm_c / (s Cs gm_out) (gm_s = 10.99 nS, gm_out = 14.06 uS), so the integrator becomes wc (s + ws) / s^2 with ws = gm_s gm_c / (Cs gm_out G): at wc its phase lags by atan(ws / wc), largest at the bottom where G is smallest; the plan gives it 0.70 deg there (ws = 1279 /s, a time constant of 0.78 ms), 1/144 of that at the top. Sign: with both servos, the loop's characteristic equation (s^2 +- j wc (s + ws)) has a DC root at -ws (decays) and the oscillation at +-j(wc) + ws (a growth of ws that the amplitude loop takes out): the correction must act as the main path does at DC (integrator 1's path from the other output is inverted, so is its servo). A servo that held an integrator's OWN output by its own node would give the roots +-j(wc + ws') and +-j ws': an undamped slow mode, the reason it senses the other output. The DC loop gain gm_s ro gm_c / (gm_out G) = 411836 at the bottom (ro = 16094 GOhm, the divider's output at its current).
+**The servo.** Integrator i's servo holds the OTHER integrator's output mean at Ib: a weak-inversion PMOS pair (W = 10, L = 10, tail 14.8 nA, its differential output divided 20:1) compares that integrator's capacitor node with Vref, the gate voltage of a replica of the output device at kappa Ib (kappa = 0.9611: where the pair balances on a 70 % swing, between a linear sense's 0.9308 (the mean of sqrt(Iout), the node's voltage) and a comparator's 1 (the median): the pair's tanh range, 2 n UT, is a fraction of the node's swing); the difference is integrated on Cs = 20 pF; a cascoded transconductor gm_c = R / Vsw = 300 nS (range +-R = 300 nA, 1.91x the worst 3 sigma offset) pulls the correction from integrator i's own node. It adds to the multiplier's path G a parallel path gm_s gm_c / (s Cs gm_out) (gm_s = 10.99 nS, gm_out = 14.06 uS), so the integrator becomes wc (s + ws) / s^2 with ws = gm_s gm_c / (Cs gm_out G): at wc its phase lags by atan(ws / wc), largest at the bottom where G is smallest; the plan gives it 0.70 deg there (ws = 1279 /s, a time constant of 0.78 ms), 1/144 of that at the top. Sign: with both servos, the loop's characteristic equation (s^2 +- j wc (s + ws)) has a DC root at -ws (decays) and the oscillation at +-j(wc) + ws (a growth of ws that the amplitude loop takes out): the correction must act as the main path does at DC (integrator 1's path from the other output is inverted, so is its servo). A servo that held an integrator's OWN output by its own node would give the roots +-j(wc + ws') and +-j ws': an undamped slow mode, the reason it senses the other output. The DC loop gain gm_s ro gm_c / (gm_out G) = 411836 at the bottom (ro = 16094 GOhm, the divider's cascoded outputs at their current).
 
 **What is left** (the class-A point's error, % of Ib, with the Monte Carlo of the sense pair's offset and the reference replica's Vsg mismatch against the output device, 200 samples each, times gm_out at that temperature; the finite loop gain with the worst offset; kappa for an amplitude 10 % off its nominal 70 %):
 
@@ -303,7 +303,7 @@ analysis/osc.tcl (mode thd): the oscillator in ngspice with each integrator's ou
 | **7.5** | 1.50 | -43.8 | -49.4 | -42.2 | -41.4 | -41.7 | -41.4 |
 | 8.5 | 1.70 | -40.5 | -46.9 | -44.5 | -39.2 | -37.7 | -37.7 |
 
-The window's geometric centre (W/L 1.08, the first plan's 1.1) is not where the device distorts least: at W/L ~1.5 the swing's bottom sits in moderate inversion, its top below the strong mobility reduction of this pfet, and the two departures from the square law nearly cancel in the integrator's gain; the plan draws the width whose worst THD at tt is lowest, W = 7.5 (the 70 % swing's bottom then lies 10 % below the drawn device's 1 % window, its top 1.81x inside).
+At the plan's first W = 5.5 the worst THD at tt is -36.3 dB: the review's estimate (about -36 dB at the worst corner) reproduced. The window's geometric centre (W/L 1.08, the first plan's 1.1) is not where the device distorts least: at W/L ~1.5 the swing's bottom sits in moderate inversion, its top below the strong mobility reduction of this pfet, and the two departures from the square law nearly cancel in the integrator's gain; the plan draws the width whose worst THD at tt is lowest, W = 7.5 (the 70 % swing's bottom then lies 10 % below the drawn device's 1 % window, its top 1.81x inside).
 
 Worst **-41.0 dB** (fs, -40 C, copy +9.3 mV): 6.0 dB of margin to the binding -35 dB (required: 3 dB), 1.0 dB short of the -42 dB stretch.
 
