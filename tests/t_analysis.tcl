@@ -128,11 +128,11 @@ if {[selected analysis]} {
     # the servo recomputed from plan.tsv: its gm_s from the phase budget at the bottom,
     #   tan(phase) = gm_s gm_c / (Cs gm_out G wc), G = gin Io2bot / (2 Ix3), gm_out = sqrt(2 beta_out Ib)
     set gmo [expr {sqrt(2 * [dict get $P beta_out] * [dict get $P ib])}]
-    set G [expr {[dict get $P gin] * [dict get $P io2bot] / (2 * 0.5 * sqrt([dict get $P io1] * [dict get $P ib]))}]
+    set Gbot [expr {[dict get $P gin] * [dict get $P io2bot] / (2 * 0.5 * sqrt([dict get $P io1] * [dict get $P ib]))}]
     set wcb [expr {2 * acos(-1) * [dict get $P f_bot]}]
-    set ph [expr {atan([dict get $P srv_gms] * [dict get $P srv_gmc] / ([dict get $P srv_cs] * $gmo * $G * $wcb)) * 180 / acos(-1)}]
-    result analysis/plan_servo_phase [expr {abs($ph - [dict get $P srv_phase]) < 0.01 && abs($G / [dict get $P gain_bot] - 1) < 0.01 && $ph <= 1.0}] \
-        "servo lag recomputed [format %.4f $ph] deg, plan [dict get $P srv_phase]; G [format %.5g $G] vs [dict get $P gain_bot]"
+    set ph [expr {atan([dict get $P srv_gms] * [dict get $P srv_gmc] / ([dict get $P srv_cs] * $gmo * $Gbot * $wcb)) * 180 / acos(-1)}]
+    result analysis/plan_servo_phase [expr {abs($ph - [dict get $P srv_phase]) < 0.01 && abs($Gbot / [dict get $P gain_bot] - 1) < 0.01 && $ph <= 1.0}] \
+        "servo lag recomputed [format %.4f $ph] deg, plan [dict get $P srv_phase]; G [format %.5g $Gbot] vs [dict get $P gain_bot]"
     # kappa: the sense pair's balance on a 70 % swing lies between a linear sense's (the mean of
     #   sqrt(1 + 0.7 sin), squared: its series 1 - m^2/16 - 15 m^4/1024 - ...) and a comparator's
     #   1; recomputed here by the trapezoid rule on 4096 phases: mean tanh(Vov_b (sqrt(kappa) -
@@ -220,9 +220,10 @@ if {[selected analysis]} {
         expr {[string match "osc.thd *" $l] ? [string map {{| -35    |} {| -33    |} confirmed: revised:} $l] : $l}
     }] \n]
     want analysis/table_fixed_row_changed [sh {} $tcl $chk -table-only [table_case changed $t]] 2 {spec\.tsv:[0-9]+: .*osc\.thd.*changed after the table was fixed}
-    # a plan row's limit changed (a row without a brief figure is fixed too)
+    # a plan row's limit changed (a row without a brief figure is fixed too; integ.idd was
+    # revised once already: a second change is refused as such)
     set t [string map {{| -        | 45e-6    | A     |} {| -        | 46e-6    | A     |}} $orig]
-    want analysis/table_fixed_plan_row [sh {} $tcl $chk -table-only [table_case plan $t]] 2 {spec\.tsv:[0-9]+: .*integ\.idd.*changed after the table was fixed}
+    want analysis/table_fixed_plan_row [sh {} $tcl $chk -table-only [table_case plan $t]] 2 {spec\.tsv:[0-9]+: .*integ\.idd.*changed after (the table was fixed|its revision)}
     # a fixed row removed
     set t [join [lmap l [split $orig \n] {expr {[string match "osc.fvdd *" $l] ? [continue] : $l}}] \n]
     want analysis/table_fixed_row_gone [sh {} $tcl $chk -table-only [table_case gone $t]] 2 {osc\.fvdd.*was fixed .*and is gone}
