@@ -738,7 +738,7 @@ proc plan::pins {p} {
         lappend out [list "output stage" "gate (capacitor node) at $vdd V" "VDD - |Vth_p| - Vov(Iout), swing at 80.5 %" $lo $hi V]
     }
     lassign [dict get $acc copy_top] lo hi
-    lappend out [list "output stage" "copy drains (Ix1 to the sqrt cell, outgoing copy)" "must stay below VDD - Vov(Iout) (saturation): at most" $lo $lo V]
+    lappend out [list "output stage" "output drain (into the sqrt cell's ix1) and copy drains" "must stay below VDD - Vov(Iout) (saturation): at most" $lo $lo V]
     lassign [dict get $acc ix1] lo hi
     lappend out [list "sqrt cell" "ix1" "lift + Vth(body) + Vov(Ix1), core $ncore x nfet5 (W = 5, L = 20)" $lo $hi V]
     lassign [dict get $acc ix2] lo hi

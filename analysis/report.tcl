@@ -290,12 +290,12 @@ bottom allows only Ios = [u [expr {0.1 * $ib * [dict get $p mult gain_bot]}] 1e9
     set sqc [dict get $p sqrt]
     set mu [dict get $p mult]
     lappend t "### Sub-cell operating ranges (currents) {#ranges}" ""
-    lappend t "Over the swing (amplitude up to 80.5 %), the Io2 range, tt/ss/ff and -40..125 C (Io1 from the replica):"
+    lappend t "Over the swing (amplitude up to 80.5 %), the Io2 range, tt/ss/ff/sf/fs and -40..125 C (Io1 from the replica):"
     lappend t ""
     lappend t [row cell pin "current range" note]
     lappend t [row --- --- --: ---]
     lappend t [row "output stage" "drain (class-A)" "[u [lindex [dict get $out swing] 0] 1e6 %.3f] .. [u [lindex [dict get $out swing] 1] 1e6 %.3f] uA" "Ib [u $ib] uA +/- 80.5 %; the drawn device's window margin [format %.2f [dict get $out margin_lo]]x / [format %.2f [dict get $out margin_hi]]x at 80.5 % (below 1 at the bottom: the tolerance's top leaves the 1 % window for part of the cycle); at 70 %: [u [lindex [dict get $out swing70] 0] 1e6 %.2f] .. [u [lindex [dict get $out swing70] 1] 1e6 %.2f] uA, margin [format %.2f [dict get $out margin70_lo]]x / [format %.2f [dict get $out margin70_hi]]x"]
-    lappend t [row "sqrt cell" "ix1 (= Iout)" "[u [lindex [dict get $sqc ix1] 0] 1e6 %.3f] .. [u [lindex [dict get $sqc ix1] 1] 1e6 %.3f] uA" "a copy of the output device"]
+    lappend t [row "sqrt cell" "ix1 (= Iout)" "[u [lindex [dict get $sqc ix1] 0] 1e6 %.3f] .. [u [lindex [dict get $sqc ix1] 1] 1e6 %.3f] uA" "the output device's own drain current (no copy: a mismatched copy here costs ~3 dB of THD, \[3d\](#thd))"]
     lappend t [row "sqrt cell" "ix2 (= Io1)" "[u [lindex [dict get $sqc ix2] 0] 1e6 %.3f] .. [u [lindex [dict get $sqc ix2] 1] 1e6 %.3f] uA" "from the replica"]
     lappend t [row "sqrt cell" "Ix1/Ix2" "[format %.3f [lindex [dict get $sqc ratio] 0]] .. [format %.3f [lindex [dict get $sqc ratio] 1]]" "the signed-off cell covers 0.25..4 at Ix2 = 5 uA: to be re-signed at this level (the next issue)"]
     lappend t [row "sqrt cell" "core I_X = I_Z" "[u [lindex [dict get $sqc ix] 0] 1e6 %.3f] .. [u [lindex [dict get $sqc ix] 1] 1e6 %.3f] uA" "[dict get $sqc units] core unit(s) W = 5, L = 20 (drawn fit nfet5) hold every core current ([u [lindex [dict get $sqc core] 0] 1e6 %.3f] .. [u [lindex [dict get $sqc core] 1] 1e6 %.3f] uA) in the unit's own window with [format %.2f [dict get $sqc core_margin]]x margin"]
@@ -307,7 +307,7 @@ bottom allows only Ios = [u [expr {0.1 * $ib * [dict get $p mult gain_bot]}] 1e9
     lappend t [row "multiplier" "Icap (output) at 70 %" "+/- [u [lindex [dict get $mu icap70] 1] 1e9 %.1f] nA at Io2top" "Iin Io2 / (2 Ix3)"]
     lappend t ""
     lappend t "### Sub-cell pin voltages" ""
-    lappend t "Each pin's voltage over tt/ss/ff x -40..125 C x 2.7..3.6 V (square law with the fits, body effect from\
+    lappend t "Each pin's voltage over tt/ss/ff/sf/fs x -40..125 C x 2.7..3.6 V (square law with the fits, body effect from\
 the fits' Vsb sweeps, source nodes lifted [format %.2f $plan::vlift] V as in the signed-off sqrt cell):"
     lappend t ""
     lappend t [row cell pin "how" "range"]
@@ -319,14 +319,14 @@ the fits' Vsb sweeps, source nodes lifted [format %.2f $plan::vlift] V as in the
     }
     set pins [plan::pins $p]
     set ix1hi [lindex [lsearch -inline -index 1 $pins ix1] 4]
-    set ctop [lindex [lsearch -inline -index 1 $pins "copy drains*"] 3]
+    set ctop [lindex [lsearch -inline -index 1 $pins "output drain*"] 3]
     lappend t ""
     if {$ix1hi < $ctop} {
         set verdict "met, [format %.0f [expr {1000 * ($ctop - $ix1hi)}]] mV to spare"
     } else {
         set verdict "NOT met by [format %.0f [expr {1000 * ($ix1hi - $ctop)}]] mV: the sqrt cell's input must sit lower (a smaller lift, a wider core) -- a constraint for the next issue"
     }
-    lappend t "The copy PMOS that feeds ix1 must stay saturated: its drain (ix1, up to [format %.2f $ix1hi] V) must stay below\
+    lappend t "The output PMOS, whose drain feeds ix1, must stay saturated: its drain (ix1, up to [format %.2f $ix1hi] V) must stay below\
 [format %.2f $ctop] V at the worst corner (2.7 V, top of the swing): $verdict."
     lappend t ""
     # budget

@@ -345,12 +345,12 @@ analysis/osc.tcl (mode behav): the two-integrator loop in ngspice with the integ
 
 ### Sub-cell operating ranges (currents) {#ranges}
 
-Over the swing (amplitude up to 80.5 %), the Io2 range, tt/ss/ff and -40..125 C (Io1 from the replica):
+Over the swing (amplitude up to 80.5 %), the Io2 range, tt/ss/ff/sf/fs and -40..125 C (Io1 from the replica):
 
 | cell | pin | current range | note |
 | --- | --- | --: | --- |
 | output stage | drain (class-A) | 0.390 .. 3.610 uA | Ib 2 uA +/- 80.5 %; the drawn device's window margin 0.59x / 1.70x at 80.5 % (below 1 at the bottom: the tolerance's top leaves the 1 % window for part of the cycle); at 70 %: 0.60 .. 3.40 uA, margin 0.90x / 1.81x |
-| sqrt cell | ix1 (= Iout) | 0.390 .. 3.610 uA | a copy of the output device |
+| sqrt cell | ix1 (= Iout) | 0.390 .. 3.610 uA | the output device's own drain current (no copy: a mismatched copy here costs ~3 dB of THD, [3d](#thd)) |
 | sqrt cell | ix2 (= Io1) | 1.482 .. 2.682 uA | from the replica |
 | sqrt cell | Ix1/Ix2 | 0.145 .. 2.435 | the signed-off cell covers 0.25..4 at Ix2 = 5 uA: to be re-signed at this level (the next issue) |
 | sqrt cell | core I_X = I_Z | 0.848 .. 3.129 uA | 1 core unit(s) W = 5, L = 20 (drawn fit nfet5) hold every core current (0.390 .. 3.610 uA) in the unit's own window with 1.12x margin |
@@ -363,19 +363,19 @@ Over the swing (amplitude up to 80.5 %), the Io2 range, tt/ss/ff and -40..125 C 
 
 ### Sub-cell pin voltages
 
-Each pin's voltage over tt/ss/ff x -40..125 C x 2.7..3.6 V (square law with the fits, body effect from the fits' Vsb sweeps, source nodes lifted 0.30 V as in the signed-off sqrt cell):
+Each pin's voltage over tt/ss/ff/sf/fs x -40..125 C x 2.7..3.6 V (square law with the fits, body effect from the fits' Vsb sweeps, source nodes lifted 0.30 V as in the signed-off sqrt cell):
 
 | cell | pin | how | range |
 | --- | --- | --- | --: |
 | output stage | gate (capacitor node) at 2.7 V | VDD - |Vth_p| - Vov(Iout), swing at 80.5 % | 1.17 .. 1.80 V |
 | output stage | gate (capacitor node) at 3.6 V | VDD - |Vth_p| - Vov(Iout), swing at 80.5 % | 2.07 .. 2.70 V |
-| output stage | copy drains (Ix1 to the sqrt cell, outgoing copy) | must stay below VDD - Vov(Iout) (saturation): at most | <= 2.26 V |
+| output stage | output drain (into the sqrt cell's ix1) and copy drains | must stay below VDD - Vov(Iout) (saturation): at most | <= 2.26 V |
 | sqrt cell | ix1 | lift + Vth(body) + Vov(Ix1), core 1 x nfet5 (W = 5, L = 20) | 1.23 .. 1.82 V |
 | sqrt cell | ix2 | lift + Vth(body) + Vov(Io1) | 1.46 .. 1.72 V |
 | sqrt cell / multiplier | iz = Ix3 | the multiplier's Ix3 diode, the squarer unit W = 1.4, L = 20 | 1.46 .. 2.05 V |
 | multiplier | Icap output (cascoded) | the capacitor node over 2.7..3.6 V (above) | 1.17 .. 2.70 V |
 
-The copy PMOS that feeds ix1 must stay saturated: its drain (ix1, up to 1.82 V) must stay below 2.26 V at the worst corner (2.7 V, top of the swing): met, 434 mV to spare.
+The output PMOS, whose drain feeds ix1, must stay saturated: its drain (ix1, up to 1.82 V) must stay below 2.26 V at the worst corner (2.7 V, top of the swing): met, 434 mV to spare.
 
 ### Supply current (predicted) {#budget}
 
