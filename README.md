@@ -55,8 +55,8 @@ integrator's phase at wc and its headroom, the THD predicted with the kit's own 
 the offsets at 3 sigma (`analysis/osc.tcl`: ngspice, the servo and the amplitude loop); the table's
 binding rows with their verdicts, and the hand numbers held against simulation
 (`analysis/check.tcl`). `analysis/plan.tsv` holds the plan's numbers; the plan rows of the table
-(`integ.*`) are tested against it. A test regenerates the report (about 4 minutes on 8 cores, 10 on
-2) and fails on any difference; its key figures (`figures.tsv` in the run folder) are held to their
+(`integ.*`) are tested against it. A test regenerates the report (about 5 minutes on 8 cores, 11 minutes of CPU
+in all) and fails on any difference; its key figures (`figures.tsv` in the run folder) are held to their
 limits.
 
 ## Blocks
