@@ -513,7 +513,7 @@ proc plan::flat {p} {
         nsamp $choice(nsamp) seed $choice(seed)]
 }
 
-# plan::offset P MM -> dict: the multiplier's offset (MM: analysis/mismatch.tcl, mm::run) held
+# plan::offset P MM -> dict (needs analysis/mismatch.tcl sourced: mm::stats): the multiplier's offset (MM: analysis/mismatch.tcl, mm::run) held
 # against the plan, the options weighed against it (issue 15), and the chosen servo's residual
 # DC shift of the class-A point over the Monte Carlo and temperature. Every figure in % of Ib
 # unless named otherwise; "bot"/"top": at the span's bottom / top Io2.
@@ -564,7 +564,7 @@ proc plan::offset {p mm} {
             set ot [dict get $mult new_${e}_[string map {- m} $t] offsets]
             foreach a $o27 b $ot { lappend acc [expr {$b - $a}] }
         }
-        set st [plan::stats $acc]
+        set st [mm::stats $acc]
         dict set out trim_$e [expr {100 * ([dict get $st m3s] + [dict get $sv range] / 64.0) / ([expr {$e eq "bot" ? $gb : $gt}]) / $ib}]
         dict set out trim_ios_$e [dict get $st m3s]
     }
@@ -600,13 +600,6 @@ proc plan::offset {p mm} {
     }
     dict set out servo_worst $worst_res
     return $out
-}
-proc plan::stats {xs} {
-    set n [llength $xs]
-    set m 0.0; foreach x $xs { set m [expr {$m + $x}] }; set m [expr {$m / $n}]
-    set v 0.0; foreach x $xs { set v [expr {$v + ($x - $m) ** 2}] }
-    set s [expr {sqrt($v / ($n - 1))}]
-    return [dict create n $n mean $m sigma $s m3s [expr {abs($m) + 3 * $s}]]
 }
 
 # plan::budget P -> list of {branch current} over the oscillator, in A, and the total

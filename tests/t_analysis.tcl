@@ -77,7 +77,6 @@ if {[selected analysis]} {
     # -- the plan's frequency recomputed by another path: eq. (11) from the committed fit's beta
     #    of the DRAWN output PMOS (pout, tt 27 C: the plan holds it in plan.tsv too), the plan's
     #    C, Io1, Io2, gin
-    source [file join $adir plan.tcl]
     set P [plan::read_tsv [file join $adir plan.tsv]]
     set bp [dict get [fit::get $rows pout tt 27] beta]
     result analysis/plan_beta_drawn [expr {abs($bp / [dict get $P beta_out] - 1) < 1e-3 && abs([dict get [fit::get $rows prep tt 27] beta] / [dict get $P beta_rep] - 1) < 1e-3}] \
@@ -162,13 +161,36 @@ if {[selected analysis]} {
     }
     set nmc [llength [lmap k [dict keys $F] {expr {[string match mc_n,* $k] ? $k : [continue]}}]]
     result analysis/mc_distinct [expr {$nmc >= 10 && ![llength $bad]}] "$nmc Monte Carlo figures; short or repeated: $bad"
-    result analysis/offset_no_servo [expr {[fig $F none_bot] > 100 && [fig $F none_top] > 10}] "DC shift without the servo: bottom [fig $F none_bot] %, top [fig $F none_top] %"
-    result analysis/offset_servo [expr {[fig $F servo_worst] < 10 && [fig $F behav_classa_worst] < 10}] "class-A error with the servo: hand [fig $F servo_worst] %, behavioural [fig $F behav_classa_worst] %"
-    result analysis/offset_range [expr {[fig $F range_margin] >= 1.0}] "the servo's range over the worst offset: [fig $F range_margin]"
-    result analysis/capnode_phase [expr {[fig $F phase_worst] <= 1.0 && [fig $F head_margin] > 0}] "phase [fig $F phase_worst] deg; the cascodes hold [fig $F head_margin] V below the node's lowest voltage"
-    result analysis/thd_margin [expr {[fig $F thd_worst] <= -38.0}] "THD worst [fig $F thd_worst] dB (limit -35 dB, 3 dB margin)"
-    result analysis/behav_steady [expr {[fig $F behav_amp_min] >= 59.5 && [fig $F behav_amp_max] <= 80.5 && [fig $F behav_ferr_worst] <= 5.0 && [fig $F behav_noservo_classa] > 10}] \
-        "amplitude [fig $F behav_amp_min]..[fig $F behav_amp_max] %, f against eq. (11) [fig $F behav_ferr_worst] %, without the servo [fig $F behav_noservo_classa] %"
+    # the figures' limits, one table: key, side (min: the figure must exceed the limit, max: stay
+    # under it), limit. Each is held on the report's figure, and on planted copies of the figures
+    # one step just past (must fail), just inside (must pass) and missing (must fail: fails closed)
+    set figlim {
+        none_bot            min 100   none_top            min 10
+        servo_worst         max 10    behav_classa_worst  max 10
+        range_margin        min 1.0   phase_worst         max 1.0
+        head_margin         min 0     thd_worst           max -38.0
+        behav_amp_min       min 59.5  behav_amp_max       max 80.5
+        behav_ferr_worst    max 5.0   behav_noservo_classa min 10
+    }
+    proc figok {F k side lim} {
+        if {![dict exists $F $k] || ![string is double -strict [dict get $F $k]]} { return 0 }
+        set v [dict get $F $k]
+        if {$v != $v} { return 0 }
+        return [expr {$side eq "min" ? $v > $lim : $v < $lim}]
+    }
+    foreach {k side lim} $figlim {
+        result analysis/fig_$k [figok $F $k $side $lim] "$k [fig $F $k] ($side $lim)"
+    }
+    set bad {}
+    foreach {k side lim} $figlim {
+        set d [expr {abs($lim) > 0 ? 1e-3 * abs($lim) : 1e-3}]
+        set past [expr {$side eq "min" ? $lim - $d : $lim + $d}]
+        set in [expr {$side eq "min" ? $lim + $d : $lim - $d}]
+        if {[figok [dict replace $F $k $past] $k $side $lim]} { lappend bad "$k=$past passed" }
+        if {![figok [dict replace $F $k $in] $k $side $lim]} { lappend bad "$k=$in failed" }
+        if {[figok [dict remove $F $k] $k $side $lim] || [figok [dict replace $F $k NaN] $k $side $lim]} { lappend bad "$k missing passed" }
+    }
+    result analysis/fig_limits_planted [expr {![llength $bad]}] "planted figures judged wrongly: $bad"
 
     # -- the Monte Carlo counts its distinct samples: mm::stats on a list that repeats one value, and
     #    the kit's pair deck run twice, once as the analysis writes it (setseed once, every reset a
