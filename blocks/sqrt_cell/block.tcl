@@ -5,15 +5,16 @@ set block(kit)   sky130A
 set block(cell)  sqrt_cell
 set block(title) "Up-down voltage-translinear square-root cell"
 # the figures its benches write (flow/spec_check.tcl refuses a table row naming another)
-set block(figures) {sqrt.err sqrt.err_cmp sqrt.err_mc3s sqrt.err_mc3s.n sqrt.mc_mean sqrt.mc_sigma sqrt.mc_ratio sqrt.mc_samples sqrt.area}
+set block(figures) {sqrt.err sqrt.err_cmp sqrt.err_mc3s sqrt.err_mc3s.n sqrt.mc_mean sqrt.mc_sigma sqrt.mc_ratio sqrt.mc_samples sqrt.area
+                     sqrt.idd sqrt.vix1_lo sqrt.vix1_hi sqrt.vix2_lo sqrt.vix2_hi}
 # the layout's area figure (um^2, Magic's cell box): flow/layout_flow.tcl build writes it to
 # RUN/layout.meas (stage layout), the spec step holds it against the table
 set block(area) sqrt.area
 # extracted-netlist smoke test (flow/layout_flow.tcl extract pex|rcx): deck body, printed value
 set block(smoke) {{X1 ix1 ix2 iz vdd 0 @B
 V1 vdd 0 3.3
-I1 0 ix1 10u
-I2 0 ix2 10u
+I1 0 ix1 2u
+I2 0 ix2 2u
 Vz iz 0 1.65} i(Vz)}
 # typical condition and the two extreme corners (post-layout runs use these three)
 set block(typical)  {corner tt temperature 27 vdd 3.3}
@@ -22,32 +23,44 @@ set block(extremes) {{corner ss temperature -40 vdd 2.7} {corner ff temperature 
 # Pins, as the datasheets (ours and CACE's) state them: direction, what it is, and the range the
 # benches cover (each a list {min max unit}; a range of one point is a point, said so).
 #   current: the current the user feeds or takes; compliance: the pin's voltage range
+# The ranges are the integrator's (analysis/plan.tsv, revised plan of issue 15): Ix1 = Iout, the
+# output device's own drain current at 80.5 % swing (sqrt_ix1_lo .. sqrt_ix1_hi), Ix2 = Io1 from
+# the replica over every corner and -40 .. 125 C (sqrt_ix2_lo .. hi, rounded outward); iz feeds
+# the multiplier's Ix3 diode, which holds it at 1.46 .. 2.05 V (analysis/report.md, pin voltages):
+# the signed compliance 1.4 .. 2.4 V covers it.
 set block(pins) {
-    ix1 {dir input  type signal what "input current Ix1, sourced into the pin (diode-connected NMOS)" current {1.25e-6 20e-6 A}}
-    ix2 {dir input  type signal what "input current Ix2, the scale, sourced into the pin (diode-connected NMOS)" current {5e-6 5e-6 A}}
-    iz  {dir output type signal what "output: sinks the bias (Ix1+Ix2)/4 fed by the user plus Iz = 1/2 sqrt(Ix1 Ix2) (Iz 1.25 .. 5 uA)" current {2.81e-6 11.25e-6 A} compliance {1.4 2.4 V}}
+    ix1 {dir input  type signal what "input current Ix1 (the integrator's Iout), sourced into the pin (diode-connected NMOS MA)" current {0.39e-6 3.61e-6 A}}
+    ix2 {dir input  type signal what "input current Ix2, the scale (the integrator's Io1), sourced into the pin (diode-connected NMOS MY)" current {1.48e-6 2.69e-6 A}}
+    iz  {dir output type signal what "output: sinks the bias (Ix1+Ix2)/4 fed by the user plus Iz = 1/2 sqrt(Ix1 Ix2) (Iz 0.38 .. 1.56 uA)" current {0.847e-6 3.13e-6 A} compliance {1.4 2.4 V}}
     vdd {dir inout  type power  what "supply" compliance {2.7 3.6 V}}
     vss {dir inout  type ground what "ground, substrate"}
 }
 # the bias the user must feed (the datasheet's words), and the figures' independent checks
-set block(bias) "Ix2 = 5 uA into ix2; Ix1 = 1.25 .. 20 uA (Ix1/Ix2 = 0.25 .. 4) into ix1; (Ix1 + Ix2)/4 into iz from a source that lets V(iz) stay within 1.4 .. 2.4 V (and at least 0.3 V below vdd); the cell then sinks Iz more. No other bias: the cell has no internal reference."
+set block(bias) "Ix2 = 1.48 .. 2.69 uA into ix2 (in the integrator: Io1 from the replica); Ix1 = 0.39 .. 3.61 uA into ix1 (Ix1/Ix2 = 0.145 .. 2.44; in the integrator: the output device's drain current); (Ix1 + Ix2)/4 into iz from a source that lets V(iz) stay within 1.4 .. 2.4 V (and at least 0.3 V below vdd); the cell then sinks Iz more. No other bias: the cell has no internal reference."
+# what an error of that bias does: the pin sinks (Ix1+Ix2)/4 + Iz, so a bias fed (1 + d) times
+# too large leaves Iz short by d (Ix1+Ix2)/4, i.e. d (1 + r)/(2 sqrt r) of Iz (r = Ix1/Ix2):
+# 1.50 d at r = 0.145, 1.0 d at r = 1, 1.10 d at r = 2.44
+set block(bias_error) "A bias fed (1 + d) times (Ix1 + Ix2)/4 shifts Iz by -d (Ix1 + Ix2)/4, i.e. by -d (1 + r)/(2 sqrt r) of Iz with r = Ix1/Ix2: 1.50 d at r = 0.145, 1.00 d at r = 1, 1.10 d at r = 2.44 (1 % of bias error is 1.0 .. 1.5 % of Iz). An error of Ix1 or Ix2 itself moves Iz by half of it (Iz ~ sqrt(Ix1 Ix2)), and the bias fed with it must follow."
 
 # Bench dc: the xschem template and the values of its CACE{...} placeholders.
 #   viz: the voltage V(iz) is held at (the compliance loop: a list steps it); 1.5 V nominal
+#   ix2: the Ix2 values (the range of Io1 and its middle), looped inside each process
 set bench(dc,template) xschem/tb_dc.sch
-set bench(dc,fixed)    {ix2 5e-6 viz 1.5 seed 1 mc_runs 1}
+set bench(dc,fixed)    {ix2 {1.48e-6 2e-6 2.69e-6} viz 1.5 seed 1 mc_runs 1}
 # the columns of its data file, one row a point (the file has no header: CACE reads numbers only);
 # tc, vd: the row's temperature and supply (the fallback loops them inside one process);
-# Iz = iz + iz_lo (echo prints 6 digits: iz is Iz rounded to 6, iz_lo the rest); err: the
-# error as a fraction, 6 digits (what CACE holds against the table's limits: its unit '%'
-# scales a limit by 1/100)
-set bench(dc,columns)  {run tc vd vz ratio ix1 ix2 iz iz_ideal iz_lo err}
+# ratio = Ix1/Ix2; Iz = iz + iz_lo (echo prints 6 digits: iz is Iz rounded to 6, iz_lo the
+# rest); err: the error as a fraction, 6 digits (what CACE holds against the table's limits: its
+# unit '%' scales a limit by 1/100); idd: the cell's own supply current (A); vix1, vix2: the
+# input pins' voltages (V)
+set bench(dc,columns)  {run tc vd vz ratio ix1 ix2 iz iz_ideal iz_lo err idd vix1 vix2}
 # the values looped inside each ngspice process (lists): a condition gets mc_runs x their
 # lengths rows from each process
-set bench(dc,inner)    {viz ratios}
-# Ix1/Ix2 grid, 0.25 .. 4: 9 points (short form, CI) or 17 points (long form)
-set bench(dc,short)    {ratios {0.25 0.3536 0.5 0.7071 1 1.414 2 2.828 4}}
-set bench(dc,long)     {ratios {0.25 0.2973 0.3536 0.4204 0.5 0.5946 0.7071 0.8409 1 1.189 1.414 1.682 2 2.378 2.828 3.364 4}}
+set bench(dc,inner)    {viz ix2 ix1}
+# Ix1 grid, 0.39 .. 3.61 uA geometric: 9 points (short form, CI) or 17 points (long form), at
+# each of the three Ix2: Ix1/Ix2 = 0.145 .. 2.44
+set bench(dc,short)    {ix1 {0.39e-6 0.5151e-6 0.6803e-6 0.8984e-6 1.187e-6 1.567e-6 2.07e-6 2.733e-6 3.61e-6}}
+set bench(dc,long)     {ix1 {0.39e-6 0.4482e-6 0.5151e-6 0.5919e-6 0.6803e-6 0.7818e-6 0.8984e-6 1.032e-6 1.187e-6 1.364e-6 1.567e-6 1.801e-6 2.07e-6 2.378e-6 2.733e-6 3.141e-6 3.61e-6}}
 
 # Runs: each is a bench over a set of conditions.
 #   sweep: the cartesian product of the listed values (CACE's 'enumerate')
@@ -101,56 +114,72 @@ proc cace_value {result row} {
 
 # measure RUN RESULTS -- RESULTS is a list of {condition rows}; rows are dicts with the
 # columns of the bench's data file. Returns a list of {figure condition value}.
-#   sqrt.err      worst signed error of Iz against 1/2 sqrt(Ix1*Ix2) over the grid, %, at the
-#                 nominal V(iz) = 1.5 V
+#   sqrt.err      worst signed error of Iz against 1/2 sqrt(Ix1*Ix2) over the grid (every Ix1
+#                 at every Ix2), %, at the nominal V(iz) = 1.5 V
 #   sqrt.err_cmp  the same over the grid at the ends of the compliance range (V(iz) 1.4, 2.4 V)
-#   sqrt.err_mc3s worst |mean| + 3 sigma of that error over the grid (Monte Carlo), %
+#   sqrt.idd      the cell's largest supply current over the grid (and every V(iz)), A
+#   sqrt.vix1_lo, sqrt.vix1_hi, sqrt.vix2_lo, sqrt.vix2_hi  the input pins' lowest and highest
+#                 voltage over the grid (and every V(iz)), V
+#   sqrt.err_mc3s worst |mean| + 3 sigma of that error over the grid points (Monte Carlo), %
 #   sqrt.err_mc3s.n  the number of DISTINCT samples that figure rests on: the smallest number
 #                 of distinct error values (distinct printed iz, iz_lo) over the grid points; a Monte
 #                 Carlo that repeats one sample gives 1, whatever the number of runs
 #   sqrt.mc_sigma, sqrt.mc_mean  sigma and mean at that grid point, %
-#   sqrt.mc_ratio, sqrt.mc_samples  that grid point (Ix1/Ix2) and the samples there
+#   sqrt.mc_ratio, sqrt.mc_samples  that grid point's Ix1/Ix2 and the samples there
+# A grid point is the pair (Ix1, Ix2) as the bench printed them.
 proc measure {run results} {
     set out {}
     if {$run ne "mc"} {
         foreach {cond rows} $results {
             array unset worst
+            array unset lo
+            array unset hi
             foreach r $rows {
                 set e [expr {100.0 * (([dict get $r iz] + [dict get $r iz_lo]) / [dict get $r iz_ideal] - 1.0)}]
                 set fig [expr {[dict get $r vz] == 1.5 ? "sqrt.err" : "sqrt.err_cmp"}]
                 if {![info exists worst($fig)] || abs($e) > abs($worst($fig))} { set worst($fig) $e }
+                foreach {col f} {idd sqrt.idd vix1 sqrt.vix1 vix2 sqrt.vix2} {
+                    set x [dict get $r $col]
+                    if {![info exists lo($f)] || $x < $lo($f)} { set lo($f) $x }
+                    if {![info exists hi($f)] || $x > $hi($f)} { set hi($f) $x }
+                }
             }
             foreach fig {sqrt.err sqrt.err_cmp} {
                 if {[info exists worst($fig)]} { lappend out [list $fig $cond $worst($fig)] }
             }
+            lappend out [list sqrt.idd $cond $hi(sqrt.idd)] \
+                [list sqrt.vix1_lo $cond $lo(sqrt.vix1)] [list sqrt.vix1_hi $cond $hi(sqrt.vix1)] \
+                [list sqrt.vix2_lo $cond $lo(sqrt.vix2)] [list sqrt.vix2_hi $cond $hi(sqrt.vix2)]
         }
         return $out
     }
     array set acc {}
     array set keys {}
+    array set rat {}
     foreach {cond rows} $results {
         foreach r $rows {
-            set ratio [dict get $r ratio]
+            set pt [list [dict get $r ix1] [dict get $r ix2]]
+            set rat($pt) [dict get $r ratio]
             set e [expr {100.0 * (([dict get $r iz] + [dict get $r iz_lo]) / [dict get $r iz_ideal] - 1.0)}]
-            lappend acc($ratio) $e
+            lappend acc($pt) $e
             # distinct samples: by the printed values the error is computed from
-            lappend keys($ratio) [list [dict get $r iz] [dict get $r iz_lo] [dict get $r iz_ideal]]
+            lappend keys($pt) [list [dict get $r iz] [dict get $r iz_lo] [dict get $r iz_ideal]]
         }
     }
     if {[array size acc] == 0} { error "measure mc: no samples" }
     set best {}
     set ndist ""
-    foreach ratio [lsort -real [array names acc]] {
-        set xs $acc($ratio)
+    foreach pt [lsort [array names acc]] {
+        set xs $acc($pt)
         set n [llength $xs]
         set m [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
         set v 0.0
         foreach x $xs { set v [expr {$v + ($x - $m) ** 2}] }
         set s [expr {$n > 1 ? sqrt($v / ($n - 1)) : 0.0}]
         set w [expr {abs($m) + 3.0 * $s}]
-        if {!($w >= 0.0)} { error "measure mc: |mean| + 3 sigma is '$w' at ratio $ratio" }
-        if {$best eq "" || $w > [lindex $best 0]} { set best [list $w $m $s $ratio $n] }
-        set d [llength [lsort -unique $keys($ratio)]]
+        if {!($w >= 0.0)} { error "measure mc: |mean| + 3 sigma is '$w' at Ix1, Ix2 = $pt" }
+        if {$best eq "" || $w > [lindex $best 0]} { set best [list $w $m $s $rat($pt) $n] }
+        set d [llength [lsort -unique $keys($pt)]]
         if {$ndist eq "" || $d < $ndist} { set ndist $d }
     }
     lassign $best w m s ratio n

@@ -9,15 +9,17 @@ runner (flow/bench.tcl) both fill, unchanged. Placeholders are filled per run: C
 corner, one temperature and one supply a run; the fallback gives one corner a run and the lists
 of temperatures and supplies, which the loops below step inside one ngspice process (models
 loaded once a corner). The cell comes in as a netlist (DUT_path): the schematic's, or an
-extracted one after layout. Ix2 is held at the design level, Ix1 steps over the ratio grid, the
-bias (Ix1+Ix2)/4 is fed into iz and VIZ holds iz: Iz = -i(VIZ). mc_runs > 1 with a *_mm corner
-gives a mismatch Monte Carlo: setseed once (each process its own fixed seed; .option seed would
-re-seed at every reset and repeat one sample), each reset draws a new sample. One line a point,
-no header (CACE reads every token as a number), the columns of bench(dc,columns) in block.tcl:
-run tc vd vz ratio ix1 ix2 iz iz_ideal iz_lo err. echo prints 6 digits (%G): iz is Iz rounded to 6
-digits and iz_lo the rest (Iz = iz + iz_lo to ~12 digits); err is the error, a fraction (6
-digits; CACE holds it against limits in %, which it scales by 1/100).
-VDD's and VIZ's values are set by the supply and the iz-voltage (compliance) loops.} -420 -400 0 0 0.3 0.3 {}
+extracted one after layout. Ix2 steps over its range (the integrator's Io1), Ix1 over its grid
+(the output device's current), the bias (Ix1+Ix2)/4 is fed into iz and VIZ holds iz:
+Iz = -i(VIZ). mc_runs > 1 with a *_mm corner gives a mismatch Monte Carlo: setseed once (each
+process its own fixed seed; .option seed would re-seed at every reset and repeat one sample),
+each reset draws a new sample. One line a point, no header (CACE reads every token as a number),
+the columns of bench(dc,columns) in block.tcl: run tc vd vz ratio ix1 ix2 iz iz_ideal iz_lo err
+idd vix1 vix2. echo prints 6 digits (%G): iz is Iz rounded to 6 digits and iz_lo the rest
+(Iz = iz + iz_lo to ~12 digits); err is the error, a fraction (6 digits; CACE holds it against
+limits in %, which it scales by 1/100); idd the cell's own supply current (what VDD gives less
+the three bench sources it feeds); vix1, vix2 the input pins' voltages.
+VDD's and VIZ's values are set by the supply and the iz-voltage (compliance) loops.} -420 -470 0 0 0.3 0.3 {}
 C {sqrt_cell.sym} 200 0 0 0 {name=x1}
 C {devices/lab_pin.sym} 120 -20 0 0 {name=l1 sig_type=std_logic lab=ix1}
 C {devices/lab_pin.sym} 120 20 0 0 {name=l2 sig_type=std_logic lab=ix2}
@@ -30,7 +32,7 @@ C {devices/gnd.sym} -300 30 0 0 {name=l7 lab=0}
 C {devices/isource.sym} -200 0 0 0 {name=I1 value=5u}
 C {devices/lab_pin.sym} -200 -30 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -200 30 0 0 {name=l9 sig_type=std_logic lab=ix1}
-C {devices/isource.sym} -100 0 0 0 {name=I2 value=CACE\{ix2\}}
+C {devices/isource.sym} -100 0 0 0 {name=I2 value=2u}
 C {devices/lab_pin.sym} -100 -30 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -100 30 0 0 {name=l11 sig_type=std_logic lab=ix2}
 C {devices/isource.sym} 400 0 0 0 {name=IB value=2u}
@@ -55,20 +57,26 @@ repeat CACE\{mc_runs\}
       alter VDD dc = $vd
       foreach vz CACE\{viz\}
         alter VIZ dc = $vz
-        foreach r CACE\{ratios\}
-          let ax1 = $r * CACE\{ix2\}
-          let ab = (ax1 + CACE\{ix2\}) / 4
-          alter I1 dc = ax1
-          alter IB dc = ab
-          op
-          let az = -i(VIZ)
-          let azid = 0.5 * sqrt(ax1 * CACE\{ix2\})
-          let azu = 10^(floor(log10(abs(az))) - 5)
-          let azh = floor(az / azu + 0.5) * azu
-          let azl = az - azh
-          let aerr = az / azid - 1
-          echo \\"$&run $tc $vd $vz $r $&ax1 CACE\{ix2\} $&azh $&azid $&azl $&aerr\\" >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
-          destroy all
+        foreach i2 CACE\{ix2\}
+          alter I2 dc = $i2
+          foreach i1 CACE\{ix1\}
+            let ab = ($i1 + $i2) / 4
+            alter I1 dc = $i1
+            alter IB dc = ab
+            op
+            let az = -i(VIZ)
+            let azid = 0.5 * sqrt($i1 * $i2)
+            let azu = 10^(floor(log10(abs(az))) - 5)
+            let azh = floor(az / azu + 0.5) * azu
+            let azl = az - azh
+            let aerr = az / azid - 1
+            let arat = $i1 / $i2
+            let aidd = -i(VDD) - $i1 - $i2 - ab
+            let av1 = v(ix1)
+            let av2 = v(ix2)
+            echo \\"$&run $tc $vd $vz $&arat $i1 $i2 $&azh $&azid $&azl $&aerr $&aidd $&av1 $&av2\\" >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+            destroy all
+          end
         end
       end
     end
