@@ -23,7 +23,7 @@ sheet = $(if $(filter block,$(DATASHEET)),block,$(DATASHEET)/$(1)/datasheet.md)
 LAY   = $(abspath $(BUILD)/$(BLOCK)/layout)
 SIM   = $(BUILD)/$(BLOCK)/sim
 
-.PHONY: help kit deps analysis signoff test sim mc cace cace-sheet xcheck layout drc lvs pex ring match check faults datasheet clean
+.PHONY: help kit deps analysis signoff test sim mc cace cace-sheet views xcheck layout drc lvs pex ring match check faults datasheet clean
 
 help: ## list the targets and the variables
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-10s %s\n", $$1, $$2}'
@@ -77,6 +77,9 @@ cace: kit deps ## CACE on every block's datasheet (blocks/*/cace/KIT.yaml, FORM)
 
 cace-sheet: ## rewrite every block's CACE datasheet from spec/spec.tsv and block.tcl, and check it
 	@for b in $(BLOCKS); do $(RUN) cace-sheet_$$b $(TCLSH) flow/cace_sheet.tcl $$b || exit; done
+
+views: ## rewrite every block's schematic and bench views (blocks/*/xschem/NAME.svg, xschem headless; tclsh flow/views.tcl -check judges them)
+	@$(RUN) views $(TCLSH) flow/views.tcl $(BLOCKS)
 
 xcheck: ## the independent cross-check of BLOCK's figures (after make sim mc, FORM)
 	@runs=$$($(RUN) xcheck $(TCLSH) flow/runs.tcl $(BLOCK) all) || exit; \

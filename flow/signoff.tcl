@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # signoff.tcl -- the whole sign-off of one block, every step gating:
-#   pre-layout benches through CACE (the block's datasheet cace/KIT.yaml; flow/cace.tcl) and
+#   the schematic views (flow/views.tcl -check), pre-layout benches through CACE (the block's datasheet cace/KIT.yaml; flow/cace.tcl) and
 #   through the fallback runner (flow/bench.tcl), their agreement (flow/cace_compare.tcl), the
 #   independent cross-check of every figure (flow/crosscheck.tcl), layout, Magic DRC, KLayout
 #   DRC, LVS, guard-ring check, matching check, extraction (C and R+C), post-layout benches
@@ -73,6 +73,8 @@ proc step {name cmd} {
 set t0 [clock milliseconds]
 set L [list $tcl [file join $flow layout_flow.tcl]]
 set B [list $tcl [file join $flow bench.tcl] $blk]
+# the schematic views committed beside the schematics are the export of today's schematics
+step views [list $tcl [file join $flow views.tcl] $blk -check]
 # the pre-layout runs: every run with a sweep
 set preruns [lsort [lmap r [array names runs] {expr {[dict exists $runs($r) sweep] ? $r : [continue]}}]]
 if {$engine eq "cace"} {

@@ -3,7 +3,8 @@
 # each must end in a judged verdict: exit 0 and its verdict line, or, where it must refuse, the
 # refusal with the step's own code printed. Sourced by tests/run.tcl (group 'targets').
 #
-# Order: help, deps, cace-sheet (the committed YAML byte for byte the same), sim, mc, xcheck,
+# Order: help, deps, cace-sheet (the committed YAML byte for byte the same), views (the committed
+# SVGs byte for byte the same), sim, mc, xcheck,
 # layout, drc, lvs, ring, match, pex, check, cace (short: no race; the race itself is
 # t_codes.tcl's codes/race_kit), datasheet and faults before any sign-off (refused), signoff
 # (short, fallback engine: make cace ran CACE just before; it runs the targets kit, deps and
@@ -60,7 +61,7 @@ if {[selected targets]} {
     if {[regexp {`make help` lists the per-step targets \(([^)]*)\)} $readme -> l]} { set rnamed [split [regsub -all {\s} $l ""] ,] }
     foreach {- t} [regexp -all -inline {`make ([a-z][a-z-]*)} $readme] { lappend rnamed $t }
     set rnamed [lsort -unique [lmap t $rnamed {expr {$t eq "" ? [continue] : $t}}]]
-    set run_here {help deps cace-sheet sim mc xcheck layout drc lvs ring match pex check cace datasheet faults signoff analysis clean kit}
+    set run_here {help deps cace-sheet views sim mc xcheck layout drc lvs ring match pex check cace datasheet faults signoff analysis clean kit}
     set unrun [lmap t [lsort -unique [concat $named $rnamed signoff test]] {expr {$t in $run_here || $t eq "test" ? [continue] : $t}}]
     result targets/help/all_run [expr {[llength $named] >= 15 && [llength $rnamed] >= 10 && ![llength $unrun]}] \
         "named by make help: $named; by the README: $rnamed; not run here: $unrun"
@@ -76,6 +77,13 @@ if {[selected targets]} {
         if {[mr::slurp $y] ne $b} { lappend ychanged $y; mr::spit $y $b }
     }
     result targets/cace-sheet/committed_same [expr {[llength $yamls] && ![llength $ychanged]}] "changed (restored): $ychanged"
+    # -- views rewrites the committed schematic views: they must come out byte for byte the same
+    set svgs [lsort [glob -nocomplain [file join $root blocks * xschem *.svg]]]
+    set sbytes [lmap f $svgs {mr::slurp $f}]
+    want targets/views [mk views] 0 {(?n)^views: wrote 0 of \d+ views}
+    set schanged {}
+    foreach f $svgs b $sbytes { if {[mr::slurp $f] ne $b} { lappend schanged $f; mr::spit $f $b } }
+    result targets/views/committed_same [expr {[llength $svgs] && ![llength $schanged]}] "changed (restored): $schanged"
 
     # -- the per-step chain, short form
     set sim [file join $tb sqrt_cell sim]
