@@ -22,6 +22,8 @@
 #   +-----------------------------------------------------------------------------+
 #
 # A, X, Y, Z are common-centroid about the centre of the 2x7 array (column 3).
+# Core units (A X Y Z X2 Z2 and the dummies D): nfet_g5v0d10v5 W=2.5 L=20, one cell; MT W=20
+# L=10, MR W=3 L=10 (the schematic's sizes: devices not the schematic's fail the build).
 # Coordinates in this script are Magic internal units (snap internal: 1 unit = 0.005 um).
 
 # the shared helpers (R, RING, STRIP, mr_layout_start): flow/magic_lib.tcl, found by MR_FLOW
@@ -49,17 +51,18 @@ proc DEV {type w l} {
 # Geometry of such a cell in its own coordinates (internal units; measured from the
 # generator, magic 8.3.629): gate x = +-100L; diffusion y = [-100W-off, 100W-off];
 # S/D metal1 strips x = +-[100L+6, 100L+52]; gate metal1 strip y = [100W+g, 100W+g+46],
-# with off/g = 31/1 (nfet) and 36/5 (pfet).
+# with off/g = 31/1 (nfet) and 36/5 (pfet), the same at every W (checked at W = 2.5, 3, 5).
 # Placed with orientation "90v" (x,y)->(X+y, Y+x): outer strip on top, inner strip at the
 # bottom, gate strip on the right.  "90" (x,y)->(X+y, Y-x): outer strip at the bottom.
 array set OFF {nfet 31 pfet 36}
 array set GOF {nfet 1 pfet 5}
 
-set celln(u)  [DEV nfet 5 20]
+# u: the core unit (every core device and dummy is units of it); mt, mr: MT and MR; mp: M5, M6
+set celln(u)  [DEV nfet 2.5 20]
 set celln(mt) [DEV nfet 20 10]
-set celln(mr) [DEV nfet 6 10]
+set celln(mr) [DEV nfet 3 10]
 set celln(mp) [DEV pfet 20 10]
-array set dimW {u 5 mt 20 mr 6 mp 20}
+array set dimW {u 2.5 mt 20 mr 3 mp 20}
 array set dimL {u 20 mt 10 mr 10 mp 10}
 array set dimT {u nfet mt nfet mr nfet mp pfet}
 
@@ -72,7 +75,8 @@ set placed {}
 #   track y values: where the metal1 stub of that terminal ends (a via1 is dropped there)
 proc PLACE {name kind X Y orient yout yin ygate} {
     global celln dimW dimL dimT OFF GOF placed
-    set W [expr {100*$dimW($kind)}]; set L [expr {100*$dimL($kind)}]
+    # half-width and half-length in internal units (integers: W = 2.5 um is 250)
+    set W [expr {int(round(100*$dimW($kind)))}]; set L [expr {int(round(100*$dimL($kind)))}]
     set t $dimT($kind)
     box values $X $Y $X $Y
     set inst [getcell $celln($kind) $orient child 0 0 parent $X $Y]
@@ -97,7 +101,9 @@ proc PLACE {name kind X Y orient yout yin ygate} {
 }
 
 # ---------------------------------------------------------------- floorplan numbers
-set P 1400                 ;# core column pitch (7 um)
+# core column pitch (4.5 um): a unit is 3.07 um wide (W 2.5 + the S/D contacts), the gap
+# between neighbours 1.43 um (the gate stub of one and the S/D stub of the next, 2.34 um apart)
+set P 900
 set Y1 0                   ;# row 1 origin (rotated unit centre)
 set Y2 -4704               ;# row 2 origin
 set TP 150                 ;# metal2 track pitch (0.5 um wide, 0.25 um space)
@@ -113,7 +119,8 @@ array set M [list p [expr {$Y1-2202}] q [expr {$Y1-2352}] vss [expr {$Y1-2502}]]
 array set LX {ix1 -800 ix2 -950 iz -1100 dz -1250 dx -1400}
 # p-tap ring (outer box) and strip
 set RW 100
-set ringN [list -1750 -7956 13705 3252]
+# (right side: its inner edge 1.02 um right of MT's gate stub, as before the resize)
+set ringN [list -1750 -7956 10455 3252]
 
 # PMOS region
 set Yp 5454
@@ -155,8 +162,9 @@ foreach row {1 2} {
         }
     }
 }
-# MT (p dz vss) in row 1, MR (q ix2 vss) in row 2, right of the array
-set XT [expr {6*$P + 2900}]
+# MT (p dz vss) in row 1, MR (q ix2 vss) in row 2, right of the array (MT 1.43 um and MR
+# 1.18 um clear of the end dummies)
+set XT [expr {6*$P + 2650}]
 lassign [PLACE MT_0 mt $XT $Y1 90v $T(vss) $M(p) $T(dz)] xs xg
 USE T vss $xs; USE M p $xs; USE T dz $xg
 set XR [expr {6*$P + $P}]
@@ -240,7 +248,7 @@ set xe [expr {$b+50}]
 puts $f "set anchor(space) {paint metal2 [box_um [expr {$xe+14}] [expr {$T(iz)-50}] [expr {$xe+114}] [expr {$T(iz)+50}]]}"
 # open: erase a 1 um piece of the top iz track between columns 2 and 3 (Z2 drain
 # in row 1 is cut off from the iz pin and from X2)
-set xo [expr {3*$P - 700}]
+set xo [expr {3*$P - $P/2}]
 puts $f "set anchor(open) {erase metal2 [box_um [expr {$xo-100}] [expr {$T(iz)-62}] [expr {$xo+100}] [expr {$T(iz)+62}]]}"
 # ring: the whole left side of the NMOS p-tap ring (tap and its contacts)
 puts $f "set anchor(ring) {erase mvpsubdiff,mvpsubdiffcont [box_um [expr {$rx1-10}] [expr {$ry1-10}] [expr {$rx1+$RW+10}] [expr {$ry2+10}]]}"
@@ -248,7 +256,7 @@ puts $f "set anchor(ring) {erase mvpsubdiff,mvpsubdiffcont [box_um [expr {$rx1-1
 # contact and li cut; the rest of the ring stays)
 puts $f "set anchor(gap) {erase mvpsubdiff,mvpsubdiffcont,locali [box_um [expr {$rx1-10}] [expr {$Y1-50}] [expr {$rx1+$RW+10}] [expr {$Y1+50}]]}"
 # via: the via1 that joins the gate stub of MX_0 (row 1, column 2) to the ix1 track
-set gx [expr {2*$P + 100*$dimW(u) + $GOF(nfet) + 50}]
+set gx [expr {2*$P + int(round(100*$dimW(u))) + $GOF(nfet) + 50}]
 puts $f "set anchor(via) {erase via1 [box_um [expr {$gx-40}] [expr {$T(ix1)-40}] [expr {$gx+40}] [expr {$T(ix1)+40}]]}"
 # label: the ix1 pin label moved onto the dz track (pin on the wrong net)
 set lx [expr {$LX(ix1) + 150}]
@@ -261,15 +269,18 @@ puts $f "set anchor(label) {magic {
     label ix1 c metal2
     port make 1
 }}"
-# short: a metal2 bridge across the ix1 and ix2 tracks of the top channel, left of the array
-puts $f "set anchor(short) {paint metal2 [box_um 950 [expr {$T(ix1)-50}] 1050 [expr {$T(ix2)+50}]]}"
-# null: metal2 painted where the top iz track already is (changes nothing)
-set xm [expr {3*$P}]
+# short: a 0.5 um metal2 bridge across the ix1 and ix2 tracks of the top channel, between
+# columns 0 and 1 (no via there)
+set xs [expr {$P/2}]
+puts $f "set anchor(short) {paint metal2 [box_um [expr {$xs-50}] [expr {$T(ix1)-50}] [expr {$xs+50}] [expr {$T(ix2)+50}]]}"
+# null: metal2 painted inside the top iz track, where the open fault cuts it (changes nothing)
+set xm [expr {3*$P - $P/2}]
 puts $f "set anchor(null) {paint metal2 [box_um [expr {$xm-100}] [expr {$T(iz)-40}] [expr {$xm+100}] [expr {$T(iz)+40}]]}"
-# devw: regenerate core unit MA_0 (row 1, column 1, diode-connected so the wider S/D
-# strip touching its gate stub is harmless) with W=6 at the same origin/orientation;
+# devw: regenerate core unit MA_0 (row 1, column 1) with W=3.5 (the unit's 2.5 + 1 um) at the
+# same origin/orientation: its gate strip then abuts the gate stub drawn for W=2.5, and its
+# wider S/D strip touches that stub (harmless: MA is diode-connected);
 # pmosw: the mirror PMOS M6_0 regenerated at double width (W=40)
-foreach {key nm type w l} {devw MA_0 nfet 6 20 pmosw M6_0 pfet 40 10} {
+foreach {key nm type w l} {devw MA_0 nfet 3.5 20 pmosw M6_0 pfet 40 10} {
     foreach p $placed {
         lassign $p pn cl or px py
         if {$pn ne $nm} continue

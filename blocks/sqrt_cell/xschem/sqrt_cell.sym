@@ -28,4 +28,4 @@ T {vdd} 5 -47 0 0 0.2 0.2 {}
 T {vss} 5 32 0 0 0.2 0.2 {}
 T {sqrt_cell} -40 -15 0 0 0.25 0.25 {}
 T {@name} -60 -70 0 0 0.2 0.2 {}
-T {Iz = 1/2 sqrt(Ix1 Ix2)} -55 55 0 0 0.15 0.15 {}
+T {Iz = 1/2 sqrt(Ix1 Ix2)} 8 55 0 0 0.15 0.15 {}
