@@ -18,6 +18,9 @@
 #                         gets a 5 % margin, log axes are widened to whole decades
 #   hlines {y ...}        dashed horizontal reference lines (e.g. the +-1 % bounds of an error)
 #   vlines {x ...}        dashed vertical reference lines
+#   marks {{x y text} ...} points called out: a hollow square around the data point and TEXT
+#                         beside it on a white box, kept inside the frame (e.g. "worst 2.1 %");
+#                         a mark outside the axes is not drawn (and does not widen them)
 #   legend                auto (default: the corner hiding the fewest data pixels) | tr | tl |
 #                         br | bl | none
 #   grid                  1 (default) light grid at the major ticks | 0
@@ -29,6 +32,8 @@
 #                         #rrggbb (default: that palette in that order, by series index)
 #   lw                    line width 1 | 2 (default 2)
 #   marker                square (default) | cross (for points and both)
+#   dash                  0 (default) | 1: the line dashed (6 pixels on, 4 off, along the path;
+#                         in the legend too)
 #
 # The output depends on nothing but the input (no date, no randomness): same input, same
 # bytes. The PNG is 8-bit RGB (colour type 2), filter 0 on every row, one IDAT chunk.
@@ -39,8 +44,8 @@ namespace eval plot {
         black 000000 blue 1f4fd0 red d62020 green 1a8a1a orange e07800 purple 8030b0
         grey 707070 brown 8b4513 cyan 0090a0 magenta c000a0
     }
-    variable okeys {title xlabel ylabel width height xlog ylog xmin xmax ymin ymax hlines vlines legend grid}
-    variable skeys {name x y style color lw marker}
+    variable okeys {title xlabel ylabel width height xlog ylog xmin xmax ymin ymax hlines vlines marks legend grid}
+    variable skeys {name x y style color lw marker dash}
     # fixed colours of the drawing
     variable C
     array set C {}
@@ -56,6 +61,10 @@ namespace eval plot {
     variable cy0 0
     variable cx1 0
     variable cy1 0
+    # the dash pattern of the lines Bres draws ({} solid, else {on off} pixels) and the
+    # position along the current path
+    variable dash {}
+    variable dashk 0
 
     # 5x7 font, ASCII 32..126, 5 columns a character, bit 0 = top row (the classic public
     # domain "glcd" font). A character takes a 6x8 cell.
@@ -136,7 +145,7 @@ proc plot::Options {o} {
         if {$k ni $okeys} { error "plot::png: unknown option '$k' (known: [join $okeys {, }])" }
     }
     set r [dict merge {title "" xlabel "" ylabel "" width 640 height 420 xlog 0 ylog 0
-        hlines {} vlines {} legend auto grid 1} $o]
+        hlines {} vlines {} marks {} legend auto grid 1} $o]
     foreach k {width height} lo {160 120} {
         set v [dict get $r $k]
         if {![string is integer -strict $v] || $v < $lo || $v > 4096} {
@@ -168,6 +177,17 @@ proc plot::Options {o} {
         }
         dict set r $k $l
     }
+    set l {}
+    foreach m [dict get $r marks] {
+        if {[catch {llength $m} n] || $n != 3} { error "plot::png: option marks holds '$m', not {x y text}" }
+        lassign $m x y t
+        foreach a {x y} {
+            set v [set $a]
+            if {[Num $v] eq ""} { error "plot::png: option marks: $a '$v' [NotNum $v]" }
+        }
+        lappend l [list [Num $x] [Num $y] $t]
+    }
+    dict set r marks $l
     if {[dict get $r legend] ni {auto tr tl br bl none}} {
         error "plot::png: option legend must be auto, tr, tl, br, bl or none, not '[dict get $r legend]'"
     }
@@ -192,7 +212,8 @@ proc plot::Series {o series} {
             if {$k ni $skeys} { error "plot::png: $who: unknown key '$k' (known: [join $skeys {, }])" }
         }
         set s [dict merge [list name "" style line color [lindex $cols [expr {$i % [llength $cols]}]] \
-            lw 2 marker square] $s]
+            lw 2 marker square dash 0] $s]
+        dict set s dash [Bool [dict get $s dash] "dash of $who"]
         foreach k {x y} {
             if {![dict exists $s $k]} { error "plot::png: $who has no $k list" }
         }
@@ -559,7 +580,20 @@ proc plot::Bres {x0 y0 x1 y1 c lw} {
     set err [expr {$dx + $dy}]
     set ox [expr {$lw == 2 && $dx < -$dy ? 1 : 0}]
     set oy [expr {$lw == 2 && $ox == 0 ? 1 : 0}]
+    variable dash
+    variable dashk
     while 1 {
+        if {[llength $dash]} {
+            set off [expr {($dashk % ([lindex $dash 0] + [lindex $dash 1])) >= [lindex $dash 0]}]
+            incr dashk
+            if {$off} {
+                if {$x0 == $x1 && $y0 == $y1} break
+                set e2 [expr {2 * $err}]
+                if {$e2 >= $dy} { incr err $dy; incr x0 $sx }
+                if {$e2 <= $dx} { incr err $dx; incr y0 $sy }
+                continue
+            }
+        }
         if {$x0 >= $cx0 && $x0 <= $cx1 && $y0 >= $cy0 && $y0 <= $cy1} {
             lset img [expr {$y0 * $W + $x0}] $c
         }
@@ -724,6 +758,8 @@ proc plot::png {file options series} {
         set st [dict get $s style]
         set prev {}
         set mp {}
+        variable dash [expr {[dict get $s dash] ? {6 4} : {}}]
+        variable dashk 0
         foreach {ax ay} [dict get $s pts] {
             if {$ax eq ""} { set prev {}; continue }
             if {$st ne "points" && [llength $prev]} { Seg $f {*}$prev $ax $ay $c $lw }
@@ -733,6 +769,7 @@ proc plot::png {file options series} {
                 lappend mp [MapA $f $ax $ay]
             }
         }
+        set dash {}
         if {$st ne "line"} {
             foreach p $mp {
                 lassign $p fx fy
@@ -767,6 +804,33 @@ proc plot::png {file options series} {
         HLine [expr {$left - 4}] [expr {$left - 1}] $py $C(fg)
         Text [expr {$left - 7 - [TextWidth $lab]}] [expr {$py - 3}] $lab $C(fg)
     }
+
+    # the marks: a hollow square around the point, the text beside it on a white box (right of
+    # the point, else left of it), inside the frame
+    Clip [expr {$left + 1}] [expr {$top + 1}] [expr {$right - 1}] [expr {$bottom - 1}]
+    foreach m [dict get $o marks] {
+        lassign $m mx my mt
+        if {($xlog && $mx <= 0) || ($ylog && $my <= 0)} continue
+        set ax [expr {$xlog ? log10($mx) : $mx}]
+        set ay [expr {$ylog ? log10($my) : $my}]
+        if {$ax < $xlo || $ax > $xhi || $ay < $ylo || $ay > $yhi} continue
+        lassign [MapA $f $ax $ay] fx fy
+        set px [expr {int(round($fx))}]
+        set py [expr {int(round($fy))}]
+        HLine [expr {$px - 5}] [expr {$px + 5}] [expr {$py - 5}] $C(fg)
+        HLine [expr {$px - 5}] [expr {$px + 5}] [expr {$py + 5}] $C(fg)
+        VLine [expr {$px - 5}] [expr {$py - 5}] [expr {$py + 5}] $C(fg)
+        VLine [expr {$px + 5}] [expr {$py - 5}] [expr {$py + 5}] $C(fg)
+        set mt [TextMapped $mt]
+        set tw [TextWidth $mt]
+        set tx [expr {$px + 10}]
+        if {$tx + $tw + 3 > $right} { set tx [expr {$px - 10 - $tw}] }
+        if {$tx < $left + 3} { set tx [expr {$left + 3}] }
+        set ty [expr {min(max($py - 3, $top + 4), $bottom - 11)}]
+        Rect [expr {$tx - 2}] [expr {$ty - 2}] [expr {$tx + $tw + 1}] [expr {$ty + 8}] $C(bg)
+        Text $tx $ty $mt $C(fg)
+    }
+    Clip 0 0 [expr {$W - 1}] [expr {$H - 1}]
 
     # title, axis labels
     set y 8
@@ -832,7 +896,10 @@ proc plot::png {file options series} {
             set c [dict get $s rgb]
             set my [expr {$y + 3}]
             if {[dict get $s style] ne "points"} {
+                variable dash [expr {[dict get $s dash] ? {6 4} : {}}]
+                variable dashk 0
                 Bres [expr {$x0 + 6}] $my [expr {$x0 + 27}] $my $c [dict get $s lw]
+                set dash {}
             }
             if {[dict get $s style] ne "line"} {
                 Marker [expr {$x0 + 17}] $my $c [dict get $s marker] [dict get $s lw]

@@ -5,7 +5,9 @@
 # colour where the line must pass and background where it must not (by plot::map, and once
 # by hand from the frame found in the image); the same input gives the same bytes, another
 # input other bytes; a log axis skips non-positive values; what must be refused is refused
-# (no plottable point, x and y of different lengths, non-numeric data, a blank in the path);
+# (no plottable point, x and y of different lengths, non-numeric data, a blank in the path, a
+# malformed mark or dash); a dashed series is 6 pixels on, 4 off; a mark is a hollow square
+# with its text beside it and widens no axis;
 # the command-line demo; the time a 640x420 plot of 300 points takes.
 if {[selected plot]} {
     puts "== plot library"
@@ -184,6 +186,42 @@ if {[selected plot]} {
     result plot/hlines_dashed [expr {$why eq "" && [plot_t_px [expr {$l + 2}] $py] eq "505050"
         && [plot_t_px [expr {$l + 7}] $py] eq "ffffff"}] \
         "$why at row $py: [plot_t_px [expr {$l + 2}] $py] [plot_t_px [expr {$l + 7}] $py]"
+
+    # -- a dashed series: 6 pixels on, 4 off along its path (from its first point); the legend's
+    #    sample dashed too
+    set f11 [file join $pdir Dashed.png]
+    set fr11 [plot::png $f11 {xmin 0 xmax 10 ymin 0 ymax 10 grid 0 legend none} \
+        [list [dict create x {1 10} y {5 5} color red lw 1 dash 1]]]
+    set why [plot_t_check $f11]
+    lassign [plot::map $fr11 1 5] px0 py
+    set pat ""
+    for {set k 0} {$k < 20} {incr k} { append pat [expr {[plot_t_px [expr {$px0 + $k}] $py] eq $red ? "#" : "."}] }
+    result plot/dash_pattern [expr {$why eq "" && $pat eq "######....######...."}] "$why pattern from the first point: $pat"
+    set e [plot_t_err [list plot::png [file join $pdir Refused2.png] {} [list [dict create x {1 2} y {1 2} dash maybe]]]]
+    result plot/dash_not_boolean_refused [regexp {dash of series 1 must be 0 or 1} $e] $e
+
+    # -- a mark: a hollow square of 11 pixels around the point, its text to the right on a
+    #    white box, inside the frame; a mark outside the axes is not drawn and widens nothing
+    set f12 [file join $pdir Marked.png]
+    set fr12 [plot::png $f12 {xmin 0 xmax 10 ymin 0 ymax 10 grid 0 legend none marks {{5 5 "worst 1.23 %"}}} \
+        [list [dict create x {0 10} y {1 1} color red lw 1]]]
+    set why [plot_t_check $f12]
+    lassign [plot::map $fr12 5 5] px py
+    foreach {dx dy want} {-5 0 000000 5 0 000000 0 -5 000000 0 5 000000 -3 -3 ffffff 0 0 ffffff 3 3 ffffff} {
+        if {[plot_t_px [expr {$px + $dx}] [expr {$py + $dy}]] ne $want} { append why " ($dx,$dy) not $want" }
+    }
+    set ink 0
+    for {set x [expr {$px + 10}]} {$x < $px + 10 + 6 * 12} {incr x} {
+        for {set y [expr {$py - 3}]} {$y < $py + 5} {incr y} { if {[plot_t_px $x $y] eq "000000"} { incr ink } }
+    }
+    if {$ink < 40} { append why " the text right of the mark has $ink black pixels" }
+    result plot/mark_drawn [expr {$why eq ""}] $why
+    set fr13 [plot::frame {marks {{100 5 far}}} [list [dict create x {0 10} y {0 10}]]]
+    result plot/mark_outside_widens_nothing [expr {[dict get $fr13 xmax] <= 10.0 + 1e-9}] "xmax [dict get $fr13 xmax]"
+    set e [plot_t_err [list plot::png [file join $pdir Refused2.png] {marks {{1 2}}} [list [dict create x {1 2} y {1 2}]]]]
+    result plot/mark_malformed_refused [regexp {option marks holds '1 2', not \{x y text\}} $e] $e
+    set e [plot_t_err [list plot::png [file join $pdir Refused2.png] {marks {{1 abc t}}} [list [dict create x {1 2} y {1 2}]]]]
+    result plot/mark_not_number_refused [regexp {option marks: y 'abc' is not a number} $e] $e
 
     # -- the same input, the same bytes; another input, other bytes
     set f4 [file join $pdir Again.png]
