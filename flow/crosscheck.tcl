@@ -11,36 +11,68 @@
 # and its sha256. NETLIST must be what that extraction wrote (mr::extracted_check), and each
 # .meas must say it holds the figures of these bytes ('netlist PATH SHA256'): else bad input.
 #
-# The block's section "independent cross-check" of blocks/BLOCK/block.tcl (array xcheck and
-# proc xcheck_error) names the bench (xcheck(template), an xschem schematic netlisted as a
-# top-level bench, the cell as its xschem subckt; its CACE{...} placeholders: corner
-# temperature vdd seed samples ix1_start ix1_stop ix1_step datafile PDK_ROOT PDK and those of
-# xcheck(fixed)), the swept grids (in units of xcheck(scale)), the conditions, the Monte Carlo
-# seeds and samples per form, the roles of the block's figures (xcheck(figures): worst mc3s
-# mean sigma ratio samples distinct -> figure name), and for each figure the comparison path
-# and its tolerance with the reason. The bench writes, with wrdata, SAMPLES sweeps of 'SWEPT
-# MEASURED' rows; xcheck_error SWEPT MEASURED gives the error of one point. Three paths:
-#   sweep   one .dc sweep over a dense linear grid per condition; the role 'worst' (the
-#           largest |error| over the grid, sign kept) at the same corner/temperature/supply
+# The block's section "independent cross-check" of blocks/BLOCK/block.tcl (array xcheck, proc
+# xcheck_error, optionally proc xcheck_quantity) names:
+#   xcheck(template)  the bench, an xschem schematic netlisted as a top-level bench, the cell as
+#                     its xschem subckt; its CACE{...} placeholders: corner temperature vdd seed
+#                     samples sweep_start sweep_stop sweep_step datafile PDK_ROOT PDK, those of
+#                     xcheck(fixed), the outer list's and the sweep variable's
+#   xcheck(fixed)     {NAME VALUE ...}: placeholders of fixed value
+#   xcheck(outer)     {NAME {V1 V2 ...}} (optional): a list the bench loops INSIDE each run
+#                     (placeholder NAME filled with the list): per outer value one .dc sweep,
+#                     every row carrying the outer value as its third column
+#   xcheck(scale), xcheck(grid), xcheck(mcgrid)  the swept grids {START STOP STEP} in units of
+#                     the scale (both ends on the grid)
+#   xcheck(columns)   the names of the data columns the bench writes after SWEPT MEASURED
+#                     (OUTER): each row is 'SWEPT MEASURED ?OUTER? COLUMN...'
+#   xcheck(sweepvar)  {NAME {V1 V2 ...}} (optional): one sweep a condition and a value of the
+#                     placeholder NAME (the value of xcheck(fixed) elsewhere)
+#   xcheck(sweepat)   {ROLE {V...}}: sweep roles pinned to some of those values (the figure the
+#                     main's measure proc takes at those values); any other sweep role takes the
+#                     values the main's run that reported the figure simulated (runs() and
+#                     bench() of block.tcl, read for the run named by the .meas's first line
+#                     '# block B run RUN stage S form F'): its condition then reads
+#                     COND@V1,V2 (e.g. tt/27/3.3@1.4,2.4)
+#   xcheck(conditions,FORM), xcheck(mc), xcheck(paired), xcheck(stat,FORM)  where it runs
+#   xcheck(figures)   ROLE FIGURE: which figure each recomputed quantity is. Roles:
+#     worst, worst_cmp  the largest |error| over the grid (every swept point at every outer
+#                     value), sign kept, at the role's sweep values
+#     max:Q, min:Q    the largest / smallest of quantity Q over the grid (every swept point at
+#                     every outer value); Q a column of xcheck(columns), or what
+#                     'xcheck_quantity Q SWEPT OUTER COLS' returns (COLS a dict column -> value)
+#     mc3s mean sigma ratio samples distinct  the Monte Carlo at its worst (swept, outer) point:
+#                     |mean| + 3 sigma, mean, sigma, SWEPT/OUTER there (SWEPT/scale without an
+#                     outer list), the samples and the distinct samples there
+#   xcheck(tol)       for each figure the comparison path and its tolerance with the reason
+# xcheck_error SWEPT MEASURED ?OUTER? gives the error of one point (OUTER with an outer list).
+# The bench writes, with wrdata, SAMPLES x (outer values) sweeps of rows. Three paths:
+#   sweep   one .dc sweep over a dense linear grid per condition, sweep value and outer value;
+#           the roles worst, worst_cmp, max:Q, min:Q at the same corner/temperature/supply
 #   paired  the Monte Carlo with the SAME seeds and sample count as the main bench's run
-#           xcheck(paired) (the same mismatch draws), through the .dc bench: per grid point
-#           mean, sigma and |mean| + 3 sigma, the worst point's (roles mc3s mean sigma ratio
-#           samples distinct) must agree to a numerical tolerance
+#           xcheck(paired) (the same mismatch draws), through the .dc bench: per (swept, outer)
+#           point mean, sigma and |mean| + 3 sigma, the worst point's (roles mc3s mean sigma
+#           ratio samples distinct) must agree to a numerical tolerance
 #   stat    the Monte Carlo with seeds of its own (xcheck(stat,FORM)): the figures must agree
 #           within k standard errors of the two estimates (main's N, the check's N, the
 #           check's sigma)
 # Tolerance of sweep/paired rows: |main - check| <= abs + rel * |check|.
 #
+# Reading fails closed: every row of every data file has the expected number of tokens, each a
+# number, its swept value the grid point and its outer value the one expected at that row
+# (samples x outer values x grid points rows, in that order); anything else is not judged.
+#
 # Writes DIR/xcheck.txt (the table: figure, condition, path, main, check, difference,
 # tolerance, verdict; then each tolerance's reason) and DIR/xcheck.meas (machine-readable:
-# 'check PATH FIG COND VALUE' for every recomputed figure, 'cmp FIG COND PATH MAIN CHECK DIFF
-# TOL VERDICT' for every comparison, 'result pass|miss|notjudged'). -reuse DIR2 takes the
-# recomputed figures from DIR2/xcheck.meas (same block, kit and form) instead of running the
-# bench: the comparison alone (the tests' planted errors).
+# 'check PATH FIG COND VALUE' for every recomputed figure (a run-bound sweep role: one line a
+# sweep value, COND@V), 'at PATH FIG COND SWEPT OUTER' where the check found it, 'cmp FIG COND
+# PATH MAIN CHECK DIFF TOL VERDICT' for every comparison, 'result pass|miss|notjudged').
+# -reuse DIR2 takes the recomputed figures from DIR2/xcheck.meas (same block, kit, form and
+# setup) instead of running the bench: the comparison alone (the tests' planted errors).
 #
 # Exit: 0 every figure agrees; 1 one disagrees; 2 bad input (usage, block file, a malformed
 # .meas line: file and line named); 3 nokit; 4 not judged (a .meas missing, unreadable or
-# empty, a figure it must check absent at its condition, a bench run that failed or wrote
+# empty, a figure it must check absent at its condition, a run-bound figure of a .meas that
+# names no run or a run whose values are not swept, a bench run that failed or wrote
 # incomplete data, a -reuse file that does not hold what is needed).
 
 source [file join [file dirname [info script]] common.tcl]
@@ -97,28 +129,76 @@ proc cfgerr {pattern msg} {
 }
 set numre {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 proc isnum {x} { global numre; return [regexp $numre $x] }
+# two numbers the same to 1 part in 1e6 (a value as ngspice wrote it against the one asked for)
+proc same {a b} { return [expr {abs($a - $b) <= 1e-6 * max(abs($a), abs($b))}] }
 
 if {![array exists xcheck]} {
     mr::die 2 "error: $config: no cross-check configuration (array xcheck: section '# ---- independent cross-check (flow/crosscheck.tcl)')"
 }
+if {[info exists xcheck(sweepviz)]} { cfgerr "*xcheck(sweepviz)*" "xcheck(sweepviz) is no longer read: name the sweep variable and its values in xcheck(sweepvar) {NAME {V...}} and pin roles with xcheck(sweepat) {ROLE {V...}}" }
 foreach key [list template fixed scale grid conditions,$form mc figures tol] {
     if {![info exists xcheck($key)]} { cfgerr "*xcheck(*" "xcheck($key) is not set" }
 }
 set template [file join $block(dir) $xcheck(template)]
 if {![file exists $template]} { cfgerr "*xcheck(template)*" "cross-check bench $template not found" }
+if {[llength $xcheck(fixed)] % 2} { cfgerr "*xcheck(fixed)*" "xcheck(fixed) is not a list of NAME VALUE" }
 foreach {k v} $xcheck(fixed) {
     if {![isnum $v]} { cfgerr "*xcheck(fixed)*" "xcheck(fixed): $k '$v' is not a number" }
 }
+# {NAME {V...}}: a placeholder and its list of numbers (xcheck(outer), xcheck(sweepvar))
+proc namedlist {key} {
+    global xcheck
+    set x $xcheck($key)
+    if {[llength $x] != 2 || ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [lindex $x 0]] || [llength [lindex $x 1]] == 0} {
+        cfgerr "*xcheck($key)*" "xcheck($key) must be {NAME {VALUE ...}}"
+    }
+    foreach v [lindex $x 1] { if {![isnum $v]} { cfgerr "*xcheck($key)*" "xcheck($key): '$v' is not a number" } }
+    if {[llength [lsort -unique -real [lindex $x 1]]] != [llength [lindex $x 1]]} { cfgerr "*xcheck($key)*" "xcheck($key): a value given twice" }
+    return $x
+}
+# the outer list, looped inside each run: one .dc sweep an outer value, the value in every row
+set outer ""
+set outvals {""}
+if {[info exists xcheck(outer)]} {
+    lassign [namedlist outer] outer outvals
+    if {[dict exists $xcheck(fixed) $outer]} { cfgerr "*xcheck(outer)*" "xcheck(outer): '$outer' is also in xcheck(fixed)" }
+}
+set nout [llength $outvals]
+# the data columns after SWEPT MEASURED (OUTER)
+set xcols {}
+if {[info exists xcheck(columns)]} { set xcols $xcheck(columns) }
+foreach c $xcols {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_.]*$} $c]} { cfgerr "*xcheck(columns)*" "xcheck(columns): '$c' is not a column name" }
+}
+if {[llength [lsort -unique $xcols]] != [llength $xcols]} { cfgerr "*xcheck(columns)*" "xcheck(columns): a column named twice" }
+set ntok [expr {2 + ($outer ne "") + [llength $xcols]}]
+set rowform "SWEPT MEASURED[expr {$outer ne "" ? " OUTER($outer)" : ""}][expr {[llength $xcols] ? " [join $xcols { }]" : ""}]"
 # the grids are in units of xcheck(scale) (the swept value / scale is the reported grid point)
 set scale $xcheck(scale)
 if {![isnum $scale] || $scale <= 0} { cfgerr "*xcheck(scale)*" "xcheck(scale) '$scale' is not a number > 0" }
 # the roles of the block's figures: which figure name each recomputed quantity is
 set roles {worst worst_cmp mc3s mean sigma ratio samples distinct}
 if {[catch {dict size $xcheck(figures)}]} { cfgerr "*xcheck(figures)*" "xcheck(figures) is not a list of ROLE FIGURE" }
+set hasq [expr {[info procs ::xcheck_quantity] ne ""}]
+if {$hasq && [llength [info args ::xcheck_quantity]] != 4} { cfgerr "*proc xcheck_quantity*" "proc xcheck_quantity takes NAME SWEPT OUTER COLS" }
+# an extreme role max:Q / min:Q -> {max|min Q}, else ""
+proc extreme_of {role} {
+    if {[regexp {^(max|min):(.+)$} $role -> mm q]} { return [list $mm $q] }
+    return ""
+}
+set quants {}
 dict for {r f} $xcheck(figures) {
-    if {$r ni $roles} { cfgerr "*xcheck(figures)*" "xcheck(figures): unknown role '$r' (roles: [join $roles {, }])" }
+    set ex [extreme_of $r]
+    if {$ex ne ""} {
+        set q [lindex $ex 1]
+        if {$q ni $xcols && !$hasq} { cfgerr "*xcheck(figures)*" "xcheck(figures): role '$r': '$q' is not a column of xcheck(columns) and there is no proc xcheck_quantity" }
+        if {$q ni $quants} { lappend quants $q }
+    } elseif {$r ni $roles} {
+        cfgerr "*xcheck(figures)*" "xcheck(figures): unknown role '$r' (roles: [join $roles {, }], max:Q, min:Q)"
+    }
     if {$f ni $block(figures)} { cfgerr "*xcheck(figures)*" "xcheck(figures): '$f' is not a figure of the block (block(figures))" }
 }
+if {[llength [lsort -unique [dict values $xcheck(figures)]]] != [dict size $xcheck(figures)]} { cfgerr "*xcheck(figures)*" "xcheck(figures): a figure named for two roles" }
 proc fig_of {role} {
     global xcheck
     if {![dict exists $xcheck(figures) $role]} { cfgerr "*xcheck(figures)*" "xcheck(figures) has no role '$role'" }
@@ -129,8 +209,28 @@ proc role_of {fig} {
     dict for {r f} $xcheck(figures) { if {$f eq $fig} { return $r } }
     return ""
 }
-# the error of one point, in the block's section: xcheck_error SWEPT MEASURED -> error
-if {[info procs ::xcheck_error] eq ""} { cfgerr "*xcheck(*" "no proc xcheck_error (the error of one point of the sweep: xcheck_error SWEPT MEASURED)" }
+# better ROLE A B -- A beats B as the figure of ROLE: a larger |error| (worst roles), a larger
+# (max:Q) or smaller (min:Q) value
+proc better {role a b} {
+    switch -- [lindex [extreme_of $role] 0] {
+        max { return [expr {$a > $b}] }
+        min { return [expr {$a < $b}] }
+        default { return [expr {abs($a) > abs($b)}] }
+    }
+}
+# the parts the sweep records of a role: the most positive and the most negative error (worst
+# roles), the extreme (max:Q, min:Q); partbetter PART A B: A beats B for that part; partfig
+# FIG PART: the name a part is recorded under (FIG:hi, FIG:lo; an extreme: FIG itself)
+proc parts_of {role} { return [expr {[extreme_of $role] eq "" ? {hi lo} : [list $role]}] }
+proc partbetter {part a b} { return [expr {[string match max* $part] || $part eq "hi" ? $a > $b : $a < $b}] }
+proc partfig {fig part} { return [expr {$part in {hi lo} ? "$fig:$part" : $fig}] }
+proc is_sweep_role {r} { return [expr {$r in {worst worst_cmp} || [extreme_of $r] ne ""}] }
+# the error of one point, in the block's section: xcheck_error SWEPT MEASURED ?OUTER? -> error
+if {[info procs ::xcheck_error] eq ""} { cfgerr "*xcheck(*" "no proc xcheck_error (the error of one point of the sweep: xcheck_error SWEPT MEASURED ?OUTER?)" }
+set nea [expr {$outer ne "" ? 3 : 2}]
+if {[llength [info args ::xcheck_error]] != $nea} {
+    cfgerr "*proc xcheck_error*" "proc xcheck_error takes [expr {$outer ne "" ? "SWEPT MEASURED OUTER (there is an outer list)" : "SWEPT MEASURED"}]"
+}
 
 # a grid {START STOP STEP} in units of the scale: the swept values of the .dc sweep
 proc grid_of {key} {
@@ -140,22 +240,38 @@ proc grid_of {key} {
     foreach x [list $a $b $s] { if {![isnum $x]} { cfgerr "*xcheck($key)*" "xcheck($key): '$x' is not a number" } }
     if {!($s > 0 && $b > $a)} { cfgerr "*xcheck($key)*" "xcheck($key): need START < STOP and STEP > 0" }
     set n [expr {round(($b - $a) / $s)}]
-    if {abs($a + $n * $s - $b) > 1e-9 * $b} { cfgerr "*xcheck($key)*" "xcheck($key): STOP is not START + a whole number of STEPs (the end point must be on the grid)" }
+    if {abs($a + $n * $s - $b) > 1e-9 * abs($b)} { cfgerr "*xcheck($key)*" "xcheck($key): STOP is not START + a whole number of STEPs (the end point must be on the grid)" }
     set pts {}
     for {set i 0} {$i <= $n} {incr i} { lappend pts [expr {($a + $i * $s) * $scale}] }
     return [dict create start [expr {$a * $scale}] stop [expr {$b * $scale}] step [expr {$s * $scale}] points $pts]
 }
 set G(sweep) [grid_of grid]
-# the iz voltages each sweep role is taken at (xcheck(sweepviz): ROLE {VIZ ...}; default: the
-# role 'worst' at the fixed viz): one sweep a condition and a voltage, the role's figure the
-# worst over its voltages
-if {[info exists xcheck(sweepviz)]} { set sweepviz $xcheck(sweepviz) } else { set sweepviz [list worst [dict get $xcheck(fixed) viz]] }
-if {[catch {dict size $sweepviz}]} { cfgerr "*xcheck(sweepviz)*" "xcheck(sweepviz) is not a list of ROLE {VIZ ...}" }
-dict for {r vs} $sweepviz {
-    if {$r ni {worst worst_cmp}} { cfgerr "*xcheck(sweepviz)*" "xcheck(sweepviz): role '$r' is no sweep role (worst, worst_cmp)" }
-    foreach x $vs { if {![isnum $x]} { cfgerr "*xcheck(sweepviz)*" "xcheck(sweepviz): '$x' is not a number" } }
+# the sweep variable: one sweep a condition and a value (xcheck(sweepvar) {NAME {V...}}); the
+# roles pinned to some of its values (xcheck(sweepat)); the other sweep roles take the values of
+# the main's run that reported the figure. Without a sweep variable: one sweep a condition.
+set svar ""
+set svals {""}
+set sweepat {}
+if {[info exists xcheck(sweepvar)]} {
+    lassign [namedlist sweepvar] svar svals
+    if {$svar eq $outer} { cfgerr "*xcheck(sweepvar)*" "xcheck(sweepvar): '$svar' is the outer list's name" }
+    if {![dict exists $xcheck(fixed) $svar]} { cfgerr "*xcheck(fixed)*" "xcheck(fixed) has no '$svar' (the sweep variable's value outside the sweeps: the Monte Carlo's)" }
+    if {[info exists xcheck(sweepat)]} { set sweepat $xcheck(sweepat) }
+    if {[catch {dict size $sweepat}]} { cfgerr "*xcheck(sweepat)*" "xcheck(sweepat) is not a list of ROLE {VALUE ...}" }
+    dict for {r vs} $sweepat {
+        if {![is_sweep_role $r]} { cfgerr "*xcheck(sweepat)*" "xcheck(sweepat): role '$r' is no sweep role (worst, worst_cmp, max:Q, min:Q)" }
+        if {![llength $vs]} { cfgerr "*xcheck(sweepat)*" "xcheck(sweepat): role '$r' has no value" }
+        foreach x $vs {
+            if {![isnum $x] || [lsearch -exact -real $svals $x] < 0} { cfgerr "*xcheck(sweepat)*" "xcheck(sweepat): role '$r': '$x' is not a value of xcheck(sweepvar) ($svals)" }
+        }
+    }
+} elseif {[info exists xcheck(sweepat)]} {
+    cfgerr "*xcheck(sweepat)*" "xcheck(sweepat) without xcheck(sweepvar) (the values it pins roles to)"
 }
-set vizall [lsort -unique -real [concat {*}[dict values $sweepviz]]]
+# a sweep role is run-bound when a sweep variable exists and the role is not pinned
+proc runbound {role} { global svar sweepat; return [expr {$svar ne "" && ![dict exists $sweepat $role]}] }
+# COND@V1,V2: the condition of a run-bound figure at the sweep values VS
+proc vkey {ck vs} { return "$ck@[join [lmap x [lsort -real -unique $vs] {format %g $x}] ,]" }
 
 # conditions: {corner temperature vdd}
 proc condkey {corner t v} { return "$corner/[format %g $t]/[format %g $v]" }
@@ -186,6 +302,18 @@ foreach k {corner temperature vdd} {
 set mccond [list [dict get $xcheck(mc) corner] [dict get $xcheck(mc) temperature] [dict get $xcheck(mc) vdd]]
 set mckey [condkey {*}$mccond]
 
+# the values a main run simulated (as flow/bench.tcl fills them): the bench's fixed values, the
+# form's, the run's form-specific values, the run's own; "" when block.tcl has no such run
+proc run_values {run rform} {
+    global runs bench
+    if {![info exists runs($run)] || [catch {dict get $runs($run) bench} b]} { return "" }
+    set v {}
+    foreach k [list $b,fixed $b,$rform] { if {[info exists bench($k)]} { set v [dict merge $v $bench($k)] } }
+    if {[dict exists $runs($run) $rform]} { set v [dict merge $v [dict get $runs($run) $rform]] }
+    if {[dict exists $runs($run) values]} { set v [dict merge $v [dict get $runs($run) values]] }
+    return $v
+}
+
 # tolerances: {FIG PATH PARAMS REASON}
 set tols {}
 set paths {}
@@ -199,7 +327,7 @@ foreach t $xcheck(tol) {
     switch -- $path {
         sweep {
             set need {abs rel}
-            if {$role ni {worst worst_cmp}} { cfgerr "*$fig*$path*" "xcheck(tol): the sweep recomputes the roles 'worst' and 'worst_cmp' only, not '$fig'" }
+            if {![is_sweep_role $role]} { cfgerr "*$fig*$path*" "xcheck(tol): the sweep recomputes the roles worst, worst_cmp, max:Q and min:Q only, not '$fig'" }
         }
         paired {
             set need {abs rel}
@@ -227,16 +355,28 @@ if {"paired" in $paths} {
     if {![info exists xcheck(paired)] || ![info exists runs($xcheck(paired))]} {
         cfgerr "*xcheck(paired)*" "xcheck(paired) must name the main bench's Monte Carlo run (a key of runs())"
     }
-    set PR $runs($xcheck(paired))
-    set pv {}
-    if {[info exists bench([dict get $PR bench],fixed)]} { set pv [dict merge $pv $bench([dict get $PR bench],fixed)] }
-    if {[dict exists $PR $form]} { set pv [dict merge $pv [dict get $PR $form]] }
+    set pv [run_values $xcheck(paired) $form]
     if {![dict exists $pv chunks] || ![dict exists $pv mc_runs]} {
         cfgerr "*runs($xcheck(paired))*" "run '$xcheck(paired)' has no chunks/mc_runs for form $form (the seeds the paired check must reuse)"
     }
     set paired(seeds) [dict get $pv chunks]
     set paired(samples) [dict get $pv mc_runs]
     set G(paired) $G(sweep)
+    # the same draws at the same point: the main's run simulated the sweep variable's fixed value
+    # and the outer list
+    if {$svar ne ""} {
+        if {![dict exists $pv $svar] || [llength [dict get $pv $svar]] != 1 || ![same [dict get $pv $svar] [dict get $xcheck(fixed) $svar]]} {
+            cfgerr "*xcheck(fixed)*" "xcheck(fixed): $svar [dict get $xcheck(fixed) $svar], but the paired run '$xcheck(paired)' simulates $svar '[expr {[dict exists $pv $svar] ? [dict get $pv $svar] : {}}]'"
+        }
+    }
+    if {$outer ne ""} {
+        set po [expr {[dict exists $pv $outer] ? [dict get $pv $outer] : {}}]
+        set sameout [expr {[llength $po] == $nout}]
+        foreach a $po b $outvals { if {$sameout && !([isnum $a] && [same $a $b])} { set sameout 0 } }
+        if {!$sameout} {
+            cfgerr "*xcheck(outer)*" "xcheck(outer): $outer {$outvals}, but the paired run '$xcheck(paired)' simulates $outer {$po}"
+        }
+    }
 }
 if {"stat" in $paths} {
     if {![info exists xcheck(stat,$form)]} { cfgerr "*xcheck(stat*" "xcheck(stat,$form) is not set" }
@@ -266,10 +406,12 @@ foreach c [concat $sweepconds [list $mccond]] {
 }
 
 # what the recomputed figures depend on: a -reuse file must have been made with the same
-set setup [list [file tail $template] $xcheck(fixed) $scale $xcheck(grid) $sweepconds $mccond [info body ::xcheck_error] $sweepviz $stage $dut $dutsha]
+set setup [list [file tail $template] $xcheck(fixed) outer $outer $outvals columns $xcols $scale $xcheck(grid) $sweepconds $mccond \
+    [info args ::xcheck_error] [info body ::xcheck_error] [expr {$hasq ? [info body ::xcheck_quantity] : ""}] \
+    sweepvar $svar $svals sweepat $sweepat roles [dict keys $xcheck(figures)] $stage $dut $dutsha]
 if {"paired" in $paths} { lappend setup paired $paired(seeds) $paired(samples) }
 if {"stat" in $paths} { lappend setup stat $stat(seeds) $stat(samples) $xcheck(mcgrid) }
-set setup [string map {\n " "} $setup]
+set setup [regsub -all {\s+} $setup " "]
 
 # ---- outputs: delete first what this step writes ---------------------------------------
 set txt [file join $outdir xcheck$sfx.txt]
@@ -293,18 +435,27 @@ proc notjudged {msg} {
 }
 
 # ---- the main bench's figures ----------------------------------------------------------
-# main(FIG,CONDKEY) = value; a figure given twice with two values is bad input
+# main(FIG,COND) = value; a figure given twice with two values is bad input. A run-bound sweep
+# role's figure is keyed by COND@V (the sweep variable's values the main's run simulated: the
+# run named by the file's first line, '# block B run RUN stage S form F', looked up in block.tcl)
 array set main {}
 array set mainfrom {}
 set engines {}
+set unattributed {}
 foreach mf $measfiles {
     set mf [file normalize $mf]
     if {![file exists $mf]} { notjudged "$mf: no such .meas file" }
     if {[catch {mr::slurp $mf} text]} { notjudged "$mf: unreadable ($text)" }
     set ln 0; set nfig 0
+    set mrun ""; set mform $form; set mvals ""
     foreach l [split $text \n] {
         incr ln
         set l [string trim $l]
+        if {$ln == 1 && [regexp {^#\s*block\s+\S+\s+run\s+(\S+)} $l -> mrun]} {
+            regexp {\sform\s+(short|long)\M} $l -> mform
+            set rv [run_values $mrun $mform]
+            if {$svar ne "" && [dict exists $rv $svar]} { set mvals [dict get $rv $svar] }
+        }
         if {$l eq "" || [string index $l 0] eq "#"} continue
         if {[catch {llength $l} nw]} { mr::die 2 "error: $mf:$ln: unreadable line '$l'" }
         set w0 [lindex $l 0]
@@ -321,9 +472,18 @@ foreach mf $measfiles {
                 if {[llength $parts] != 3 || ![isnum [lindex $parts 1]] || ![isnum [lindex $parts 2]]} {
                     mr::die 2 "error: $mf:$ln: condition '$cond' is not corner/temperature/vdd"
                 }
-                set key "$name,[condkey {*}$parts]"
+                set ck [condkey {*}$parts]
+                set role [role_of $name]
+                if {$role ne "" && [is_sweep_role $role] && [runbound $role]} {
+                    if {$mvals eq ""} {
+                        lappend unattributed [list $name $ck "$mf:$ln: $name at $cond: which $svar values? [expr {$mrun eq "" ? "the file names no run (first line '# block B run RUN ...')" : "run '$mrun' of block.tcl sets no $svar"}]"]
+                        continue
+                    }
+                    set ck [vkey $ck $mvals]
+                }
+                set key "$name,$ck"
                 if {[info exists main($key)] && $main($key) != $val} {
-                    mr::die 2 "error: $mf:$ln: $name at $cond is $val, but $mainfrom($key) gave $main($key)"
+                    mr::die 2 "error: $mf:$ln: $name at $ck is $val, but $mainfrom($key) gave $main($key)"
                 }
                 set main($key) $val
                 set mainfrom($key) "$mf:$ln"
@@ -332,7 +492,7 @@ foreach mf $measfiles {
             default {}
         }
     }
-    if {$nfig == 0} { notjudged "$mf: empty (no 'fig' line)" }
+    if {$nfig == 0 && ![llength $unattributed]} { notjudged "$mf: empty (no 'fig' line)" }
     # after layout: the figures must be of the netlist this cross-check runs, by its bytes
     if {$dut ne ""} {
         if {![info exists netof($mf)]} { mr::die 2 "error: $mf: no 'netlist PATH SHA256' line: the post-layout figures of which netlist?" }
@@ -343,15 +503,32 @@ foreach mf $measfiles {
 
 # the rows to judge: {FIG CONDKEY PATH PARAMS REASON}
 set rows {}
+set missing {}
+set sweepkeys [lmap c $sweepconds {condkey {*}$c}]
 foreach t $tols {
     lassign $t fig path par why
-    if {$path eq "sweep"} {
-        foreach c $sweepconds { lappend rows [list $fig [condkey {*}$c] $path $par $why] }
-    } else {
+    if {$path ne "sweep"} {
         lappend rows [list $fig $mckey $path $par $why]
+        continue
+    }
+    set role [role_of $fig]
+    foreach ck $sweepkeys {
+        if {![runbound $role]} { lappend rows [list $fig $ck $path $par $why]; continue }
+        # run-bound: every run that reported it at this condition; at least one
+        foreach u $unattributed { if {[lindex $u 0] eq $fig && [lindex $u 1] eq $ck} { notjudged [lindex $u 2] } }
+        set ks [lsort [array names main [string map {* \\* ? \\? [ \\[ ] \\]} "$fig,$ck@"]*]]
+        if {![llength $ks]} { lappend missing "$fig at $ck (from any run)"; continue }
+        foreach k $ks {
+            set vck [string range $k [string length "$fig,"] end]
+            foreach x [split [lindex [split $vck @] 1] ,] {
+                if {[lsearch -exact -real $svals $x] < 0} {
+                    notjudged "$mainfrom($k): $fig at $vck: its run simulated $svar = $x, which the cross-check does not sweep (xcheck(sweepvar): $svals)"
+                }
+            }
+            lappend rows [list $fig $vck $path $par $why]
+        }
     }
 }
-set missing {}
 foreach r $rows {
     lassign $r fig ck
     if {![info exists main($fig,$ck)]} { lappend missing "$fig at $ck" }
@@ -378,7 +555,9 @@ if {"paired" in $paths} {
 }
 
 # ---- recompute: run the bench, or take an earlier run's recomputed figures ------------------
+# check({PATH FIG COND}) = value; at({PATH FIG COND}) = {SWEPT OUTER} where it was found
 array set check {}
+array set at {}
 set runinfo ""
 if {$opt(-reuse) ne ""} {
     if {$reuse_text eq ""} { notjudged "-reuse: [expr {[info exists reuse_err] ? $reuse_err : "$rf is empty"}]" }
@@ -389,7 +568,10 @@ if {$opt(-reuse) ne ""} {
             block - form - kit { dict set hdr [lindex $l 0] [lindex $l 1] }
             setup { dict set hdr setup [string range $l 6 end] }
             check {
-                if {[llength $l] == 5 && [isnum [lindex $l 4]]} { set check([lindex $l 1],[lindex $l 2],[lindex $l 3]) [lindex $l 4] }
+                if {[llength $l] == 5 && [isnum [lindex $l 4]]} { set check([lrange $l 1 3]) [lindex $l 4] }
+            }
+            at {
+                if {[llength $l] == 6} { set at([lrange $l 1 3]) [lrange $l 4 5] }
             }
         }
     }
@@ -424,29 +606,30 @@ if {$opt(-reuse) ne ""} {
             notjudged "$net: the schematic's subckt $block(cell) could not be replaced by $dut"
         }
     }
-    # one process per sweep condition, per paired seed, per stat seed
+    # one process per sweep condition and sweep value, per paired seed, per stat seed
     set jobs {}
     set cmds {}
     set n 0
-    proc job {path corner temp vdd seed samples {viz ""}} {
-        global rdir deck G xcheck env kitname n jobs cmds template config
+    proc job {path corner temp vdd seed samples {sv ""}} {
+        global rdir deck G xcheck env kitname n jobs cmds template config outer outvals svar
         incr n
         set pdir [file join $rdir p$n]
         file mkdir $pdir
         file copy $::spiceinit [file join $pdir .spiceinit]
         set g $G($path)
         set v [dict merge $xcheck(fixed) [dict create corner $corner temperature $temp vdd $vdd seed $seed \
-            samples $samples ix1_start [dict get $g start] ix1_stop [dict get $g stop] \
-            ix1_step [dict get $g step] datafile xcheck.data PDK_ROOT $env(PDK_ROOT) PDK $kitname]]
-        if {$viz ne ""} { dict set v viz $viz }
+            samples $samples sweep_start [dict get $g start] sweep_stop [dict get $g stop] \
+            sweep_step [dict get $g step] datafile xcheck.data PDK_ROOT $env(PDK_ROOT) PDK $kitname]]
+        if {$outer ne ""} { dict set v $outer [join $outvals " "] }
+        if {$sv ne ""} { dict set v $svar $sv }
         set d $deck
         dict for {k val} $v { set d [string map [list "CACE\{$k\}" $val] $d] }
         if {[regexp {CACE\{([^\}]*)\}} $d -> miss]} { mr::die 2 "error: $template: placeholder CACE{$miss} has no value (xcheck in $config)" }
         mr::spit [file join $pdir xcheck.spice] $d
-        lappend jobs [list $path [condkey $corner $temp $vdd] $seed $samples [file join $pdir xcheck.data] [file join $pdir xcheck.log] $viz]
+        lappend jobs [list $path [condkey $corner $temp $vdd] $seed $samples [file join $pdir xcheck.data] [file join $pdir xcheck.log] $sv]
         lappend cmds [list env -C $pdir ngspice -b -o [file join $pdir xcheck.log] [file join $pdir xcheck.spice]]
     }
-    if {"sweep" in $paths} { foreach c $sweepconds { foreach vz $vizall { job sweep {*}$c 1 1 $vz } } }
+    if {"sweep" in $paths} { foreach c $sweepconds { foreach sv $svals { job sweep {*}$c 1 1 $sv } } }
     if {"paired" in $paths} { foreach s $paired(seeds) { job paired {*}$mccond $s $paired(samples) } }
     if {"stat" in $paths} { foreach s $stat(seeds) { job stat {*}$mccond $s $stat(samples) } }
     set t0 [clock milliseconds]
@@ -456,70 +639,122 @@ if {$opt(-reuse) ne ""} {
     set runinfo "[llength $cmds] ngspice processes"
     puts "crosscheck $block(name) ($form): $runinfo, [mr::jobs] at a time, $dt s"
 
-    # read the data: exactly SAMPLES sweeps of the grid, each row 'Ix1 Iout', Ix1 on the grid
+    # read the data: exactly SAMPLES x (outer values) sweeps of the grid, in that order; each row
+    # 'SWEPT MEASURED ?OUTER? COLUMN...', every token a number, SWEPT the grid point and OUTER
+    # the outer value of its place in the file
     array set errs {}
     foreach j $jobs rc $rcs {
-        lassign $j path ck seed samples data log viz
+        lassign $j path ck seed samples data log sv
         set pts [dict get $G($path) points]
         set np [llength $pts]
-        if {![file exists $data]} { notjudged "run $path $ck seed $seed wrote no data (exit $rc); see $log" }
+        if {![file exists $data]} { notjudged "run $path $ck[expr {$sv ne "" ? " $svar=$sv" : ""}] seed $seed wrote no data (exit $rc); see $log" }
         if {[catch {mr::slurp $data} text]} { notjudged "$data: unreadable" }
         set ln 0; set k 0
+        set jk [expr {$sv ne "" ? [vkey $ck $sv] : $ck}]
         foreach l [split [string trim $text] \n] {
             incr ln
-            if {[catch {llength $l} nt] || $nt != 2 || ![isnum [lindex $l 0]] || ![isnum [lindex $l 1]]} {
-                notjudged "$data:$ln: not two numbers (Ix1 Iout): '$l'; see $log"
-            }
-            lassign $l ix1 iout
+            if {[catch {llength $l} nt] || $nt != $ntok} { notjudged "$data:$ln: not $ntok numbers ($rowform): '$l'; see $log" }
+            foreach x $l { if {![isnum $x]} { notjudged "$data:$ln: '$x' is not a number ($rowform): '$l'; see $log" } }
             set p [expr {$k % $np}]
+            set o [expr {($k / $np) % $nout}]
             set want [lindex $pts $p]
-            if {abs($ix1 - $want) > 1e-6 * $want} { notjudged "$data:$ln: Ix1 = $ix1, expected $want (grid point $p); see $log" }
-            if {[catch {xcheck_error $want $iout} e] || ![isnum $e]} {
-                notjudged "$data:$ln: xcheck_error $want $iout gives '$e', not a number"
+            if {![same [lindex $l 0] $want]} { notjudged "$data:$ln: swept value [lindex $l 0], expected $want (grid point $p); see $log" }
+            set ow [lindex $outvals $o]
+            set eargs [list $want [lindex $l 1]]
+            if {$outer ne ""} {
+                if {![same [lindex $l 2] $ow]} { notjudged "$data:$ln: $outer = [lindex $l 2], expected $ow (row $k: outer value [expr {$o + 1}] of $nout); see $log" }
+                lappend eargs $ow
             }
-            lappend errs($path[expr {$viz ne "" ? "@$viz" : ""}],$ck,$p) $e
-            incr k
-        }
-        if {$k != $samples * $np} { notjudged "$data: $k rows, expected $samples sweeps x $np points = [expr {$samples * $np}]; see $log" }
-    }
-    # sweep: the worst signed error over the grid (and over the role's iz voltages)
-    if {"sweep" in $paths} {
-        foreach c $sweepconds {
-            set ck [condkey {*}$c]
-            dict for {role vs} $sweepviz {
-                if {![dict exists $xcheck(figures) $role]} continue
-                set worst 0.0
-                foreach vz $vs {
-                    for {set p 0} {$p < [llength [dict get $G(sweep) points]]} {incr p} {
-                        set e [lindex $errs(sweep@$vz,$ck,$p) 0]
-                        if {abs($e) > abs($worst)} { set worst $e }
+            if {[catch {xcheck_error {*}$eargs} e] || ![isnum $e]} {
+                notjudged "$data:$ln: xcheck_error $eargs gives '$e', not a number"
+            }
+            if {$path eq "sweep"} {
+                # the most positive and the most negative error (the worst is the larger of the two)
+                if {![info exists raw(hi,$jk)] || $e > [lindex $raw(hi,$jk) 0]} { set raw(hi,$jk) [list $e $want $ow] }
+                if {![info exists raw(lo,$jk)] || $e < [lindex $raw(lo,$jk) 0]} { set raw(lo,$jk) [list $e $want $ow] }
+                if {[llength $quants]} {
+                    set cols [dict create]
+                    foreach c $xcols x [lrange $l [expr {$ntok - [llength $xcols]}] end] { dict set cols $c $x }
+                    foreach q $quants {
+                        if {[dict exists $cols $q]} { set qv [dict get $cols $q] } elseif {[catch {xcheck_quantity $q $want $ow $cols} qv] || ![isnum $qv]} {
+                            notjudged "$data:$ln: xcheck_quantity $q $want $ow {$cols} gives '$qv', not a number"
+                        }
+                        if {![info exists raw(max:$q,$jk)] || $qv > [lindex $raw(max:$q,$jk) 0]} { set raw(max:$q,$jk) [list $qv $want $ow] }
+                        if {![info exists raw(min:$q,$jk)] || $qv < [lindex $raw(min:$q,$jk) 0]} { set raw(min:$q,$jk) [list $qv $want $ow] }
                     }
                 }
-                set check(sweep,[fig_of $role],$ck) $worst
+            } else {
+                lappend errs($path,$p,$o) $e
+            }
+            incr k
+        }
+        set nexp [expr {$samples * $nout * $np}]
+        if {$k != $nexp} { notjudged "$data: $k rows, expected $samples samples x $nout outer values x $np points = $nexp; see $log" }
+    }
+    # sweep: per condition (and sweep value) the most positive and most negative error, the
+    # quantities' extremes; a role pinned to sweep values: over those values; a run-bound role:
+    # one figure a sweep value, combined over a main run's values when compared
+    if {"sweep" in $paths} {
+        dict for {role fig} $xcheck(figures) {
+            if {![is_sweep_role $role]} continue
+            foreach ck $sweepkeys {
+                if {$svar eq ""} {
+                    set vsets [list [list ""]]
+                } elseif {[runbound $role]} {
+                    set vsets [lmap x $svals {list $x}]
+                } else {
+                    set vsets [list [dict get $sweepat $role]]
+                }
+                foreach vs $vsets {
+                    set kc [expr {[runbound $role] ? [vkey $ck $vs] : $ck}]
+                    foreach part [parts_of $role] {
+                        set best ""
+                        foreach sv $vs {
+                            set cand $raw($part,[expr {$sv ne "" ? [vkey $ck $sv] : $ck}])
+                            if {$best eq "" || [partbetter $part [lindex $cand 0] [lindex $best 0]]} { set best $cand }
+                        }
+                        set check([list sweep [partfig $fig $part] $kc]) [lindex $best 0]
+                        set at([list sweep [partfig $fig $part] $kc]) [lrange $best 1 2]
+                    }
+                    if {[extreme_of $role] eq ""} {
+                        # the worst: the larger in magnitude of the two
+                        set w [expr {abs($check([list sweep $fig:lo $kc])) > abs($check([list sweep $fig:hi $kc])) ? "lo" : "hi"}]
+                        set check([list sweep $fig $kc]) $check([list sweep $fig:$w $kc])
+                        set at([list sweep $fig $kc]) $at([list sweep $fig:$w $kc])
+                    }
+                }
             }
         }
     }
-    # Monte Carlo: per grid point mean, sigma (n-1), |mean| + 3 sigma; the worst point (written
-    # here on purpose, not taken from the block's measure proc: a check shares no code with
-    # what it checks)
+    # Monte Carlo: per (swept, outer) point mean, sigma (n-1), |mean| + 3 sigma; the worst point
+    # (written here on purpose, not taken from the block's measure proc: a check shares no code
+    # with what it checks)
     foreach path {paired stat} {
         if {$path ni $paths} continue
         set best {}
-        for {set p 0} {$p < [llength [dict get $G($path) points]]} {incr p} {
-            set xs $errs($path,$mckey,$p)
-            set nn [llength $xs]
-            set m [expr {[tcl::mathop::+ {*}$xs] / double($nn)}]
-            set v 0.0
-            foreach x $xs { set v [expr {$v + ($x - $m) ** 2}] }
-            set s [expr {$nn > 1 ? sqrt($v / ($nn - 1)) : 0.0}]
-            set w [expr {abs($m) + 3.0 * $s}]
-            if {$best eq "" || $w > [lindex $best 0]} {
-                set best [list $w $m $s $nn [llength [lsort -unique $xs]] [expr {[lindex [dict get $G($path) points] $p] / $scale}]]
+        set pts [dict get $G($path) points]
+        for {set p 0} {$p < [llength $pts]} {incr p} {
+            for {set o 0} {$o < $nout} {incr o} {
+                set xs $errs($path,$p,$o)
+                set nn [llength $xs]
+                set m [expr {[tcl::mathop::+ {*}$xs] / double($nn)}]
+                set v 0.0
+                foreach x $xs { set v [expr {$v + ($x - $m) ** 2}] }
+                set s [expr {$nn > 1 ? sqrt($v / ($nn - 1)) : 0.0}]
+                set w [expr {abs($m) + 3.0 * $s}]
+                if {$best eq "" || $w > [lindex $best 0]} {
+                    set ow [lindex $outvals $o]
+                    set ratio [expr {[lindex $pts $p] / ($outer ne "" ? $ow : $scale)}]
+                    set best [list $w $m $s $nn [llength [lsort -unique $xs]] $ratio [lindex $pts $p] $ow]
+                }
             }
         }
-        lassign $best w m s nn nd ratio
+        lassign $best w m s nn nd ratio wp wo
         foreach {role val} [list mc3s $w mean $m sigma $s samples $nn distinct $nd ratio $ratio] {
-            if {[dict exists $xcheck(figures) $role]} { set check($path,[fig_of $role],$mckey) $val }
+            if {[dict exists $xcheck(figures) $role]} {
+                set check([list $path [fig_of $role] $mckey]) $val
+                set at([list $path [fig_of $role] $mckey]) [list $wp $wo]
+            }
         }
     }
 }
@@ -539,17 +774,47 @@ set nmiss 0
 set lacking {}
 foreach r $rows {
     lassign $r fig ck path par why
-    if {![info exists check($path,$fig,$ck)]} { lappend lacking "$path $fig $ck"; continue }
+    set key [list $path $fig $ck]
+    if {$path eq "sweep" && [runbound [role_of $fig]]} {
+        # a run-bound figure: the check's over the sweep values of the main's run
+        lassign [split $ck @] base vl
+        set ok 1
+        foreach part [parts_of [role_of $fig]] {
+            set pf [partfig $fig $part]
+            set cv ""
+            foreach x [split $vl ,] {
+                set k1 [list sweep $pf [vkey $base $x]]
+                if {![info exists check($k1)]} { set ok 0; lappend lacking "sweep $pf [vkey $base $x]"; break }
+                if {$cv eq "" || [partbetter $part $check($k1) $cv]} { set cv $check($k1) }
+            }
+            if {$ok} { set check([list sweep $pf $ck]) $cv }
+        }
+        if {!$ok} continue
+        if {[extreme_of [role_of $fig]] eq ""} {
+            set hi $check([list sweep $fig:hi $ck]); set lo $check([list sweep $fig:lo $ck])
+            set check($key) [expr {abs($lo) > abs($hi) ? $lo : $hi}]
+        }
+    }
+    if {![info exists check($key)]} { lappend lacking "$path $fig $ck"; continue }
     set mv $main($fig,$ck)
-    set cv $check($path,$fig,$ck)
+    set cv $check($key)
+    if {$path eq "sweep" && [extreme_of [role_of $fig]] eq ""} {
+        # the worst signed error: where errors of both signs come within the tolerance of the
+        # worst magnitude (the grid allowance), either sign is a worst point: the main's is
+        # compared with the check's extreme of its own sign; else with the check's worst
+        foreach part {hi lo} { if {![info exists check([list sweep $fig:$part $ck])]} { lappend lacking "sweep $fig:$part $ck" } }
+        if {[llength $lacking]} continue
+        set co $check([list sweep $fig:[expr {$mv >= 0 ? "hi" : "lo"}] $ck])
+        if {abs($co) >= abs($cv) - ([dict get $par abs] + [dict get $par rel] * abs($cv))} { set cv $co }
+    }
     set diff [expr {$mv - $cv}]
     if {$path eq "stat"} {
         foreach need [list [fig_of sigma] [fig_of samples]] {
-            if {![info exists check(stat,$need,$ck)]} { lappend lacking "stat $need $ck" }
+            if {![info exists check([list stat $need $ck])]} { lappend lacking "stat $need $ck" }
         }
         if {[llength $lacking]} continue
-        set s $check(stat,[fig_of sigma],$ck)
-        set nc $check(stat,[fig_of samples],$ck)
+        set s $check([list stat [fig_of sigma] $ck])
+        set nc $check([list stat [fig_of samples] $ck])
         set nm $main([fig_of samples],$ck)
         if {$nm < 2 || $nc < 2} { lappend lacking "stat $fig $ck: fewer than 2 samples (main $nm, check $nc)"; continue }
         set tol [expr {[dict get $par k] * sqrt([se2 $fig $s $nm] + [se2 $fig $s $nc])}]
@@ -569,7 +834,7 @@ set o "cross-check of $block(name) ($form form, kit $kitname[expr {$stage eq "pr
 append o "main figures: [join $measfiles {, }]\n"
 if {$dut ne ""} { append o "netlist: $dut sha256 $dutsha\n" }
 append o "verdict: [expr {$nmiss ? "$nmiss of [llength $table] DISAGREE" : "all [llength $table] agree"}]\n\n"
-set fmt "%-16s %-14s %-6s %14s %14s %12s %10s  %s\n"
+set fmt "%-16s %-22s %-6s %14s %14s %12s %10s  %s\n"
 append o [format $fmt figure condition path main check difference tolerance verdict]
 foreach t $table {
     lassign $t fig ck path mv cv diff tol verdict
@@ -580,15 +845,29 @@ foreach t $tols {
     lassign $t fig path par why
     append o "  $fig $path $par: $why\n"
 }
-if {"paired" in $paths} { append o "  paired seeds: $paired(seeds) x $paired(samples) (run '$xcheck(paired)', form $form)\n" }
-if {"stat" in $paths} { append o "  stat seeds: $stat(seeds) x $stat(samples), grid $xcheck(mcgrid) x Ix2\n" }
+set grid "$xcheck(grid) x $scale[expr {$outer ne "" ? " at each $outer of {$outvals}" : ""}]"
+append o "  sweep grid: $grid, [llength [dict get $G(sweep) points]] points[expr {$outer ne "" ? " x $nout" : ""}]"
+if {$svar ne ""} {
+    append o "; one sweep a $svar of {$svals}"
+    dict for {r vs} $sweepat { if {[dict exists $xcheck(figures) $r]} { append o "; [fig_of $r] at $svar {$vs}" } }
+    set rb [lmap {r f} $xcheck(figures) {expr {[is_sweep_role $r] && [runbound $r] ? $f : [continue]}}]
+    if {[llength $rb]} { append o "; [join $rb {, }] at the $svar values of the main run that reported them (condition COND@VALUES)" }
+}
+append o "\n"
+if {"paired" in $paths} { append o "  paired seeds: $paired(seeds) x $paired(samples) (run '$xcheck(paired)', form $form), on the sweep grid\n" }
+if {"stat" in $paths} { append o "  stat seeds: $stat(seeds) x $stat(samples), grid $xcheck(mcgrid) x $scale[expr {$outer ne "" ? " at each $outer" : ""}]\n" }
 mr::spit $txt $o
 
-set m "# cross-check of $block(name): check PATH FIG COND VALUE (recomputed); cmp FIG COND PATH MAIN CHECK DIFF TOL VERDICT\n"
+set m "# cross-check of $block(name): check PATH FIG COND VALUE (recomputed); at PATH FIG COND SWEPT OUTER (where); cmp FIG COND PATH MAIN CHECK DIFF TOL VERDICT\n"
 append m "block $block(name)\nform $form\nkit $kitname\n[expr {$dut eq "" ? "" : "netlist $dut $dutsha\n"}]setup $setup\n"
 foreach k [lsort [array names check]] {
-    lassign [split $k ,] path fig ck
-    append m "check $path $fig $ck $check($k)\n"
+    # the run-bound combinations are recomputed from the per-value lines when compared
+    if {[lindex $k 0] eq "sweep" && [string match *,* [lindex $k 2]]} continue
+    append m "check $k $check($k)\n"
+}
+foreach k [lsort [array names at]] {
+    lassign $at($k) x ow
+    append m "at $k $x [expr {$ow eq "" ? "-" : $ow}]\n"
 }
 foreach t $table {
     lassign $t fig ck path mv cv diff tol verdict

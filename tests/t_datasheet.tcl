@@ -156,7 +156,7 @@ if {[selected datasheet]} {
     regexp -line {^netlist \S+ ([0-9a-f]{12})} [ds_slurp [file join $r1 sim post-rcx.meas]] -> rcxhash
     set area [dict values [ds_figs [file join $r1 layout layout.meas] sqrt.area]]
     foreach {name pat} [list \
-        title        {^# sqrt_cell datasheet\n\n\*\*Up-down voltage-translinear square-root cell\*\*, kit sky130A\. The output iz sinks the bias} \
+        title        {^# sqrt_cell datasheet\n\n\*\*Up-down voltage-translinear square-root cell\*\*, kit sky130A\. The square root of a product of two currents: fed Ix1 into ix1} \
         pin_order    {Symbol `sqrt_cell` \(xschem/sqrt_cell\.sym\), pins in order: \*\*ix1 ix2 iz vdd vss\*\* \(a SPICE call: `X1 ix1 ix2 iz vdd vss sqrt_cell`\)} \
         pin_head     {\n\| pin \| direction \| what \| current \| voltage \|\n} \
         pin_ix1      "\\n\\| ix1 \\| input \\| \[^|\]+ \\| 0\\.39 \\.\\. 3\\.61 uA \\(signed, 9 points\\) \\| [ds_re $want(ix1)] \\|\\n" \
@@ -200,7 +200,7 @@ if {[selected datasheet]} {
     }
     result datasheet_order [expr {-1 ni $order && $order eq [lsort -integer $order]}] "positions $order"
     result datasheet_no_run_path [expr {[string first $r1 $md] < 0 && [string first @RUN@ $md] < 0 && [string first $dsw $md] < 0}] "a run or work path is in $o1"
-    result datasheet_no_time [expr {$md ne "" && ![regexp {\d+\.\d+ s\M|at a time|GMT|\m20\d\d\M} $md]}] "a wall time or date in $o1"
+    result datasheet_no_time [expr {$md ne "" && ![regexp {\d+\.\d+ s\M|at a time|GMT|UTC|\m20[2-9]\d\M|\m(Jan|Feb|Mar|Apr|May|Jun|Jul|Aug|Sep|Oct|Nov|Dec) +\d} $md]}] "a wall time or date in $o1"
     foreach p $pngs {
         set f [file join $dsw out1 plots $p]
         set why [ds_png $f]

@@ -4,6 +4,8 @@
 set block(kit)   sky130A
 set block(cell)  sqrt_cell
 set block(title) "Up-down voltage-translinear square-root cell"
+# what the cell does, for the datasheet's first screen
+set block(function) "The square root of a product of two currents: fed Ix1 into ix1 and Ix2 into ix2, and the bias (Ix1 + Ix2)/4 into iz, the cell sinks Iz = 1/2 sqrt(Ix1 Ix2) more at iz. Four NMOS in an up-down voltage-translinear loop (the reference paper's Fig. 7) with a PMOS mirror; in the integrator it makes Ix3 = 1/2 sqrt(Io1 Iout), the divider input of the multiplier. Its input ix1 settles with a pole of 2.7 MHz at Ix1 = 0.39 uA (-8 deg at 200 kHz; study/tradeoff.txt)."
 # the figures its benches write (flow/spec_check.tcl refuses a table row naming another)
 set block(figures) {sqrt.err sqrt.err_cmp sqrt.err_mc3s sqrt.err_mc3s.n sqrt.mc_mean sqrt.mc_sigma sqrt.mc_ratio sqrt.mc_samples sqrt.area
                      sqrt.idd sqrt.vix1_lo sqrt.vix1_hi sqrt.vix2_lo sqrt.vix2_hi}
@@ -220,14 +222,14 @@ set faults(null_layout)  {kind layout anchor null check {drc kdrc lvs ring match
 # two core devices' source nets swapped in the layout: MA's source on q, MX's on p
 set faults(src_swap)     {kind edit edits {layout/sqrt_cell.tcl {{A  {ix1 ix1 p}   X  {dx ix1 q}} {A  {ix1 ix1 q}   X  {dx ix1 p}}}} check lvs}
 
-# the area binding: MT_0 moved 77 um to the right (XT + 15400 internal units) with the p-tap ring
-# stretched around it (right side 13705 -> 29105): the metal2 tracks follow it; DRC (Magic and
-# KLayout), LVS, ring and matching checks stay clean (checked), the cell grows from 5857 to
-# 11656 um^2 (x1.99) and only the area row sqrt.area (check area: the copy laid out, its
-# layout.meas against the table) catches it; area_null: the same edit moving it by 0 (the same
-# cell, 5857 um^2): must pass
-set faults(area_x2)   {kind edit edits {layout/sqrt_cell.tcl {{set XT [expr {6*$P + 2900}]} {set XT [expr {6*$P + 2900 + 15400}]} {set ringN [list -1750 -7956 13705 3252]} {set ringN [list -1750 -7956 29105 3252]}}} check area rows sqrt.area}
-set faults(area_null) {kind edit edits {layout/sqrt_cell.tcl {{set XT [expr {6*$P + 2900}]} {set XT [expr {6*$P + 2900 + 0}]}}} check area rows sqrt.area null 1}
+# the area binding: MT_0 moved 61 um to the right (XT + 12200 internal units) with the p-tap ring
+# stretched around it (right side 10455 -> 22655): the metal2 tracks follow it; DRC (Magic and
+# KLayout), LVS, ring and matching checks stay clean (checked), the cell grows from 4633 to
+# 9227 um^2 (x1.99, past the row's 7321) and only the area row sqrt.area (check area: the copy
+# laid out, its layout.meas against the table) catches it; area_null: the same edit moving it
+# by 0 (the same cell, 4633 um^2): must pass
+set faults(area_x2)   {kind edit edits {layout/sqrt_cell.tcl {{set XT [expr {6*$P + 2650}]} {set XT [expr {6*$P + 2650 + 12200}]} {set ringN [list -1750 -7956 10455 3252]} {set ringN [list -1750 -7956 22655 3252]}}} check area rows sqrt.area}
+set faults(area_null) {kind edit edits {layout/sqrt_cell.tcl {{set XT [expr {6*$P + 2650}]} {set XT [expr {6*$P + 2650 + 0}]}}} check area rows sqrt.area null 1}
 
 # matched groups (flow/match_check.tcl): units are layout instances <device>_<k>
 #   devices: the matched devices; dummy: the end-of-row dummies' name; tol_um: how far each
@@ -244,53 +246,85 @@ set faults(centroid)   {kind edit edits {layout/sqrt_cell.tcl {{set row1 {D A X 
 set faults(dummy_gone) {kind edit edits {layout/sqrt_cell.tcl {{set row1 {D A X Z2 Y Z D}} {set row1 {D A X Z2 Y Z}} {for {set c 0} {$c < 7} {incr c}} {for {set c 0} {$c < [llength $names]} {incr c}}} xschem/sqrt_cell.sch {mult=4 mult=3}} check match}
 
 # ---- independent cross-check (flow/crosscheck.tcl)
-# Each figure recomputed by a bench of another construction (xschem/tb_xcheck.sch): one .dc
-# sweep of Ix1 over a dense linear grid (both ends on it), no bias source (VIZ takes the whole
-# pin current (Ix1+Ix2)/4 + Iz, the bias is subtracted in Tcl), wrdata, the error in Tcl.
+# Each figure recomputed by a bench of another construction (xschem/tb_xcheck.sch): per Ix2 of
+# the outer list one .dc sweep of Ix1 over a dense linear grid (both ends on it), no bias source
+# (VIZ takes the whole pin current (Ix1+Ix2)/4 + Iz, the bias is subtracted in Tcl), wrdata
+# (Ix1, Iout, Ix2, i(VDD), v(ix1), v(ix2) a row), the error and the supply current in Tcl.
 set xcheck(template) xschem/tb_xcheck.sch
-set xcheck(fixed)    {ix2 5e-6 viz 1.5}
-# the grids below are in units of Ix2 (the reported grid point is Ix1/Ix2)
-set xcheck(scale)    [dict get $xcheck(fixed) ix2]
-# the error of one point, %: Ix1 swept, Iout = -i(VIZ) = (Ix1+Ix2)/4 + Iz measured
-proc xcheck_error {ix1 iout} {
-    set ix2 [dict get $::xcheck(fixed) ix2]
+# viz: V(iz) of the Monte Carlo (the main mc run's, bench(dc,fixed))
+set xcheck(fixed)    {viz 1.5}
+# Ix2 looped inside each run (the main bench's three, bench(dc,fixed)): one sweep an Ix2
+set xcheck(outer)    {ix2 {1.48e-6 2e-6 2.69e-6}}
+# the grids below are in uA (the swept Ix1 / 1e-6)
+set xcheck(scale)    1e-6
+# the columns after Ix1 Iout Ix2: i(VDD) (A, negative: it sources), v(ix1), v(ix2) (V)
+set xcheck(columns)  {ivdd vix1 vix2}
+# the error of one point, %: Ix1 swept at Ix2, Iout = -i(VIZ) = (Ix1+Ix2)/4 + Iz measured
+proc xcheck_error {ix1 iout ix2} {
     return [expr {100.0 * (($iout - ($ix1 + $ix2) / 4.0) / (0.5 * sqrt($ix1 * $ix2)) - 1.0)}]
 }
-# which figure each recomputed quantity is: the worst signed error over the grid (per condition);
-# Monte Carlo: at the grid point of the largest |mean| + 3 sigma, that value, mean, sigma, the
-# point, the samples and the distinct samples there
-set xcheck(figures) {worst sqrt.err worst_cmp sqrt.err_cmp mc3s sqrt.err_mc3s mean sqrt.mc_mean sigma sqrt.mc_sigma
+# the quantities of one point that are no column: idd, the cell's own supply current (A): what
+# VDD gives less the two input sources hanging from vdd (there is no bias source here)
+proc xcheck_quantity {name ix1 ix2 cols} {
+    switch -- $name {
+        idd { return [expr {-[dict get $cols ivdd] - $ix1 - $ix2}] }
+        default { error "xcheck_quantity: no quantity '$name'" }
+    }
+}
+# which figure each recomputed quantity is: the worst signed error over the grid (every Ix1 at
+# every Ix2, per condition); the largest supply current, the lowest and highest input-pin
+# voltages over the grid; Monte Carlo: at the (Ix1, Ix2) point of the largest |mean| + 3 sigma,
+# that value, mean, sigma, Ix1/Ix2 there, the samples and the distinct samples there
+set xcheck(figures) {worst sqrt.err worst_cmp sqrt.err_cmp
+                     max:idd sqrt.idd min:vix1 sqrt.vix1_lo max:vix1 sqrt.vix1_hi min:vix2 sqrt.vix2_lo max:vix2 sqrt.vix2_hi
+                     mc3s sqrt.err_mc3s mean sqrt.mc_mean sigma sqrt.mc_sigma
                      ratio sqrt.mc_ratio samples sqrt.mc_samples distinct sqrt.err_mc3s.n}
-# the iz voltage of each sweep role: sqrt.err at the nominal 1.5 V, sqrt.err_cmp the worst of
-# the compliance ends (one sweep a voltage)
-set xcheck(sweepviz) {worst {1.5} worst_cmp {1.4 2.4}}
-# Ix1/Ix2 grid of the sweep {start stop step}: 76 points, 0.25 and 4 on the grid
-set xcheck(grid)     {0.25 4 0.05}
-# stat Monte Carlo grid: the two ends and the middle (cheap; the worst point is an end)
-set xcheck(mcgrid)   {0.25 4 1.875}
-# conditions {corner temperature vdd}: typical and the two extreme corners (+ more, long form)
+# V(iz): one sweep a voltage; sqrt.err at the nominal 1.5 V, sqrt.err_cmp the worst of the
+# compliance ends (the measure proc splits them so); sqrt.idd and the pin voltages at the
+# voltages of the main run that reported them (pvt 1.5 V, cmp 1.4 and 2.4 V, post all three)
+set xcheck(sweepvar) {viz {1.4 1.5 2.4}}
+set xcheck(sweepat)  {worst {1.5} worst_cmp {1.4 2.4}}
+# Ix1 grid of the sweep {start stop step}, uA: 81 points, 0.39 and 3.61 on the grid
+set xcheck(grid)     {0.39 3.61 0.04025}
+# stat Monte Carlo grid: the two ends and the middle, at each Ix2 (cheap; the worst point is an end)
+set xcheck(mcgrid)   {0.39 3.61 1.61}
+# conditions {corner temperature vdd}: typical and the two extreme corners; the long form also
+# where each figure is worst in the long-form main run (Dec 2026): sqrt.err ff/27/2.7,
+# sqrt.err_cmp and sqrt.vix1_lo sf/125/3.6, sqrt.idd fs/-40/3.6, sqrt.vix1_hi and sqrt.vix2_hi
+# fs/125/2.7, sqrt.vix2_lo sf/-40/3.6 (and sf/125/2.7, ff/-40/2.7 as before)
 set xcheck(conditions,short) {{tt 27 3.3} {ss -40 2.7} {ff 125 3.6}}
-set xcheck(conditions,long)  {{tt 27 3.3} {ss -40 2.7} {ff 125 3.6} {sf 125 2.7} {fs 125 2.7} {ff -40 2.7}}
+set xcheck(conditions,long)  {{tt 27 3.3} {ss -40 2.7} {ff 125 3.6} {sf 125 2.7} {fs 125 2.7} {ff -40 2.7}
+                              {ff 27 2.7} {sf 125 3.6} {fs -40 3.6} {sf -40 3.6}}
 # Monte Carlo condition; paired: the main run whose seeds and sample count are reused (the same
 # mismatch draws through the other bench); stat: seeds of its own (not 1..8) and samples a seed
 set xcheck(mc)         {corner tt_mm temperature 27 vdd 3.3}
 set xcheck(paired)     mc
 set xcheck(stat,short) {seeds {101 102} samples 100}
 set xcheck(stat,long)  {seeds {101 102 103 104} samples 200}
-# {FIGURE PATH PARAMS REASON}; sweep/paired: |main - check| <= abs + rel*|check| (in %);
-# stat: k standard errors of the difference of two independent estimates. Measured (Dec 2026):
-# main and check agree to <= 1e-6 % where the worst point is on both grids; the 76-point grid finds
-# up to 0.58 % (relative) more than the main's 17-point grid where the peak falls between its points
-# (fs/125/2.7: peak at Ix1/Ix2 = 3.9). A factor 2 moves a figure by 50-100 %, a swapped sign by 200 %.
+# {FIGURE PATH PARAMS REASON}; sweep/paired: |main - check| <= abs + rel*|check|; stat: k
+# standard errors of the difference of two independent estimates. Measured (Dec 2026) at all 45
+# pvt conditions and every V(iz), short and long form (a copy of this section with every
+# condition), and after extraction (pex, rcx; typical and extremes): the sweeps agree to the
+# main's printed digits (sqrt.err <= 1.04e-4 %, sqrt.idd <= 5e-12 A = 8.1e-7 of it, the pin
+# voltages <= 5e-6 V); the extremes of sqrt.idd and the pin voltages, the worst sqrt.err and the
+# Monte Carlo's worst point sit at an end of the Ix1 range (0.39 or 3.61 uA) at an Ix2 of the
+# list, points of both grids (the quantities rise with Ix1 at every Ix2); only sqrt.err_cmp
+# peaks inside the range. "Caught by N": the planted error's distance in tolerances, least over
+# the short form's three conditions (tests/t_xcheck.tcl, its fixture).
 set xcheck(tol) {
-    {sqrt.err      sweep  {abs 0.002 rel 0.015} "numerics agree to 1e-6 %; rel 1.5 % = 2.6x the 0.58 % a peak between the main's grid points costs, abs for a figure near 0; a factor 2, a sign, the grid minimum (<= 0.07 % vs >= 0.36 %) are 20x past it"}
-    {sqrt.err_cmp  sweep  {abs 0.002 rel 0.015} "the same bench at V(iz) = 1.4 and 2.4 V: the same numerics and grid allowance as sqrt.err (its worst point, Ix1/Ix2 = 4, is on both grids); a factor 2, a sign, the other end of the range are far past it"}
-    {sqrt.err_mc3s paired {abs 0.002 rel 0.015} "the same draws through the other bench agree to 1e-7 %; the same grid allowance as sqrt.err (the worst point could fall between the main's points); the grid minimum (1.75 vs 2.98 %) is 30x past it"}
-    {sqrt.mc_mean  paired {abs 0.002 rel 0.015} "the same draws agree to 1e-7 %; abs 0.002 % keeps a factor 2 caught down to a mean of 0.004 % (0.22 % short, 0.064 % long)"}
-    {sqrt.mc_sigma paired {abs 0.002 rel 0.015} "the same draws agree to 1e-7 %; sigma at the grid minimum (0.53 vs 0.92 %) and a factor 2 are 25x past it"}
-    {sqrt.mc_ratio paired {abs 0 rel 0.2} "the worst grid point (Ix1/Ix2): the dense grid's worst lies within half a main grid step (factor 1.19, short form) of the main's; a factor 2, a sign, the minimum's point (2 vs 0.25) are far past it"}
+    {sqrt.err      sweep  {abs 0.002 rel 0} "numerics agree to 1.04e-4 % (20x inside); the worst point is a grid end on both grids everywhere (Ix1 = 0.39 uA): no grid allowance; errors of the other sign reach at most 0.66 of the worst magnitude; caught: x2 by 358 tolerances, x0.5 by 179, a swapped sign by 716, the grid's smallest |error| (<= 0.034 %) by 341, the other end of the Ix1 range by 363"}
+    {sqrt.err_cmp  sweep  {abs 0.002 rel 0.03} "numerics agree to 1e-4 % (abs); its worst at V(iz) = 2.4 V is a peak inside the range (Ix1 ~ 0.75 uA at Ix2 = 2.69 uA) that the dense grid finds up to 1.48 % (relative, short form, sf/27/2.7) above the main's 9 points, 0.50 % above the long form's 17: rel 3 % = 2x that; errors of both signs come near the worst magnitude (-0.967 % at 1.4 V, +0.968 % at 2.4 V, tt/27/3.3): where the other sign is within the tolerance of the worst either sign is a worst point and the main's is compared with the check's extreme of its own sign (a swapped sign there is no error), elsewhere (ff/125/3.6, the other sign 0.67 of it) a swapped sign is caught by 63 tolerances; caught: x2 by 30, x0.5 by 16, the grid's smallest |error| by 12, the other end of the Ix1 range by 3.7"}
+    {sqrt.idd      sweep  {abs 0 rel 2e-5} "numerics agree to 8.1e-7 of it (the 6 digits the main prints): rel 2e-5 = 25x; the maximum is Ix1 = 3.61, Ix2 = 2.69 uA everywhere, a corner of both grids: no grid allowance; caught: x2, x0.5, a sign by >= 2.5e4 tolerances, the grid's minimum (1.68 against 6.2 uA) by 3.6e4, the other end of the Ix1 range by 3.0e4; the main run without the kit's spinit (-1.5e-10 A at ff/125/3.6) by 1.2"}
+    {sqrt.vix1_lo  sweep  {abs 1e-4 rel 0} "numerics agree to 5e-6 V (the main's 6 digits): 0.1 mV = 20x; the minimum is Ix1 = 0.39, Ix2 = 1.48 uA everywhere, a corner of both grids: no grid allowance; caught: the grid's maximum (sqrt.vix1_hi, >= 0.37 V above) by 3730 tolerances, the other end of the Ix1 range by 2810, x0.5 by 6340, x2 by 1.27e4, a sign by 2.5e4; the main run without the spinit (0.24 mV, ff/125/3.6) by 2.4"}
+    {sqrt.vix1_hi  sweep  {abs 1e-4 rel 0} "numerics agree to 5e-6 V: 0.1 mV = 20x; the maximum is Ix1 = 3.61, Ix2 = 2.69 uA everywhere, a corner of both grids: no grid allowance; caught: the grid's minimum (sqrt.vix1_lo) by 3730 tolerances, the other end of the Ix1 range by 2700, x0.5 by 8480, x2 by 1.7e4, a sign by 3.4e4; the other run's V(iz) (the pvt run's 1.5 V in the cmp file, 0.21-0.44 mV) by 2.1; the main run without the spinit (0.39 mV) by 3.9"}
+    {sqrt.vix2_lo  sweep  {abs 1e-4 rel 0} "numerics agree to 5e-6 V: 0.1 mV = 20x; the minimum is Ix1 = 0.39, Ix2 = 1.48 uA everywhere, a corner of both grids: no grid allowance; caught: the grid's maximum (sqrt.vix2_hi, >= 0.26 V above at every condition) by 2650 tolerances, the other end of the Ix1 range by 1190, x0.5 by 6950, x2 by 1.4e4, a sign by 2.8e4; the main run without the spinit (0.23 mV) by 2.3"}
+    {sqrt.vix2_hi  sweep  {abs 1e-4 rel 0} "numerics agree to 5e-6 V: 0.1 mV = 20x; the maximum is Ix1 = 3.61, Ix2 = 2.69 uA everywhere, a corner of both grids: no grid allowance; caught: the grid's minimum (sqrt.vix2_lo) by 2650 tolerances, the other end of the Ix1 range by 1090, x0.5 by 8320, x2 by 1.7e4, a sign by 3.3e4; the other run's V(iz) by 2.1; the main run without the spinit (0.40 mV) by 4.0"}
+    {sqrt.err_mc3s paired {abs 0.002 rel 0} "the same draws through the other bench agree to 1.0e-4 % (short and long form, 20x inside); the worst point is Ix1 = 0.39, Ix2 = 1.48 uA (the smallest Iz), a corner of both grids: no grid allowance; caught: x2 by 2570 tolerances, x0.5 by 1290, a sign by 5140, the grid's smallest (2.3 against 5.1 %) by 1420, the other end of the Ix1 range by 1320"}
+    {sqrt.mc_mean  paired {abs 0.002 rel 0} "the same draws agree to 1.0e-4 %; at the worst point, a grid corner; caught: x2 by 456 tolerances, x0.5 by 228, a sign by 912, the mean at the grid's smallest point by 404, at the other end of the Ix1 range by 511"}
+    {sqrt.mc_sigma paired {abs 0.002 rel 0} "the same draws agree to 1.6e-6 %; at the worst point, a grid corner; caught: x2 by 705 tolerances, x0.5 by 352, a sign by 1410, the sigma at the grid's smallest point by 338, at the other end of the Ix1 range by 305"}
+    {sqrt.mc_ratio paired {abs 0 rel 0.001} "Ix1/Ix2 of the worst point: the main's 0.263514 (6 digits) against 0.39/1.48, 1.9e-6 apart: rel 1e-3 = 500x; the point is a corner of both grids (no allowance), any other point of either grid is >= 10 % away (the dense grid's next Ix1; the next Ix2 35 %); caught: x0.5 by 500 tolerances, x2 by 1000, a sign by 2000, the grid's smallest point by 5850, the other end of the Ix1 range by 8260"}
     {sqrt.err_mc3s.n paired {abs 0 rel 0} "distinct samples: the same draws give the same count, exactly (sqrt.mc_samples must equal the draws' count before anything is judged: exit 4)"}
-    {sqrt.err_mc3s stat   {k 3} "own seeds, independent samples: SE^2 = s^2 (1/N + 9/(2(N-1))) for each estimate, s the check's sigma; 3 SE of the difference: a correct main fails 0.3 % of seed choices"}
-    {sqrt.mc_mean  stat   {k 3} "own seeds: SE^2 = s^2/N each; with the main's 30 samples (short) a factor 2 on a mean of 0.2 % is inside 3 SE: the paired row catches it"}
-    {sqrt.mc_sigma stat   {k 3} "own seeds: SE^2 = s^2/(2(N-1)) each; 3 SE of the difference catches a factor 2 and 0.5 at N = 30 against 200"}
+    {sqrt.err_mc3s stat   {k 3} "own seeds, independent samples: SE^2 = s^2 (1/N + 9/(2(N-1))) for each estimate, s the check's sigma; 3 SE of the difference (2.2 % short: the main's 30 against 200; 0.89 % long: 200 against 800; measured 0.35 / 0.18 % apart): a correct main fails 0.3 % of seed choices; a factor 2 is caught by 2.1 of it, 0.5 by 1.3"}
+    {sqrt.mc_mean  stat   {k 3} "own seeds: SE^2 = s^2/N each; 3 SE = 0.94 % short, 0.38 % long (measured 0.21 / 0.10 % apart); with the main's 30 samples (short) a factor 0.5 on a mean of -0.91 % is inside 3 SE: the paired row catches it; a factor 2 is 1.2 of it past"}
+    {sqrt.mc_sigma stat   {k 3} "own seeds: SE^2 = s^2/(2(N-1)) each; 3 SE = 0.67 % short, 0.27 % long (measured 0.19 / 0.02 % apart); a factor 2 (1.8 of it) and 0.5 (1.3) of sigma caught at N = 30 against 200"}
 }
