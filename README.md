@@ -100,7 +100,7 @@ stops every step before any run; capitals and dots are fine (CI runs in `build/T
 | CACE | `flow/cace.tcl` runs a block's CACE datasheet (`blocks/*/cace/KIT.yaml`, cace_format 5.2, written by `flow/cace_sheet.tcl` from `spec/spec.tsv` and `block.tcl`) with the pinned CACE, on a copy in the run folder; the datasheet drives the block's xschem bench templates unchanged | the verdict read from CACE's `summary.md` (Pass/Fail for every parameter; CACE's exit code is not trusted: it exits 0 on an invalid datasheet); CACE's own min/max of each result recomputed from its data files; a stale datasheet refused |
 | benches (fallback) | `flow/bench.tcl` runs the same templates without CACE: one single-threaded ngspice a corner (temperatures, supplies and the template's inner lists loop inside it: the models load once a corner), each in its own folder with the kit's ngspice init file (as CACE does), spread over the cores; data files are written by their literal path, no header, the columns named in `block.tcl` | every row of every data file there, each token a number, each condition its count of rows (else not judged, 4: the runner judges no limit) |
 | agreement | `flow/cace_compare.tcl`: CACE's and the fallback's figures side by side at the same conditions (`-race RUN`: one run of each on the same conditions, timed) | a figure apart by more than 0.001 percentage points, a count by any |
-| cross-check | `flow/crosscheck.tcl`: every reported figure recomputed by an independent bench of another construction (`xschem/tb_xcheck.sch`) at typical and the extreme corners, before layout and on the same extracted netlists after (`-stage pex|rcx -dut NETLIST`) | a disagreement beyond each figure's stated tolerance (tight enough to catch a factor of 2, a swapped sign, a minimum reported as a maximum) |
+| cross-check | `flow/crosscheck.tcl`: every reported figure recomputed by an independent bench of another construction (`xschem/tb_xcheck.sch`) at typical and the extreme corners (the long form also where each figure is worst), before layout and on the same extracted netlists after (`-stage pex|rcx -dut NETLIST`); the block may name an outer list the bench loops (sqrt_cell: Ix2), extra columns and min/max roles (supply current, pin voltages) | a disagreement beyond each figure's stated tolerance (tight enough to catch a factor of 2, a swapped sign, a minimum reported as a maximum; a worst signed error whose opposite-signed extreme lies within the tolerance of it counts either sign as the worst: there a swapped sign is not told apart, e.g. sqrt.err_cmp at tt/27/3.3, -0.967 % at 1.4 V against +0.968 % at 2.4 V) |
 | Monte Carlo | the same bench on the kit's `*_mm` corner: `setseed` once a process (a fixed seed a chunk), every `reset` a new mismatch draw | the mc row gates the number of distinct samples (`mc>=N`, figure `FIG.n`) |
 | spec | `flow/spec_check.tcl` against `spec/spec.tsv`, the one table, and its manifest `spec/manifest.tsv` | a binding row of the block missed (1) or not measured before and after extraction, or not over the conditions the table states for it (`@conditions KIT typ|pvt|post|mc`: the whole corner x temperature x supply sweep before layout, typical and the extremes after, the Monte Carlo condition), or a row of the block not fixed (4); an unknown block or figure, a NaN, a negative mc figure, a typical condition that matches nothing, a post-layout figure whose `netlist` line is not the extraction's output as written (2); in the table itself (2): a limit more than a factor of 2 from the brief's figure (linear quantity: 6.02 dB, a window's half-width), a row of the brief without 'confirmed: REASON' or 'revised: REASON', a fixed row changed or gone (fingerprints in `spec/fixed.tsv`, appended by `-fix`), a fixed row revised other than once by `-revise` (the row as fixed quoted, a factor of 2 at most from its fixed limit, 'revised: REASON'), a line of `spec/fixed.tsv` or `spec/manifest.tsv` deleted or edited (both append-only, held to their git history), a block.tcl run or CACE datasheet whose conditions are not the table's |
 | layout | Magic Tcl (`blocks/*/layout/*.tcl`) through `flow/layout_flow.tcl`; a build that passes writes the cell's area (Magic's box, um^2) as the figure `block(area)` names to `RUN/layout.meas` (stage, kind and condition `layout`), which the spec step holds against the block's area row; a block without `block(area)` is bad input (2) | an empty layout; devices (model, W, L, count) not the schematic's; the cell's area (Magic's box) and KLayout's bounding box of the GDS more than 2 % apart (not judged) |
