@@ -9,19 +9,29 @@
 # point that the fit never saw:
 #
 # 1. The fit's own prediction. For each fitted W = L = 20 device (sky130A nfet, pfet at tt 27,
-#    ss -40 and ff 125 C; ihp-sg13g2 hvn, hvp at mos_tt 27 C), three currents log-spaced at
-#    1/4, 1/2 and 3/4 of its 1 % window [ilo, ihi]; the predicted gate voltage
-#    Vgs = Vth + sqrt(2 I / beta). The deck is of another construction than the fit's sweep
-#    (which swept one source on a gate tied to the drain, dc): here an `op`, gate and drain
-#    driven by two separate voltage sources at that Vgs (Vds = Vgs), the current read from the
-#    drain source. Compared: simulated / predicted current - 1.
+#    ss -40 and ff 125 C; ihp-sg13g2 hvn, hvp at mos_tt 27 C) and the square-root cell's drawn
+#    core unit (nfet2p5, W = 2.5, L = 20: the plan's pin voltages and window margin rest on its
+#    fit), three currents log-spaced at 1/4, 1/2 and 3/4 of its 1 % window [ilo, ihi]; the
+#    predicted gate voltage Vgs = Vth + sqrt(2 I / beta). The deck is of another construction
+#    than the fit's sweep (which swept one source on a gate tied to the drain, dc): here an
+#    `op`, gate and drain driven by two separate voltage sources at that Vgs (Vds = Vgs), the
+#    current read from the drain source. Compared: simulated / predicted current - 1.
 #
-# 2. The square-root cell (blocks/sqrt_cell), netlisted from its schematic (xschem, LVS form:
-#    .subckt sqrt_cell ix1 ix2 iz vdd vss) and instantiated three times in one op deck:
-#    Ix2 = 5 uA, Ix1 = 1.25, 5, 20 uA (ratios 0.25, 1, 4), iz held at 1.5 V, at tt/27 C/3.3 V,
-#    ss/-40 C/2.7 V and ff/125 C/3.6 V. Its node voltages and currents are predicted by hand
-#    from the fits at the same corner and temperature (check::hand, every step commented
-#    there) and compared with the operating point.
+# 2. The square-root cell (blocks/sqrt_cell, as re-signed in issue 16 over the plan's ranges),
+#    netlisted from its schematic (xschem, LVS form: .subckt sqrt_cell ix1 ix2 iz vdd vss) and
+#    instantiated once an operating point in one op deck, iz held at 1.5 V, at tt/27 C/3.3 V,
+#    ss/-40 C/2.7 V and ff/125 C/3.6 V. The operating points (check::cellpoints): the two
+#    opposite corners of the grid the cell is signed over (Ix1 0.39 .. 3.61 uA x Ix2 1.48 ..
+#    2.69 uA), which are its extreme ratios -- Ix1/Ix2 = 0.145 (0.39 / 2.69 uA: the core's
+#    smallest current, MA at the bottom of the unit's window; p furthest above q) and 2.44
+#    (3.61 / 1.48 uA: p furthest below q, MT deepest in triode) -- and the integrator's rest
+#    point Ix1 = Ix2 = 2 uA (Iout = Ib, Io1 at tt 27 C: p = q). The ratio sets p - q, the
+#    size of the slips the check must catch there (p and q exchanged, p - q's sign); the
+#    grid's other points lie between (measured on the full 3 x 3 grid Ix1 {0.39 2 3.61} x
+#    Ix2 {1.48 2 2.69}: no honest error beyond those at these three points by more than
+#    2 mV or 0.1 %). Its node voltages and currents are predicted by hand from the fits at
+#    the same corner and temperature (check::hand, every step commented there) and compared
+#    with the operating point.
 #
 # Output: a table (quantity, condition, predicted, simulated, error, tolerance, ok) on stdout
 # and in RUNDIR/check.tsv. Exit 0: every row within its tolerance; 1: a row misses (listed);
@@ -42,74 +52,114 @@ source [file join $_checkdir fit.tcl]
 
 namespace eval check {
     # ---- tolerances (each with its reason) ------------------------------------------------
+    # Every tolerance is held to two bounds, measured (issue 16, the re-signed cell, the three
+    # conditions and three operating points above): at least 1.4x the worst honest error, and
+    # at most 1/3 of the smallest move of that row by a slip tests/t_check.tcl plants (beta x2
+    # and the body effect's and the pfet Vth's signs in the fit table; p and q exchanged, p - q's
+    # sign, I_X x2 and I(iz)'s sign in the hand predictions). Where both cannot hold it is said.
+    #
     # Fit predictions: 1.5 % of the current. The fit holds to 1 % inside its window against
     # the same model, the op only re-evaluates that model at one point (another deck, same
     # physics), and vth/beta are written with 5 digits (< 0.01 %); 0.5 % is left for the
-    # points where the fit error touches its 1 % bound. A factor-2 slip in beta gives -50 %
-    # (or +100 %), a sign slip in Vth moves Vgs by 2 Vth (>1.2 V): hundreds of % or -100 %.
+    # points where the fit error touches its 1 % bound. Measured worst 1.01 % (nfet2p5 at ss
+    # -40 C, 3/4 of its window): 1.49x. A factor-2 slip in beta gives -50 % (or +100 %;
+    # measured 48.9 % at least: 33x), a sign slip in Vth moves Vgs by 2 Vth (>1.2 V): -100 %
+    # or more.
     variable tol_fit 0.015
-    # The cell's currents, relative. I_X (the device current of MX) 3 %: the loop law
-    # I_X = I_Z = (sqrt Ix1 + sqrt Ix2)^2/4 assumes four equal, ideal square-law devices;
-    # channel-length modulation (MX and MZ at other Vds than MA and MY) and the PMOS mirror's
-    # Vds mismatch move I_X by 1-2 % (measured -1.6 .. +0.5 %). I(iz) (the current the pin
-    # sinks) 1.5 %: the replica output (I_X + I_Z)/2 takes mirror errors out in first order
-    # (NOTES.md; measured within 0.4 %). A factor 2 in I_X is -50 / +100 %; I(iz) with the
-    # wrong sign (the source current read as it comes, not as sunk) is -200 %.
-    variable tol_ix 0.03
+    # The cell's currents, relative. I_X (the device current of MX) 6 %: the loop law
+    # I_X = I_Z = (sqrt Ix1 + sqrt Ix2)^2/4 assumes four equal, ideal square-law devices and an
+    # exact mirror. The PMOS mirror M5/M6 (W = 20, L = 10, at 0.8 .. 3.1 uA near weak
+    # inversion) has M5 a diode at |Vgs| and M6 at VDD - dz: at ff 125 C 3.6 V it delivers I_Z
+    # 2.1 .. 4.6 % above I_X over the signed grid (MZ's and MX's currents read from the op),
+    # which splits the loop's sum unequally, and at Ix1 = 0.39 uA (0.2 uA a unit, the bottom
+    # of the unit's window) the loop's sqrt(I_X) + sqrt(I_Z) falls ~1 % short of sqrt(Ix1) +
+    # sqrt(Ix2): measured -0.3 .. -3.95 % (worst ff 125 C, 0.39 / 2.69 uA), so
+    # 6 % (1.5x); a factor 2 in I_X is -50 % (measured -50.2 % at least: 8x). I(iz) (the
+    # current the pin sinks) 1.5 %: the replica output (I_X + I_Z)/2 takes the mirror's split
+    # out in first order (NOTES.md; measured within 0.26 %, 5.8x); I(iz) with the wrong sign
+    # (the source current read as it comes, not as sunk) is -200 %.
+    variable tol_ix 0.06
     variable tol_iz 0.015
-    # Node voltages, absolute (V). The hand chain q -> V(ix2) -> V(ix1) -> p adds up: each
-    # Vov from a fit is good to ~0.5 % of itself (1 % in current) inside the window (1-3 mV);
-    # the core unit is W = 5, not 20 (narrow width: +4 mV Vth, +1 % beta by the nfet5 fit at
-    # tt, not used here); the body-effect fit (dvth at three Vsb) and its interpolation a few
-    # mV; MR and MT are L = 10 and in triode, where the square law with the body factor n
-    # (check::triode) is good to ~3-5 % in current, i.e. ~5-15 mV in q and in dz. Measured
-    # worst at the three conditions: q 16, p 21, ix2 28, ix1 24, dz 16, dx 10, p - q 9.4 mV.
-    # What a slip does: beta x2 moves every Vov by 29 % (0.1-0.3 V) and q by ~40 %, V(ix2)
-    # by ~0.3 V; the body effect with the wrong sign moves q and p by 0.17-0.5 V and p - q
-    # by 0.07-0.2 V (not V(ix2) and V(ix1): with the triode law's body factor taken from the
-    # same dvth columns, V(ix2) = Vth + n q + Vov_Y depends only on n q, which MR's current
-    # fixes -- as in the cell, where MY's body shift and MR's are the same physics); the
-    # pfet's Vth with the wrong sign moves dx by 2 V; p and q exchanged moves each by
-    # |p - q| (0.07-0.23 V away from ratio 1), and p - q with the wrong sign misses by
-    # 2 |p - q| = 0.14-0.46 V. So 40 mV for the nodes of the nfet chain (1.4x the worst
-    # honest error, 1/3 of the smallest slip), 25 mV for dx (one device from a fit, 2.5x its
-    # worst), 15 mV for p - q (most terms cancel in the difference: 1.6x its worst, 1/9 of
-    # the smallest sign slip).
+    # Node voltages, absolute (V). The hand chain q -> V(ix2) -> V(ix1) -> p adds up. Each
+    # core device (MA MX MY MZ: two units of nfet2p5) is predicted from the core unit's own fit
+    # (narrow width: +6 mV Vth, 0.95x the drawn W/L at tt 27 C) and MR (W = 3, L = 10) from its
+    # own (nfet3l10: 0.97x, +4 mV): scaled from the W = L = 20 fit instead, MR's narrow width
+    # alone put q 10-17 mV low and the nodes above it with it (V(ix2), V(ix1) up to 43 mV with
+    # the core scaled too). What is left, measured: q within 6.0 mV (MR in triode,
+    # check::triode); the core devices' Vgs 3-17 mV above the fit at 0.2-1.8 uA a unit with
+    # the source lifted 0.14-0.42 V (the fit's body-effect columns are a mean over the whole
+    # zero-bias window, fit::vth_body), so V(ix2) +20.4, V(ix1) +17.8, p 8.9 mV; dz +21.1 mV
+    # (MT deep in triode at Ix1/Ix2 = 2.44: the triode law with the body factor is good to
+    # 5-7 % of its overdrive, 0.3-0.4 V, there); dx 4.7 mV (one pfet
+    # from a fit); p - q -14.5 mV (ff 125 C, Ix1/Ix2 = 0.145: I_X 4 % low, see I_X above).
+    # What a slip does, measured (the smallest move of the row over the nine points): beta x2
+    # moves q by 55.5, p 54.5, V(ix2) 200, V(ix1) 170, dz 39.6, dx 51.6 mV (every Vov by 29 %);
+    # the body effect with the wrong sign moves q by 162, p by 145 and p - q by 61.0 mV (where
+    # p - q is not 0: not at 2 / 2 uA), V(ix2) and V(ix1) by 17 mV at most (with the triode
+    # law's body factor from the same dvth columns, V(ix2) = Vth + n q + Vov_Y depends only on
+    # n q, which MR's current fixes -- as in the cell, where MY's body shift and MR's are the
+    # same physics); the pfet's Vth with the wrong sign moves dx by 1.6 V; p and q exchanged
+    # moves p by 59.5 and q by 71.1 mV (|p - q| = 67 .. 154 mV at the extreme ratios; at 2 / 2
+    # uA p = q and the exchange is no error), p - q with the wrong sign misses by 131 mV. So:
+    #   V(q), V(p) 15 mV: 2.5x / 1.7x the honest worst, 1/3.6 of the smallest slip (beta x2 on p)
+    #   V(ix2), V(ix1) 40 mV: 2.0x / 2.2x, 1/4.2 (beta x2 on V(ix1))
+    #   V(dx) 15 mV: 3.2x, 1/3.4 (beta x2)
+    #   p - q 20.3 mV: 1.40x, 1/3.0 (the body effect's sign at 3.61 / 1.48 uA, ss -40 C): both
+    #     bounds at their edge
+    #   V(dz) 30 mV: 1.42x its honest worst, but beta x2 moves dz by only 39.6 mV at 0.39 /
+    #     2.69 uA, ss -40 C (MT saturated there at 2.3 uA: 29 % of a Vov of ~0.15 V): 1/1.3,
+    #     not 1/3 -- both bounds cannot hold for dz; at 30 mV every beta x2 row of dz still
+    #     misses, and dz is in no plan figure (the plan's pins are ix1, ix2, iz)
     variable tol_v
     array set tol_v {
-        V(q)    0.040
-        V(p)    0.040
+        V(q)    0.015
+        V(p)    0.015
         V(ix2)  0.040
         V(ix1)  0.040
-        V(dz)   0.040
-        V(dx)   0.025
-        p-q     0.015
+        V(dz)   0.030
+        V(dx)   0.015
+        p-q     0.0203
     }
-    # the cell's conditions and input currents
+    # the cell's conditions and operating points {Ix1 Ix2} (A; see 2. above)
     variable conditions {
         {corner tt temp 27  vdd 3.3}
         {corner ss temp -40 vdd 2.7}
         {corner ff temp 125 vdd 3.6}
     }
-    variable ix2 5e-6
-    variable ratios {0.25 1 4}
+    variable cellpoints {{0.39e-6 2.69e-6} {2e-6 2e-6} {3.61e-6 1.48e-6}}
     variable viz 1.5
     # the fit-prediction devices: kit corner temp devices
     variable fitpoints {
-        {kit sky130A    corner tt     temp 27  devs {nfet pfet}}
-        {kit sky130A    corner ss     temp -40 devs {nfet pfet}}
-        {kit sky130A    corner ff     temp 125 devs {nfet pfet}}
+        {kit sky130A    corner tt     temp 27  devs {nfet pfet nfet2p5}}
+        {kit sky130A    corner ss     temp -40 devs {nfet pfet nfet2p5}}
+        {kit sky130A    corner ff     temp 125 devs {nfet pfet nfet2p5}}
         {kit ihp-sg13g2 corner mos_tt temp 27  devs {hvn hvp}}
     }
     variable fracs {0.25 0.5 0.75}
     # the cell's devices (W, L in um; m: units) as the schematic draws them; check::cell_sizes
     # compares this with the netlist, so that the hand analysis cannot drift from the cell
     variable sizes {
-        MA {n 5 20 2} MX {n 5 20 2} MY {n 5 20 2} MZ {n 5 20 2}
-        MX2 {n 5 20 1} MZ2 {n 5 20 1} MT {n 20 10 1} MR {n 6 10 1}
-        M5 {p 20 10 1} M6 {p 20 10 1}
+        MA {n 2.5 20 2} MX {n 2.5 20 2} MY {n 2.5 20 2} MZ {n 2.5 20 2}
+        MX2 {n 2.5 20 1} MZ2 {n 2.5 20 1} MT {n 20 10 1} MR {n 3 10 1}
+        M5 {p 20 10 1} M6 {p 20 10 1} MDN {n 2.5 20 4}
     }
     variable columns {quantity condition predicted simulated error tolerance ok}
+}
+
+# check::plabel {IX1 IX2} -> the operating point as the table's condition names it
+proc check::plabel {pt} {
+    lassign $pt ix1 ix2
+    return "Ix1=[format %g [expr {$ix1 * 1e6}]] Ix2=[format %g [expr {$ix2 * 1e6}]] uA"
+}
+
+# check::drawn_dev TYPE W L -> the name of the device analysis/devices.tcl fits at that drawn
+# size (sky130A), or "" (then the W = L = 20 fit is scaled)
+proc check::drawn_dev {type w l} {
+    foreach d [fit::devs sky130A] {
+        if {[dict get $d type] eq $type && [dict get $d w] == $w && [dict get $d l] == $l
+            && !([dict get $d w] == 20 && [dict get $d l] == 20)} { return [dict get $d name] }
+    }
+    return ""
 }
 
 # check::num V -> 1 when V is a finite number (not NaN, not Inf)
@@ -154,7 +204,12 @@ proc check::fits {file} {
         foreach d [dict get $fp devs] { lappend need [list $d [dict get $fp corner] [dict get $fp temp]] }
     }
     foreach c $conditions {
-        foreach d {nfet pfet} { lappend need [list $d [dict get $c corner] [dict get $c temp]] }
+        set ds {nfet pfet}
+        foreach {name sz} $check::sizes {
+            set d [check::drawn_dev {*}[lrange $sz 0 2]]
+            if {$d ne "" && $d ni $ds} { lappend ds $d }
+        }
+        foreach d $ds { lappend need [list $d [dict get $c corner] [dict get $c temp]] }
     }
     foreach n [lsort -unique $need] {
         lassign $n d c t
@@ -216,33 +271,49 @@ proc check::triode {r beta vov vds} {
 # ---- part 2: the cell by hand ---------------------------------------------------------------
 # check::hand FITROWS CORNER TEMP VDD IX1 IX2 -> dict of predictions
 #   p q ix1 ix2 dz dx (V), pq = p - q, ix (I_X, A), iz (the current pin iz sinks, A)
-# from the W = L = 20 nfet and pfet fits at CORNER and TEMP only (beta scaled by each
-# device's W/L and m; the nfet5 fit exists at tt only and is not used, so that every
-# condition is predicted alike; its narrow-width shift, +4 mV, is inside the tolerance).
-# Nothing of the cell's own simulation enters.
+# from the fits at CORNER and TEMP only: each device from the fit of its own drawn size where
+# analysis/devices.tcl has one (check::drawn_dev: the core unit nfet2p5, MR's nfet3l10), else
+# the W = L = 20 nfet and pfet fits with beta scaled by the device's W/L and m. Nothing of the
+# cell's own simulation enters.
 #
 # Where this departs from the plain recipe (each measured against the op, worst case over
-# the three conditions and ratios 0.25 .. 4):
+# the three conditions and operating points):
 #  * the replicas MX2 and MZ2 have their sources on q and p: MR carries Ix2 + 1.5 I_X and MT
 #    Ix1 + 1.5 I_Z, not Ix2 + I_X and Ix1 + I_Z (confirmed by the devices' currents);
 #  * MR (always) and MT (from Ix1/Ix2 ~ 1 up: p = 0.2-0.3 V < its Vdsat) are in triode, and
 #    the triode law with the SATURATION fit's beta and n = 1 underestimates the current by
 #    12-26 % (sky130 nfet, Vgs 1.6 V, Vds 0.1-0.45 V): check::triode puts the body factor back.
 #    The plain recipe (no replica currents, n = 1, MT saturated) misses q, p, ix1, ix2 by up to
-#    +70 mV and dz by up to +300 mV;
+#    +70 mV and dz by up to +300 mV (the first cell, Ix2 = 5 uA);
 #  * p - q = Vov_X - Vov_A + Vth(q) - Vth(p) = (Vov_Y - Vov_A)/2 + (Vth(q) - Vth(p)): p sits
-#    ABOVE q at Ix1/Ix2 = 0.25 (+0.07 .. +0.11 V) and below it at 4 (-0.14 .. -0.23 V), the
+#    ABOVE q at Ix1/Ix2 = 0.145 (+0.09 .. +0.14 V) and below it at 2.44 (-0.06 .. -0.10 V), the
 #    sign of NOTES.md's "p = q - (Vov_A - Vov_Y)/2", not of (Vov_A - Vov_Y)/2.
 proc check::hand {rows corner temp vdd ix1 ix2} {
     variable sizes
     set N [fit::get $rows nfet $corner $temp]
     set P [fit::get $rows pfet $corner $temp]
-    set vtn [dict get $N vth]
-    set vtp [dict get $P vth]   ;# the table holds the pfet's |Vth| (its sweep is in magnitudes)
+    # each device from the fit of its own drawn size where analysis/devices.tcl has one (the core
+    # unit nfet2p5: MA MX MY MZ, two units each, the replicas MX2 MZ2; MR: nfet3l10), its beta
+    # times its units; else (MT, M5, M6) the W = L = 20 fit's beta per square scaled by W/L and m
     foreach {name s} $sizes {
         lassign $s type w l m
-        set b($name) [expr {($type eq "n" ? [check::bsq $N] : [check::bsq $P]) * $w / $l * $m}]
+        set d [check::drawn_dev $type $w $l]
+        if {$d ne ""} {
+            set F($name) [fit::get $rows $d $corner $temp]
+            set b($name) [expr {double([dict get $F($name) beta]) * $m}]
+        } else {
+            set F($name) [expr {$type eq "n" ? $N : $P}]
+            set b($name) [expr {[check::bsq $F($name)] * $w / $l * $m}]
+        }
     }
+    # the core's threshold and body effect (MA MX MY MZ: one unit, one fit), MR's, MT's, and the
+    # pfet's |Vth| (the table holds magnitudes: its sweep runs negative)
+    set U $F(MY)
+    set vtu [dict get $U vth]
+    set R $F(MR)
+    set vtr [dict get $R vth]
+    set vtn [dict get $F(MT) vth]
+    set vtp [dict get $F(M5) vth]
     # the loop (NOTES.md): MA, MZ share source p, MX, MY share q, so the body shifts cancel
     # pairwise; with equal beta sqrt(Ix1) + sqrt(Ix2) = sqrt(I_X) + sqrt(I_Z), and the tail MT
     # (gate dz, fed by the mirror M5/M6 with I_X) settles I_Z = I_X:
@@ -259,28 +330,28 @@ proc check::hand {rows corner temp vdd ix1 ix2} {
     # bisect I_R(q) - I = 0 (I_R rises with q).
     set IR [expr {$ix2 + $IX + $IX / 2.0}]
     set vovY [expr {sqrt(2.0 * $ix2 / $b(MY))}]
-    set fq [list apply {{vtn vovY bR I N q} {
-        set vg [expr {$q + $vtn + [fit::dvth $N $q] + $vovY}]
-        return [expr {[check::triode $N $bR [expr {$vg - $vtn}] $q] - $I}]
-    }} $vtn $vovY $b(MR) $IR $N]
+    set fq [list apply {{vtr vtu vovY bR I R U q} {
+        set vg [expr {$q + $vtu + [fit::dvth $U $q] + $vovY}]
+        return [expr {[check::triode $R $bR [expr {$vg - $vtr}] $q] - $I}]
+    }} $vtr $vtu $vovY $b(MR) $IR $R $U]
     set q [check::bisect $fq 0.0 $vdd]
     if {$q eq ""} { return [dict create error "no triode solution for MR (q) at $corner $temp C"] }
-    set vix2 [expr {$q + $vtn + [fit::dvth $N $q] + $vovY}]
+    set vix2 [expr {$q + $vtu + [fit::dvth $U $q] + $vovY}]
     # ix1: MX (gate ix1, source q, bulk vss) carries I_X
-    set vix1 [expr {$q + $vtn + [fit::dvth $N $q] + sqrt(2.0 * $IX / $b(MX))}]
+    set vix1 [expr {$q + $vtu + [fit::dvth $U $q] + sqrt(2.0 * $IX / $b(MX))}]
     # p: MA (diode at ix1, source p) carries Ix1: p = V(ix1) - Vth(Vsb = p) - Vov_A, solved
     # for p by bisection (Vth depends on p)
     set vovA [expr {sqrt(2.0 * $ix1 / $b(MA))}]
-    set fp [list apply {{vtn vix1 vovA N p} {
-        return [expr {$p + $vtn + [fit::dvth $N $p] + $vovA - $vix1}]
-    }} $vtn $vix1 $vovA $N]
+    set fp [list apply {{vtu vix1 vovA U p} {
+        return [expr {$p + $vtu + [fit::dvth $U $p] + $vovA - $vix1}]
+    }} $vtu $vix1 $vovA $U]
     set p [check::bisect $fp -1.0 $vdd]
     if {$p eq ""} { return [dict create error "no solution for p at $corner $temp C"] }
     # dz: MT (gate dz, source vss: no body bias, drain p) carries what leaves p: Ix1 (MA) +
     # I_Z (MZ) + I_Z/2 (the replica MZ2); check::triode picks its region (saturated at
     # Ix1/Ix2 = 0.25, in triode from ~1 up): solve for its overdrive at Vds = p
     set IT [expr {$ix1 + $IZ + $IZ / 2.0}]
-    set fz [list apply {{N bT I p vov} { return [expr {[check::triode $N $bT $vov $p] - $I}] }} $N $b(MT) $IT $p]
+    set fz [list apply {{T bT I p vov} { return [expr {[check::triode $T $bT $vov $p] - $I}] }} $F(MT) $b(MT) $IT $p]
     set vdz [check::bisect $fz 0.0 $vdd]
     if {$vdz eq ""} { return [dict create error "no solution for dz at $corner $temp C"] }
     set vdz [expr {$vtn + $vdz}]
@@ -315,8 +386,9 @@ proc check::devdict {kitname name} {
 }
 
 # check::deck KIT CORNER TEMP POINTS CELL -> deck text. POINTS from check::points; CELL ""
-# or {vdd IX1S IX2} (the cell instances, one a ratio). Values go to res.txt (relative,
-# lower-case: ngspice lower-cases paths held in variables), one "key value" a line.
+# or {vdd PTS} (the cell instances, one an operating point {Ix1 Ix2} of PTS). Values go to
+# res.txt (relative, lower-case: ngspice lower-cases paths held in variables), one "key value"
+# a line.
 proc check::deck {kitname corner temp points cell} {
     variable viz
     set d "* hand numbers against simulation: $kitname $corner $temp C\n"
@@ -340,10 +412,11 @@ proc check::deck {kitname corner temp points cell} {
         append ctl "let id_$n = [expr {-$s}] * i(vd_$n)\necho \"id_$n \$&id_$n\" >> res.txt\n"
     }
     if {$cell ne ""} {
-        lassign $cell vdd ix1s ix2
+        lassign $cell vdd pts
         append d ".include sqrt_cell.spice\nVdd vdd 0 $vdd\n"
         set k 0
-        foreach ix1 $ix1s {
+        foreach pt $pts {
+            lassign $pt ix1 ix2
             incr k
             # currents sourced into ix1, ix2 (I n+ n- pushes its value from n+ through
             # itself into n-); iz held by Vz_k
@@ -417,7 +490,7 @@ proc check::run {rundir fitsfile} {
     check::trapped { return [check::run_ $rundir $fitsfile] }
 }
 proc check::run_ {rundir fitsfile} {
-    variable fitpoints; variable conditions; variable ratios; variable ix2
+    variable fitpoints; variable conditions; variable cellpoints
     variable tol_fit; variable tol_ix; variable tol_iz; variable tol_v; variable columns
     set rundir [file normalize $rundir]
     mr::check_path $rundir "run folder"
@@ -437,11 +510,12 @@ proc check::run_ {rundir fitsfile} {
     check::cell_sizes $net
 
     # the hand predictions, before anything is simulated
-    set ix1s [lmap r $ratios {expr {$r * $ix2}}]
     set hand [dict create]
     foreach c $conditions {
-        foreach r $ratios ix1 $ix1s {
-            dict set hand [dict get $c corner] $r [check::hand $rows [dict get $c corner] \
+        set k 0
+        foreach pt $cellpoints {
+            lassign $pt ix1 ix2
+            dict set hand [dict get $c corner] [incr k] [check::hand $rows [dict get $c corner] \
                 [dict get $c temp] [dict get $c vdd] $ix1 $ix2]
         }
     }
@@ -458,7 +532,7 @@ proc check::run_ {rundir fitsfile} {
         set cell ""
         foreach c $conditions {
             if {$kitname eq "sky130A" && [dict get $c corner] eq $corner && [dict get $c temp] == $temp} {
-                set cell [list [dict get $c vdd] $ix1s $ix2]
+                set cell [list [dict get $c vdd] $cellpoints]
                 file copy -force $net [file join $dir sqrt_cell.spice]
             }
         }
@@ -491,10 +565,10 @@ proc check::run_ {rundir fitsfile} {
             if {[dict get $c corner] ne [dict get $j corner]} continue
             set cc "[dict get $c corner] [dict get $c temp]C [dict get $c vdd]V"
             set k 0
-            foreach r $ratios {
+            foreach pt $cellpoints {
                 incr k
-                set h [dict get $hand [dict get $c corner] $r]
-                set cr "$cc Ix1/Ix2=$r"
+                set h [dict get $hand [dict get $c corner] $k]
+                set cr "$cc [check::plabel $pt]"
                 foreach {q key} {V(q) q V(p) p V(ix2) ix2 V(ix1) ix1 V(dz) dz V(dx) dx} {
                     set sim [check::value $res ${key}_$k $resf]
                     set pred [expr {[dict exists $h error] ? "" : [dict get $h $key]}]
@@ -533,7 +607,8 @@ proc check::cell_sizes {net} {
     }
     # the topology of NOTES.md: drain gate source
     set topo {MA {ix1 ix1 p} MX {dx ix1 q} MY {ix2 ix2 q} MZ {dz ix2 p} MX2 {iz ix1 q}
-              MZ2 {iz ix2 p} MT {p dz vss} MR {q ix2 vss} M5 {dx dx vdd} M6 {dz dx vdd}}
+              MZ2 {iz ix2 p} MT {p dz vss} MR {q ix2 vss} M5 {dx dx vdd} M6 {dz dx vdd}
+              MDN {vss vss vss}}
     foreach {name s} $sizes {
         lassign $s type w l m
         if {![dict exists $found $name]} { check::fail 4 "error: $net: no device $name (the hand analysis assumes it)" }

@@ -10,16 +10,23 @@
 #   role drawn: a size the design plan draws, fitted at that size at every corner (narrow-width
 #         and short-length terms of the model change Vth, beta and the window: issue 15): pout the
 #         output PMOS, its copies and the multiplier's output mirror (W = 7.5, L = 5), prep the
-#         Io1 replica (twice the output's W/L), nfet5 the square-root cell's core unit
+#         Io1 replica (twice the output's W/L), nfet2p5 the square-root cell's core unit (W = 2.5,
+#         L = 20: MA MX MY MZ two units each, the half-size output replicas MX2 MZ2 one unit, as
+#         the cell re-signed in issue 16 draws them; its first unit, W = 5, is no longer drawn)
 #   role squarer: the candidate drawn sizes of the multiplier's squarer unit (L = 20, W = 1.0 ..
 #         1.8 um); the plan picks the one whose own fitted window holds the squarers' currents
+#   role cell: a device of a signed cell that the hand check (analysis/check.tcl) predicts from
+#         its own fit rather than from the W = L = 20 fit scaled: nfet3l10 the square-root cell's
+#         lift MR (W = 3, L = 10, in triode: its narrow width alone lowers its current by ~5 %,
+#         which lifts q by ~10 mV and every node above it)
 namespace eval fit {
     variable devices {
         {kit sky130A name nfet model sky130_fd_pr__nfet_g5v0d10v5 type n w 20 l 20 vmax 3.3 vgs_lambda 1.25}
         {kit sky130A name pfet model sky130_fd_pr__pfet_g5v0d10v5 type p w 20 l 20 vmax 3.3 vgs_lambda 1.4}
         {kit sky130A name pout model sky130_fd_pr__pfet_g5v0d10v5 type p w 7.5 l 5 vmax 3.3 vgs_lambda 1.4 role drawn}
         {kit sky130A name prep model sky130_fd_pr__pfet_g5v0d10v5 type p w 15 l 5 vmax 3.3 vgs_lambda 1.4 role drawn}
-        {kit sky130A name nfet5 model sky130_fd_pr__nfet_g5v0d10v5 type n w 5 l 20 vmax 3.3 vgs_lambda 1.25 role drawn}
+        {kit sky130A name nfet2p5 model sky130_fd_pr__nfet_g5v0d10v5 type n w 2.5 l 20 vmax 3.3 vgs_lambda 1.25 role drawn}
+        {kit sky130A name nfet3l10 model sky130_fd_pr__nfet_g5v0d10v5 type n w 3 l 10 vmax 3.3 vgs_lambda 1.25 role cell}
         {kit sky130A name sq10 model sky130_fd_pr__nfet_g5v0d10v5 type n w 1.0 l 20 vmax 3.3 vgs_lambda 1.25 role squarer}
         {kit sky130A name sq12 model sky130_fd_pr__nfet_g5v0d10v5 type n w 1.2 l 20 vmax 3.3 vgs_lambda 1.25 role squarer}
         {kit sky130A name sq14 model sky130_fd_pr__nfet_g5v0d10v5 type n w 1.4 l 20 vmax 3.3 vgs_lambda 1.25 role squarer}

@@ -11,6 +11,10 @@
 #   eq. (11): wc = sqrt(2 beta) Io2 / (C sqrt(Io1)), beta the OUTPUT device's beta
 #   replica:  Io1 = beta_r/2 Vovr^2  ->  wc = 2 Io2 sqrt(beta/beta_r) / (C Vovr)
 
+# the square-root cell's hand model and its drawn sizes (analysis/check.tcl: check::hand,
+# check::sizes): the plan's sqrt cell pins and core are held to them
+if {[info commands ::check::hand] eq ""} { source [file join [file dirname [file normalize [info script]]] check.tcl] }
+
 namespace eval plan {
     # the design choices (reasons in analysis/report.md, written from the report's tables)
     variable choice
@@ -28,7 +32,10 @@ namespace eval plan {
         span      12
         vdd_min   2.7
         margin    1.25
+        core_unit nfet2p5
+        wcore     2.5
         lcore     20
+        core_n    {1 2 3 4}
         io2_step  0.01
         io2_round 0.025
         gin_grid  {0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80}
@@ -71,6 +78,11 @@ namespace eval plan {
     #   VDD_min - (PMOS source Vsd,sat + margin) - (source-node lift) >= Vth(body) + Vov
     variable vsd_src 0.35
     variable vlift 0.30
+    # the signed-off cell's area, um^2: the square-root cell's layout (Magic's cell box, the
+    # figure sqrt.area that flow/layout_flow.tcl build writes and blocks/sqrt_cell/datasheet.md
+    # states) -- 4633.4 um^2 for the cell re-signed in issue 16 (core units W = 2.5, MR W = 3;
+    # the first cell's was 5857.2); the plan counts two square-root cells at it (plan::area)
+    variable sqrt_area 4633.4
 }
 
 proc plan::fit {dev corner temp} { variable fits; return [fit::get $fits $dev $corner $temp] }
@@ -333,7 +345,7 @@ proc plan::make {fitrows} {
     dict set p f_top [expr {$gin * $io2top * sqrt($bout / $brep) / (acos(-1) * $ctot * $vovr)}]
     dict set p f_bot [expr {[dict get $p f_top] / $choice(span)}]
     # square-root cell: Ix1 = Iout (swing at the upper tolerance), Ix2 = Io1 (its range); the
-    # core unit (nfet5, drawn) held to its own window
+    # core unit (choice(core_unit), drawn W = wcore, L = lcore) held to its own window
     set ix1 [list $swing_lo $swing_hi]
     set ixr {}
     foreach i1 [list $io1_lo $io1_hi] {
@@ -341,16 +353,33 @@ proc plan::make {fitrows} {
     }
     set core_min [tcl::mathfunc::min $swing_lo $io1_lo {*}$ixr]
     set core_max [tcl::mathfunc::max $swing_hi $io1_hi {*}$ixr]
-    # core devices: n units of nfet5 in parallel; the number that centres the currents (geometric)
+    set cu $choice(core_unit)
+    lassign [plan::drawn $cu] cw cl
+    if {$cw != $choice(wcore) || $cl != $choice(lcore)} {
+        error "plan: the sqrt cell's core unit is drawn W = $choice(wcore) L = $choice(lcore), but the fit table's $cu is W = $cw L = $cl: fit the drawn size"
+    }
+    # core devices: n units of the core unit in parallel, each device (MA MX MY MZ) n units; the
+    # half-size output replicas MX2 and MZ2 are n/2 units of the same unit (a replica of another
+    # width would follow another narrow-width law: a W = 2.5 replica of a W = 5 device was off
+    # by % in the cell's first drawing), so n must be even; of those, the n whose currents sit in
+    # the unit's own window (and under the headroom) with the largest margin
+    set cmargins {}
     set cbest ""
-    foreach n {1 2 3 4} {
-        set mg [plan::drawn_margin nfet5 [expr {$core_min / $n}] [expr {$core_max / $n}]]
+    foreach n $choice(core_n) {
+        set mg [plan::drawn_margin $cu [expr {$core_min / $n}] [expr {$core_max / $n}]]
+        lappend cmargins $n $mg
+        if {$n % 2} continue
         if {$cbest eq "" || $mg > [lindex $cbest 1]} { set cbest [list $n $mg] }
     }
+    if {$cbest eq ""} { error "plan: no even number of core units in choice(core_n) = $choice(core_n)" }
     dict set p sqrt [dict create ix1 $ix1 ix2 [list $io1_lo $io1_hi] ratio [list [expr {$swing_lo / $io1_hi}] [expr {$swing_hi / $io1_lo}]] \
         ix [list [tcl::mathfunc::min {*}$ixr] [tcl::mathfunc::max {*}$ixr]] \
         iz [list [expr {0.5 * sqrt($io1_lo * $swing_lo)}] [expr {0.5 * sqrt($io1_hi * $swing_hi)}]] \
-        core [list $core_min $core_max] units [lindex $cbest 0] core_margin [lindex $cbest 1]]
+        core [list $core_min $core_max] unit $cu w $cw l $cl units [lindex $cbest 0] core_margin [lindex $cbest 1] \
+        margins $cmargins]
+    # the cell as drawn (blocks/sqrt_cell/xschem/sqrt_cell.sch, held by check::cell_sizes) must be
+    # the plan's: MA MX MY MZ n units of the core unit, MX2 MZ2 n/2
+    plan::cell_is_plan [dict get $p sqrt]
     # multiplier pins over the span at the top Io2: Ix1 = gin Iin, Ix2 = Io2, Ix3 = Iz of the sqrt cell
     set rg [plan::ranges $ib $choice(m) $io1 $io2top $gin]
     set iy [expr {0.5 * sqrt($io1 * $ib)}]
@@ -654,7 +683,7 @@ proc plan::area {p} {
     # the servos' sense pairs and correction pairs, each 2 devices
     set srvg [expr {2 * 2 * (2 * $choice(srv_w) * $choice(srv_l) + 2 * 100)}]
     set dev [expr {4.0 * ($outg + $sqg + $srvg)}]
-    set sqrtc [expr {2 * 5857.0}]
+    set sqrtc [expr {2 * $plan::sqrt_area}]
     set tot [expr {1.5 * ($cap + $srv + $dev + $sqrtc)}]
     return [dict create cap $cap servo $srv devices $dev sqrt $sqrtc total_um2 $tot total_mm2 [expr {$tot * 1e-6}]]
 }
@@ -672,6 +701,19 @@ proc plan::drift {p} {
         dict set out replica_law,$t 0.0
     }
     return $out
+}
+
+# plan::cell_is_plan SQRT -- error unless the square-root cell's devices as the hand check
+# holds them to its schematic (check::sizes, analysis/check.tcl) are the plan's core: MA MX MY
+# MZ of n units of the core unit, MX2 MZ2 of n/2
+proc plan::cell_is_plan {sq} {
+    set n [dict get $sq units]
+    foreach {name m} [list MA $n MX $n MY $n MZ $n MX2 [expr {$n / 2}] MZ2 [expr {$n / 2}]] {
+        lassign [dict get $check::sizes $name] type w l got
+        if {$type ne "n" || $w != [dict get $sq w] || $l != [dict get $sq l] || $got != $m} {
+            error "plan: the sqrt cell draws $name as $type W = $w L = $l m = $got (analysis/check.tcl check::sizes, held to blocks/sqrt_cell/xschem/sqrt_cell.sch), the plan $m unit(s) W = [dict get $sq w] L = [dict get $sq l]: re-sign the cell or revise the plan"
+        }
+    }
 }
 
 # plan::vth_lift DEV CORNER TEMP VSB -> the threshold with the source VSB above the bulk
@@ -713,12 +755,20 @@ proc plan::pins {p} {
                     plan::acc acc copy_top [expr {$vdd - [plan::vovd pout $c $t $i]}]
                 }
             }
-            # square-root cell inputs: V(ix1) = p + Vth(p) + Vov(Ix1), p ~ the lift
-            foreach i [dict get $p sqrt ix1] {
-                plan::acc acc ix1 [expr {$vlift + [plan::vth_lift nfet5 $c $t $vlift] + [plan::vovd nfet5 $c $t $i $ncore]}]
-            }
-            foreach i [dict get $p sqrt ix2] {
-                plan::acc acc ix2 [expr {$vlift + [plan::vth_lift nfet5 $c $t $vlift] + [plan::vovd nfet5 $c $t $i $ncore]}]
+            # square-root cell inputs: V(ix2) = q + Vth(q) + Vov_Y(Ix2), V(ix1) = q + Vth(q) +
+            # Vov_X(I_X) by the cell's own hand model (check::hand: the core n units of the core
+            # unit, each from the unit's fit; q set by MR in triode; held against the op in
+            # analysis/check.tcl), Ix1 over the swing and Ix2 over Io1's range (both monotonic)
+            foreach vdd {2.7 3.6} {
+                foreach i1 [dict get $p sqrt ix1] {
+                    foreach i2 [dict get $p sqrt ix2] {
+                        set h [check::hand $plan::fits $c $t $vdd $i1 $i2]
+                        if {[dict exists $h error]} { error "plan: sqrt cell pins: [dict get $h error]" }
+                        plan::acc acc ix1 [dict get $h ix1]
+                        plan::acc acc ix2 [dict get $h ix2]
+                        plan::acc acc sq_q [dict get $h q]
+                    }
+                }
             }
             # its output iz drives the multiplier's Ix3 input: a diode of the squarer unit on a lifted source
             foreach i [dict get $p mult ix3] {
@@ -733,9 +783,11 @@ proc plan::pins {p} {
     lassign [dict get $acc copy_top] lo hi
     lappend out [list "output stage" "output drain (into the sqrt cell's ix1) and copy drains" "must stay below VDD - Vov(Iout) (saturation): at most" $lo $lo V]
     lassign [dict get $acc ix1] lo hi
-    lappend out [list "sqrt cell" "ix1" "lift + Vth(body) + Vov(Ix1), core $ncore x nfet5 (W = 5, L = 20)" $lo $hi V]
+    set sq [dict get $p sqrt]
+    lappend out [list "sqrt cell" "ix1" "q + Vth(body) + Vov_X(I_X), core $ncore x [dict get $sq unit] (W = [dict get $sq w], L = [dict get $sq l]), q from MR in triode: the cell's hand model (check::hand, \[5\](#check))" $lo $hi V]
     lassign [dict get $acc ix2] lo hi
-    lappend out [list "sqrt cell" "ix2" "lift + Vth(body) + Vov(Io1)" $lo $hi V]
+    lassign [dict get $acc sq_q] qlo qhi
+    lappend out [list "sqrt cell" "ix2" "q + Vth(body) + Vov_Y(Io1), the same model (q [format %.2f $qlo] .. [format %.2f $qhi] V)" $lo $hi V]
     lassign [dict get $acc ix3] lo hi
     lappend out [list "sqrt cell / multiplier" "iz = Ix3" "the multiplier's Ix3 diode, the squarer unit W = [dict get $p sq w], L = [dict get $p sq l]" $lo $hi V]
     set lo [lindex [dict get $acc cap2.7] 0]; set hi [lindex [dict get $acc cap3.6] 1]

@@ -74,15 +74,17 @@ Id_fit/Id - 1). The best such fit crosses the data twice, so the search runs ove
     lappend t "The plan draws its devices at other sizes than W = L = 20 um, and the model's narrow-width and\
 short-channel terms move Vth, beta and the window (the review of issue 15: an nfet W = 1, L = 20 behaves as\
 W/L = 0.042, not 0.05). Each drawn device is fitted at its own W and L, at every corner and temperature\
-(analysis/devices.tcl, role drawn and squarer); the plan holds its currents to these fits. Effective W/L:\
+(analysis/devices.tcl, role drawn and squarer; role cell: a device of a signed cell that the hand check\
+predicts from its own fit, \[5\](#check)); the plan holds its currents to these fits. Effective W/L:\
 the drawn device's beta over the W = L = 20 device's beta per square, at tt 27 C."
     lappend t ""
     lappend t [row device W L "drawn W/L" "effective W/L" "eff./drawn" "Vth/V (vs W=L=20)" "1 % window/uA" "window per eff. square/uA" "what it is"]
     lappend t [row --- --: --: --: --: --: --: --: --: ---]
     set what [dict create pout "output PMOS, its copies, the multiplier's output mirror" prep "Io1 replica (2x the output's W/L)" \
-        nfet5 "square-root cell core unit" sq10 "squarer unit (the plan before the review)" sq12 "squarer unit candidate" \
+        nfet2p5 "square-root cell core unit (MA MX MY MZ two units each, the replicas MX2 MZ2 one)" \
+        nfet3l10 "square-root cell's lift MR (in triode; the hand check)" sq10 "squarer unit (the plan before the review)" sq12 "squarer unit candidate" \
         sq14 "squarer unit candidate" sq16 "squarer unit candidate" sq18 "squarer unit candidate"]
-    foreach dev {pout prep nfet5 sq10 sq12 sq14 sq16 sq18} {
+    foreach dev {pout prep nfet2p5 nfet3l10 sq10 sq12 sq14 sq16 sq18} {
         if {[catch {fit::get $rows $dev tt 27} r]} continue
         set big [fit::get $rows [expr {[dict get $r type] eq "p" ? "pfet" : "nfet"}] tt 27]
         set bu [expr {[dict get $big beta] / ([dict get $big w] / double([dict get $big l]))}]
@@ -297,8 +299,11 @@ bottom allows only Ios = [u [expr {0.1 * $ib * [dict get $p mult gain_bot]}] 1e9
     lappend t [row "output stage" "drain (class-A)" "[u [lindex [dict get $out swing] 0] 1e6 %.3f] .. [u [lindex [dict get $out swing] 1] 1e6 %.3f] uA" "Ib [u $ib] uA +/- 80.5 %; the drawn device's window margin [format %.2f [dict get $out margin_lo]]x / [format %.2f [dict get $out margin_hi]]x at 80.5 % (below 1 at the bottom: the tolerance's top leaves the 1 % window for part of the cycle); at 70 %: [u [lindex [dict get $out swing70] 0] 1e6 %.2f] .. [u [lindex [dict get $out swing70] 1] 1e6 %.2f] uA, margin [format %.2f [dict get $out margin70_lo]]x / [format %.2f [dict get $out margin70_hi]]x"]
     lappend t [row "sqrt cell" "ix1 (= Iout)" "[u [lindex [dict get $sqc ix1] 0] 1e6 %.3f] .. [u [lindex [dict get $sqc ix1] 1] 1e6 %.3f] uA" "the output device's own drain current (no copy: a mismatched copy here costs ~3 dB of THD, \[3d\](#thd))"]
     lappend t [row "sqrt cell" "ix2 (= Io1)" "[u [lindex [dict get $sqc ix2] 0] 1e6 %.3f] .. [u [lindex [dict get $sqc ix2] 1] 1e6 %.3f] uA" "from the replica"]
-    lappend t [row "sqrt cell" "Ix1/Ix2" "[format %.3f [lindex [dict get $sqc ratio] 0]] .. [format %.3f [lindex [dict get $sqc ratio] 1]]" "the signed-off cell covers 0.25..4 at Ix2 = 5 uA: to be re-signed at this level (the next issue)"]
-    lappend t [row "sqrt cell" "core I_X = I_Z" "[u [lindex [dict get $sqc ix] 0] 1e6 %.3f] .. [u [lindex [dict get $sqc ix] 1] 1e6 %.3f] uA" "[dict get $sqc units] core unit(s) W = 5, L = 20 (drawn fit nfet5) hold every core current ([u [lindex [dict get $sqc core] 0] 1e6 %.3f] .. [u [lindex [dict get $sqc core] 1] 1e6 %.3f] uA) in the unit's own window with [format %.2f [dict get $sqc core_margin]]x margin"]
+    lassign [sqrt_signed $sqc] sgtext
+    lappend t [row "sqrt cell" "Ix1/Ix2" "[format %.3f [lindex [dict get $sqc ratio] 0]] .. [format %.3f [lindex [dict get $sqc ratio] 1]]" $sgtext]
+    set nm {}
+    foreach {n mg} [dict get $sqc margins] { lappend nm "$n: [format %.2f $mg]x[expr {$n % 2 ? " (odd: no whole-unit replica)" : ""}]" }
+    lappend t [row "sqrt cell" "core I_X = I_Z" "[u [lindex [dict get $sqc ix] 0] 1e6 %.3f] .. [u [lindex [dict get $sqc ix] 1] 1e6 %.3f] uA" "each core device (MA MX MY MZ) [dict get $sqc units] units W = [dict get $sqc w], L = [dict get $sqc l] (drawn fit [dict get $sqc unit]), the half-size replicas MX2 MZ2 [expr {[dict get $sqc units] / 2}]: every core current ([u [lindex [dict get $sqc core] 0] 1e6 %.3f] .. [u [lindex [dict get $sqc core] 1] 1e6 %.3f] uA) in the unit's own window and under the headroom with [format %.2f [dict get $sqc core_margin]]x margin at the worst corner; the margin by units a device [join $nm {, }]: the replicas must be whole units of the same width (another width follows another narrow-width law), so n is even, and 2 is the largest margin of those; the cell draws it (its schematic, held by analysis/check.tcl)"]
     lappend t [row "sqrt cell" "iz (= Ix3 of the multiplier)" "[u [lindex [dict get $sqc iz] 0] 1e6 %.3f] .. [u [lindex [dict get $sqc iz] 1] 1e6 %.3f] uA" "1/2 sqrt(Io1 Iout)"]
     lappend t [row "multiplier" "Ix1 (= gin Iin)" "[u [lindex [dict get $mu ix1] 0] 1e6 %.3f] .. [u [lindex [dict get $mu ix1] 1] 1e6 %.3f] uA x gin = [u [expr {$g * [lindex [dict get $mu ix1] 0]}] 1e6 %.3f] .. [u [expr {$g * [lindex [dict get $mu ix1] 1]}] 1e6 %.3f] uA" "four-quadrant: both signs"]
     lappend t [row "multiplier" "Ix2 (= Io2)" "[u [lindex [dict get $mu ix2] 0] 1e9 %.1f] nA .. [u [lindex [dict get $mu ix2] 1] 1e6 %.3f] uA" "the tuning range"]
@@ -308,7 +313,9 @@ bottom allows only Ios = [u [expr {0.1 * $ib * [dict get $p mult gain_bot]}] 1e9
     lappend t ""
     lappend t "### Sub-cell pin voltages" ""
     lappend t "Each pin's voltage over tt/ss/ff/sf/fs x -40..125 C x 2.7..3.6 V (square law with the fits, body effect from\
-the fits' Vsb sweeps, source nodes lifted [format %.2f $plan::vlift] V as in the signed-off sqrt cell):"
+the fits' Vsb sweeps; the sqrt cell's ix1 and ix2 by the cell's own hand model, check::hand, over its input ranges: its\
+source node q set by MR in triode, held against the cell's operating point in \[5\](#check); the\
+multiplier's Ix3 diode with its source lifted [format %.2f $plan::vlift] V):"
     lappend t ""
     lappend t [row cell pin "how" "range"]
     lappend t [row --- --- --- --:]
@@ -324,7 +331,7 @@ the fits' Vsb sweeps, source nodes lifted [format %.2f $plan::vlift] V as in the
     if {$ix1hi < $ctop} {
         set verdict "met, [format %.0f [expr {1000 * ($ctop - $ix1hi)}]] mV to spare"
     } else {
-        set verdict "NOT met by [format %.0f [expr {1000 * ($ix1hi - $ctop)}]] mV: the sqrt cell's input must sit lower (a smaller lift, a wider core) -- a constraint for the next issue"
+        set verdict "NOT met by [format %.0f [expr {1000 * ($ix1hi - $ctop)}]] mV: the sqrt cell's input must sit lower (a smaller lift, a wider core)"
     }
     lappend t "The output PMOS, whose drain feeds ix1, must stay saturated: its drain (ix1, up to [format %.2f $ix1hi] V) must stay below\
 [format %.2f $ctop] V at the worst corner (2.7 V, top of the swing): $verdict."
@@ -339,7 +346,7 @@ the fits' Vsb sweeps, source nodes lifted [format %.2f $plan::vlift] V as in the
     set ar [dict get $p area]
     lappend t "### Area (predicted)" ""
     lappend t "Two MiM capacitors [format %.0f [dict get $ar cap]] um^2; the two servos' Cs and the amplitude loop's Ca ([u [dict get $p agc ca] 1e12 %.1f] pF) [format %.0f [dict get $ar servo]] um^2; devices (gate area x 4 for diffusion, contacts and\
-spacing) [format %.0f [dict get $ar devices]] um^2; two square-root cells at the signed-off cell's 5857 um^2; +50 % for\
+spacing) [format %.0f [dict get $ar devices]] um^2; two square-root cells at the signed-off cell's [format %.0f $plan::sqrt_area] um^2 (its datasheet's sqrt.area); +50 % for\
 guard rings and wiring: **[format %.3f [dict get $ar total_mm2]] mm^2** (stretch <= 0.2 mm^2; the paper's chip 0.65 mm^2\
 with external capacitors)."
     lappend t ""
@@ -833,17 +840,59 @@ limit or basis changed is revised once in the table (its old limit under 'was').
     return [join $t \n]
 }
 
+# sqrt_signed SQRT -> {text}: the range the square-root cell is signed over (its pins' currents in
+# blocks/sqrt_cell/block.tcl, which its datasheet states) against the plan's Ix1 and Ix2
+proc sqrt_signed {sqc} {
+    set i [interp create]
+    set err [catch {$i eval [list source [file join $mr::root blocks sqrt_cell block.tcl]]; $i eval {set block(pins)}} pins]
+    interp delete $i
+    if {$err} { error "blocks/sqrt_cell/block.tcl: $pins" }
+    set beyond {}
+    set sg {}
+    foreach {pin key} {ix1 ix1 ix2 ix2} {
+        lassign [dict get $pins $pin current] slo shi
+        lassign [dict get $sqc $key] plo phi
+        lappend sg "[string totitle [string index $pin 0]][string range $pin 1 end] [format %g [expr {$slo * 1e6}]] .. [format %g [expr {$shi * 1e6}]] uA"
+        if {$plo < $slo * (1 - 1e-3) || $phi > $shi * (1 + 1e-3)} { lappend beyond "$pin [u $plo 1e6 %.3f] .. [u $phi 1e6 %.3f] uA" }
+    }
+    set v [expr {[llength $beyond] ? "the plan goes beyond it: [join $beyond {; }]" : "the plan's ranges lie within it"}]
+    return [list "the cell is signed over the plan's ranges (issue 16): [join $sg { x }] (blocks/sqrt_cell/block.tcl; its datasheet, blocks/sqrt_cell/datasheet.md, is the reference); $v"]
+}
+
 # ---- 5. hand numbers against simulation (analysis/check.tcl) ------------------------------
 proc check_section {crows} {
     set t {}
     lappend t "## 5. Hand numbers against simulation {#check}" ""
+    set pts [join [lmap pt $check::cellpoints {format "%g / %g uA" [expr {[lindex $pt 0] * 1e6}] [expr {[lindex $pt 1] * 1e6}]}] ", "]
+    set tv {}
+    foreach {q what} {V(q) q V(p) p V(ix2) V(ix2) V(ix1) V(ix1) V(dz) dz V(dx) dx p-q "p - q"} {
+        lappend tv "[format %g [expr {1000 * $check::tol_v($q)}]] mV for $what"
+    }
     lappend t "analysis/check.tcl predicts from fits.tsv alone, then simulates an ngspice operating point the fit\
-never saw (an op with separate gate and drain sources for the devices; the signed-off square-root cell's\
-schematic netlist for the cell, Ix2 = 5 uA, Ix1/Ix2 = 0.25, 1, 4, iz at 1.5 V). Tolerances (in\
-analysis/check.tcl, each with its reason): 1.5 % for a fit's current (the fit holds 1 %), 3 % for I_X,\
-1.5 % for I(iz), 40 mV for the nfet chain's nodes, 25 mV for dx, 15 mV for p - q -- each at least 1.4x the\
-worst honest error and a third or less of the smallest factor-of-2 or sign slip (tests/t_check.tcl plants\
-both: beta x2, the body effect and the pfet's Vth with the wrong sign, p and q exchanged; each fails)."
+never saw (an op with separate gate and drain sources for the devices; the square-root cell's schematic netlist,\
+signed over the plan's ranges (issue 16), at Ix1 / Ix2 = $pts -- the signed grid's two extreme ratios, 0.145 and\
+2.44, and the integrator's rest point -- iz at 1.5 V). Each device of the cell is predicted from the fit of its own\
+drawn size where there is one (the core unit nfet2p5, MR's nfet3l10), else from the W = L = 20 fit scaled.\
+Tolerances (in analysis/check.tcl, each with its reason, re-measured on the re-signed cell):\
+[format %g [expr {100 * $check::tol_fit}]] % for a fit's current (the fit holds 1 %), [format %g [expr {100 * $check::tol_ix}]] % for I_X (the PMOS\
+mirror M5/M6 delivers I_Z up to 4.6 % above I_X at ff 125 C 3.6 V), [format %g [expr {100 * $check::tol_iz}]] % for I(iz), [join $tv {, }] -- each\
+at least 1.4x the worst honest error and a third or less of the smallest move a planted slip gives that row\
+(tests/t_check.tcl plants beta x2, the body effect and the pfet's Vth with the wrong sign, p and q exchanged,\
+p - q's sign, I_X x2, I(iz)'s sign; each fails), except dz: beta x2 moves it by 39.6 mV at least (0.39 / 2.69 uA,\
+ss -40 C), 1.3x its tolerance, not 3x -- both bounds cannot hold there, and every such row still misses."
+    lappend t ""
+    # the cell's rows at a glance: the worst error of each quantity against its tolerance
+    lappend t [row "cell quantity" "worst error" "at" tolerance "tolerance / worst"]
+    lappend t [row --- --: --- --: --:]
+    foreach q {V(q) V(p) V(ix2) V(ix1) V(dz) V(dx) p-q I_X I(iz)} {
+        set w ""
+        foreach r $crows {
+            if {[dict get $r quantity] ne $q || [dict get $r err] eq ""} continue
+            if {$w eq "" || abs([dict get $r err]) > abs([dict get $w err])} { set w $r }
+        }
+        if {$w eq ""} continue
+        lappend t [row $q [dict get $w error] [dict get $w condition] [dict get $w tolerance] [format %.2f [expr {[dict get $w tol] / abs([dict get $w err])}]]]
+    }
     lappend t ""
     set nok 0
     foreach r $crows { if {[dict get $r ok] == 1} { incr nok } }
@@ -864,6 +913,9 @@ proc write_plan_tsv {file p} {
     global plan::choice
     set t "# the design plan's numbers (analysis/report.tcl; SKY130, tt 27 C unless a range)\n# key\tvalue\tunit\n"
     set sv [dict get $p servo]
+    set pins [plan::pins $p]
+    set vix1 [lsearch -inline -index 1 $pins ix1]
+    set vix2 [lsearch -inline -index 1 $pins ix2]
     set kv [list \
         ib $plan::choice(Ib) A  m $plan::choice(m) 1  gin [dict get $p gin] 1 \
         io1 [dict get $p io1] A  io1_lo [lindex [dict get $p io1_range] 0] A  io1_hi [lindex [dict get $p io1_range] 1] A \
@@ -878,6 +930,10 @@ proc write_plan_tsv {file p} {
         iout_lo [lindex [dict get $p out swing] 0] A  iout_hi [lindex [dict get $p out swing] 1] A \
         sqrt_ix1_lo [lindex [dict get $p sqrt ix1] 0] A  sqrt_ix1_hi [lindex [dict get $p sqrt ix1] 1] A \
         sqrt_ix2_lo [lindex [dict get $p sqrt ix2] 0] A  sqrt_ix2_hi [lindex [dict get $p sqrt ix2] 1] A \
+        sqrt_units [dict get $p sqrt units] 1  sqrt_w_unit [dict get $p sqrt w] um  sqrt_l_unit [dict get $p sqrt l] um \
+        sqrt_core_margin [dict get $p sqrt core_margin] 1 \
+        sqrt_vix1_lo [lindex $vix1 3] V  sqrt_vix1_hi [lindex $vix1 4] V  sqrt_vix2_lo [lindex $vix2 3] V  sqrt_vix2_hi [lindex $vix2 4] V \
+        sqrt_area $plan::sqrt_area um2 \
         mult_ix3_lo [lindex [dict get $p mult ix3] 0] A  mult_ix3_hi [lindex [dict get $p mult ix3] 1] A \
         mult_ix1_hi [expr {[dict get $p gin] * [lindex [dict get $p mult ix1] 1]}] A \
         gain_top [dict get $p mult gain_top] 1  gain_bot [dict get $p mult gain_bot] 1 \

@@ -151,12 +151,18 @@ proc views::sch_frame {sch} {
         }
         foreach {x y} $pts {
             if {![string is double -strict $x] || ![string is double -strict $y]} { mr::die 2 "error: $sch: record $tag: coordinate '$x $y'" }
-            if {![llength $box]} { set box [list $x $y $x $y]; continue }
-            lassign $box a b c d
-            set box [list [expr {min($a, $x)}] [expr {min($b, $y)}] [expr {max($c, $x)}] [expr {max($d, $y)}]]
+            set box [views::grow $box $x $y]
         }
     }
     return $box
+}
+
+# views::grow BOX X Y -- the box {x1 y1 x2 y2} grown to hold the point (a point's own box when
+# BOX is empty)
+proc views::grow {box x y} {
+    if {![llength $box]} { return [list $x $y $x $y] }
+    lassign $box a b c d
+    return [list [expr {min($a, $x)}] [expr {min($b, $y)}] [expr {max($c, $x)}] [expr {max($d, $y)}]]
 }
 
 # views::export SCH OUT RC -- xschem exports SCH to OUT (raw, before the crop). Returns "" or
@@ -280,9 +286,7 @@ proc views::pathbox {d} {
     set box {}
     foreach {x y} $pts {
         if {![string is double -strict $x] || ![string is double -strict $y]} { error "path point '$x $y'" }
-        if {![llength $box]} { set box [list $x $y $x $y]; continue }
-        lassign $box a b c e
-        set box [list [expr {min($a, $x)}] [expr {min($b, $y)}] [expr {max($c, $x)}] [expr {max($e, $y)}]]
+        set box [views::grow $box $x $y]
     }
     return $box
 }

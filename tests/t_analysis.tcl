@@ -47,7 +47,7 @@ if {[selected analysis]} {
     }
     result analysis/fits_consistent [expr {![llength $bad]}] [join $bad {; }]
     set need {}
-    foreach {dev corners} {nfet {tt ss ff sf fs} pfet {tt ss ff sf fs} hvn mos_tt hvp mos_tt} {
+    foreach {dev corners} {nfet {tt ss ff sf fs} pfet {tt ss ff sf fs} nfet2p5 {tt ss ff sf fs} nfet3l10 {tt ss ff sf fs} hvn mos_tt hvp mos_tt} {
         foreach c $corners { foreach t {-40 27 125} { if {[catch {fit::get $rows $dev $c $t}]} { lappend need "$dev/$c/$t" } } }
     }
     result analysis/fits_complete [expr {![llength $need]}] "missing: $need"
@@ -124,6 +124,30 @@ if {[selected analysis]} {
     }
     result analysis/plan_squarer_drawn [expr {$unit ne "" && $mg >= 1.25 && abs($weff / [dict get $P wl_sq_eff] - 1) < 1e-3 && abs($weff / [dict get $P wl_sq] - 1) > 0.05}] \
         "unit '$unit' (W = [dict get $P w_sq], L = [dict get $P l_sq]) margin [format %.3f $mg], effective W/L [format %.4f $weff] (plan [dict get $P wl_sq_eff], drawn [dict get $P wl_sq])"
+    # the square-root cell's core (issue 16): plan.tsv's units of the drawn core unit (found in
+    # the fit table by its W and L) hold the cell's input currents (Ix1 over the swing, Ix2 over
+    # Io1's range; I_X lies between) in the unit's own 1 % window at every corner and temperature,
+    # with at least the plan's margin (the plan's adds the headroom at 2.7 V) and above 1; the
+    # units even (the half-size replicas MX2 MZ2 are whole units); the schematic draws MA as
+    # that many units of that size
+    set cunit ""
+    foreach r $rows { if {[dict get $r corner] eq "tt" && [dict get $r temp] == 27 && [dict get $r type] eq "n" && [dict get $r w] == [dict get $P sqrt_w_unit] && [dict get $r l] == [dict get $P sqrt_l_unit]} { set cunit [dict get $r dev] } }
+    set n [dict get $P sqrt_units]
+    set imin [expr {min([dict get $P sqrt_ix1_lo], [dict get $P sqrt_ix2_lo]) / $n}]
+    set imax [expr {max([dict get $P sqrt_ix1_hi], [dict get $P sqrt_ix2_hi]) / $n}]
+    set mg Inf
+    if {$cunit ne ""} {
+        foreach c {tt ss ff sf fs} { foreach t {-40 27 125} {
+            set r [fit::get $rows $cunit $c $t]
+            set mg [expr {min($mg, $imin / [dict get $r ilo], [dict get $r ihi] / $imax)}]
+        } }
+    }
+    set sch [mr::slurp [file join $root blocks sqrt_cell xschem sqrt_cell.sch]]
+    set sw ""; set sl ""; set sm ""
+    regexp {name=MA\s+W=(\S+)\s+L=(\S+)\s+nf=\S+\s+mult=(\S+)} $sch -> sw sl sm
+    result analysis/plan_sqrt_core [expr {$cunit ne "" && $n % 2 == 0 && $mg >= 1.0 && $mg >= [dict get $P sqrt_core_margin] - 1e-3 \
+        && $sw == [dict get $P sqrt_w_unit] && $sl == [dict get $P sqrt_l_unit] && $sm == $n}] \
+        "unit '$cunit' x $n: window margin [format %.3f $mg] (plan [dict get $P sqrt_core_margin], with the headroom); the schematic's MA W=$sw L=$sl mult=$sm"
     # the servo recomputed from plan.tsv: its gm_s from the phase budget at the bottom,
     #   tan(phase) = gm_s gm_c / (Cs gm_out G wc), G = gin Io2bot / (2 Ix3), gm_out = sqrt(2 beta_out Ib)
     set gmo [expr {sqrt(2 * [dict get $P beta_out] * [dict get $P ib])}]

@@ -2,21 +2,25 @@
 # tests/run.tcl.
 #
 #   check/real         the real fit table: exit 0; every quantity at every condition (the fit's
-#                      three points for each device and condition; V(q) V(p) V(ix2) V(ix1) V(dz)
-#                      V(dx) p-q I_X I(iz) for each of the three conditions and three ratios), each
-#                      row numeric and within its tolerance; p - q changes sign between Ix1/Ix2 =
-#                      0.25 and 4 (simulated and predicted alike)
+#                      three points for each device and condition: nfet, pfet and the sqrt cell's
+#                      core unit nfet2p5 on sky130A, hvn, hvp on ihp-sg13g2; V(q) V(p) V(ix2) V(ix1)
+#                      V(dz) V(dx) p-q I_X I(iz) for each of the three conditions and the three
+#                      operating points the re-signed cell is checked at: Ix1/Ix2 = 0.39/2.69,
+#                      2/2, 3.61/1.48 uA), each row numeric and within its tolerance; p - q
+#                      changes sign between Ix1/Ix2 = 0.145 and 2.44 (simulated and predicted
+#                      alike)
 #   check/beta_x2      every beta doubled (a factor-2 slip): exit 1, and the missed rows hold
-#                      fit-prediction rows (Id ...) AND sqrt-cell rows
+#                      every fit-prediction row (Id ...) AND sqrt-cell rows
 #   check/body_sign    the body-effect columns negated (dvth* -> -dvth*): exit 1, V(q) and V(p)
-#                      missed everywhere, p - q wherever it is not ~0 (Ix1/Ix2 = 0.25 and 4)
+#                      missed everywhere, p - q wherever it is not ~0 (Ix1/Ix2 = 0.145 and 2.44)
 #   check/pvth_sign    the pfets' Vth negated: exit 1, the pfet's Id rows and V(dx) missed
 #   check/missing, check/garbage, check/garbage_value, check/blank_out: exit 2 naming the file
 #                      (or the path)
 #   check/nokit        PDK_ROOT unset: exit 3
 #   check/notjudged/*  a fake ngspice that writes nothing, one that writes 'nan', one that
 #                      fails: exit 4 (missing is never a pass)
-#   check/slips_inprocess  p and q exchanged, p - q with the wrong sign, I_X x 2, I(iz) with the
+#   check/slips_inprocess  p and q exchanged, p - q with the wrong sign (where |p - q| > 0.05 V:
+#                      at 2/2 uA p = q and an exchange is no error), I_X x 2, I(iz) with the
 #                      wrong sign: the hand predictions altered in-process and judged against the
 #                      real run's simulated values: each misses (the unaltered ones pass)
 #   check/sourced      sourcing the file only defines the check:: procs (check::run among them)
@@ -67,18 +71,20 @@ if {[selected check]} {
     set ct0 [clock milliseconds]
     set res [sh {} $tcl $cchk -out $crun -fits $cfits]
     set cdt [expr {([clock milliseconds] - $ct0) / 1000.0}]
-    want check/real $res 0 {105 rows, 0 missed}
+    want check/real $res 0 {114 rows, 0 missed}
     set crows [check_t_rows $crun]
     # every quantity at every condition, each numeric and ok
     set cwant {}
-    foreach {cond devs} {{sky130A tt 27C} {nfet pfet} {sky130A ss -40C} {nfet pfet}
-                         {sky130A ff 125C} {nfet pfet} {ihp-sg13g2 mos_tt 27C} {hvn hvp}} {
-        foreach d $devs { foreach f {0.25 0.50 0.75} { lappend cwant [list "Id $d $f" $cond] } }
+    foreach {cond devs} {{sky130A tt 27C} {nfet pfet nfet2p5} {sky130A ss -40C} {nfet pfet nfet2p5}
+                         {sky130A ff 125C} {nfet pfet nfet2p5} {ihp-sg13g2 mos_tt 27C} {hvn hvp}} {
+        foreach d $devs { foreach f {0.25 0.50 0.75} { lappend cwant [list "Id $d $f" "$cond Vgs=*"] } }
     }
+    # the operating points, as the table names them (Ix1/Ix2 = 0.145, 1, 2.44)
+    set cpts {{Ix1=0.39 Ix2=2.69 uA} {Ix1=2 Ix2=2 uA} {Ix1=3.61 Ix2=1.48 uA}}
     foreach cond {{tt 27C 3.3V} {ss -40C 2.7V} {ff 125C 3.6V}} {
-        foreach r {0.25 1 4} {
+        foreach pl $cpts {
             foreach q {V(q) V(p) V(ix2) V(ix1) V(dz) V(dx) p-q I_X I(iz)} {
-                lappend cwant [list $q "$cond Ix1/Ix2=$r"]
+                lappend cwant [list $q "$cond $pl"]
             }
         }
     }
@@ -87,7 +93,7 @@ if {[selected check]} {
         lassign $w q cond
         set hit {}
         foreach r $crows {
-            if {[dict get $r quantity] eq $q && [string match "$cond*" [dict get $r condition]]} { lappend hit $r }
+            if {[dict get $r quantity] eq $q && [string match $cond [dict get $r condition]]} { lappend hit $r }
         }
         if {[llength $hit] != 1} { lappend cbad "$q @ $cond: [llength $hit] rows"; continue }
         set r [lindex $hit 0]
@@ -97,18 +103,20 @@ if {[selected check]} {
     }
     result check/real_rows [expr {![llength $cbad] && [llength $crows] == [llength $cwant]}] \
         "[llength $crows] rows for [llength $cwant] wanted: [join [lrange $cbad 0 4] {; }]"
-    # p - q: positive at Ix1/Ix2 = 0.25, negative at 4, at every condition, predicted and simulated
+    # p - q: positive at Ix1/Ix2 = 0.145 (0.39 / 2.69 uA), negative at 2.44 (3.61 / 1.48 uA), at
+    # every condition, predicted and simulated
     set csign {}
+    set cn 0
     foreach r $crows {
         if {[dict get $r quantity] ne "p-q"} continue
         set c [dict get $r condition]
         foreach k {predicted simulated} {
             set v [dict get $r $k]
-            if {[string match *=0.25 $c] && !($v > 0.05)} { lappend csign "$c $k $v" }
-            if {[string match *=4 $c] && !($v < -0.1)} { lappend csign "$c $k $v" }
+            if {[string match "*Ix1=0.39 Ix2=2.69 uA" $c]} { incr cn; if {!($v > 0.05)} { lappend csign "$c $k $v" } }
+            if {[string match "*Ix1=3.61 Ix2=1.48 uA" $c]} { incr cn; if {!($v < -0.05)} { lappend csign "$c $k $v" } }
         }
     }
-    result check/p_minus_q_sign [expr {![llength $csign]}] [join $csign {; }]
+    result check/p_minus_q_sign [expr {$cn == 12 && ![llength $csign]}] "$cn values: [join $csign {; }]"
     result check/time [expr {$cdt < 30}] "took $cdt s"
     puts "   (real run: $cdt s)"
 
@@ -125,8 +133,8 @@ if {[selected check]} {
     set cm [check_t_missed [check_t_rows $crun]]
     set cfit [llength [lsearch -all -glob $cm "Id *"]]
     set ccell [llength [lsearch -all -regexp $cm {^(V\(|p-q|I_X|I\(iz\))}]]
-    result check/beta_x2_rows [expr {$cfit == 24 && $ccell > 0}] \
-        "missed: $cfit fit rows (want all 24), $ccell cell rows (want some): $cm"
+    result check/beta_x2_rows [expr {$cfit == 33 && $ccell > 0}] \
+        "missed: $cfit fit rows (want all 33), $ccell cell rows (want some): $cm"
 
     # body effect with the wrong sign
     check_t_variant $cfits [file join $cdir body_sign.tsv] {apply {{cols f} {
@@ -202,7 +210,7 @@ if {[selected check]} {
 
     # ---- slips that no fit table makes, judged in-process on the real run's simulated values
     # (analysis/check.tcl sourced, its hand predictions altered, check::row's verdict): p and q
-    # exchanged, p - q with the wrong sign (both where |p - q| > 0.05 V: Ix1/Ix2 = 0.25, 4),
+    # exchanged, p - q with the wrong sign (both where |p - q| > 0.05 V: Ix1/Ix2 = 0.145, 2.44),
     # I_X with a factor 2, I(iz) with the wrong sign: each row must miss; unaltered, each passes
     set ci [interp create]
     set cerr [catch {$ci eval [list source $cchk]} cmsg]
@@ -218,14 +226,14 @@ if {[selected check]} {
             set n 0
             foreach c $check::conditions {
                 set cc "[dict get $c corner] [dict get $c temp]C [dict get $c vdd]V"
-                foreach r $check::ratios {
+                foreach pt $check::cellpoints {
                     set h [check::hand $rows [dict get $c corner] [dict get $c temp] [dict get $c vdd] \
-                        [expr {$r * $check::ix2}] $check::ix2]
-                    set cr "$cc Ix1/Ix2=$r"
+                        {*}$pt]
+                    set cr "$cc [check::plabel $pt]"
                     set cases [list \
                         I_X  [expr {2.0 * [dict get $h ix]}] rel $check::tol_ix \
                         I(iz) [expr {-[dict get $h iz]}] rel $check::tol_iz]
-                    if {$r != 1} {
+                    if {abs([dict get $h pq]) > 0.05} {
                         lappend cases V(p) [dict get $h q] abs [set check::tol_v(V(p))] \
                             V(q) [dict get $h p] abs [set check::tol_v(V(q))] \
                             p-q [expr {-[dict get $h pq]}] abs [set check::tol_v(p-q)]

@@ -19,13 +19,14 @@ The fit is the paper's (section 2, Fig. 4 text): Id = beta/2 (Vgs - Vth)^2, with
 
 ### At the drawn sizes {#drawn}
 
-The plan draws its devices at other sizes than W = L = 20 um, and the model's narrow-width and short-channel terms move Vth, beta and the window (the review of issue 15: an nfet W = 1, L = 20 behaves as W/L = 0.042, not 0.05). Each drawn device is fitted at its own W and L, at every corner and temperature (analysis/devices.tcl, role drawn and squarer); the plan holds its currents to these fits. Effective W/L: the drawn device's beta over the W = L = 20 device's beta per square, at tt 27 C.
+The plan draws its devices at other sizes than W = L = 20 um, and the model's narrow-width and short-channel terms move Vth, beta and the window (the review of issue 15: an nfet W = 1, L = 20 behaves as W/L = 0.042, not 0.05). Each drawn device is fitted at its own W and L, at every corner and temperature (analysis/devices.tcl, role drawn and squarer; role cell: a device of a signed cell that the hand check predicts from its own fit, [5](#check)); the plan holds its currents to these fits. Effective W/L: the drawn device's beta over the W = L = 20 device's beta per square, at tt 27 C.
 
 | device | W | L | drawn W/L | effective W/L | eff./drawn | Vth/V (vs W=L=20) | 1 % window/uA | window per eff. square/uA | what it is |
 | --- | --: | --: | --: | --: | --: | --: | --: | --: | --- |
 | pout | 7.5 | 5 | 1.5000 | 1.5535 | 1.036 | 0.998 (-5 mV) | 0.574 .. 7.18 | 0.369 .. 4.62 | output PMOS, its copies, the multiplier's output mirror |
 | prep | 15 | 5 | 3.0000 | 3.1071 | 1.036 | 1.000 (-3 mV) | 1.13 .. 14.6 | 0.363 .. 4.69 | Io1 replica (2x the output's W/L) |
-| nfet5 | 5 | 20 | 0.2500 | 0.2529 | 1.012 | 0.767 (+4 mV) | 0.341 .. 30.8 | 1.35 .. 122 | square-root cell core unit |
+| nfet2p5 | 2.5 | 20 | 0.1250 | 0.1192 | 0.953 | 0.768 (+6 mV) | 0.176 .. 26.4 | 1.48 .. 222 | square-root cell core unit (MA MX MY MZ two units each, the replicas MX2 MZ2 one) |
+| nfet3l10 | 3 | 10 | 0.3000 | 0.2902 | 0.967 | 0.767 (+4 mV) | 0.392 .. 40.5 | 1.35 .. 139 | square-root cell's lift MR (in triode; the hand check) |
 | sq10 | 1.0 | 20 | 0.0500 | 0.0430 | 0.860 | 0.773 (+10 mV) | 0.071 .. 11.5 | 1.65 .. 268 | squarer unit (the plan before the review) |
 | sq12 | 1.2 | 20 | 0.0600 | 0.0532 | 0.886 | 0.772 (+9 mV) | 0.0845 .. 14.2 | 1.59 .. 267 | squarer unit candidate |
 | sq14 | 1.4 | 20 | 0.0700 | 0.0633 | 0.904 | 0.771 (+8 mV) | 0.0965 .. 16.9 | 1.53 .. 267 | squarer unit candidate |
@@ -352,8 +353,8 @@ Over the swing (amplitude up to 80.5 %), the Io2 range, tt/ss/ff/sf/fs and -40..
 | output stage | drain (class-A) | 0.390 .. 3.610 uA | Ib 2 uA +/- 80.5 %; the drawn device's window margin 0.59x / 1.70x at 80.5 % (below 1 at the bottom: the tolerance's top leaves the 1 % window for part of the cycle); at 70 %: 0.60 .. 3.40 uA, margin 0.90x / 1.81x |
 | sqrt cell | ix1 (= Iout) | 0.390 .. 3.610 uA | the output device's own drain current (no copy: a mismatched copy here costs ~3 dB of THD, [3d](#thd)) |
 | sqrt cell | ix2 (= Io1) | 1.482 .. 2.682 uA | from the replica |
-| sqrt cell | Ix1/Ix2 | 0.145 .. 2.435 | the signed-off cell covers 0.25..4 at Ix2 = 5 uA: to be re-signed at this level (the next issue) |
-| sqrt cell | core I_X = I_Z | 0.848 .. 3.129 uA | 1 core unit(s) W = 5, L = 20 (drawn fit nfet5) hold every core current (0.390 .. 3.610 uA) in the unit's own window with 1.12x margin |
+| sqrt cell | Ix1/Ix2 | 0.145 .. 2.435 | the cell is signed over the plan's ranges (issue 16): Ix1 0.39 .. 3.61 uA x Ix2 1.48 .. 2.69 uA (blocks/sqrt_cell/block.tcl; its datasheet, blocks/sqrt_cell/datasheet.md, is the reference); the plan's ranges lie within it |
+| sqrt cell | core I_X = I_Z | 0.848 .. 3.129 uA | each core device (MA MX MY MZ) 2 units W = 2.5, L = 20 (drawn fit nfet2p5), the half-size replicas MX2 MZ2 1: every core current (0.390 .. 3.610 uA) in the unit's own window and under the headroom with 1.03x margin at the worst corner; the margin by units a device 1: 1.37x (odd: no whole-unit replica), 2: 1.03x, 3: 0.69x (odd: no whole-unit replica), 4: 0.51x: the replicas must be whole units of the same width (another width follows another narrow-width law), so n is even, and 2 is the largest margin of those; the cell draws it (its schematic, held by analysis/check.tcl) |
 | sqrt cell | iz (= Ix3 of the multiplier) | 0.380 .. 1.556 uA | 1/2 sqrt(Io1 Iout) |
 | multiplier | Ix1 (= gin Iin) | -1.610 .. 1.610 uA x gin = -0.886 .. 0.886 uA | four-quadrant: both signs |
 | multiplier | Ix2 (= Io2) | 33.3 nA .. 0.400 uA | the tuning range |
@@ -363,19 +364,19 @@ Over the swing (amplitude up to 80.5 %), the Io2 range, tt/ss/ff/sf/fs and -40..
 
 ### Sub-cell pin voltages
 
-Each pin's voltage over tt/ss/ff/sf/fs x -40..125 C x 2.7..3.6 V (square law with the fits, body effect from the fits' Vsb sweeps, source nodes lifted 0.30 V as in the signed-off sqrt cell):
+Each pin's voltage over tt/ss/ff/sf/fs x -40..125 C x 2.7..3.6 V (square law with the fits, body effect from the fits' Vsb sweeps; the sqrt cell's ix1 and ix2 by the cell's own hand model, check::hand, over its input ranges: its source node q set by MR in triode, held against the cell's operating point in [5](#check); the multiplier's Ix3 diode with its source lifted 0.30 V):
 
 | cell | pin | how | range |
 | --- | --- | --- | --: |
 | output stage | gate (capacitor node) at 2.7 V | VDD - |Vth_p| - Vov(Iout), swing at 80.5 % | 1.17 .. 1.80 V |
 | output stage | gate (capacitor node) at 3.6 V | VDD - |Vth_p| - Vov(Iout), swing at 80.5 % | 2.07 .. 2.70 V |
 | output stage | output drain (into the sqrt cell's ix1) and copy drains | must stay below VDD - Vov(Iout) (saturation): at most | <= 2.26 V |
-| sqrt cell | ix1 | lift + Vth(body) + Vov(Ix1), core 1 x nfet5 (W = 5, L = 20) | 1.23 .. 1.82 V |
-| sqrt cell | ix2 | lift + Vth(body) + Vov(Io1) | 1.46 .. 1.72 V |
+| sqrt cell | ix1 | q + Vth(body) + Vov_X(I_X), core 2 x nfet2p5 (W = 2.5, L = 20), q from MR in triode: the cell's hand model (check::hand, [5](#check)) | 1.23 .. 1.92 V |
+| sqrt cell | ix2 | q + Vth(body) + Vov_Y(Io1), the same model (q 0.14 .. 0.40 V) | 1.31 .. 1.87 V |
 | sqrt cell / multiplier | iz = Ix3 | the multiplier's Ix3 diode, the squarer unit W = 1.4, L = 20 | 1.46 .. 2.05 V |
 | multiplier | Icap output (cascoded) | the capacitor node over 2.7..3.6 V (above) | 1.17 .. 2.70 V |
 
-The output PMOS, whose drain feeds ix1, must stay saturated: its drain (ix1, up to 1.82 V) must stay below 2.26 V at the worst corner (2.7 V, top of the swing): met, 434 mV to spare.
+The output PMOS, whose drain feeds ix1, must stay saturated: its drain (ix1, up to 1.92 V) must stay below 2.26 V at the worst corner (2.7 V, top of the swing): met, 335 mV to spare.
 
 ### Supply current (predicted) {#budget}
 
@@ -396,7 +397,7 @@ The output PMOS, whose drain feeds ix1, must stay saturated: its drain (ix1, up 
 
 ### Area (predicted)
 
-Two MiM capacitors 914 um^2; the two servos' Cs and the amplitude loop's Ca (7.4 pF) 23356 um^2; devices (gate area x 4 for diffusion, contacts and spacing) 42220 um^2; two square-root cells at the signed-off cell's 5857 um^2; +50 % for guard rings and wiring: **0.117 mm^2** (stretch <= 0.2 mm^2; the paper's chip 0.65 mm^2 with external capacitors).
+Two MiM capacitors 914 um^2; the two servos' Cs and the amplitude loop's Ca (7.4 pF) 23356 um^2; devices (gate area x 4 for diffusion, contacts and spacing) 42220 um^2; two square-root cells at the signed-off cell's 4633 um^2 (its datasheet's sqrt.area); +50 % for guard rings and wiring: **0.114 mm^2** (stretch <= 0.2 mm^2; the paper's chip 0.65 mm^2 with external capacitors).
 
 ### Frequency over corners and temperature (predicted) {#drift}
 
@@ -444,7 +445,7 @@ From spec/spec.tsv (the one table; the checker refuses a limit more than a facto
 | osc.idd | binding | <= 150e-6 A | brief <= 150e-6 A | confirmed | the plan's branches add to 96 uA at Ib = 2 uA (1.56x margin), report.md#budget | confirmed: 100 uA predicted (1.50x margin), the servos included ([3](#budget)) |
 | osc.thd42 | stretch | <= -42 dB | brief <= -42 dB | confirmed | kept as the stretch goal, the paper's own figure | the THD prediction is 1.0 dB from it |
 | osc.drift | stretch | <= 5 % | brief <= 5 % | confirmed | the replica's predicted 0.59 % leaves room for Io2's own drift, report.md#drift | 0.62 % predicted |
-| osc.area | stretch | <= 0.2 mm2 | brief <= 0.2 mm2 | confirmed | the plan predicts 0.07 mm^2, report.md#plan | 0.117 mm^2 predicted, the servos' Cs included |
+| osc.area | stretch | <= 0.2 mm2 | brief <= 0.2 mm2 | confirmed | the plan predicts 0.07 mm^2, report.md#plan | 0.114 mm^2 predicted, the servos' Cs included |
 | integ.f0err | binding | -5..5 % | (plan or cell row) | - | plan row: simulated wc against eq. (11) with the output PMOS's fitted beta at that corner and temperature and the plan's C, before and after layout (report.md#eq11) | - |
 | integ.span | binding | >= 10 ratio (was >= 10 ratio) | (plan or cell row) | revised | the plan's design span is 12:1 since issue 15 (was plan 30:1): the multiplier's offset needs a DC servo whose cost grows as the span squared, report.md#offset | 12:1 (Io2 33.3 nA .. 0.40 uA) |
 | integ.ftop | binding | >= 100e3 Hz | (plan or cell row) | - | plan row: wc/(2 pi) at Io2top at every corner, plan 200 kHz at tt 27 C | 200 kHz at tt 27 C |
@@ -459,15 +460,27 @@ From spec/spec.tsv (the one table; the checker refuses a limit more than a facto
 | integ.phase | binding | -1..1 deg | (plan or cell row) | - | plan row (issue 15): the integrator's phase at wc minus 90 deg at the span's bottom (the DC servo's lag, the capacitor node's lead), every corner x temperature x supply; plan within 0.7 deg, report.md#capnode | within 0.7 deg |
 | sqrt.err_typ | binding | -2..2 % | (plan or cell row) | - | cell limit (issue 2): Iz error against the ideal, tt 27 C 3.3 V | - |
 | sqrt.err_pvt | binding | -5..5 % | (plan or cell row) | - | cell limit (issue 2): all corners tt ss ff sf fs x -40/27/125 C x 2.7/3.3/3.6 V | - |
-| sqrt.err_mc | binding | <= 5 % (n >= 30) | (plan or cell row) | - | cell limit (issue 2): abs(mean) + 3 sigma, tt_mm, >= 30 fixed-seed samples | - |
+| sqrt.err_mc | binding | <= 7 % (n >= 30) (was <= 5 %) | (plan or cell row) | revised | re-signed over the revised plan's ranges (issue 16, Ix1 0.39 .. 3.61 uA at Ix2 1.48 .. 2.69 uA) the worst grid point (Ix1/Ix2 = 0.26, Iz = 0.38 uA) holds 5.7 % at 200 samples, and at L = 20 um (the models' longest) sigma(Vth)/Vov does not fall with W: only a series stack (L 40 um, 2.8 %) keeps 5 %, at a third of the input's bandwidth (0.83 against 2.7 MHz at Ix1 = 0.39 uA, -20 against -8 deg at 200 kHz), which the integrator at the top of its span cannot spare, while the mismatch error is a gain common to the grid (the integrator's absolute frequency, no brief row), blocks/sqrt_cell/study/tradeoff.txt and NOTES.md (was 5 %) | - |
 | sqrt.err_cmp | binding | -5..5 % | (plan or cell row) | - | cell limit (issue 7): Iz error at the ends of the output compliance, V(iz) = 1.4 and 2.4 V (1.5 V is sqrt.err_pvt's), every corner x -40/27/125 C x 2.7/3.3/3.6 V; the same limit as sqrt.err_pvt: the datasheet's range is where that limit holds | - |
 | sqrt.area | binding | <= 7321 um2 | (plan or cell row) | - | plan row: the cell's layout area (Magic's cell box; flow/layout_flow.tcl build writes it to RUN/layout.meas, stage layout); analysis/report.md "Area (predicted)" counts two square-root cells at the signed-off cell's 5857 um^2; limit 5857 um^2 + 25 % (the margin of the plan's other budgets, e.g. integ.idd = plan 31 uA + 25 %) | - |
 
 ## 5. Hand numbers against simulation {#check}
 
-analysis/check.tcl predicts from fits.tsv alone, then simulates an ngspice operating point the fit never saw (an op with separate gate and drain sources for the devices; the signed-off square-root cell's schematic netlist for the cell, Ix2 = 5 uA, Ix1/Ix2 = 0.25, 1, 4, iz at 1.5 V). Tolerances (in analysis/check.tcl, each with its reason): 1.5 % for a fit's current (the fit holds 1 %), 3 % for I_X, 1.5 % for I(iz), 40 mV for the nfet chain's nodes, 25 mV for dx, 15 mV for p - q -- each at least 1.4x the worst honest error and a third or less of the smallest factor-of-2 or sign slip (tests/t_check.tcl plants both: beta x2, the body effect and the pfet's Vth with the wrong sign, p and q exchanged; each fails).
+analysis/check.tcl predicts from fits.tsv alone, then simulates an ngspice operating point the fit never saw (an op with separate gate and drain sources for the devices; the square-root cell's schematic netlist, signed over the plan's ranges (issue 16), at Ix1 / Ix2 = 0.39 / 2.69 uA, 2 / 2 uA, 3.61 / 1.48 uA -- the signed grid's two extreme ratios, 0.145 and 2.44, and the integrator's rest point -- iz at 1.5 V). Each device of the cell is predicted from the fit of its own drawn size where there is one (the core unit nfet2p5, MR's nfet3l10), else from the W = L = 20 fit scaled. Tolerances (in analysis/check.tcl, each with its reason, re-measured on the re-signed cell): 1.5 % for a fit's current (the fit holds 1 %), 6 % for I_X (the PMOS mirror M5/M6 delivers I_Z up to 4.6 % above I_X at ff 125 C 3.6 V), 1.5 % for I(iz), 15 mV for q, 15 mV for p, 40 mV for V(ix2), 40 mV for V(ix1), 30 mV for dz, 15 mV for dx, 20.3 mV for p - q -- each at least 1.4x the worst honest error and a third or less of the smallest move a planted slip gives that row (tests/t_check.tcl plants beta x2, the body effect and the pfet's Vth with the wrong sign, p and q exchanged, p - q's sign, I_X x2, I(iz)'s sign; each fails), except dz: beta x2 moves it by 39.6 mV at least (0.39 / 2.69 uA, ss -40 C), 1.3x its tolerance, not 3x -- both bounds cannot hold there, and every such row still misses.
 
-**105 comparisons, 105 within tolerance.**
+| cell quantity | worst error | at | tolerance | tolerance / worst |
+| --- | --: | --- | --: | --: |
+| V(q) | +6.0mV | ff 125C 3.6V Ix1=2 Ix2=2 uA | 15mV | 2.52 |
+| V(p) | -8.9mV | ff 125C 3.6V Ix1=0.39 Ix2=2.69 uA | 15mV | 1.68 |
+| V(ix2) | +20.4mV | ss -40C 2.7V Ix1=3.61 Ix2=1.48 uA | 40mV | 1.96 |
+| V(ix1) | +17.8mV | ss -40C 2.7V Ix1=3.61 Ix2=1.48 uA | 40mV | 2.24 |
+| V(dz) | +21.1mV | ff 125C 3.6V Ix1=3.61 Ix2=1.48 uA | 30mV | 1.42 |
+| V(dx) | +4.7mV | ff 125C 3.6V Ix1=0.39 Ix2=2.69 uA | 15mV | 3.19 |
+| p-q | -14.5mV | ff 125C 3.6V Ix1=0.39 Ix2=2.69 uA | 20.3mV | 1.40 |
+| I_X | -3.950% | ff 125C 3.6V Ix1=0.39 Ix2=2.69 uA | 6% | 1.52 |
+| I(iz) | -0.264% | tt 27C 3.3V Ix1=0.39 Ix2=2.69 uA | 1.5% | 5.68 |
+
+**114 comparisons, 114 within tolerance.**
 
 | quantity | condition | predicted | simulated | error | tolerance | ok |
 | --- | --- | --: | --: | --: | --: | --- |
@@ -477,99 +490,108 @@ analysis/check.tcl predicts from fits.tsv alone, then simulates an ngspice opera
 | Id pfet 0.25 | sky130A tt 27C Vgs=1.2124 | 6.98873e-07 | 6.93173e-07 | -0.816% | 1.5% | ok |
 | Id pfet 0.50 | sky130A tt 27C Vgs=1.2901 | 1.31254e-06 | 1.31726e-06 | +0.359% | 1.5% | ok |
 | Id pfet 0.75 | sky130A tt 27C Vgs=1.3965 | 2.46506e-06 | 2.48361e-06 | +0.752% | 1.5% | ok |
-| V(q) | tt 27C 3.3V Ix1/Ix2=0.25 | 0.21498 | 0.22045 | +5.5mV | 40mV | ok |
-| V(p) | tt 27C 3.3V Ix1/Ix2=0.25 | 0.30682 | 0.30558 | -1.2mV | 40mV | ok |
-| V(ix2) | tt 27C 3.3V Ix1/Ix2=0.25 | 1.53837 | 1.55473 | +16.4mV | 40mV | ok |
-| V(ix1) | tt 27C 3.3V Ix1/Ix2=0.25 | 1.41655 | 1.43486 | +18.3mV | 40mV | ok |
-| V(dz) | tt 27C 3.3V Ix1/Ix2=0.25 | 1.01713 | 1.02173 | +4.6mV | 40mV | ok |
-| V(dx) | tt 27C 3.3V Ix1/Ix2=0.25 | 1.99981 | 2.00298 | +3.2mV | 25mV | ok |
-| p-q | tt 27C 3.3V Ix1/Ix2=0.25 | 0.09184 | 0.08514 | -6.7mV | 15mV | ok |
-| I_X | tt 27C 3.3V Ix1/Ix2=0.25 | 2.8125e-06 | 2.78479e-06 | -0.985% | 3% | ok |
-| I(iz) | tt 27C 3.3V Ix1/Ix2=0.25 | 2.8125e-06 | 2.81283e-06 | +0.012% | 1.5% | ok |
-| V(q) | tt 27C 3.3V Ix1/Ix2=1 | 0.27490 | 0.28044 | +5.5mV | 40mV | ok |
-| V(p) | tt 27C 3.3V Ix1/Ix2=1 | 0.27490 | 0.27926 | +4.4mV | 40mV | ok |
-| V(ix2) | tt 27C 3.3V Ix1/Ix2=1 | 1.61795 | 1.63611 | +18.2mV | 40mV | ok |
-| V(ix1) | tt 27C 3.3V Ix1/Ix2=1 | 1.61795 | 1.63452 | +16.6mV | 40mV | ok |
-| V(dz) | tt 27C 3.3V Ix1/Ix2=1 | 1.14794 | 1.16433 | +16.4mV | 40mV | ok |
-| V(dx) | tt 27C 3.3V Ix1/Ix2=1 | 1.90068 | 1.90469 | +4.0mV | 25mV | ok |
-| p-q | tt 27C 3.3V Ix1/Ix2=1 | 0.00000 | -0.00118 | -1.2mV | 15mV | ok |
-| I_X | tt 27C 3.3V Ix1/Ix2=1 | 5e-06 | 4.96957e-06 | -0.609% | 3% | ok |
-| I(iz) | tt 27C 3.3V Ix1/Ix2=1 | 5e-06 | 4.99778e-06 | -0.044% | 1.5% | ok |
-| V(q) | tt 27C 3.3V Ix1/Ix2=4 | 0.42272 | 0.42999 | +7.3mV | 40mV | ok |
-| V(p) | tt 27C 3.3V Ix1/Ix2=4 | 0.23799 | 0.25231 | +14.3mV | 40mV | ok |
-| V(ix2) | tt 27C 3.3V Ix1/Ix2=4 | 1.81261 | 1.83654 | +23.9mV | 40mV | ok |
-| V(ix1) | tt 27C 3.3V Ix1/Ix2=4 | 2.05624 | 2.07302 | +16.8mV | 40mV | ok |
-| V(dz) | tt 27C 3.3V Ix1/Ix2=4 | 1.60738 | 1.60565 | -1.7mV | 40mV | ok |
-| V(dx) | tt 27C 3.3V Ix1/Ix2=4 | 1.70242 | 1.69749 | -4.9mV | 25mV | ok |
-| p-q | tt 27C 3.3V Ix1/Ix2=4 | -0.18473 | -0.17767 | +7.1mV | 15mV | ok |
-| I_X | tt 27C 3.3V Ix1/Ix2=4 | 1.125e-05 | 1.12961e-05 | +0.410% | 3% | ok |
-| I(iz) | tt 27C 3.3V Ix1/Ix2=4 | 1.125e-05 | 1.12905e-05 | +0.360% | 1.5% | ok |
+| Id nfet2p5 0.25 | sky130A tt 27C Vgs=1.1189 | 6.16962e-07 | 6.1356e-07 | -0.551% | 1.5% | ok |
+| Id nfet2p5 0.50 | sky130A tt 27C Vgs=1.4242 | 2.15906e-06 | 2.1734e-06 | +0.664% | 1.5% | ok |
+| Id nfet2p5 0.75 | sky130A tt 27C Vgs=1.9953 | 7.55564e-06 | 7.62735e-06 | +0.949% | 1.5% | ok |
+| V(q) | tt 27C 3.3V Ix1=0.39 Ix2=2.69 uA | 0.21372 | 0.21749 | +3.8mV | 15mV | ok |
+| V(p) | tt 27C 3.3V Ix1=0.39 Ix2=2.69 uA | 0.33604 | 0.33031 | -5.7mV | 15mV | ok |
+| V(ix2) | tt 27C 3.3V Ix1=0.39 Ix2=2.69 uA | 1.56941 | 1.58377 | +14.4mV | 40mV | ok |
+| V(ix1) | tt 27C 3.3V Ix1=0.39 Ix2=2.69 uA | 1.40912 | 1.42380 | +14.7mV | 40mV | ok |
+| V(dz) | tt 27C 3.3V Ix1=0.39 Ix2=2.69 uA | 0.92805 | 0.92787 | -0.2mV | 30mV | ok |
+| V(dx) | tt 27C 3.3V Ix1=0.39 Ix2=2.69 uA | 2.09641 | 2.09833 | +1.9mV | 15mV | ok |
+| p-q | tt 27C 3.3V Ix1=0.39 Ix2=2.69 uA | 0.12232 | 0.11281 | -9.5mV | 20.3mV | ok |
+| I_X | tt 27C 3.3V Ix1=0.39 Ix2=2.69 uA | 1.28213e-06 | 1.25632e-06 | -2.013% | 6% | ok |
+| I(iz) | tt 27C 3.3V Ix1=0.39 Ix2=2.69 uA | 1.28213e-06 | 1.27874e-06 | -0.264% | 1.5% | ok |
+| V(q) | tt 27C 3.3V Ix1=2 Ix2=2 uA | 0.25004 | 0.25353 | +3.5mV | 15mV | ok |
+| V(p) | tt 27C 3.3V Ix1=2 Ix2=2 uA | 0.25004 | 0.25118 | +1.1mV | 15mV | ok |
+| V(ix2) | tt 27C 3.3V Ix1=2 Ix2=2 uA | 1.54584 | 1.56325 | +17.4mV | 40mV | ok |
+| V(ix1) | tt 27C 3.3V Ix1=2 Ix2=2 uA | 1.54584 | 1.56008 | +14.2mV | 40mV | ok |
+| V(dz) | tt 27C 3.3V Ix1=2 Ix2=2 uA | 1.00597 | 1.01272 | +6.8mV | 30mV | ok |
+| V(dx) | tt 27C 3.3V Ix1=2 Ix2=2 uA | 2.04642 | 2.04855 | +2.1mV | 15mV | ok |
+| p-q | tt 27C 3.3V Ix1=2 Ix2=2 uA | 0.00000 | -0.00234 | -2.3mV | 20.3mV | ok |
+| I_X | tt 27C 3.3V Ix1=2 Ix2=2 uA | 2e-06 | 1.97503e-06 | -1.248% | 6% | ok |
+| I(iz) | tt 27C 3.3V Ix1=2 Ix2=2 uA | 2e-06 | 1.9994e-06 | -0.030% | 1.5% | ok |
+| V(q) | tt 27C 3.3V Ix1=3.61 Ix2=1.48 uA | 0.27678 | 0.27984 | +3.1mV | 15mV | ok |
+| V(p) | tt 27C 3.3V Ix1=3.61 Ix2=1.48 uA | 0.19470 | 0.20020 | +5.5mV | 15mV | ok |
+| V(ix2) | tt 27C 3.3V Ix1=3.61 Ix2=1.48 uA | 1.51852 | 1.53834 | +19.8mV | 40mV | ok |
+| V(ix1) | tt 27C 3.3V Ix1=3.61 Ix2=1.48 uA | 1.62639 | 1.64028 | +13.9mV | 40mV | ok |
+| V(dz) | tt 27C 3.3V Ix1=3.61 Ix2=1.48 uA | 1.05767 | 1.07765 | +20.0mV | 30mV | ok |
+| V(dx) | tt 27C 3.3V Ix1=3.61 Ix2=1.48 uA | 2.02087 | 2.02331 | +2.4mV | 15mV | ok |
+| p-q | tt 27C 3.3V Ix1=3.61 Ix2=1.48 uA | -0.08208 | -0.07964 | +2.4mV | 20.3mV | ok |
+| I_X | tt 27C 3.3V Ix1=3.61 Ix2=1.48 uA | 2.42822e-06 | 2.4065e-06 | -0.895% | 6% | ok |
+| I(iz) | tt 27C 3.3V Ix1=3.61 Ix2=1.48 uA | 2.42822e-06 | 2.43017e-06 | +0.080% | 1.5% | ok |
 | Id nfet 0.25 | sky130A ss -40C Vgs=1.1585 | 5.05786e-06 | 5.02904e-06 | -0.570% | 1.5% | ok |
 | Id nfet 0.50 | sky130A ss -40C Vgs=1.4111 | 1.82976e-05 | 1.84007e-05 | +0.563% | 1.5% | ok |
 | Id nfet 0.75 | sky130A ss -40C Vgs=1.8916 | 6.61947e-05 | 6.68464e-05 | +0.985% | 1.5% | ok |
 | Id pfet 0.25 | sky130A ss -40C Vgs=1.3586 | 8.04751e-07 | 7.99775e-07 | -0.618% | 1.5% | ok |
 | Id pfet 0.50 | sky130A ss -40C Vgs=1.4507 | 1.71806e-06 | 1.73074e-06 | +0.738% | 1.5% | ok |
 | Id pfet 0.75 | sky130A ss -40C Vgs=1.5853 | 3.6679e-06 | 3.6965e-06 | +0.780% | 1.5% | ok |
-| V(q) | ss -40C 2.7V Ix1/Ix2=0.25 | 0.17485 | 0.18047 | +5.6mV | 40mV | ok |
-| V(p) | ss -40C 2.7V Ix1/Ix2=0.25 | 0.24933 | 0.25054 | +1.2mV | 40mV | ok |
-| V(ix2) | ss -40C 2.7V Ix1/Ix2=0.25 | 1.50557 | 1.52647 | +20.9mV | 40mV | ok |
-| V(ix1) | ss -40C 2.7V Ix1/Ix2=0.25 | 1.40712 | 1.43000 | +22.9mV | 40mV | ok |
-| V(dz) | ss -40C 2.7V Ix1/Ix2=0.25 | 1.08431 | 1.08910 | +4.8mV | 40mV | ok |
-| V(dx) | ss -40C 2.7V Ix1/Ix2=0.25 | 1.27709 | 1.27874 | +1.6mV | 25mV | ok |
-| p-q | ss -40C 2.7V Ix1/Ix2=0.25 | 0.07448 | 0.07007 | -4.4mV | 15mV | ok |
-| I_X | ss -40C 2.7V Ix1/Ix2=0.25 | 2.8125e-06 | 2.80257e-06 | -0.353% | 3% | ok |
-| I(iz) | ss -40C 2.7V Ix1/Ix2=0.25 | 2.8125e-06 | 2.81219e-06 | -0.011% | 1.5% | ok |
-| V(q) | ss -40C 2.7V Ix1/Ix2=1 | 0.22346 | 0.22913 | +5.7mV | 40mV | ok |
-| V(p) | ss -40C 2.7V Ix1/Ix2=1 | 0.22346 | 0.22915 | +5.7mV | 40mV | ok |
-| V(ix2) | ss -40C 2.7V Ix1/Ix2=1 | 1.56989 | 1.59269 | +22.8mV | 40mV | ok |
-| V(ix1) | ss -40C 2.7V Ix1/Ix2=1 | 1.56989 | 1.59272 | +22.8mV | 40mV | ok |
-| V(dz) | ss -40C 2.7V Ix1/Ix2=1 | 1.19003 | 1.20600 | +16.0mV | 40mV | ok |
-| V(dx) | ss -40C 2.7V Ix1/Ix2=1 | 1.18906 | 1.19197 | +2.9mV | 25mV | ok |
-| p-q | ss -40C 2.7V Ix1/Ix2=1 | 0.00000 | 0.00002 | +0.0mV | 15mV | ok |
-| I_X | ss -40C 2.7V Ix1/Ix2=1 | 5e-06 | 4.99249e-06 | -0.150% | 3% | ok |
-| I(iz) | ss -40C 2.7V Ix1/Ix2=1 | 5e-06 | 4.99857e-06 | -0.029% | 1.5% | ok |
-| V(q) | ss -40C 2.7V Ix1/Ix2=4 | 0.34314 | 0.34918 | +6.0mV | 40mV | ok |
-| V(p) | ss -40C 2.7V Ix1/Ix2=4 | 0.19352 | 0.20761 | +14.1mV | 40mV | ok |
-| V(ix2) | ss -40C 2.7V Ix1/Ix2=4 | 1.72721 | 1.75436 | +27.2mV | 40mV | ok |
-| V(ix1) | ss -40C 2.7V Ix1/Ix2=4 | 1.92411 | 1.94841 | +24.3mV | 40mV | ok |
-| V(dz) | ss -40C 2.7V Ix1/Ix2=4 | 1.56135 | 1.55728 | -4.1mV | 40mV | ok |
-| V(dx) | ss -40C 2.7V Ix1/Ix2=4 | 1.01299 | 1.01382 | +0.8mV | 25mV | ok |
-| p-q | ss -40C 2.7V Ix1/Ix2=4 | -0.14963 | -0.14156 | +8.1mV | 15mV | ok |
-| I_X | ss -40C 2.7V Ix1/Ix2=4 | 1.125e-05 | 1.12689e-05 | +0.168% | 3% | ok |
-| I(iz) | ss -40C 2.7V Ix1/Ix2=4 | 1.125e-05 | 1.12843e-05 | +0.305% | 1.5% | ok |
+| Id nfet2p5 0.25 | sky130A ss -40C Vgs=1.1857 | 6.77919e-07 | 6.73676e-07 | -0.626% | 1.5% | ok |
+| Id nfet2p5 0.50 | sky130A ss -40C Vgs=1.4665 | 2.54401e-06 | 2.55395e-06 | +0.391% | 1.5% | ok |
+| Id nfet2p5 0.75 | sky130A ss -40C Vgs=2.0104 | 9.54681e-06 | 9.64316e-06 | +1.009% | 1.5% | ok |
+| V(q) | ss -40C 2.7V Ix1=0.39 Ix2=2.69 uA | 0.17456 | 0.17857 | +4.0mV | 15mV | ok |
+| V(p) | ss -40C 2.7V Ix1=0.39 Ix2=2.69 uA | 0.27448 | 0.27200 | -2.5mV | 15mV | ok |
+| V(ix2) | ss -40C 2.7V Ix1=0.39 Ix2=2.69 uA | 1.53853 | 1.55375 | +15.2mV | 40mV | ok |
+| V(ix1) | ss -40C 2.7V Ix1=0.39 Ix2=2.69 uA | 1.40786 | 1.42456 | +16.7mV | 40mV | ok |
+| V(dz) | ss -40C 2.7V Ix1=0.39 Ix2=2.69 uA | 1.01231 | 1.01271 | +0.4mV | 30mV | ok |
+| V(dx) | ss -40C 2.7V Ix1=0.39 Ix2=2.69 uA | 1.36288 | 1.36353 | +0.6mV | 15mV | ok |
+| p-q | ss -40C 2.7V Ix1=0.39 Ix2=2.69 uA | 0.09992 | 0.09343 | -6.5mV | 20.3mV | ok |
+| I_X | ss -40C 2.7V Ix1=0.39 Ix2=2.69 uA | 1.28213e-06 | 1.26881e-06 | -1.039% | 6% | ok |
+| I(iz) | ss -40C 2.7V Ix1=0.39 Ix2=2.69 uA | 1.28213e-06 | 1.27882e-06 | -0.258% | 1.5% | ok |
+| V(q) | ss -40C 2.7V Ix1=2 Ix2=2 uA | 0.20419 | 0.20833 | +4.1mV | 15mV | ok |
+| V(p) | ss -40C 2.7V Ix1=2 Ix2=2 uA | 0.20419 | 0.20781 | +3.6mV | 15mV | ok |
+| V(ix2) | ss -40C 2.7V Ix1=2 Ix2=2 uA | 1.51925 | 1.53743 | +18.2mV | 40mV | ok |
+| V(ix1) | ss -40C 2.7V Ix1=2 Ix2=2 uA | 1.51925 | 1.53673 | +17.5mV | 40mV | ok |
+| V(dz) | ss -40C 2.7V Ix1=2 Ix2=2 uA | 1.07529 | 1.08204 | +6.8mV | 30mV | ok |
+| V(dx) | ss -40C 2.7V Ix1=2 Ix2=2 uA | 1.31849 | 1.31932 | +0.8mV | 15mV | ok |
+| p-q | ss -40C 2.7V Ix1=2 Ix2=2 uA | 0.00000 | -0.00052 | -0.5mV | 20.3mV | ok |
+| I_X | ss -40C 2.7V Ix1=2 Ix2=2 uA | 2e-06 | 1.98944e-06 | -0.528% | 6% | ok |
+| I(iz) | ss -40C 2.7V Ix1=2 Ix2=2 uA | 2e-06 | 1.99961e-06 | -0.019% | 1.5% | ok |
+| V(q) | ss -40C 2.7V Ix1=3.61 Ix2=1.48 uA | 0.22601 | 0.23006 | +4.1mV | 15mV | ok |
+| V(p) | ss -40C 2.7V Ix1=3.61 Ix2=1.48 uA | 0.15892 | 0.16650 | +7.6mV | 15mV | ok |
+| V(ix2) | ss -40C 2.7V Ix1=3.61 Ix2=1.48 uA | 1.49695 | 1.51736 | +20.4mV | 40mV | ok |
+| V(ix1) | ss -40C 2.7V Ix1=3.61 Ix2=1.48 uA | 1.58488 | 1.60271 | +17.8mV | 40mV | ok |
+| V(dz) | ss -40C 2.7V Ix1=3.61 Ix2=1.48 uA | 1.11698 | 1.13505 | +18.1mV | 30mV | ok |
+| V(dx) | ss -40C 2.7V Ix1=3.61 Ix2=1.48 uA | 1.29580 | 1.29694 | +1.1mV | 15mV | ok |
+| p-q | ss -40C 2.7V Ix1=3.61 Ix2=1.48 uA | -0.06709 | -0.06357 | +3.5mV | 20.3mV | ok |
+| I_X | ss -40C 2.7V Ix1=3.61 Ix2=1.48 uA | 2.42822e-06 | 2.42054e-06 | -0.316% | 6% | ok |
+| I(iz) | ss -40C 2.7V Ix1=3.61 Ix2=1.48 uA | 2.42822e-06 | 2.42968e-06 | +0.060% | 1.5% | ok |
 | Id nfet 0.25 | sky130A ff 125C Vgs=0.9618 | 3.40409e-06 | 3.3805e-06 | -0.693% | 1.5% | ok |
 | Id nfet 0.50 | sky130A ff 125C Vgs=1.2054 | 9.49901e-06 | 9.57036e-06 | +0.751% | 1.5% | ok |
 | Id nfet 0.75 | sky130A ff 125C Vgs=1.6121 | 2.65067e-05 | 2.67185e-05 | +0.799% | 1.5% | ok |
 | Id pfet 0.25 | sky130A ff 125C Vgs=1.0468 | 7.50034e-07 | 7.43151e-07 | -0.918% | 1.5% | ok |
 | Id pfet 0.50 | sky130A ff 125C Vgs=1.1276 | 1.32163e-06 | 1.32458e-06 | +0.223% | 1.5% | ok |
 | Id pfet 0.75 | sky130A ff 125C Vgs=1.2349 | 2.32883e-06 | 2.34925e-06 | +0.877% | 1.5% | ok |
-| V(q) | ff 125C 3.6V Ix1/Ix2=0.25 | 0.27058 | 0.27893 | +8.3mV | 40mV | ok |
-| V(p) | ff 125C 3.6V Ix1/Ix2=0.25 | 0.38687 | 0.38581 | -1.1mV | 40mV | ok |
-| V(ix2) | ff 125C 3.6V Ix1/Ix2=0.25 | 1.59005 | 1.60154 | +11.5mV | 40mV | ok |
-| V(ix1) | ff 125C 3.6V Ix1/Ix2=0.25 | 1.43443 | 1.44779 | +13.4mV | 40mV | ok |
-| V(dz) | ff 125C 3.6V Ix1/Ix2=0.25 | 0.92417 | 0.92807 | +3.9mV | 40mV | ok |
-| V(dx) | ff 125C 3.6V Ix1/Ix2=0.25 | 2.46206 | 2.46664 | +4.6mV | 25mV | ok |
-| p-q | ff 125C 3.6V Ix1/Ix2=0.25 | 0.11630 | 0.10688 | -9.4mV | 15mV | ok |
-| I_X | ff 125C 3.6V Ix1/Ix2=0.25 | 2.8125e-06 | 2.76789e-06 | -1.586% | 3% | ok |
-| I(iz) | ff 125C 3.6V Ix1/Ix2=0.25 | 2.8125e-06 | 2.81564e-06 | +0.112% | 1.5% | ok |
-| V(q) | ff 125C 3.6V Ix1/Ix2=1 | 0.34640 | 0.35607 | +9.7mV | 40mV | ok |
-| V(p) | ff 125C 3.6V Ix1/Ix2=1 | 0.34640 | 0.35352 | +7.1mV | 40mV | ok |
-| V(ix2) | ff 125C 3.6V Ix1/Ix2=1 | 1.69171 | 1.70599 | +14.3mV | 40mV | ok |
-| V(ix1) | ff 125C 3.6V Ix1/Ix2=1 | 1.69171 | 1.70254 | +10.8mV | 40mV | ok |
-| V(dz) | ff 125C 3.6V Ix1/Ix2=1 | 1.09127 | 1.10685 | +15.6mV | 40mV | ok |
-| V(dx) | ff 125C 3.6V Ix1/Ix2=1 | 2.34938 | 2.35514 | +5.8mV | 25mV | ok |
-| p-q | ff 125C 3.6V Ix1/Ix2=1 | 0.00000 | -0.00256 | -2.6mV | 15mV | ok |
-| I_X | ff 125C 3.6V Ix1/Ix2=1 | 5e-06 | 4.9499e-06 | -1.002% | 3% | ok |
-| I(iz) | ff 125C 3.6V Ix1/Ix2=1 | 5e-06 | 4.99562e-06 | -0.088% | 1.5% | ok |
-| V(q) | ff 125C 3.6V Ix1/Ix2=4 | 0.53418 | 0.55058 | +16.4mV | 40mV | ok |
-| V(p) | ff 125C 3.6V Ix1/Ix2=4 | 0.29966 | 0.32099 | +21.3mV | 40mV | ok |
-| V(ix2) | ff 125C 3.6V Ix1/Ix2=4 | 1.94038 | 1.96566 | +25.3mV | 40mV | ok |
-| V(ix1) | ff 125C 3.6V Ix1/Ix2=4 | 2.25163 | 2.26848 | +16.9mV | 40mV | ok |
-| V(dz) | ff 125C 3.6V Ix1/Ix2=4 | 1.67821 | 1.67512 | -3.1mV | 40mV | ok |
-| V(dx) | ff 125C 3.6V Ix1/Ix2=4 | 2.12403 | 2.11389 | -10.1mV | 25mV | ok |
-| p-q | ff 125C 3.6V Ix1/Ix2=4 | -0.23452 | -0.22959 | +4.9mV | 15mV | ok |
-| I_X | ff 125C 3.6V Ix1/Ix2=4 | 1.125e-05 | 1.13097e-05 | +0.531% | 3% | ok |
-| I(iz) | ff 125C 3.6V Ix1/Ix2=4 | 1.125e-05 | 1.1276e-05 | +0.231% | 1.5% | ok |
+| Id nfet2p5 0.25 | sky130A ff 125C Vgs=0.9898 | 4.68034e-07 | 4.65184e-07 | -0.609% | 1.5% | ok |
+| Id nfet2p5 0.50 | sky130A ff 125C Vgs=1.2732 | 1.40448e-06 | 1.41585e-06 | +0.810% | 1.5% | ok |
+| Id nfet2p5 0.75 | sky130A ff 125C Vgs=1.7643 | 4.21455e-06 | 4.24759e-06 | +0.784% | 1.5% | ok |
+| V(q) | ff 125C 3.6V Ix1=0.39 Ix2=2.69 uA | 0.26818 | 0.27372 | +5.5mV | 15mV | ok |
+| V(p) | ff 125C 3.6V Ix1=0.39 Ix2=2.69 uA | 0.42168 | 0.41274 | -8.9mV | 15mV | ok |
+| V(ix2) | ff 125C 3.6V Ix1=0.39 Ix2=2.69 uA | 1.62062 | 1.63247 | +11.8mV | 40mV | ok |
+| V(ix1) | ff 125C 3.6V Ix1=0.39 Ix2=2.69 uA | 1.41743 | 1.42579 | +8.4mV | 40mV | ok |
+| V(dz) | ff 125C 3.6V Ix1=0.39 Ix2=2.69 uA | 0.81036 | 0.80903 | -1.3mV | 30mV | ok |
+| V(dx) | ff 125C 3.6V Ix1=0.39 Ix2=2.69 uA | 2.57186 | 2.57656 | +4.7mV | 15mV | ok |
+| p-q | ff 125C 3.6V Ix1=0.39 Ix2=2.69 uA | 0.15350 | 0.13903 | -14.5mV | 20.3mV | ok |
+| I_X | ff 125C 3.6V Ix1=0.39 Ix2=2.69 uA | 1.28213e-06 | 1.23149e-06 | -3.950% | 6% | ok |
+| I(iz) | ff 125C 3.6V Ix1=0.39 Ix2=2.69 uA | 1.28213e-06 | 1.2806e-06 | -0.119% | 1.5% | ok |
+| V(q) | ff 125C 3.6V Ix1=2 Ix2=2 uA | 0.31383 | 0.31979 | +6.0mV | 15mV | ok |
+| V(p) | ff 125C 3.6V Ix1=2 Ix2=2 uA | 0.31383 | 0.31496 | +1.1mV | 15mV | ok |
+| V(ix2) | ff 125C 3.6V Ix1=2 Ix2=2 uA | 1.59095 | 1.60706 | +16.1mV | 40mV | ok |
+| V(ix1) | ff 125C 3.6V Ix1=2 Ix2=2 uA | 1.59095 | 1.60054 | +9.6mV | 40mV | ok |
+| V(dz) | ff 125C 3.6V Ix1=2 Ix2=2 uA | 0.90990 | 0.91605 | +6.1mV | 30mV | ok |
+| V(dx) | ff 125C 3.6V Ix1=2 Ix2=2 uA | 2.51504 | 2.51839 | +3.3mV | 15mV | ok |
+| p-q | ff 125C 3.6V Ix1=2 Ix2=2 uA | -0.00000 | -0.00483 | -4.8mV | 20.3mV | ok |
+| I_X | ff 125C 3.6V Ix1=2 Ix2=2 uA | 2e-06 | 1.95986e-06 | -2.007% | 6% | ok |
+| I(iz) | ff 125C 3.6V Ix1=2 Ix2=2 uA | 2e-06 | 1.99885e-06 | -0.057% | 1.5% | ok |
+| V(q) | ff 125C 3.6V Ix1=3.61 Ix2=1.48 uA | 0.34744 | 0.35313 | +5.7mV | 15mV | ok |
+| V(p) | ff 125C 3.6V Ix1=3.61 Ix2=1.48 uA | 0.24460 | 0.25078 | +6.2mV | 15mV | ok |
+| V(ix2) | ff 125C 3.6V Ix1=3.61 Ix2=1.48 uA | 1.55640 | 1.57569 | +19.3mV | 40mV | ok |
+| V(ix1) | ff 125C 3.6V Ix1=3.61 Ix2=1.48 uA | 1.69314 | 1.70280 | +9.7mV | 40mV | ok |
+| V(dz) | ff 125C 3.6V Ix1=3.61 Ix2=1.48 uA | 0.97602 | 0.99711 | +21.1mV | 30mV | ok |
+| V(dx) | ff 125C 3.6V Ix1=3.61 Ix2=1.48 uA | 2.48600 | 2.48927 | +3.3mV | 15mV | ok |
+| p-q | ff 125C 3.6V Ix1=3.61 Ix2=1.48 uA | -0.10284 | -0.10236 | +0.5mV | 20.3mV | ok |
+| I_X | ff 125C 3.6V Ix1=3.61 Ix2=1.48 uA | 2.42822e-06 | 2.39699e-06 | -1.286% | 6% | ok |
+| I(iz) | ff 125C 3.6V Ix1=3.61 Ix2=1.48 uA | 2.42822e-06 | 2.43101e-06 | +0.115% | 1.5% | ok |
 | Id hvn 0.25 | ihp-sg13g2 mos_tt 27C Vgs=1.2969 | 2.51231e-05 | 2.48816e-05 | -0.961% | 1.5% | ok |
 | Id hvn 0.50 | ihp-sg13g2 mos_tt 27C Vgs=1.6008 | 5.27777e-05 | 5.27504e-05 | -0.052% | 1.5% | ok |
 | Id hvn 0.75 | ihp-sg13g2 mos_tt 27C Vgs=2.0413 | 0.000110874 | 0.000111972 | +0.991% | 1.5% | ok |
