@@ -964,7 +964,7 @@ post-rcx.rows ([dict get $rowengine post-rcx.rows]); the worst point called out 
         lappend gl "[expr {$tag eq {typ} ? {typical} : ($st eq {pre} ? "the worst condition of $pvtid before layout" : "its worst after extraction (R+C, thin, dashed)")}] [cond_label $c 0]"
     }
     lappend md "Left: the transfer at [cond_label $tcond 0], V(iz) = $vnom V, with the ideal 1/2 sqrt(Ix1 Ix2) (thin). Right: the error at V(iz) = $vnom V,\
-[join $gl {; }]; one shade an Ix2.[expr {[llength $gnear] ? " Dashed: the limits of $pvtid ([join $gnear { , }] %)." : " The limits of $pvtid ([join $pvtlim { .. }] %) lie off the axis: the data stay within their own span of 0."}]"
+[join $gl {; }]; one shade an Ix2.[expr {[llength $gnear] ? " Dashed: the limits of $pvtid ([join $gnear { , }] %)." : " The limits of $pvtid ([join $pvtlim { .. }] %) lie off the axis: the data come no nearer to them than their own spread."}]"
     lappend md ""
     lappend md "!\[error over the output compliance, pre-layout\]($rel/error_compliance.png) !\[error over the output compliance, extracted R+C\]($rel/error_compliance_rcx.png)"
     lappend md ""

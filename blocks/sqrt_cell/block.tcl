@@ -5,7 +5,7 @@ set block(kit)   sky130A
 set block(cell)  sqrt_cell
 set block(title) "Up-down voltage-translinear square-root cell"
 # what the cell does, for the datasheet's first screen
-set block(function) "The square root of a product of two currents: fed Ix1 into ix1 and Ix2 into ix2, and the bias (Ix1 + Ix2)/4 into iz, the cell sinks Iz = 1/2 sqrt(Ix1 Ix2) more at iz. Four NMOS in an up-down voltage-translinear loop (the reference paper's Fig. 7) with a PMOS mirror; in the integrator it makes Ix3 = 1/2 sqrt(Io1 Iout), the divider input of the multiplier. Its input ix1 settles with a pole of 2.7 MHz at Ix1 = 0.39 uA (-8 deg at 200 kHz; study/tradeoff.txt)."
+set block(function) "The square root of a product of two currents: fed Ix1 into ix1 and Ix2 into ix2, and the bias (Ix1 + Ix2)/4 into iz, the cell sinks Iz = 1/2 sqrt(Ix1 Ix2) more at iz. Four NMOS in an up-down voltage-translinear loop (the reference paper's Fig. 7) with a PMOS mirror; in the integrator it makes Ix3 = 1/2 sqrt(Io1 Iout), the divider input of the multiplier. From ix1 to iz its small-signal bandwidth is 2.7 MHz at Ix1 = 0.39 uA, 4.0 MHz at 2 uA (-8 and -5 deg at 200 kHz, tt 27 C; study/tradeoff.txt)."
 # the figures its benches write (flow/spec_check.tcl refuses a table row naming another)
 set block(figures) {sqrt.err sqrt.err_cmp sqrt.err_mc3s sqrt.err_mc3s.n sqrt.mc_mean sqrt.mc_sigma sqrt.mc_ratio sqrt.mc_samples sqrt.area
                      sqrt.idd sqrt.vix1_lo sqrt.vix1_hi sqrt.vix2_lo sqrt.vix2_hi}
