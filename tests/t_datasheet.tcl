@@ -141,7 +141,7 @@ if {[selected datasheet]} {
         dict for {c v} [ds_figs $f sqrt.idd] { if {![dict exists $idd $c] || $v > [dict get $idd $c]} { dict set idd $c $v } }
     }
     foreach p {ix1 ix2} {
-        set want($p) "[format %.4g [lindex [ds_ext [dict get $vlo $p] min] 1]] .. [format %.4g [lindex [ds_ext [dict get $vhi $p] max] 1]] V (measured over corners)"
+        set ds_pinv($p) "[format %.4g [lindex [ds_ext [dict get $vlo $p] min] 1]] .. [format %.4g [lindex [ds_ext [dict get $vhi $p] max] 1]] V (measured over corners)"
     }
     lassign [ds_ext $idd max] iddc iddv
     set iddlo [format %.4g [expr {[lindex [ds_ext $idd min] 1] * 1e6}]]
@@ -159,8 +159,8 @@ if {[selected datasheet]} {
         title        {^# sqrt_cell datasheet\n\n\*\*Up-down voltage-translinear square-root cell\*\*, kit sky130A\. The square root of a product of two currents: fed Ix1 into ix1} \
         pin_order    {Symbol `sqrt_cell` \(xschem/sqrt_cell\.sym\), pins in order: \*\*ix1 ix2 iz vdd vss\*\* \(a SPICE call: `X1 ix1 ix2 iz vdd vss sqrt_cell`\)} \
         pin_head     {\n\| pin \| direction \| what \| current \| voltage \|\n} \
-        pin_ix1      "\\n\\| ix1 \\| input \\| \[^|\]+ \\| 0\\.39 \\.\\. 3\\.61 uA \\(signed, 9 points\\) \\| [ds_re $want(ix1)] \\|\\n" \
-        pin_ix2      "\\n\\| ix2 \\| input \\| \[^|\]+ \\| 1\\.48 \\.\\. 2\\.69 uA \\(signed at 1\\.48, 2, 2\\.69 uA\\) \\| [ds_re $want(ix2)] \\|\\n" \
+        pin_ix1      "\\n\\| ix1 \\| input \\| \[^|\]+ \\| 0\\.39 \\.\\. 3\\.61 uA \\(signed, 9 points\\) \\| [ds_re $ds_pinv(ix1)] \\|\\n" \
+        pin_ix2      "\\n\\| ix2 \\| input \\| \[^|\]+ \\| 1\\.48 \\.\\. 2\\.69 uA \\(signed at 1\\.48, 2, 2\\.69 uA\\) \\| [ds_re $ds_pinv(ix2)] \\|\\n" \
         pin_iz       {\n\| iz \| output \| [^|]+ \| 0\.847 \.\. 3\.13 uA \(bias \+ Iz\) \| 1\.4 \.\. 2\.4 V \(signed compliance; benches at 1\.4, 1\.5, 2\.4 V\) \|\n} \
         pin_vdd      "\\n\\| vdd \\| inout \\(power\\) \\| supply \\| $iddlo \\.\\. $iddhi uA \\(measured over corners\\) \\| 2\\.7 \\.\\. 3\\.6 V \\(signed\\) \\|\\n" \
         pin_vss      {\n\| vss \| inout \(ground\) \| ground, substrate \| - \| 0 V \(reference\) \|\n} \
