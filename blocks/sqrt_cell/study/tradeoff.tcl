@@ -4,7 +4,7 @@
 # replica unit (nfet_g5v0d10v5 W = 2.5, L = 20) replaced by two such units in series (a unit
 # of L = 40 um: the models stop at L = 20.2 um, so a series stack is the only longer device).
 #
-#   tclsh blocks/sqrt_cell/study/tradeoff.tcl ?-out DIR? ?-check FILE? ?-from TABLE?
+#   tclsh blocks/sqrt_cell/study/tradeoff.tcl ?-out DIR? ?-check FILE? ?-from TABLE? ?-plant DEG,RATIO? ?-reuse 1?
 #
 # For each variant, from the schematic's own netlist (xschem, the flow's netlister):
 #   mc    |mean| + 3 sigma of the Iz error at the worst grid point of the cell's range
@@ -13,19 +13,34 @@
 #         distinct samples counted (a repeated sample is not judged)
 #   f3db  the small-signal -3 dB frequency of Iz for a current into ix1 at Ix1 = 0.39 and 2 uA
 #         (Ix2 = 2 uA), tt 27 C 3.3 V, and its phase at 200 kHz (the plan's top frequency)
+#   tran  the same two figures again by another construction: a transient with a sine of 1 % of
+#         Ix1 into ix1 (the .ac's small-signal model not used), the output's fundamental
+#         projected in Tcl over the last 5 of 12 periods (linearized, 400 points a period):
+#         its phase at 200 kHz, and its gain at the .ac's f3dB against its gain at 10 kHz, which
+#         must be 1/sqrt(2). Agreement: phase within 0.5 deg (a sign swap is 2x the phase, 8 deg
+#         and more), gain ratio 0.7071 within 0.01 (a factor 2 in f3dB puts it at 0.45 or 0.89).
+#         Outside either: exit 1, the table says DISAGREE.
 # Writes DIR/tradeoff.txt (the table blocks/sqrt_cell/NOTES.md and the table's sqrt.err_mc
 # revision quote); -check FILE compares it with FILE byte for byte (exit 1 on a difference);
-# -from TABLE compares TABLE instead of running (the tests' planted differences).
+# -from TABLE compares TABLE instead of running (the tests' planted differences); -plant DEG,RATIO
+# adds DEG to every transient phase and RATIO to every transient gain ratio (the tests hold the
+# agreement just past and just inside its tolerances); -reuse 1 takes the simulations already in
+# -out DIR instead of running them (missing or short data: not judged).
 # Exit codes as every step: 0, 1 a difference, 2 bad input, 3 nokit, 4 not judged.
 
 source [file join [file dirname [file normalize [info script]]] .. .. .. flow common.tcl]
 source [file join $mr::root flow kit.tcl]
 
-array set opt [list -out [file join $mr::root build study] -check "" -from ""]
+array set opt [list -out [file join $mr::root build study] -check "" -from "" -plant 0,0 -reuse 0]
 foreach {k v} $argv {
     if {![info exists opt($k)] || $v eq ""} { mr::die 2 "usage: tclsh blocks/sqrt_cell/study/tradeoff.tcl ?-out DIR? ?-check FILE? ?-from TABLE?" }
     set opt($k) $v
 }
+if {[llength [split $opt(-plant) ,]] != 2 || ![string is double -strict [lindex [split $opt(-plant) ,] 0]] || ![string is double -strict [lindex [split $opt(-plant) ,] 1]]} {
+    mr::die 2 "error: -plant $opt(-plant): not DEG,RATIO (two numbers)"
+}
+lassign [split $opt(-plant) ,] plant_deg plant_ratio
+if {$opt(-reuse) ni {0 1}} { mr::die 2 "error: -reuse $opt(-reuse): 0 or 1" }
 foreach k {-check -from} {
     if {$opt($k) ne "" && ![file isfile $opt($k)]} { mr::die 2 "error: $k $opt($k): no such file" }
 }
@@ -40,7 +55,7 @@ mr::check_path $out "output folder"
 kit::require sky130A
 set lib [kit::path spicelib]
 set spiceinit [kit::path spiceinit]
-file delete -force $out
+if {!$opt(-reuse)} { file delete -force $out }
 file mkdir $out
 
 # ---- the two variants of the cell's netlist ----------------------------------------
@@ -137,7 +152,80 @@ end
 .end
 "
 }
-set rcs [mr::pool $cmds]
+if {!$opt(-reuse)} { mr::pool $cmds }
+
+# ---- the transient check of the bandwidth figures (needs the .ac's f3dB) ----------------
+proc rows_early {file n what} {
+    if {![file exists $file]} { mr::die 4 "not judged: $file missing ($what wrote no data)" }
+    set rs [split [string trim [mr::slurp $file]] \n]
+    if {[llength $rs] != $n} { mr::die 4 "not judged: $file: [llength $rs] rows, expected $n" }
+    foreach r $rs { foreach x $r { if {![string is double -strict $x]} { mr::die 4 "not judged: $file: '$x' is not a number" } } }
+    return $rs
+}
+set cmds {}
+set tjobs {}
+foreach v {drawn stack} {
+    foreach r [rows_early [file join $out ac_$v out.data] 2 "ac $v"] {
+        lassign $r i1 f3 p200
+        foreach {tag f} [list lo 1e4 p200 2e5 f3 $f3] {
+            set T [expr {1.0 / $f}]
+            set name tran_${v}_[format %g $i1]_$tag
+            deck $name "* $v: transient check at Ix1 = $i1, f = $f
+.include [file join $out $v.spice]
+.lib $lib tt
+X1 ix1 ix2 iz vdd 0 sqrt_cell
+VDD vdd 0 3.3
+I1 vdd ix1 sin($i1 [expr {0.01 * $i1}] $f)
+I2 vdd ix2 2u
+IB vdd iz [expr {($i1 + 2e-6) / 4}]
+VIZ iz 0 1.5
+.control
+set num_threads=1
+set wr_singlescale
+tran [expr {$T / 400}] [expr {12 * $T}] 0 [expr {$T / 400}]
+linearize
+let y = -i(VIZ)
+wrdata out.data y
+.endc
+.end
+"
+            lappend tjobs [list $v $i1 $tag $f [file join $out $name out.data]]
+        }
+    }
+}
+if {!$opt(-reuse)} { mr::pool $cmds }
+# the fundamental of one run: {gain phase_deg} against the input sine (amplitude 1 % of Ix1)
+proc fundamental {file f i1} {
+    if {![file exists $file]} { mr::die 4 "not judged: $file missing (a transient wrote no data)" }
+    set T [expr {1.0 / $f}]
+    set t0 [expr {7 * $T}]
+    set ts {}; set ys {}
+    foreach l [split [string trim [mr::slurp $file]] \n] {
+        if {[llength $l] != 2 || ![string is double -strict [lindex $l 0]] || ![string is double -strict [lindex $l 1]]} { mr::die 4 "not judged: $file: '$l'" }
+        if {[lindex $l 0] >= $t0 - 1e-3 * $T} { lappend ts [lindex $l 0]; lappend ys [lindex $l 1] }
+    }
+    if {[llength $ts] < 1000} { mr::die 4 "not judged: $file: [llength $ts] points in the last 5 periods" }
+    # trapezoid over the uniform (linearized) grid, DC removed by the projection itself
+    set n [llength $ts]
+    set m [expr {[tcl::mathop::+ {*}$ys] / double($n)}]
+    set a 0.0; set b 0.0
+    set w [expr {2 * acos(-1) * $f}]
+    for {set k 0} {$k < $n - 1} {incr k} {
+        set tk [lindex $ts $k]; set tn [lindex $ts [expr {$k + 1}]]
+        set yk [expr {[lindex $ys $k] - $m}]; set yn [expr {[lindex $ys [expr {$k + 1}]] - $m}]
+        set dt [expr {$tn - $tk}]
+        set a [expr {$a + 0.5 * $dt * ($yk * sin($w * $tk) + $yn * sin($w * $tn))}]
+        set b [expr {$b + 0.5 * $dt * ($yk * cos($w * $tk) + $yn * cos($w * $tn))}]
+    }
+    set span [expr {[lindex $ts end] - [lindex $ts 0]}]
+    set a [expr {2 * $a / $span}]; set b [expr {2 * $b / $span}]
+    return [list [expr {hypot($a, $b) / (0.01 * $i1)}] [expr {atan2($b, $a) * 180 / acos(-1)}]]
+}
+array set tr {}
+foreach j $tjobs {
+    lassign $j v i1 tag f file
+    set tr($v,[format %g $i1],$tag) [fundamental $file $f $i1]
+}
 
 # ---- read ----------------------------------------------------------------------------
 proc rows {file n what} {
@@ -152,6 +240,7 @@ proc rows {file n what} {
     return $rs
 }
 set table {}
+set tcheck {}
 foreach v {drawn stack} {
     array unset acc
     foreach s $seeds {
@@ -173,6 +262,14 @@ foreach v {drawn stack} {
     }
     set ac [rows [file join $out ac_$v out.data] 2 "ac $v"]
     lappend table [list $v {*}$worst {*}[lrange [lindex $ac 0] 1 2] {*}[lrange [lindex $ac 1] 1 2]]
+    foreach r $ac {
+        lassign $r i1 f3 p200
+        set k [format %g $i1]
+        set tp [expr {[lindex $tr($v,$k,p200) 1] + $plant_deg}]
+        set tg [expr {[lindex $tr($v,$k,f3) 0] / [lindex $tr($v,$k,lo) 0] + $plant_ratio}]
+        set ok [expr {abs($tp - $p200) <= 0.5 && abs($tg - sqrt(0.5)) <= 0.01}]
+        lappend tcheck [list $v $i1 $p200 $tp $f3 $tg $ok]
+    }
 }
 set t "sqrt_cell sizing trade-off (blocks/sqrt_cell/study/tradeoff.tcl; sky130A, ngspice; netlist: the schematic's, W = 2.5 L = 20 units)\n"
 append t "drawn: the cell as drawn (MA MX MY MZ 2 units, MX2 MZ2 1 unit); stack: every such unit two in series (L 40 um)\n"
@@ -184,9 +281,19 @@ foreach r $table {
     lassign $r v w m sg i2 n f1 p1 f2 p2
     append t [format "%-6s %10.2f %9.2f %9.2f %9.2f %4d %12.3f %12.1f %12.3f %12.1f\n" $v $w $m $sg [expr {$i2 * 1e6}] $n [expr {$f1 / 1e6}] $p1 [expr {$f2 / 1e6}] $p2]
 }
+append t "\nthe bandwidth again by a transient (a 1 % sine into ix1, the fundamental projected): phase at 200 kHz\n"
+append t "within 0.5 deg of the .ac's, gain at the .ac's f3dB over gain at 10 kHz within 0.01 of 0.7071\n"
+append t [format "%-6s %9s %14s %14s %10s %18s  %s\n" variant "Ix1/uA" "ac ph200/deg" "tran ph200/deg" "f3dB/MHz" "tran gain ratio" verdict]
+set nbad 0
+foreach r $tcheck {
+    lassign $r v i1 p200 tp f3 tg ok
+    if {!$ok} { incr nbad }
+    append t [format "%-6s %9.2f %14.2f %14.2f %10.3f %18.4f  %s\n" $v [expr {$i1 * 1e6}] $p200 $tp [expr {$f3 / 1e6}] $tg [expr {$ok ? "agree" : "DISAGREE"}]]
+}
 set f [file join $out tradeoff.txt]
 mr::spit $f $t
 puts -nonewline $t
+if {$nbad} { puts "tradeoff: the transient check DISAGREES with the .ac on $nbad of [llength $tcheck] points"; exit 1 }
 if {$opt(-check) ne ""} {
     if {[mr::slurp $opt(-check)] ne $t} { puts "tradeoff: $f differs from $opt(-check)"; exit 1 }
     puts "tradeoff: agrees with $opt(-check)"

@@ -76,7 +76,8 @@ Each schematic and bench has its view beside it, `xschem/NAME.svg`: exported hea
 sign-off and `tests/t_views.tcl`. It holds no path and no file date, and names the xschem version
 that wrote it. A block may keep a study beside it (`study/`): sqrt_cell's `study/tradeoff.tcl`
 measures the mismatch-against-bandwidth trade-off its sizing and its Monte Carlo row rest on
-(`study/tradeoff.txt`, re-run and compared byte for byte by `tests/t_study.tcl`).
+(`study/tradeoff.txt`, re-run and compared byte for byte by `tests/t_study.tcl`; its bandwidth
+figures measured twice, by an .ac and by a transient, and the study fails when they part).
 
 ## The flow
 

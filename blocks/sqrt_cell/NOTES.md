@@ -88,7 +88,10 @@ law within 1 % over ~1.7 .. 97 uA at W/L = 1, a window that scales with W/L):
   sqrt(L/W)): at L = 20 um, the models' longest, no width brings it down. A series stack of two
   units (L = 40 um) halves it, and costs the input's bandwidth: the gate area on ix1 doubles and
   the pole gm/C falls 3x. `study/tradeoff.tcl` measures both (committed output
-  `study/tradeoff.txt`, re-run by tests/t_study.tcl):
+  `study/tradeoff.txt`, re-run by tests/t_study.tcl; the bandwidth figures measured twice, by
+  the .ac and by a transient whose 1 % sine's fundamental is projected in Tcl: phases within
+  0.01 deg, the gain at the .ac's f3dB 0.707 .. 0.708 of the 10 kHz gain; the study fails when
+  they part by more than 0.5 deg or 0.01):
 
   | variant | MC abs(mean)+3 sigma | f-3dB at Ix1 = 0.39 uA | phase at 200 kHz | f-3dB at 2 uA |
   |---|---|---|---|---|
